@@ -1,0 +1,73 @@
+# Cell description
+from dataclasses import dataclass, field
+
+from .magic import Script
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    rect: tuple
+
+
+@dataclass
+class Ring:
+    """A guard ring that the geometry check must find closed around a group.
+
+    kind is "ntap" or "ptap"; group names what must lie in the ring's hole:
+    "pfet_gates", "nfet_gates" or "nwell".
+    """
+    name: str
+    kind: str
+    group: str
+
+
+@dataclass
+class Pair:
+    """Two device halves whose gate-area centroids must coincide."""
+    name: str
+    device: str
+    gate_a: str
+    gate_b: str
+
+
+@dataclass
+class Cell:
+    name: str
+    tcl: Script
+    netlist: str
+    ports: list
+    bbox: tuple
+    subcells: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)
+    dummies: int = 0
+
+    def children(self):
+        """Subcells in the order in which they must be drawn."""
+        ordered = []
+        for child in self.subcells:
+            for grandchild in child.children():
+                if grandchild.name not in [c.name for c in ordered]:
+                    ordered.append(grandchild)
+            if child.name not in [c.name for c in ordered]:
+                ordered.append(child)
+        return ordered
+
+    @property
+    def width(self):
+        return self.bbox[2] - self.bbox[0]
+
+    @property
+    def height(self):
+        return self.bbox[3] - self.bbox[1]
+
+    def declaration(self, gds_path):
+        """What the geometry check needs to know of this cell."""
+        return {
+            "cell": self.name,
+            "gds": str(gds_path),
+            "rings": [vars(ring) for ring in self.rings],
+            "pairs": [vars(pair) for pair in self.pairs],
+        }

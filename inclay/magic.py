@@ -1,0 +1,101 @@
+# Magic Tcl writer
+from . import tech
+
+
+def um(value):
+    return f"{tech.snap(value):.3f}um"
+
+
+class Script:
+    def __init__(self):
+        self.lines = []
+        self.devices = []
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+    def comment(self, words):
+        self.lines.append(f"# {words}")
+
+    def raw(self, line):
+        self.lines.append(line)
+
+    def box(self, rect):
+        x0, y0, x1, y1 = rect
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"box {rect} is empty")
+        self.lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+
+    def paint(self, layer, rect):
+        self.box(rect)
+        self.lines.append(f"paint {tech.MAGIC[layer]}")
+
+    def erase(self, layer, rect):
+        self.box(rect)
+        self.lines.append(f"erase {tech.MAGIC[layer]}")
+
+    def via1(self, x, y):
+        """Draw one via1 cut centred at (x, y) with its met1 and met2 landing."""
+        half = tech.VIA1_DRAWN / 2
+        pad = half + tech.RULES["via.5a"] - tech.RULES["via.4a"]
+        self.paint("met1", (x - pad, y - pad, x + pad, y + pad))
+        self.paint("met2", (x - pad, y - pad, x + pad, y + pad))
+        self.paint("via1", (x - half, y - half, x + half, y + half))
+
+    def via2(self, x, y):
+        """Draw one via2 cut centred at (x, y) with its met2 and met3 landing."""
+        half = tech.VIA2_DRAWN / 2
+        pad = tech.RULES["via2.1a"] / 2 + tech.RULES["via2.5"]
+        self.paint("met2", (x - pad, y - pad, x + pad, y + pad))
+        self.paint("met3", (x - pad, y - pad, x + pad, y + pad))
+        self.paint("via2", (x - half, y - half, x + half, y + half))
+
+    def label(self, name, layer, rect, port=None):
+        """Place a label on metal; a port number makes it a pin."""
+        self.box(rect)
+        self.lines.append(f"label {name} c {tech.MAGIC[layer]}")
+        if port is not None:
+            self.lines.append(f"port make {port}")
+
+    def make_device(self, variable, device, **params):
+        """Generate one device cell and keep its name in a Tcl variable."""
+        words = " ".join(f"{key} {value}" for key, value in params.items())
+        self.devices.append(variable)
+        self.lines.append(f"set {variable} [magic::gencell_makecell sky130::{device} {words}]")
+
+    def place_device(self, variable, instance, x, y):
+        """Place a generated device with its origin at (x, y)."""
+        self.lines.append(f"getcell ${variable} child 0 0 parent {um(x)} {um(y)}")
+        self.lines.append(f"identify {instance}")
+
+    def place_cell(self, cell_name, instance, x=0.0, y=0.0):
+        """Place a saved cell with its origin at (x, y)."""
+        self.lines.append(f"getcell {cell_name} child 0 0 parent {um(x)} {um(y)}")
+        self.lines.append(f"identify {instance}")
+
+
+def cell_script(cell, gds_path):
+    """Whole Magic batch script for a cell and the subcells it places.
+
+    Magic runs it in the folder that takes the .mag files, so that the
+    generated device cells are saved beside the cell.
+    """
+    script = Script()
+    script.raw("drc off")
+    for child in cell.children():
+        script.comment(f"cell {child.name}")
+        script.raw(f"cellname create {child.name}")
+        script.raw(f"load {child.name}")
+        script.lines.extend(child.tcl.lines)
+        script.raw(f"save {child.name}")
+    script.comment(f"cell {cell.name}")
+    script.raw(f"cellname create {cell.name}")
+    script.raw(f"load {cell.name}")
+    script.lines.extend(cell.tcl.lines)
+    script.raw("select top cell")
+    for variable in cell.tcl.devices:
+        script.raw(f"writeall force ${variable}")
+    script.raw(f"save {cell.name}")
+    script.raw(f"gds write {gds_path}")
+    script.raw("quit -noprompt")
+    return script.text()
