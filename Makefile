@@ -1,0 +1,54 @@
+# Inclay build
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CELLS := ota_input_pair
+BENCHES := pair
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := signoff/primitives.toml
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
+
+.PHONY: all layout netlists venv check-geometry test signoff clean
+
+all: layout netlists
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: $(VENV)/.installed $(wildcard inclay/*.py inclay/primitives/*.py)
+	$(PY) -m inclay.build $* --out $(BUILD)
+
+netlists: $(DECKS)
+
+$(BUILD)/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(BUILD)/benches $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(abspath $(BUILD)/benches) -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+check-geometry: layout
+	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
+
+test: all
+	$(PY) -m pytest
+	$(MAKE) check-geometry
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)
