@@ -2,6 +2,11 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.14
+
+# Run the library from this folder, never from an installed copy, so that a
+# patched copy of the project builds its own sources.
+export PYTHONPATH := $(CURDIR)
 BUILD := build
 CELLS := ota_input_pair
 BENCHES := pair
@@ -17,10 +22,9 @@ all: layout netlists
 
 venv: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: Makefile
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet $(PACKAGES)
 	touch $@
 
 layout: $(GDS)

@@ -39,9 +39,9 @@ def check(name, hole, width):
     for value in (*hole, width):
         if not tech.on_grid(value):
             raise ValueError(f"{name}: {value} um is off the {tech.GRID} um grid")
-    least = tech.RULES["li.3"]
-    if x1 - x0 < least or y1 - y0 < least:
-        raise ValueError(f"{name}: hole {hole} is smaller than {least} um across")
+    least = tech.snap(2 * CORNER_GAP + CONTACT)
+    if x1 - x0 < least - 1e-9 or y1 - y0 < least - 1e-9:
+        raise ValueError(f"{name}: hole {hole} is smaller than {least} um across, too small for a contact row on each side")
 
 
 def draw(name, hole, width, tap, contact, well=None):

@@ -1,0 +1,84 @@
+# Primitive parameters and netlists
+import pathlib
+
+import pytest
+
+from inclay import library
+from inclay.primitives.common_centroid_pair import common_centroid_pair
+from inclay.primitives.nwell_ring import nwell_ring
+from inclay.primitives.ptap_ring import ptap_ring
+
+CASES = pathlib.Path(__file__).parent / "cases"
+PAIR = dict(w=500, l=1, rows=4, units=8)
+
+
+def pair(**changes):
+    return common_centroid_pair("test_pair", **{**PAIR, **changes})
+
+
+# refused just past each limit, accepted just inside
+PAIR_LIMITS = [
+    ("l", dict(l=0.14), dict(l=0.15)),
+    ("w", dict(w=1.66, rows=2, units=4), dict(w=1.68, rows=2, units=4)),
+    ("w", dict(w=400.04, rows=2, units=4), dict(w=400, rows=2, units=4)),
+    ("w", dict(w=500.08), dict(w=500.16)),
+    ("units", dict(units=6), dict(units=4)),
+    ("units", dict(units=0, w=480), dict(units=12, w=480)),
+    ("rows", dict(rows=3), dict(rows=2)),
+    ("rows", dict(rows=0, w=480), dict(rows=6, w=480)),
+    ("kit", dict(kit="nokit"), dict(kit="sky130A")),
+    ("device", dict(device="sky130_fd_pr__nfet_01v8"), dict(device="sky130_fd_pr__pfet_01v8")),
+    ("device", dict(device="nokit_pfet"), dict(device="sky130_fd_pr__pfet_01v8")),
+]
+
+
+@pytest.mark.parametrize("parameter, refused, accepted", PAIR_LIMITS)
+def test_pair_limits(parameter, refused, accepted):
+    print(f"pair: {parameter} refused at {refused}, accepted at {accepted}")
+    with pytest.raises(ValueError, match=parameter):
+        pair(**refused)
+    assert pair(**accepted).name == "test_pair"
+
+
+@pytest.mark.parametrize("ring", [nwell_ring, ptap_ring])
+def test_ring_limits(ring):
+    print(f"{ring.__name__}: width and hole limits")
+    hole = (0.0, 0.0, 5.0, 5.0)
+    with pytest.raises(ValueError, match="width"):
+        ring("test_ring", hole, width=0.325)
+    assert ring("test_ring", hole, width=0.33).width == pytest.approx(5.66)
+    with pytest.raises(ValueError, match="hole"):
+        ring("test_ring", (0.0, 0.0, 0.565, 5.0))
+    assert ring("test_ring", (0.0, 0.0, 0.57, 5.0)).height == pytest.approx(5.66)
+    with pytest.raises(ValueError, match="grid"):
+        ring("test_ring", (0.0, 0.0, 5.0, 5.002))
+
+
+def test_pair_netlist_text():
+    print("pair: netlist of a two-row pair against the expected text")
+    cell = common_centroid_pair("small_pair", w=4, l=0.5, rows=2, units=4)
+    expected = (CASES / "netlist/small_pair.spice").read_text()
+    assert cell.netlist == expected
+    assert "m=" not in cell.netlist
+
+
+def test_pair_pattern_balance():
+    print("pair: equal A and B units in every row, dummies at the row ends")
+    cell = common_centroid_pair("small_pair", w=8, l=0.5, rows=4, units=8)
+    lines = [line for line in cell.netlist.splitlines() if line.startswith("X")]
+    for row in range(4):
+        names = [line.split()[0] for line in lines if f"_r{row}c" in line.split()[0]]
+        letters = [name[1] for name in names]
+        assert letters[0] == letters[-1] == "d"
+        assert letters.count("a") == letters.count("b") == 4
+    assert cell.dummies == 8
+
+
+def test_signed_off_pair_fits_the_strip():
+    print("ota_input_pair: width with both rings within the 34 um strip")
+    cell = library.ota_input_pair()
+    assert cell.width <= 34.0
+    assert [ring.name for ring in cell.rings] == ["nwell_ring", "ptap_ring"]
+    widths = [float(line.split("w=")[1].split()[0]) for line in cell.netlist.splitlines()
+              if line.startswith("Xa_")]
+    assert sum(widths) == pytest.approx(500.0)
