@@ -44,12 +44,15 @@ check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
 
 test: all
+	@echo "test: pytest at $$(date +%T)"
 	$(PY) -m pytest
+	@echo "test: geometry check at $$(date +%T)"
 	$(MAKE) check-geometry
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
+		echo "test: signoff run $$config at $$(date +%T)"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "test: done at $$(date +%T)"
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,278 @@
+# Ring and centroid check
+import json
+import pathlib
+import sys
+
+import klayout.db as db
+
+from .. import tech
+
+
+class CheckError(Exception):
+    pass
+
+
+RING_KINDS = {"ntap": ("tap", "nwell"), "ptap": ("tap",)}
+GROUPS = {"pfet_gates": ("poly", "diff", "nwell"), "nfet_gates": ("poly", "diff"), "nwell": ("nwell",)}
+
+# Conductors from poly up to met4, each with the cut above it
+STACK = [("poly", "licon"), ("li", "mcon"), ("met1", "via1"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
+LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3", "met4_label": "met4"}
+
+
+def load(decl):
+    """Read the declared GDS and return its flattened top cell."""
+    name = decl.get("cell")
+    path = decl.get("gds")
+    if not isinstance(name, str) or not isinstance(path, str):
+        raise CheckError("declaration needs a cell name and a gds path")
+    if not pathlib.Path(path).is_file():
+        raise CheckError(f"GDS file {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"GDS file {path} is unreadable ({error})") from None
+    top = layout.cell(name)
+    if top is None:
+        raise CheckError(f"no cell {name} in {path}")
+    top.flatten(True)
+    return layout, top
+
+
+def region(layout, top, name):
+    index = layout.find_layer(*tech.GDS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def layers(layout, top, names):
+    """Merged regions of the named layers. A layer without shapes is an error."""
+    regions = {}
+    for name in names:
+        regions[name] = region(layout, top, name)
+        if regions[name].is_empty():
+            raise CheckError(f"no {name} shapes in the layout")
+    return regions
+
+
+def group_region(layout, top, group):
+    if group not in GROUPS:
+        raise CheckError(f"unknown group {group!r}, expected one of {', '.join(GROUPS)}")
+    found = layers(layout, top, GROUPS[group])
+    if group == "nwell":
+        return found["nwell"]
+    gates = found["poly"] & found["diff"]
+    if group == "pfet_gates":
+        return gates & found["nwell"]
+    return gates - region(layout, top, "nwell")
+
+
+def check_ring(layout, top, ring):
+    name, kind, group = ring.get("name"), ring.get("kind"), ring.get("group")
+    if kind not in RING_KINDS:
+        raise CheckError(f"unknown ring kind {kind!r}, expected one of {', '.join(RING_KINDS)}")
+    found = layers(layout, top, RING_KINDS[kind])
+    taps = found["tap"] & found["nwell"] if kind == "ntap" else found["tap"] - region(layout, top, "nwell")
+    inside = group_region(layout, top, group)
+    if inside.is_empty():
+        raise CheckError(f"group {group} is empty")
+    if taps.is_empty():
+        raise CheckError(f"no {kind} shapes, the ring is not drawn")
+
+    # The ring is the one merged tap polygon whose bounding box holds the
+    # group's bounding box. None or several such polygons fail.
+    span = inside.bbox()
+    candidates = [polygon for polygon in taps.each() if polygon.bbox().contains(span.p1) and polygon.bbox().contains(span.p2)]
+    if not candidates:
+        raise CheckError(f"no {kind} polygon spans {group}")
+    if len(candidates) > 1:
+        raise CheckError(f"{len(candidates)} {kind} polygons span {group}, expected one")
+    polygon = candidates[0]
+    if polygon.holes() == 0:
+        raise CheckError(f"open, the {kind} polygon around {group} has no hole")
+    if polygon.holes() > 1:
+        raise CheckError(f"{polygon.holes()} holes in the {kind} polygon around {group}, expected one")
+
+    # find the group outside the hole
+    hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    outside = inside - hole
+    if not outside.is_empty():
+        box = outside.bbox().to_dtype(layout.dbu)
+        raise CheckError(f"{group} reaches outside the hole, at {box} um")
+    return f"{name} closed around {group}"
+
+
+def moments(points):
+    """Signed area and first moments of one contour (shoelace)."""
+    area = moment_x = moment_y = 0
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = x0 * y1 - x1 * y0
+        area += cross
+        moment_x += (x0 + x1) * cross
+        moment_y += (y0 + y1) * cross
+    return area, moment_x, moment_y
+
+
+def centroid(gates, dbu):
+    """Area-weighted centroid of a region in um."""
+    area = moment_x = moment_y = 0
+    for polygon in gates.merged().each():
+        hull = [(point.x, point.y) for point in polygon.each_point_hull()]
+        contours = [hull] + [[(point.x, point.y) for point in polygon.each_point_hole(index)]
+                             for index in range(polygon.holes())]
+        sign = 1 if moments(hull)[0] > 0 else -1
+        for contour in contours:
+            a, mx, my = moments(contour)
+            area += sign * a
+            moment_x += sign * mx
+            moment_y += sign * my
+    if area == 0:
+        raise CheckError("centroid of an empty region")
+    return (moment_x / (3 * area) * dbu, moment_y / (3 * area) * dbu)
+
+
+def coincide(a, b, limit=tech.GRID):
+    """Whether two centroids lie less than one grid step apart in x and in y."""
+    return [abs(a[axis] - b[axis]) < limit - 1e-9 for axis in (0, 1)]
+
+
+def gate_sets(layout, top, pair):
+    """Gate regions reached from the labels gate_a and gate_b."""
+    device = pair.get("device")
+    if device not in tech.MOSFETS:
+        raise CheckError(f"unknown device {device!r}, expected one of {', '.join(tech.MOSFETS)}")
+    layers(layout, top, ["poly", "diff"] + (["nwell"] if tech.MOSFETS[device]["well"] == "nwell" else []))
+
+    # extract nets from poly up to met4
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    shapes = {}
+    for name in ["diff", "nwell"] + [layer for pairing in STACK for layer in pairing if layer]:
+        shapes[name] = l2n.make_layer(layout.layer(*tech.GDS[name]), name)
+    gates = shapes["poly"] & shapes["diff"]
+    gates = gates & shapes["nwell"] if tech.MOSFETS[device]["well"] == "nwell" else gates - shapes["nwell"]
+    l2n.register(gates, "gates")
+
+    # Leave poly and diff apart since they overlap at every gate. Source and
+    # drain diffusion reaches li through licon off the poly only.
+    source_drain = shapes["diff"] - shapes["poly"]
+    l2n.register(source_drain, "source_drain")
+    l2n.connect(gates)
+    l2n.connect(gates, shapes["poly"])
+    l2n.connect(source_drain)
+    l2n.connect(source_drain, shapes["licon"])
+    for (conductor, cut), (above, _) in zip(STACK, STACK[1:] + [(None, None)]):
+        l2n.connect(shapes[conductor])
+        if cut:
+            l2n.connect(shapes[cut])
+            l2n.connect(shapes[conductor], shapes[cut])
+            if above:
+                l2n.connect(shapes[cut], shapes[above])
+    l2n.extract_netlist()
+
+    found = []
+    for label in (pair.get("gate_a"), pair.get("gate_b")):
+        nets = {}
+        for label_layer, conductor in LABELS.items():
+            index = layout.find_layer(*tech.GDS[label_layer])
+            if index is None:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                if shape.text_string != label:
+                    continue
+                point = shape.text_pos
+                net = l2n.probe_net(shapes[conductor], point)
+                if net is None:
+                    raise CheckError(f"label {label} at {point.to_dtype(layout.dbu)} sits on no {conductor}")
+                nets[net.cluster_id] = net
+        if not nets:
+            raise CheckError(f"no label {label}")
+        reached = db.Region()
+        for net in nets.values():
+            reached += l2n.shapes_of_net(net, gates, True)
+        if reached.is_empty():
+            raise CheckError(f"label {label} reaches no {device} gate")
+        found.append((set(nets), reached.merged()))
+
+    (nets_a, gates_a), (nets_b, gates_b) = found
+    if nets_a & nets_b:
+        raise CheckError(f"labels {pair.get('gate_a')} and {pair.get('gate_b')} are on one net")
+    return gates_a, gates_b
+
+
+def check_pair(layout, top, pair):
+    gates_a, gates_b = gate_sets(layout, top, pair)
+    a = centroid(gates_a, layout.dbu)
+    b = centroid(gates_b, layout.dbu)
+    difference = (a[0] - b[0], a[1] - b[1])
+    text = (f"A {gates_a.count()} gates ({a[0]:.4f}, {a[1]:.4f}) um, "
+            f"B {gates_b.count()} gates ({b[0]:.4f}, {b[1]:.4f}) um, "
+            f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um")
+    axes = [axis for axis, ok in zip("xy", coincide(a, b)) if not ok]
+    if axes:
+        raise CheckError(f"centroids differ in {' and '.join(axes)} by {tech.GRID} um or more, {text}")
+    return f"{pair.get('name')} centroids coincide, {text}"
+
+
+def results(decl):
+    """Yield (ok, message) for each declared property of one cell."""
+    cell = decl.get("cell", "?") if isinstance(decl, dict) else "?"
+    try:
+        if not isinstance(decl, dict):
+            raise CheckError("declaration is not a JSON object")
+        rings = decl.get("rings") or []
+        pairs = decl.get("pairs") or []
+        if not rings:
+            raise CheckError("no rings declared")
+        layout, top = load(decl)
+    except Exception as error:
+        yield False, f"{cell}: {error}"
+        return
+
+    checks = [(ring, check_ring) for ring in rings] + [(pair, check_pair) for pair in pairs]
+    for item, check in checks:
+        name = item.get("name", "?") if isinstance(item, dict) else "?"
+        try:
+            if not isinstance(item, dict):
+                raise CheckError(f"declared entry {item!r} is not a JSON object")
+            yield True, f"{cell}: {check(layout, top, item)}"
+        except CheckError as error:
+            yield False, f"{cell}: {name}: {error}"
+        except Exception as error:
+            yield False, f"{cell}: {name}: check crashed, {type(error).__name__}: {error}"
+
+
+def check_declaration(decl):
+    return list(results(decl))
+
+
+def read_declaration(path):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CheckError(f"declaration {path} is unreadable ({error})") from None
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: python -m inclay.checks.geometry DECL.json [DECL.json ...]", file=sys.stderr)
+        return 2
+    passed = failed = 0
+    for path in argv:
+        try:
+            lines = results(read_declaration(path))
+        except CheckError as error:
+            lines = [(False, f"{pathlib.Path(path).stem}: {error}")]
+        for ok, message in lines:
+            print(f"{'pass' if ok else 'FAIL'} {message}", flush=True)
+            passed += ok
+            failed += not ok
+
+    print(f"geometry: {passed} passed, {failed} failed")
+    return 0 if failed == 0 and passed > 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+# Inclay
+
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction, starting with the CTIA amplifier's input pair.
+
+On a fresh machine, two commands do all the set-up:
+
+```
+make        # builds every layout and netlist from source (creates .venv and installs the Python packages on first use)
+make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
+```
+
+The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
+
+## Tools
+
+These versions are the ones on the build machine.
+
+| Tool or package | Version | Used for |
+| --- | --- | --- |
+| SKY130 PDK (sky130A, open_pdks) | 1.0.493 | models, Magic technology, xschem symbols, DRC decks |
+| Magic | 8.3.629 | device generators, layout, GDS |
+| netgen | 1.5.321 | LVS, through `signoff` |
+| ngspice | 45 | benches |
+| xschem | 3.4.7 (the nearest served to 3.4) | bench schematics and netlists |
+| KLayout | 0.30.8 (application), 0.30.14 (Python module) | DRC through `signoff`, the geometry check |
+| OpenVAF | OpenVAF-reloaded | Verilog-A models (not used yet) |
+| signoff | 1.6c | DRC, LVS, extraction, benches at every corner, faults |
+| Python | 3.11.7 | the library |
+| numpy, scipy, pytest, klayout | 2.4.6, 1.17.1, 9.2.0, 0.30.14 | installed into `.venv` by `make` |
+
+xschem needs `$HOME/.xschem` to exist, and `make netlists` creates it.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| `inclay/` | technology values, the Magic Tcl writer, the netlist writer and the build |
+| `inclay/primitives/` | one file per primitive cell |
+| `inclay/checks/` | the geometry check (ring closure and common centroid) |
+| `benches/`, `xschem/` | bench schematics and cell symbols |
+| `signoff/` | one configuration per design, the locked specification and the open list `signoff/pending` |
+| `tests/` | pytest, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the user guide |
+
+`make` writes everything under `build/`: Magic scripts in `build/tcl`, layouts in `build/mag` and `build/gds`, LVS netlists in `build/netlist`, the geometry declarations in `build/geometry`, and bench decks in `build/benches`.
+
+## Releases
+
+A release is cut only when `signoff run --release` passes on every configuration and `signoff/pending` is empty. A row that analysis and three recorded attempts show out of reach stays in `signoff/pending` with its best figure, and it blocks the release like any other row.
