@@ -67,6 +67,7 @@ RULES = {
     "difftap.9": 0.34,    # n+ diffusion to nwell spacing
     "difftap.10": 0.18,   # nwell enclosure of n+ tap
     "difftap.11": 0.13,   # p+ tap to nwell spacing
+    "psd.5b": 0.125,      # implant enclosure of tap, which Magic adds to every tap
     "nwell.1": 0.84,      # nwell width
     "nwell.2a": 1.27,     # nwell spacing
     "licon.1": 0.17,      # licon size
@@ -108,7 +109,6 @@ GEN_CONTACT = 0.17
 GEN_POLY_SURROUND = 0.08
 GEN_GATE_EXTENSION = 0.13
 GEN_GATE_TO_DIFFCONT = 0.145
-GEN_METAL_SURROUND = 0.06     # met1 beyond the mcon strip (mcon_draw)
 
 
 def snap(value):

@@ -1,6 +1,7 @@
 # Primitive parameters and netlists
 import pathlib
 
+import klayout.db as db
 import pytest
 
 from inclay import library
@@ -46,10 +47,11 @@ def test_ring_limits(ring):
     hole = (0.0, 0.0, 5.0, 5.0)
     with pytest.raises(ValueError, match="width"):
         ring("test_ring", hole, width=0.325)
-    assert ring("test_ring", hole, width=0.33).width == pytest.approx(5.66)
+    # hole, two ring widths and the implant that Magic adds around the tap
+    assert ring("test_ring", hole, width=0.33).width == pytest.approx(5.0 + 2 * 0.33 + 2 * 0.125)
     with pytest.raises(ValueError, match="hole"):
         ring("test_ring", (0.0, 0.0, 0.565, 5.0))
-    assert ring("test_ring", (0.0, 0.0, 0.57, 5.0)).height == pytest.approx(5.66)
+    assert ring("test_ring", (0.0, 0.0, 0.57, 5.0)).height == pytest.approx(5.91)
     with pytest.raises(ValueError, match="grid"):
         ring("test_ring", (0.0, 0.0, 5.0, 5.002))
 
@@ -82,3 +84,15 @@ def test_signed_off_pair_fits_the_strip():
     widths = [float(line.split("w=")[1].split()[0]) for line in cell.netlist.splitlines()
               if line.startswith("Xa_")]
     assert sum(widths) == pytest.approx(500.0)
+
+
+def test_built_pair_extent_matches_the_library():
+    print("ota_input_pair: GDS extent against the library's bounding box")
+    gds = pathlib.Path(__file__).parents[1] / "build/gds/ota_input_pair.gds"
+    assert gds.is_file(), f"{gds} is missing; run make layout"
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.cell("ota_input_pair").dbbox()
+    cell = library.ota_input_pair()
+    print(f"ota_input_pair: GDS {box.width():.3f} x {box.height():.3f} um, library {cell.width:.3f} x {cell.height:.3f} um")
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx(cell.bbox, abs=0.001)

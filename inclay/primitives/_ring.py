@@ -70,4 +70,6 @@ def draw(name, hole, width, tap, contact, well=None):
     top = bands(hole, width)[0]
     ports = [Port("ring", "met1", top)]
     text = netlist.subckt(name, ["ring"], [])
-    return Cell(name=name, tcl=script, netlist=text, ports=ports, bbox=outer)
+    implant = tech.RULES["psd.5b"]
+    bbox = (outer[0] - implant, outer[1] - implant, outer[2] + implant, outer[3] + implant)
+    return Cell(name=name, tcl=script, netlist=text, ports=ports, bbox=bbox)

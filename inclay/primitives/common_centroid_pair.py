@@ -202,7 +202,8 @@ def common_centroid_pair(name, w, l, rows, units, device="sky130_fd_pr__pfet_01v
     script.comment("rings")
     script.place_cell(nring.name, "nwell_ring")
     script.place_cell(pring.name, "ptap_ring")
-    vss_pin = (pring.bbox[0], pring.bbox[3] - ring_width, pring.bbox[0] + 1.0, pring.bbox[3])
+    left, top_edge = phole[0] - ring_width, phole[3] + ring_width
+    vss_pin = (left, top_edge - ring_width, left + 1.0, top_edge)
     script.paint("met1", vss_pin)
     ports.append(Port("vss", "met1", vss_pin))
 
