@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, against its own budgets and the specification, with hand calculations and short schematic-level ngspice decks (ideal Cc, Rz and CL, no extraction). A second review later read the plan and the specification without simulating. This page keeps every finding that held, the change it caused, and the test or run that covers it. A covering test is marked *built* only where it exists in this repository and runs in ``make test``, and *not yet built* where it waits for a part that has not been drawn.
+According to *Design review of the plan*, the plan was reviewed once before any design work, against its own budgets and the specification, with hand calculations and short schematic-level ngspice decks (ideal Cc, Rz and CL, no extraction). A second review, filed later as an issue, read the plan and the specification without simulating. This page keeps every finding that held, the change it caused, and the test or run that covers it. A covering test is marked *built* only where it exists in this repository and runs in ``make test``, and *not yet built* where it waits for a part that has not been drawn.
 
 Findings of the first review
 ----------------------------
@@ -59,7 +59,7 @@ Findings of the first review
      - ngspice does not apply res_xhigh_po's temperature coefficient (tc1 = -2.47e-3/K on the card), because the model writes the body as an expression, so the simulated Iref spread (0.65 to 1.45 of tt) is narrower than the card's (0.58 to 1.66).
      - medium
      - Supply current and the unity-gain frequency are budgeted with the card's coefficient and a margin, and datasheet figures at temperature are stated as the kit's model simulates them.
-     - ``tests/test_resistor_tempco.py`` simulates one 0.69 x 82.8 um unit at -40, 27 and 85 C and prints it beside the card's coefficient. Built.
+     - ``tests/test_resistor_tempco.py`` simulates one 0.69 x 82.8 um unit at -40, 27 and 85 C and prints it beside the card's coefficients. Built. In the ``make test`` run of 2026-12-25 it read 261.191, 261.196 and 261.182 kOhm, where the card's tc1 and tc2 (about 25 C) give 306.1, 259.9 and 225.0 kOhm. ngspice writes the body as a behavioural source, so only the two end resistors follow their coefficients.
 
 Cases of the second review
 --------------------------
