@@ -8,7 +8,7 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.14
 # patched copy of the project builds its own sources.
 export PYTHONPATH := $(CURDIR)
 BUILD := build
-CELLS := ota_input_pair
+CELLS := ota_input_pair ota_input_pair_short
 BENCHES := pair
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := signoff/primitives.toml

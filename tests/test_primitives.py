@@ -86,13 +86,14 @@ def test_signed_off_pair_fits_the_strip():
     assert sum(widths) == pytest.approx(500.0)
 
 
-def test_built_pair_extent_matches_the_library():
-    print("ota_input_pair: GDS extent against the library's bounding box")
-    gds = pathlib.Path(__file__).parents[1] / "build/gds/ota_input_pair.gds"
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_built_extent_matches_the_library(name):
+    print(f"{name}: GDS extent against the library's bounding box")
+    gds = pathlib.Path(__file__).parents[1] / f"build/gds/{name}.gds"
     assert gds.is_file(), f"{gds} is missing; run make layout"
     layout = db.Layout()
     layout.read(str(gds))
-    box = layout.cell("ota_input_pair").dbbox()
-    cell = library.ota_input_pair()
-    print(f"ota_input_pair: GDS {box.width():.3f} x {box.height():.3f} um, library {cell.width:.3f} x {cell.height:.3f} um")
+    box = layout.cell(name).dbbox()
+    cell = library.CELLS[name]()
+    print(f"{name}: GDS {box.width():.3f} x {box.height():.3f} um, library {cell.width:.3f} x {cell.height:.3f} um")
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx(cell.bbox, abs=0.001)

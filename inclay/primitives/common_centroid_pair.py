@@ -138,17 +138,23 @@ def common_centroid_pair(name, w, l, rows, units, device="sky130_fd_pr__pfet_01v
             script.place_device("unit", instance, x, y + offset)
             drain_x, source_x = x - sd, x + sd
 
-            # source and drain stubs down to the tracks
+            # Run the source and drain stubs down to the tracks at the strips'
+            # own width, so that at the least L a via pad on one strip still
+            # clears the other strip by m1.2.
             drain_end = (source_track if dummy else drain_far) - stub_end
-            script.paint("met1", (drain_x - STUB / 2, y + drain_end, drain_x + STUB / 2, y - half_w + 0.1))
-            script.paint("met1", (source_x - STUB / 2, y + source_track - stub_end, source_x + STUB / 2, y - half_w + 0.1))
+            script.paint("met1", (drain_x - STRIP_HALF, y + drain_end, drain_x + STRIP_HALF, y - half_w + 0.1))
+            script.paint("met1", (source_x - STRIP_HALF, y + source_track - stub_end,
+                                  source_x + STRIP_HALF, y - half_w + 0.1))
             script.via1(source_x, y + source_track)
             if dummy:
+                # join both strips on the source track, leaving no narrow m1 gap
                 script.via1(drain_x, y + source_track)
-                # gate pad tied to the outer strip
+                script.paint("met1", (drain_x, y + source_track - stub_end, source_x, y + source_track + stub_end))
+
+                # tie the gate pad to the outer strip above the inner one
                 outer = drain_x if column == 0 else source_x
-                script.paint("met1", (min(outer - STRIP_HALF, x), y + half_w - 0.1,
-                                      max(outer + STRIP_HALF, x), y + half_w + PAD_HIGH))
+                script.paint("met1", (outer - STRIP_HALF, y + half_w - 0.1, outer + STRIP_HALF, y + half_w + PAD_HIGH))
+                script.paint("met1", (min(outer, x), y + half_w + PAD_LOW, max(outer, x), y + half_w + PAD_HIGH))
                 devices.append(netlist.Device(instance, device, "tail", "tail", "tail", "tail", w_unit, l))
                 continue
 
