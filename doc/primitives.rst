@@ -49,7 +49,7 @@ The array sits in its own n-well inside an n-well tap ring tied to ``tail`` by e
    * - ``kit``
      - ``sky130A``
 
-The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at the first cut of 500/1 per side, drawn as 4 rows of 8 units of 31.25/1 with 8 dummies. It measures 23.54 x 145.25 um with both rings and their implant, which fits the amplifier's 34 um strip.
+The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at the first cut of 500/1 per side, drawn as 4 rows of 8 units of 31.25/1 with 8 dummies. It measures 23.54 x 145.25 um with both rings and their implant, which fits the amplifier's 34 um strip. A second instance, ``ota_input_pair_short``, draws the same W/L at the least channel length (75/0.15 per side, 6 rows of 4 units of 6.25/0.15) and passes DRC, LVS and extraction in the same run, so the generator is held at both ends of its length range. It is the size that the amplifier's shortened-pair fault will use.
 
 .. list-table:: ota_input_pair on its extracted netlist, from ``signoff run signoff/primitives.toml`` on 2026-12-25 (verdict SIGNOFF OPEN, with the layout committed beside this page)
    :header-rows: 1
