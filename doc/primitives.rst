@@ -49,7 +49,7 @@ The array sits in its own n-well inside an n-well tap ring tied to ``tail`` by e
    * - ``kit``
      - ``sky130A``
 
-The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at the first cut of 500/1 per side, drawn as 4 rows of 8 units of 31.25/1 with 8 dummies. It measures 23.54 x 145.25 um with both rings and their implant, which fits the amplifier's 34 um strip. A second instance, ``ota_input_pair_short``, draws the same W/L at the least channel length (75/0.15 per side, 6 rows of 4 units of 6.25/0.15) and passes DRC, LVS and extraction in the same run, so the generator is held at both ends of its length range. It is the size that the amplifier's shortened-pair fault will use.
+The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at the first cut of 500/1 per side, drawn as 4 rows of 8 units of 31.25/1 with 8 dummies. It measures 23.54 x 145.25 um with both rings and their implant, which fits the amplifier's 34 um strip. A second instance, ``ota_input_pair_short``, draws the same W/L at the least channel length (75/0.15 per side, 6 rows of 4 units of 6.25/0.15) and passes DRC, LVS and extraction in the same run (971.7 um2, 236.2 fF of wiring), so the generator is held at both ends of its length range. It is the size that the amplifier's shortened-pair fault will use.
 
 .. list-table:: ota_input_pair on its extracted netlist, from ``signoff run signoff/primitives.toml`` on 2026-12-25 (verdict SIGNOFF OPEN, with the layout committed beside this page)
    :header-rows: 1
@@ -61,13 +61,13 @@ The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at
      - 0.369 mV
      - 0.5 mV
    * - drain-current imbalance, worst of eight corners (``pair_balance``)
-     - 2.0e-7 % (ff_cold)
+     - 1.4e-7 % (ff_cold)
      - 0.5 %
    * - area
      - 3419.2 um2
      -
    * - wiring capacitance
-     - 775.6 fF
+     - 774.4 fF
      -
 
 The pair bench (``benches/pair.sch``) biases the tail with 1 uA, holds both drains at 0.5 V and the gates at a common mode of 0.3 V. A servo source drives V(ga) - V(gb) until the drain currents are equal, and ``vos_mv`` is that difference, positive when ga must sit above gb. ``imbalance_pct`` is the drain-current difference over the mean at equal gate voltages.
