@@ -30,10 +30,6 @@ class Script:
         self.box(rect)
         self.lines.append(f"paint {tech.MAGIC[layer]}")
 
-    def erase(self, layer, rect):
-        self.box(rect)
-        self.lines.append(f"erase {tech.MAGIC[layer]}")
-
     def via1(self, x, y):
         """Draw one via1 cut centred at (x, y) with its met1 and met2 landing."""
         half = tech.VIA1_DRAWN / 2
