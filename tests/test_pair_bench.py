@@ -1,12 +1,12 @@
 # Pair bench cross-checks
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "pair.spice"
@@ -27,28 +27,18 @@ def run_bench(deck, folder, cell=CELL):
     lines = deck.read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
-    pdk = os.environ.get("PDK_ROOT", "")
-    library = Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not pdk or not library.is_file():
-        raise BenchError(f"no sky130 model library under PDK_ROOT '{pdk}'")
 
     # Add models, cell and supply after the title
-    header = [f".lib {library} tt", f".include {cell}", ".param vdd=1.8"]
-    run_deck = folder / "run.spice"
-    run_deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    try:
+        header = [f".lib {ngspice.kit_library()} tt", f".include {cell}", ".param vdd=1.8"]
+        run_deck = folder / "run.spice"
+        run_deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+        output = ngspice.run(run_deck, folder)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
-    # Run ngspice on one thread in the folder
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-
-    # Refuse any error, then read the figures
-    errors = [line for line in log.splitlines() if re.search(r"(?i)\berror\b", line)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice exit {done.returncode}: {errors[:3]}")
-    values = {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", done.stdout)}
+    # Read the figures
+    values = {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", output)}
     missing = [name for name in FIGURES if not math.isfinite(values.get(name, math.nan))]
     if missing:
         raise BenchError(f"no finite value printed for {', '.join(missing)}")

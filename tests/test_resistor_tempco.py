@@ -1,9 +1,8 @@
 # res_xhigh_po temperature coefficient
 
-import os
 import re
-import shutil
-import subprocess
+
+import ngspice
 
 TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
 DRIVE_CURRENT = 1e-6
@@ -67,28 +66,15 @@ def write_deck(path, library, temperature):
 def simulate(folder, library, temperature):
     deck = folder / "unit.spice"
     write_deck(deck, library, temperature)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=folder,
-        capture_output=True,
-        text=True,
-    )
-    (folder / "unit.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} at {temperature:g} C, see {folder}")
-
-    match = RESULT_LINE.search(result.stdout)
+    output = ngspice.run(deck, folder)
+    match = RESULT_LINE.search(output)
     if match is None:
         raise RuntimeError(f"no unit_resistance line at {temperature:g} C, see {folder}")
     return float(match.group(1))
 
 
 def test_res_xhigh_po_body_ignores_tc1(tmp_path):
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    library = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    assert os.path.isfile(library), f"missing {library}"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    library = ngspice.kit_library()
 
     # Simulate one unit per temperature
     simulated = {}

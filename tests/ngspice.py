@@ -1,0 +1,37 @@
+# ngspice runner for tests
+import os
+import pathlib
+import re
+import subprocess
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_library():
+    """The kit's combined model library, which loads faster than libs.tech/ngspice."""
+    root = os.environ.get("PDK_ROOT", "")
+    library = pathlib.Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not root or not library.is_file():
+        raise SimulationError(f"no sky130 model library under PDK_ROOT '{root}'")
+    return library
+
+
+def run(deck, folder):
+    """Run a deck in batch in folder and return its output, refusing any failed run."""
+    if not deck.is_file():
+        raise SimulationError(f"no deck at {deck}")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / f"{deck.stem}.log").write_text(log)
+
+    # refuse an exit code or any error line
+    errors = [line for line in log.splitlines() if re.search(r"(?i)\berror\b", line)]
+    if done.returncode or errors:
+        raise SimulationError(f"ngspice exit {done.returncode} on {deck.name}: {errors[:3]}")
+    return done.stdout
