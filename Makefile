@@ -9,12 +9,15 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.14
 export PYTHONPATH := $(CURDIR)
 BUILD := build
 CELLS := ota_input_pair ota_input_pair_short
-BENCHES := pair
+BENCHES := pair op loop noise
+SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS := signoff/primitives.toml
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+CONFIGS := signoff/primitives.toml signoff/ota.toml
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
+CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all layout netlists venv check-geometry test signoff clean
 
@@ -32,13 +35,18 @@ layout: $(GDS)
 $(BUILD)/gds/%.gds: $(VENV)/.installed $(wildcard inclay/*.py inclay/primitives/*.py)
 	$(PY) -m inclay.build $* --out $(BUILD)
 
-netlists: $(DECKS)
+netlists: $(DECKS) $(CELL_NETLISTS)
 
-$(BUILD)/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym)
+$(BUILD)/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p $(BUILD)/benches $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-		-o $(abspath $(BUILD)/benches) -N $*.spice $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(abspath $(BUILD)/benches) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# A block's schematic is netlisted as a subcircuit, its ports in its symbol's order
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/xschem) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)

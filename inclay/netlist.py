@@ -3,6 +3,9 @@ from dataclasses import dataclass
 
 from . import tech
 
+# Source and drain length of a unit (um), as in the kit's schematic symbols
+DIFFUSION = 0.29
+
 
 @dataclass
 class Device:
@@ -16,8 +19,12 @@ class Device:
     l: float
 
     def line(self):
+        # Give each unit the drain and source of a single-finger device, so that the schematic
+        # carries junctions as the layout does
+        area = f"{self.w * DIFFUSION:.6g}"
+        perimeter = f"{2 * (self.w + DIFFUSION):.6g}"
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"w={fmt(self.w)} l={fmt(self.l)}")
+                f"w={fmt(self.w)} l={fmt(self.l)} ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
 def fmt(value):

@@ -5,6 +5,10 @@ import re
 import subprocess
 
 
+# The kit's models are read in ngspice's HSPICE compatibility mode, as signoff reads them
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -22,6 +26,7 @@ def run(deck, folder):
     """Run a deck in batch in folder and return its output, refusing any failed run."""
     if not deck.is_file():
         raise SimulationError(f"no deck at {deck}")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
                               env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)

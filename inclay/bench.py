@@ -1,0 +1,209 @@
+# Amplifier bench runner
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+from . import card, spice
+from .checks import operating_point
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ("sim", "card")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$", re.M)
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"could not find a valid modelname|unable to open|undefined parameter|failed!?\s*$")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(f"bench: {text}", file=sys.stderr, flush=True)
+
+
+def deck_body(path):
+    """The bench deck less its title, its .end and the subcircuits that xschem copied in.
+
+    The cells come from signoff's netlist, so a bench never simulates its own copy of them.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no bench deck at {path}; run 'make netlists'")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no circuit")
+    kept, depth = [], 0
+    for line in lines[1:]:
+        first = line.split()[0].lower() if line.split() else ""
+        if first == ".subckt":
+            depth += 1
+        elif first == ".ends":
+            if not depth:
+                raise BenchError(f"{path}: .ends with no .subckt")
+            depth -= 1
+        elif not depth and first != ".end":
+            kept.append(line)
+    if depth:
+        raise BenchError(f"{path}: a .subckt has no .ends")
+    return "\n".join(kept)
+
+
+def limits(path):
+    """For each figure of the specification, the bounds of its rows."""
+    try:
+        spec = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"can't read the specification {path}: {error}") from None
+    bounds = {}
+    for row in spec.get("spec", []):
+        figure, low_bound, high_bound = row.get("figure"), row.get("min", -math.inf), row.get("max", math.inf)
+        if not isinstance(figure, str) or not all(isinstance(value, (int, float)) for value in (low_bound, high_bound)):
+            raise BenchError(f"{path}: the row {row.get('name', '?')} needs a figure and numeric bounds")
+        name = figure.split(".", 1)[-1]
+        low, high = bounds.get(name, (-math.inf, math.inf))
+        bounds[name] = (max(low, low_bound), min(high, high_bound))
+    return bounds
+
+
+def margin(value, bounds):
+    """Distance to the nearer bound, in units of that bound, so that the worse case has the smaller margin."""
+    low, high = bounds
+    margins = [(value - low) / abs(low or 1) if math.isfinite(low) else math.inf,
+               (high - value) / abs(high or 1) if math.isfinite(high) else math.inf]
+    return min(margins)
+
+
+def worse(name, values, bounds):
+    """The case whose figure lies nearer its bound; a figure with no row keeps its value as simulated."""
+    if name not in bounds:
+        return values["sim"]
+    return min(values.values(), key=lambda value: margin(value, bounds[name]))
+
+
+def run_ngspice(deck, folder):
+    """Run one deck in batch in its own folder and return its output, refusing any failed run."""
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice exit {done.returncode} in {folder}: {'; '.join(errors[:3])}")
+    return done.stdout
+
+
+def device_block(devices):
+    """A control block that prints the operating point of every MOSFET."""
+    lines = [".control"]
+    for device in devices:
+        lines.append("print " + " ".join(device.vector(quantity) for quantity in ("id", "gm", "vds", "vgs")))
+    return "\n".join([*lines, ".endc"])
+
+
+def device_table(output, devices):
+    rows = []
+    for device in devices:
+        values = {}
+        for quantity in ("id", "gm", "vds", "vgs"):
+            pattern = re.escape(device.vector(quantity)) + rf"\s*=\s*({NUMBER})"
+            match = re.search(pattern, output, re.I)
+            if not match:
+                raise BenchError(f"ngspice printed no {quantity} for {device.name}")
+            values[quantity] = float(match.group(1))
+        rows.append(operating_point.Row(device.name, device.model, device.drain, device.gate, device.source,
+                                        device.body, **values))
+    return rows
+
+
+def run_case(name, case, netlist, header, body, folder, options):
+    """One run of the bench on the netlist as it is or at the card's coefficient."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist)
+    parts = [f"* {name} bench, R1 {'at the card coefficient' if case == 'card' else 'as simulated'}",
+             f'.include "{header}"', '.include "cells.spice"', body]
+    devices = []
+    if name == "op":
+        devices = spice.devices(netlist + "\n" + body)
+        parts.append(device_block(devices))
+    deck = folder / f"{name}.spice"
+    deck.write_text("\n".join(parts) + "\n.end\n")
+    output = run_ngspice(deck, folder)
+    figures = {key: float(value) for key, value in FIGURE.findall(output)}
+    if name == "op":
+        rows = device_table(output, devices)
+        operating_point.write_table(folder / "devices.tsv", rows)
+        result = operating_point.judge(rows, options.temp, operating_point.reference_current(rows, options.reference))
+        operating_point.hold_counts(result, options.dummies, options.idle)
+        figures["iref_na"] = result.iref * 1e9
+        figures["gmid_min"] = result.gmid_min
+        figures["vds_ut_min"] = result.vds_ut_min
+        progress(f"{case}: least gm/ID {result.gmid_min:.2f} S/A ({result.gmid_device}), "
+                 f"least |VDS|/UT {result.vds_ut_min:.2f} ({result.vds_device}), "
+                 f"{len(result.biased)} biased, {len(result.idle)} idle, {len(result.dummies)} dummies")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run an amplifier bench on the netlist as it is and with R1 at the card's coefficient")
+    parser.add_argument("bench")
+    parser.add_argument("--deck", help="bench deck (default build/benches/BENCH.spice)")
+    parser.add_argument("--spec", default=str(ROOT / "signoff" / "ota.limits.toml"))
+    parser.add_argument("--figures", required=True, help="figures the bench must print, comma-separated")
+    parser.add_argument("--reference", help="op: the net of the reference's diode-connected pfet")
+    parser.add_argument("--dummies", type=int, help="op: dummy devices in the design")
+    parser.add_argument("--idle", type=int, help="op: idle devices in the design")
+    options = parser.parse_args(argv)
+
+    try:
+        environment = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("netlist", "header", "dir", "temp", "res")}
+    except KeyError as missing:
+        print(f"bench: {missing.args[0]} is not set; signoff sets it for a command bench", file=sys.stderr)
+        return 2
+    if options.bench == "op" and None in (options.reference, options.dummies, options.idle):
+        print("bench: op needs --reference, --dummies and --idle", file=sys.stderr)
+        return 2
+    wanted = [name for name in options.figures.split(",") if name]
+
+    try:
+        options.temp = float(environment["temp"])
+        bounds = limits(options.spec)
+        body = deck_body(options.deck or ROOT / "build" / "benches" / f"{options.bench}.spice")
+        netlist = pathlib.Path(environment["netlist"]).read_text()
+        scaled, changed = card.scale(netlist, options.temp, environment["res"])
+        if not changed:
+            raise BenchError("the netlist holds no res_xhigh_po or res_generic_nd to scale")
+        progress(f"{options.bench} at {options.temp:g} C, {changed} resistors scaled for the card case")
+        results = {}
+        for case, text in zip(CASES, (netlist, scaled)):
+            folder = pathlib.Path(environment["dir"]) / case
+            results[case] = run_case(options.bench, case, text, environment["header"], body, folder, options)
+    except (BenchError, card.CardError, spice.NetlistError, operating_point.OperatingPointError, OSError) as error:
+        print(f"bench: {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    # Report the worse case under each figure's name and both under their own
+    for name in wanted:
+        values = {case: results[case].get(name, math.nan) for case in CASES}
+        if not all(math.isfinite(value) for value in values.values()):
+            print(f"bench: {options.bench} printed no finite {name} in both cases: {values}", file=sys.stderr)
+            return 1
+        print(f"{name} = {worse(name, values, bounds):.6g}")
+        for case in CASES:
+            print(f"{name}_{case} = {values[case]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

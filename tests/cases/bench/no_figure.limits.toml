@@ -1,0 +1,4 @@
+[[spec]]
+name = "supply_current"
+max = 6
+unit = "uA"

@@ -1,0 +1,5 @@
+[[spec]]
+name = "ugf"
+figure = "loop.ugf_khz"
+min = "500"
+unit = "kHz"

@@ -1,0 +1,4 @@
+* indented resistor
+.subckt load a b vss
+  XR1 a b vss sky130_fd_pr__res_xhigh_po_0p69 L=30 mult=1 m=1
+.ends load
