@@ -19,7 +19,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists venv check-geometry test signoff clean
+.PHONY: all layout netlists venv check-geometry test signoff sizing study clean
 
 all: layout netlists
 
@@ -48,6 +48,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
+# The amplifier with the input pair's extracted netlist in place of its schematic
+PAIR_RUN := signoff run signoff/ota.toml -D pair_layout=$(BUILD)/gds/ota_input_pair.gds --out $(BUILD)/signoff/ota_pair
+
+sizing: all
+	$(PY) -m inclay.sizing.ota
+
+# Design attempts and corner tables for the amplifier's design page
+study: all
+	$(PY) -m inclay.sizing.ota > doc/ota_sizing.txt
+	$(PY) -m study.attempts > doc/ota_attempts.rst
+	$(PY) -m study.attempts --schematic-pair chosen > /dev/null
+	$(PY) -m study.corners $(BUILD)/study/chosen > doc/ota_corners_pair.rst
+	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > doc/ota_corners_schematic.rst
+
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
 
@@ -60,10 +74,13 @@ test: all
 		echo "test: signoff run $$config at $$(date +%T)"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "test: $(PAIR_RUN) at $$(date +%T)"
+	$(PAIR_RUN)
 	@echo "test: done at $$(date +%T)"
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(PAIR_RUN)
 
 clean:
 	rm -rf $(BUILD)

@@ -19,32 +19,32 @@ Findings of the first review
      - The phase margin falls far below 55 degrees at tt. A 1000/2 pair with Cc of 1.7 pF and Rz = 1/gm6 gives 17 to 33 degrees, because in unity feedback the output also drives M1's gate (4.3 pF) and the pair loads the first-stage output, while gm6 = 2.2 gm1 CL/Cc counts only CL.
      - high
      - The pair is 500/1 (W/L 500, 22 S/A), Rz sits near 3/gm6 with M9's gate biased so that Rz tracks gm6, and the sizing code checks the output pole, the mirror pole and the pair's fT against the unity-gain frequency with operating-point capacitances.
-     - ``loop`` bench at all eight corners on the schematic before layout, then extracted, and a sizing test that holds the predicted phase margin to the bench within 5 degrees at tt. Not yet built. The pair cell that the fix asks for (500/1 per side) is built and signed off in ``signoff/primitives.toml``.
+     - Built: the ``loop`` bench at all eight corners in both R1 cases, on the schematic (``phase_margin/schematic`` of ``signoff run signoff/ota.toml``) and with the pair's extracted netlist (the second run of ``make test``), and ``tests/test_sizing.py``, which holds the sizing code's predicted phase margin to the bench within 5 degrees at tt. The amplifier's own extraction is not yet built. The chosen design meets none of the three 2.5 times screens that the fix asks the sizing code for, and still holds 72.2 degrees with the extracted pair; the sizing code prints the screens and predicts the margin from a nodal model instead (see *CTIA amplifier*).
    * - 2
      - The unity-gain frequency misses 500 kHz at ss_cold. gm1 follows Iref (0.65 of tt) while Cc is 13 % high, and a 50/10 load gave 0.40 MHz.
      - high
      - The budget asks for about 800 kHz at tt. A 20/10 load gives 494 kHz at ss_cold, so the design must still find margin in Cc or current (240 nA of Iref gives 601 kHz).
-     - ``loop`` bench at ss_cold and ss_cold_lowrc on the schematic, and a sizing test of the mirror pole. Not yet built.
+     - Built: the ``loop`` bench at ss_cold and ss_cold_lowrc in both R1 cases, and ``tests/test_sizing.py``, which prints the mirror pole of the drawn and a 20/20 load. The least unity-gain frequency is 617 kHz at ss_cold with R1 at the card's coefficient and the extracted pair.
    * - 3
      - No load mirror between 10 and 20 um meets noise, weak inversion and its pole together (10/10 gives 168 nV/rtHz at ss_cold, 20/20 gives 19.9 S/A, 30/20 puts the pole at 0.29 MHz).
      - medium
      - The sizing code sizes M3 and M4 against all three and prints them, and source degeneration with res_xhigh_po is allowed.
-     - ``op`` bench (gmid_min) at tt, ``noise`` bench at ss_cold, and a sizing test that rejects a 20/20 load. Not yet built.
+     - Built: the ``op`` bench (``gmid_min``) at tt, the ``noise`` bench at every corner, and ``tests/test_sizing.py``, whose load check refuses a 20/20 load at 19.5 S/A. The mirror-pole screen alone cannot refuse it, because the drawn 37/16 load has a lower mirror pole than a 20/20 one.
    * - 4
      - The reference paper's start-up draws 545 nA of static current on the K = 4, 240 kOhm reference, and its devices fail the op rows.
      - high
      - The start-up's static current stays under 1 % of Iref, or every start-up device meets the op rows.
-     - ``op`` bench listing the start-up devices, the ``startup`` bench and the removed-start-up fault. Not yet built.
+     - Built: the ``op`` bench lists the three start-up transistors as idle (under 1 % of Iref) at every corner, and the op check holds the idle count to four (M9 and the start-up). The ``startup`` bench and the removed-start-up fault are not yet built.
    * - 5
      - The op check's idle count cannot match on extracted netlists, because extraction keeps the dummies that LVS drops.
      - medium
      - Dummies are counted apart and held to the count that the primitives report. Each primitive cell reports its dummy count (the input pair has 8).
-     - The op check on the schematic and on ``signoff extract`` output, with a case of one extra idle device. Not yet built.
+     - Built: ``inclay/checks/operating_point.py`` holds the counts on the schematic and with the pair's extracted netlist (8 dummies, 4 idle devices), and ``tests/test_operating_point.py`` refuses one extra idle device and one missing dummy. The amplifier's own extraction is not yet built.
    * - 6
      - An lvt current source fed from a regular-VT diode carries three orders of magnitude more current than drawn (2.5 mA for 200 nA).
      - medium
      - Every mirror is drawn within one device flavour.
-     - ``mirror`` bench with the drawn flavours, and the supply current at tt. Not yet built.
+     - The schematic draws every mirror in pfet_01v8 or nfet_01v8 only, and the ``op`` bench's supply current is built (3.43 uA at tt). The ``mirror`` bench is not yet built.
    * - 7
      - Cutting the input pair's L to 0.15 um at W = 1000 um keeps noise under 150 nV/rtHz at three corners, so the fault is caught only at ff_hot by accident.
      - medium
@@ -77,9 +77,49 @@ Cases of the second review
      - The cold rows pass in simulation but can miss on silicon. At -40 C R1 is about 1.165 times its simulated value, so Iref and gm1 are about 14 % lower than the benches show, which takes an amplifier tuned to 510 kHz at ss_cold down to about 440 kHz and pushes the cold noise towards its limit.
      - medium
      - Every amplifier bench also runs with R1 scaled by 1 + tc1 (T - 27 C), and the worse of the two figures is reported in each row. R1's resistor type and the bias currents are chosen from those results before layout.
-     - The amplifier benches with the scaled R1. Not yet built, and listed in ``signoff/pending`` as ``inclay:case:r1_tempco``. The resistor behaviour itself is covered by ``tests/test_resistor_tempco.py`` (built).
+     - Built: every amplifier bench runs on the netlist as it is and on a copy with each res_xhigh_po body at the card's coefficient (``inclay/card.py``, with tnom 25 C as the card states), and prints the worse figure under the row's name. ``tests/test_card.py`` compares the scaling of one unit at -40 C with a hand calculation and with ngspice. The resistor behaviour itself is covered by ``tests/test_resistor_tempco.py``.
    * - 11
      - The plan let a release go out with a binding row unmet when three recorded attempts showed it out of reach, which would release the amplifier below its 500 kHz row.
      - medium
      - The project's release rule has no such exception. A row shown out of reach stays in ``signoff/pending`` with its best figure, and it blocks the release.
      - The release rule in the README. Built.
+
+Cases of the review of the bias window
+--------------------------------------
+
+The third review read the revised bias section of the plan and reran the bias-window survey.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 12
+     - The phase margin is least at the fast, hot corners with low capacitance, not where the bandwidth is least. With a fixed 90 kOhm Rz it was 54.1 degrees at ff_hot_low, because Cc is 11 % low there and an Rz near 3/gm6 puts the zero too high.
+     - high
+     - Rz is held near 5/gm6 at every corner, and every design variant is run at all eight corners in both R1 cases.
+     - Built: the ``loop`` bench at all eight corners in both R1 cases. The least margin of the chosen design is at ff_hot_low (80.4 degrees on the schematic, 72.2 with the extracted pair).
+   * - 13
+     - A triode M9 with its gate on vdd follows mobility, threshold and supply, while gm6 follows Iref and so R1. Rz gm6 then spans 2.1 to 7.4 over the corners.
+     - high
+     - M9's gate is taken from M10 on M6R, a diode replica of M6 at M6's current density fed by one unit of M44, so that Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n.
+     - Built: M10 and M6R in ``xschem/ota.sch``, held by the ``op`` bench to the weak-inversion and saturation rows with every other biased device. The sizing code reads Rz gm6 = 7.1 at tt from M9's conductance.
+   * - 14
+     - The worse of two offsets is a magnitude, and the sigma of a magnitude reads 0.6 of the true sigma.
+     - medium
+     - The offset bench runs on the netlist as it is, at tt.
+     - Not yet built (the offset bench belongs to the next issue).
+   * - 15
+     - ngspice ignores the ``tref = 30`` of the res_generic_nd model and takes 27 C, so that section reads 0.43 % high.
+     - low
+     - The card copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C.
+     - Built: ``inclay/card.py`` and its hand calculation at -40 C in ``tests/test_card.py``.
+   * - 16
+     - The extracted 500/1 pair takes about 10 degrees of phase margin from the schematic point, 8 of them from its drain wiring to the tail track and well.
+     - high
+     - The amplifier is designed with the extracted pair in the loop.
+     - Built: ``make test`` runs the amplifier a second time with the pair's extracted netlist (``signoff run signoff/ota.toml -D pair_layout=build/gds/ota_input_pair.gds``), which meets the phase margin, unity-gain frequency and noise rows at every corner in both R1 cases. The amplifier's own extraction is not yet built.

@@ -3,6 +3,8 @@ Primitives
 
 A primitive is a Python function of its parameters that returns a cell: its name, the Magic Tcl that draws it, its SPICE netlist, its pins on metal and its bounding box. Magic's sky130 device generators draw every transistor, and the library paints the wiring, vias, taps and labels around them. ``make`` runs the Tcl in Magic and writes the cell's ``.mag`` files, its GDS, the netlist that LVS compares against, and a declaration of its guard rings and matched pairs for the geometry check.
 
+Each transistor line of a cell's netlist carries the drain and source area and perimeter of a single-finger device (0.29 um of diffusion on each side), so a schematic that uses the cell simulates with junctions like the layout's. LVS compares only W and L.
+
 Parameters that the kit cannot draw are refused with a ``ValueError`` that names the parameter and the limit, before any Tcl is written.
 
 Common-centroid pair

@@ -111,12 +111,15 @@ def operating_point(tmp_path_factory):
 
 
 def test_predicted_phase_margin_against_loop_bench(operating_point, tmp_path):
-    design = ota.model(operating_point, ota.miller_capacitance())
-    ugf, margin = design.crossover()
+    cc = ota.miller_capacitance()
+    design = ota.model(operating_point, cc)
+    estimate_ugf, estimate = design.crossover()
+    ugf, margin = ota.predict(operating_point, cc)
     figures = amplifier.run_bench("loop", tmp_path, ["gain_db", "ugf_khz", "pm_deg"])
-    print(f"sizing: predicted {margin:.1f} deg at {ugf / 1e3:.0f} kHz, loop bench {figures['pm_deg_sim']:.1f} deg "
-          f"at {figures['ugf_khz_sim']:.0f} kHz")
+    print(f"sizing: nodal model {margin:.1f} deg at {ugf / 1e3:.0f} kHz, pole-zero estimate {estimate:.1f} deg at "
+          f"{estimate_ugf / 1e3:.0f} kHz, loop bench {figures['pm_deg_sim']:.1f} deg at {figures['ugf_khz_sim']:.0f} kHz")
     assert margin == pytest.approx(figures["pm_deg_sim"], abs=5.0)
+    assert ugf == pytest.approx(figures["ugf_khz_sim"] * 1e3, rel=0.1)
     assert 20 * math.log10(design.gain) == pytest.approx(figures["gain_db_sim"], abs=1.0)
 
 

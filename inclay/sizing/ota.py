@@ -25,10 +25,18 @@ EPSILON_OX = 3.9 * 8.854e-12
 # Weak-inversion characteristic current, equation (5): I_D0 = mu Cox (W/L) VT^2 e^1.8
 EMPIRICAL = math.exp(1.8)
 
+# cap_mim_m3_1 at tt: sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (um)
+MIM_AREA = 2e-15
+MIM_GROWTH = 0.15
+
 # The plan's screen: each non-dominant pole at least this many times the unity-gain frequency
 SCREEN = 2.5
 
-QUANTITIES = ("id", "gm", "gds", "vds", "cgg", "cgs", "cgd", "capbd", "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "cbg", "cbd", "cbs",
+              "cgso", "cgdo", "capbd", "capbs")
+
+# Nets that move in the loop; every other net is held at AC ground in the nodal model
+SIGNAL_NETS = ("xdut.d1", "xdut.v1", "xdut.nc", "out", "xdut.tail")
 
 
 class SizingError(ValueError):
@@ -150,6 +158,7 @@ def operating_point(schematic=SCHEMATIC, pair=PAIR, folder=None, temp=27.0, vdd=
             if not match:
                 raise SizingError(f"ngspice printed no {quantity} for {device.name}")
             values[quantity] = float(match.group(1))
+        values["nets"] = (device.drain, device.gate, device.source, device.body)
         table[device.name] = values
     match = re.search(r"^en_1k_nv\s*=\s*(\S+)", output, re.M)
     if not match:
@@ -257,6 +266,120 @@ class Model:
         return sum(degrees(corner) for corner in lead) - sum(degrees(corner) for corner in lag)
 
 
+def loop_gain(table, cc, cl, frequency, nets=SIGNAL_NETS):
+    """Loop gain at one frequency from every device's operating-point conductances and capacitances.
+
+    The loop is broken at M1's gate, as the probe breaks it at inn: a unit test voltage drives
+    everything that M1's gate controls, and out carries M1's gate capacitance as its load.
+    T = -v(out) / v(test).
+    """
+    index = {net: number for number, net in enumerate(nets)}
+    size = len(nets)
+    matrix = [[0j] * size for _ in range(size)]
+    source = [0j] * size
+    omega = 2 * math.pi * frequency
+    test = "test"
+
+    def stamp(row, column, value):
+        """Current value * v(column) leaving net row into a device; the test net is a unit source."""
+        if row not in index:
+            return
+        if column == test:
+            source[index[row]] -= value
+        elif column in index:
+            matrix[index[row]][index[column]] += value
+
+    def conductance(a, b, value):
+        for one, other in ((a, b), (b, a)):
+            stamp(one, one, value)
+            stamp(one, other, -value)
+
+    pair_a = [name for name in table if re.fullmatch(r"xdut\.xpair\.xa_\w+", name)]
+    for name, values in table.items():
+        if name == "noise":
+            continue
+        drain, gate, source_net, body = values["nets"]
+        control = test if name in pair_a else gate
+        terminals = {"g": control, "d": drain, "s": source_net, "b": body}
+
+        # Drain current gm vgs + gds vds + gmbs vbs, leaving the drain node and entering the source node
+        for net, sign in ((drain, 1), (source_net, -1)):
+            for column, value in ((control, values["gm"]), (drain, values["gds"]), (body, values["gmbs"])):
+                stamp(net, column, sign * value)
+            stamp(net, source_net, -sign * (values["gm"] + values["gds"] + values["gmbs"]))
+
+        # Intrinsic charge: BSIM4 gives dQ/dV of gate, drain and bulk, and the source takes the rest.
+        # The matrix is not symmetric: the drain answers the gate (cdg) although the gate hardly sees the drain.
+        rows = {}
+        for row in "gdb":
+            entries = {column: values[f"c{row}{column}"] for column in "gds"}
+            entries["b"] = -sum(entries.values())
+            rows[row] = entries
+        rows["s"] = {column: -sum(rows[row][column] for row in "gdb") for column in "gdsb"}
+        for row, entries in rows.items():
+            if row == "g" and name in pair_a:
+                continue
+            for column, capacitance in entries.items():
+                stamp(terminals[row], terminals[column], 1j * omega * capacitance)
+
+        # Overlap and junction capacitances
+        for row, column, capacitance in (("g", "s", values["cgso"]), ("g", "d", values["cgdo"]),
+                                         ("d", "b", values["capbd"]), ("s", "b", values["capbs"])):
+            for one, other in ((row, column), (column, row)):
+                if one == "g" and name in pair_a:
+                    continue
+                stamp(terminals[one], terminals[one], 1j * omega * capacitance)
+                stamp(terminals[one], terminals[other], -1j * omega * capacitance)
+
+        # M1's gate still loads out
+        if name in pair_a:
+            conductance(gate, "0", 1j * omega * (values["cgg"] + values["cgso"] + values["cgdo"]))
+    conductance("xdut.nc", "out", 1j * omega * cc)
+    conductance("out", "0", 1j * omega * cl)
+
+    voltages = _solve(matrix, source)
+    return -voltages[index["out"]]
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small complex system."""
+    size = len(vector)
+    rows = [row[:] + [vector[number]] for number, row in enumerate(matrix)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) == 0:
+            raise SizingError("the nodal model is singular: a signal net has no path to AC ground")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for entry in range(column, size + 1):
+                rows[row][entry] -= factor * rows[column][entry]
+    result = [0j] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][entry] * result[entry] for entry in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def predict(table, cc, cl=2e-12):
+    """Unity-gain frequency and phase margin of the nodal model, by bisection on |T| = 1."""
+    low, high = 1.0, 1e9
+    if abs(loop_gain(table, cc, cl, low)) < 1 or abs(loop_gain(table, cc, cl, high)) > 1:
+        raise SizingError("the nodal loop gain does not cross 1 between 1 Hz and 1 GHz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(table, cc, cl, middle)) > 1 else (low, middle)
+    frequency = math.sqrt(low * high)
+
+    # Follow the phase up from 1 Hz in small steps, so that it is never wrapped
+    phase, previous, steps = 0.0, loop_gain(table, cc, cl, 1.0), 400
+    for step in range(1, steps + 1):
+        current = loop_gain(table, cc, cl, frequency ** (step / steps))
+        phase += math.degrees(cmath.phase(current / previous))
+        previous = current
+    return frequency, 180 + math.degrees(cmath.phase(loop_gain(table, cc, cl, 1.0))) + phase
+
+
 def _sum(table, names, quantity):
     if not names:
         raise SizingError(f"no device for {quantity}")
@@ -293,7 +416,7 @@ def model(table, cc, cl=2e-12):
 
 
 def miller_capacitance(schematic=SCHEMATIC):
-    """Cc as drawn: the cap_mim_m3_1 units between nc and out, at the kit's 2 fF/um2."""
+    """Cc: the cap_mim_m3_1 units between nc and out, at the kit's typical 2 fF/um2 with each side 0.15 um wider."""
     if not pathlib.Path(schematic).is_file():
         raise SizingError(f"no netlist at {schematic}; run 'make'")
     total = 0.0
@@ -301,15 +424,14 @@ def miller_capacitance(schematic=SCHEMATIC):
         words = line.split()
         if "sky130_fd_pr__cap_mim_m3_1" in words and {"nc", "out"} <= set(words[1:3]):
             size = dict(word.split("=", 1) for word in words if "=" in word)
-            total += 2e-15 * float(size["w"]) * float(size["l"])
+            total += MIM_AREA * (float(size["w"]) + MIM_GROWTH) * (float(size["l"]) + MIM_GROWTH)
     if not total:
         raise SizingError(f"{schematic} has no MiM capacitor between nc and out")
     return total
 
 
-def screens(design):
+def screens(design, ugf):
     """The plan's three screens against the predicted unity-gain frequency: (name, frequency, ratio, met)."""
-    ugf, _ = design.crossover()
     found = []
     for name, frequency in (("output pole", design.output_pole), ("mirror pole", design.mirror_pole),
                             ("pair fT", design.pair_ft)):
@@ -343,7 +465,7 @@ def check_load(width, length, schematic=SCHEMATIC, pair=PAIR, noise_limit=150.0,
         raise ValueError(f"load: {width}/{length} um is not a size")
     table = operating_point(schematic, pair, folder=folder, changes={"xm3": (width, length), "xm4": (width, length)})
     design = model(table, miller_capacitance(schematic))
-    ugf, margin = design.crossover()
+    ugf, margin = predict(table, design.cc)
     m3 = table["xdut.xm3"]
     gmid = m3["gm"] / abs(m3["id"])
     noise = table["noise"]["en_1k_nv"]
@@ -360,10 +482,11 @@ def check_load(width, length, schematic=SCHEMATIC, pair=PAIR, noise_limit=150.0,
 def report(target, table, cc):
     cut = first_cut(target)
     design = model(table, cc, target.cl)
-    ugf, margin = design.crossover()
+    estimate_ugf, estimate_margin = design.crossover()
+    ugf, margin = predict(table, cc, target.cl)
     current = lambda names: sum(abs(table[name]["id"]) for name in table if re.fullmatch(names, name))
     noise = table["noise"]["en_1k_nv"]
-    lines = ["CTIA amplifier sizing at tt, 27 C, 1.8 V", ""]
+    lines = ["CTIA amplifier sizing at tt, 27 C, 1.8 V, written by python3 -m inclay.sizing.ota", ""]
     lines.append(f"{'quantity':34s} {'document first cut':>20s} {'chosen':>14s}")
     rows = [
         ("Cc (pF)", cut["cc"] * 1e12, cc * 1e12),
@@ -388,12 +511,14 @@ def report(target, table, cc):
                         ("pole of Rz and C1 (MHz)", design.p3 * 1e-6), ("mirror pole (kHz)", design.mirror_pole * 1e-3),
                         ("tail pole (MHz)", design.tail_pole * 1e-6), ("C1 at v1 (fF)", design.c1 * 1e15),
                         ("C2 at out (fF)", design.c2 * 1e15), ("Cm at d1 (fF)", design.cm * 1e15),
-                        ("unity-gain frequency (kHz)", ugf * 1e-3), ("phase margin (deg)", margin),
+                        ("pole-zero estimate of the unity-gain frequency (kHz)", estimate_ugf * 1e-3),
+                        ("pole-zero estimate of the phase margin (deg)", estimate_margin),
+                        ("nodal model unity-gain frequency (kHz)", ugf * 1e-3), ("nodal model phase margin (deg)", margin),
                         ("noise at 1 kHz, simulated (nV/rtHz)", noise)):
-        lines.append(f"  {name:32s} {value:12.4g}")
+        lines.append(f"  {name:52s} {value:12.4g}")
     lines += ["", f"screens, each at least {SCREEN} times the unity-gain frequency"]
-    for name, frequency, ratio, met in screens(design):
-        lines.append(f"  {name:32s} {frequency * 1e-3:9.4g} kHz {ratio:6.2f} x  {'met' if met else 'NOT MET'}")
+    for name, frequency, ratio, met in screens(design, ugf):
+        lines.append(f"  {name:52s} {frequency * 1e-3:9.4g} kHz {ratio:6.2f} x  {'met' if met else 'NOT MET'}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,139 @@
+CTIA amplifier
+==============
+
+The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. The layout is not drawn yet, so the specification's rows are judged on the schematic (``ROW/schematic`` in ``signoff run signoff/ota.toml``).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - ``vdd``, ``vss``
+     - supply, 1.62 to 1.98 V
+   * - ``inp``
+     - non-inverting input, the CTIA reference (0.3 V in the specification)
+   * - ``inn``
+     - inverting input, the integrating node
+   * - ``out``
+     - output, loaded by 2 pF in the specification
+
+The cell has no bias pin. The CTIA's feedback capacitor and reset switch are yours, outside the cell.
+
+Circuit
+-------
+
+The beta multiplier sets Iref = n UT ln(K) / R1, about 187 nA at tt. M11 is a diode-connected nfet and M22 is four units of it with R1 in its source. M33 and M44 close the loop, and the gate line of M44 (``pb``) feeds every pfet current source of the amplifier. Each of them is a unit of M44 (200/1 in ten fingers), so the tail current I5 is six units (1.12 uA at tt), the second-stage current I7 nine units (1.73 uA), and the zero-nulling bias one unit.
+
+R1 is a res_xhigh_po strip in series with a res_generic_nd strip. The first has a negative temperature coefficient on the kit's card (-2.47e-3/K at 2000 ohm/sq) and the second a positive one (+1.42e-3/K), so Iref follows absolute temperature and the process more gently than with res_xhigh_po alone. This is what keeps the supply current at ff_hot and the unity-gain frequency at ss_cold inside the specification at the same time.
+
+The zero-nulling resistor is M9, an nfet in triode between the first-stage output ``v1`` and the Miller capacitor. Its gate is the top of a diode stack of M10 on M6R, where M6R is a replica of M6 at M6's current density fed by one unit of M44. M9's source sits at M6's gate voltage, so M9 sees the gate-source voltage of M10, and Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n, about 7 at tt. It does not depend on R1, temperature or supply, so the zero keeps its place against the output pole at every corner.
+
+The start-up injects current from ``pb`` into ``n1`` through M24 while its gate ``su`` is high. C21 couples ``su`` to the supply as it ramps, and M21, an off pfet on vdd, keeps ``su`` from resting low while the reference is off, so the reference's zero-current state is not an operating point. Once the reference runs, M23 (a small mirror of M11) holds ``su`` at ground, M24 is off, and the start-up draws only M21's leakage. The ``op`` bench counts M21, M23 and M24 as idle (under 1 % of Iref) at every corner.
+
+.. list-table:: Devices
+   :header-rows: 1
+   :widths: 12 18 18 52
+
+   * - Device
+     - Kit device
+     - Size (W/L, um)
+     - Reason
+   * - M1, M2
+     - pfet_01v8
+     - 500/1 each
+     - ``ota_input_pair``, the library's common-centroid pair (16 units of 31.25/1 a side, 8 dummies). 22 S/A at 560 nA a side; a smaller pair raises its flicker noise above the budget.
+   * - M3, M4
+     - nfet_01v8
+     - 37/16, two fingers
+     - The load sets most of the noise. At 592 um2 it gives 98 nV/rtHz at tt and keeps 21.7 S/A; a larger load lowers the unity-gain frequency faster than the noise.
+   * - M5
+     - pfet_01v8
+     - 6 units of 200/1
+     - Tail, 1.12 uA at tt. Each unit runs near 1 nA per square for 22 S/A.
+   * - M6
+     - nfet_01v8
+     - 34.2/1, nine fingers
+     - Second-stage driver, nine fingers of M6R so that both run at the same density.
+   * - M7
+     - pfet_01v8
+     - 9 units of 200/1
+     - Second-stage current, 1.73 uA at tt; gm6 = 41 uS puts the output pole well above the crossover.
+   * - M9
+     - nfet_01v8
+     - 10/1
+     - Zero-nulling resistor in triode, about 175 kOhm at tt.
+   * - M10, M6R
+     - nfet_01v8
+     - 9/1, 3.8/1
+     - M9's gate bias; M10 sets Rz gm6, M6R replicates M6.
+   * - M12
+     - pfet_01v8
+     - 200/1
+     - One unit of M44 that feeds M10 and M6R.
+   * - M11, M22
+     - nfet_01v8
+     - 20/2, 4 units of 20/2
+     - Beta multiplier, K = 4.
+   * - M33, M44
+     - pfet_01v8
+     - 200/1 each
+     - Beta-multiplier mirror and the unit of every pfet current source.
+   * - R1
+     - res_xhigh_po_0p69 and res_generic_nd
+     - 0.69 x 30 and 0.42 x 590
+     - 94.6 and 162.0 kOhm at tt, which give 187 nA.
+   * - Cc
+     - cap_mim_m3_1
+     - 4 units of 18 x 18
+     - 2.64 pF at tt, top plates on ``nc`` and bottom plates on ``out``.
+   * - M21, M23, M24, C21
+     - pfet_01v8, nfet_01v8, cap_mim_m3_1
+     - 1/0.5, 0.42/8, 1/1, 10 x 10
+     - Start-up.
+
+Every mirror is drawn within one device flavour, and no subcircuit of the library carries ``m=``: repeated units are separate instances.
+
+Sizing
+------
+
+``make sizing`` (``python3 -m inclay.sizing.ota``) runs the design steps of the low-noise OTA paper for infrared readout (Section II.E) and prints them beside the drawn design. It then reads every transistor's operating point in unity feedback at tt and predicts the loop from it, in two ways: a pole-zero estimate from the usual hand formulas, and a nodal model that stamps each device's conductances and BSIM4 charge derivatives on the signal nets and breaks the loop at M1's gate as the probe does. ``tests/test_sizing.py`` holds the nodal model's phase margin to the ``loop`` bench within 5 degrees at tt (82.5 against 85.8 degrees at 922 and 930 kHz). ``inclay/sizing/beta_multiplier.py`` gives Iref in the paper's square-law form and in weak-inversion form, and its test shows that the paper's closed form R = 1/sqrt(2 beta Iref) holds only at K = 4.
+
+.. literalinclude:: ota_sizing.txt
+   :language: none
+
+The document's steps start from the slew rate, so they ask for 4.4 nA in the tail and a 0.44 pF Miller capacitor, which would give 31 kHz. The specification's 500 kHz at ss_cold, with the devices' own capacitance, needs about a hundred times more current in the first stage.
+
+The plan asked the sizing code to screen the output pole, the mirror pole and the pair's fT at 2.5 times the unity-gain frequency. The drawn design meets none of the three screens and still keeps 72 degrees of margin with the extracted pair at its worst corner. The mirror pole of a 592 um2 load lies below the crossover, but its zero at twice the pole halves the loop gain there instead of turning its phase, and the Rz zero near 400 kHz lifts the phase before the output pole. A load small enough to pass the screen (under about 100 um2 a side) gives 170 to 200 nV/rtHz at ss_cold. The screens are therefore printed for information, and the load check (``check_load``) refuses a load on its gm/ID at tt, its noise and the nodal model's margin. It refuses a 20/20 load at 19.5 S/A.
+
+Benches
+-------
+
+The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``.
+
+The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 8 dummies (the pair's) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs.
+
+Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 GH inductor and a 1 F capacitor (83.14 dB, 930 kHz and 85.8 degrees against 83.14 dB, 971 kHz and 91.6 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41504 against 3.41502 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
+
+Results
+-------
+
+On the schematic, from ``signoff run signoff/ota.toml --only spec -D schematic=build/study/chosen.spice --out build/study/chosen_schematic`` (``make study``, run on 2026-12-25; ``build/study/chosen.spice`` is the schematic netlist unchanged). Each cell gives R1 as simulated / R1 at the card's coefficient.
+
+.. include:: ota_corners_schematic.rst
+
+With the pair's extracted netlist in place of M1 and M2, from ``signoff run signoff/ota.toml --only spec -D schematic=build/study/chosen.spice -D pair_layout=build/gds/ota_input_pair.gds --out build/study/chosen`` in the same ``make study``. ``make test`` runs the same configuration in full (``--out build/signoff/ota_pair``), so these rows gate CI as well.
+
+.. include:: ota_corners_pair.rst
+
+The least margins are at the corners that the review predicted: the phase margin at ff_hot_low (72.2 degrees with the extracted pair), the unity-gain frequency at ss_cold with R1 at the card's coefficient (617 kHz), the noise at ss_cold (106.9 nV/rtHz) and the supply current at ff_hot (4.45 uA). gm/ID is under 20 S/A at the hot corners, where the specification does not ask for it. The stretch row of 100 nV/rtHz is missed at five of the eight corners.
+
+The crossings of the specification's ranges beyond the eight corners (for example ss at 1.98 V and 85 C with low resistors, where Iref is highest) have not been run yet.
+
+Design attempts
+---------------
+
+``make study`` (``python3 -m study.attempts``) runs each attempt through signoff with the pair's extracted netlist, at all eight corners in both R1 cases, and prints the worst figure of each row with its corner. Each attempt is a set of size changes to the schematic netlist, listed in ``study/attempts.py``.
+
+.. include:: ota_attempts.rst
+
+The review's point misses the phase margin once the pair's wiring is in the loop, as the review found. More second-stage current and a larger Cc bring the margin back to 63.6 degrees. Moving the zero down onto the output pole (Rz gm6 near 2.5) looks right on paper but takes the unity-gain frequency to 443 kHz and the margin to 52 degrees, because the zero then no longer lifts the phase near the crossover. The load was then made large for noise (104 nV/rtHz against 139), which also lowered the crossover and raised the margin to 72 degrees. R1 was lengthened from 27/518 to 30/590 to move the supply current at ff_hot from 5.04 to 4.45 uA, for a unity-gain frequency at ss_cold of 617 instead of 682 kHz, which leaves about the same share of each limit. A 40/18 load for the stretch noise row gains only 3.5 nV/rtHz and costs 68 kHz at ss_cold.

@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction, starting with the CTIA amplifier's input pair.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) is designed and signed on its schematic at every corner of the specification, with and without its input pair's extracted netlist; its layout is not drawn yet.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -8,6 +8,8 @@ On a fresh machine, two commands do all the set-up:
 make        # builds every layout and netlist from source (creates .venv and installs the Python packages on first use)
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
+
+`make test` runs `signoff run signoff/ota.toml` twice: on the amplifier's schematic, and with `-D pair_layout=build/gds/ota_input_pair.gds`, which puts the input pair's extracted netlist in its place. `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`.
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
@@ -21,7 +23,7 @@ These versions are the ones on the build machine.
 | Magic | 8.3.629 | device generators, layout, GDS |
 | netgen | 1.5.321 | LVS, through `signoff` |
 | ngspice | 45 | benches |
-| xschem | 3.4.7 (the nearest served to 3.4) | bench schematics and netlists |
+| xschem | 3.4.7 (the nearest served to 3.4) | the amplifier's schematic, bench schematics and netlists |
 | KLayout | 0.30.8 (application), 0.30.14 (Python module) | DRC through `signoff`, the geometry check |
 | OpenVAF | OpenVAF-reloaded | Verilog-A models (not used yet) |
 | signoff | 1.6c | DRC, LVS, extraction, benches at every corner, faults |
@@ -36,13 +38,16 @@ xschem needs `$HOME/.xschem` to exist, and `make netlists` creates it.
 | --- | --- |
 | `inclay/` | technology values, the Magic Tcl writer, the netlist writer and the build |
 | `inclay/primitives/` | one file per primitive cell |
-| `inclay/checks/` | the geometry check (ring closure and common centroid) |
-| `benches/`, `xschem/` | bench schematics and cell symbols |
+| `inclay/checks/` | the geometry check (ring closure and common centroid) and the operating-point check |
+| `inclay/sizing/` | the amplifier's design steps, its operating-point prediction and the beta-multiplier formulas |
+| `inclay/bench.py`, `inclay/card.py`, `inclay/spice.py` | the amplifier's bench runner, the resistor card coefficients and the netlist reader |
+| `benches/`, `xschem/` | bench schematics, the amplifier's schematic and the cell symbols |
+| `study/` | the amplifier's design attempts and corner tables for its design page |
 | `signoff/` | one configuration per design, the locked specification and the open list `signoff/pending` |
 | `tests/` | pytest, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the user guide |
 
-`make` writes everything under `build/`: Magic scripts in `build/tcl`, layouts in `build/mag` and `build/gds`, LVS netlists in `build/netlist`, the geometry declarations in `build/geometry`, and bench decks in `build/benches`.
+`make` writes everything under `build/`: Magic scripts in `build/tcl`, layouts in `build/mag` and `build/gds`, LVS netlists in `build/netlist`, the geometry declarations in `build/geometry`, schematic netlists in `build/xschem`, and bench decks in `build/benches`.
 
 ## Releases
 
