@@ -49,7 +49,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
 # The amplifier with the input pair's extracted netlist in place of its schematic
-PAIR_RUN := signoff run signoff/ota.toml -D pair_layout=$(BUILD)/gds/ota_input_pair.gds --out $(BUILD)/signoff/ota_pair
+PAIR_RUN := signoff run signoff/ota.toml -v -D pair_layout=$(BUILD)/gds/ota_input_pair.gds --out $(BUILD)/signoff/ota_pair
 
 sizing: all
 	$(PY) -m inclay.sizing.ota
@@ -72,7 +72,7 @@ test: all
 	$(MAKE) check-geometry
 	@for config in $(CONFIGS); do \
 		echo "test: signoff run $$config at $$(date +%T)"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config -v || exit 1; \
 	done
 	@echo "test: $(PAIR_RUN) at $$(date +%T)"
 	$(PAIR_RUN)

@@ -28,7 +28,7 @@ R1 is a res_xhigh_po strip in series with a res_generic_nd strip. The first has 
 
 The zero-nulling resistor is M9, an nfet in triode between the first-stage output ``v1`` and the Miller capacitor. Its gate is the top of a diode stack of M10 on M6R, where M6R is a replica of M6 at M6's current density fed by one unit of M44. M9's source sits at M6's gate voltage, so M9 sees the gate-source voltage of M10, and Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n, about 7 at tt. It does not depend on R1, temperature or supply, so the zero keeps its place against the output pole at every corner.
 
-The start-up injects current from ``pb`` into ``n1`` through M24 while its gate ``su`` is high. C21 couples ``su`` to the supply as it ramps, and M21, an off pfet on vdd, keeps ``su`` from resting low while the reference is off, so the reference's zero-current state is not an operating point. Once the reference runs, M23 (a small mirror of M11) holds ``su`` at ground, M24 is off, and the start-up draws only M21's leakage. The ``op`` bench counts M21, M23 and M24 as idle (under 1 % of Iref) at every corner.
+The start-up injects current from ``pb`` into ``n1`` through M24 while its gate ``su`` is high. C21 couples ``su`` to the supply as it ramps, and M21, an off pfet on vdd, pulls ``su`` up by its leakage while the reference is off, so that the zero-current state does not hold in DC either. The ``startup`` bench that ramps the supply from zero belongs to the next issue. Once the reference runs, M23 (a small mirror of M11) holds ``su`` at ground, M24 is off, and the start-up draws only M21's leakage. The ``op`` bench counts M21, M23 and M24 as idle (under 1 % of Iref) at every corner.
 
 .. list-table:: Devices
    :header-rows: 1

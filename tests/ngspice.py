@@ -40,3 +40,26 @@ def run(deck, folder):
     if done.returncode or errors:
         raise SimulationError(f"ngspice exit {done.returncode} on {deck.name}: {errors[:3]}")
     return done.stdout
+
+
+def resistance(folder, element, temperature, current=1e-6):
+    """Resistance from node top to ground of one resistor line, driven by a current at a temperature."""
+    deck = folder / "unit.spice"
+    deck.write_text(
+        f"resistor at {temperature:g} C\n"
+        f".lib {kit_library()} tt\n"
+        f".temp {temperature:g}\n"
+        f"{element}\n"
+        f"idrive 0 top {current:g}\n"
+        ".control\n"
+        "op\n"
+        f"let unit_resistance = v(top) / {current:g}\n"
+        "print unit_resistance\n"
+        ".endc\n"
+        ".end\n"
+    )
+    output = run(deck, folder)
+    match = re.search(r"^unit_resistance\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    if match is None:
+        raise SimulationError(f"no unit_resistance line at {temperature:g} C, see {folder}")
+    return float(match.group(1))

@@ -11,7 +11,6 @@ from inclay import card
 CASES = Path(__file__).resolve().parent / "cases" / "card"
 UNIT = "xunit top 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=30"
 DRIVE_CURRENT = 1e-6
-RESULT_LINE = re.compile(r"^unit_resistance\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def written_length(line):
@@ -121,25 +120,7 @@ def test_indented_resistor_is_scaled():
 
 def simulate(folder, netlist):
     folder.mkdir()
-    deck = folder / "unit.spice"
-    deck.write_text(
-        "res_xhigh_po_0p69 unit at -40 C\n"
-        f".lib {ngspice.kit_library()} tt\n"
-        ".temp -40\n"
-        f"{netlist}\n"
-        f"idrive 0 top {DRIVE_CURRENT:g}\n"
-        ".control\n"
-        "set num_threads=1\n"
-        "op\n"
-        f"let unit_resistance = v(top) / {DRIVE_CURRENT:g}\n"
-        "print unit_resistance\n"
-        "quit\n"
-        ".endc\n"
-        ".end\n"
-    )
-    match = RESULT_LINE.search(ngspice.run(deck, folder))
-    assert match, f"no unit_resistance line, see {folder}"
-    return float(match.group(1))
+    return ngspice.resistance(folder, netlist, -40.0, DRIVE_CURRENT)
 
 
 def test_simulated_ratio_follows_the_card(tmp_path):

@@ -1,7 +1,5 @@
 # res_xhigh_po temperature coefficient
 
-import re
-
 import ngspice
 
 TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
@@ -20,7 +18,6 @@ BODY_TC2 = 2.7e-6
 HEAD_TC1 = -4.3e-4
 HEAD_TC2 = -1.3e-5
 
-RESULT_LINE = re.compile(r"^unit_resistance\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def card_body_and_heads():
@@ -43,46 +40,19 @@ def card_resistance(temperature):
     return body * body_factor + heads * head_factor
 
 
-def write_deck(path, library, temperature):
-    path.write_text(
-        f"res_xhigh_po_0p69 unit at {temperature:g} C\n"
-        f".lib {library} tt\n"
-        f".temp {temperature:g}\n"
-        "\n"
-        f"xunit top 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={LENGTH:g}\n"
-        f"idrive 0 top {DRIVE_CURRENT:g}\n"
-        "\n"
-        ".control\n"
-        "set num_threads=1\n"
-        "op\n"
-        f"let unit_resistance = v(top) / {DRIVE_CURRENT:g}\n"
-        "print unit_resistance\n"
-        "quit\n"
-        ".endc\n"
-        ".end\n"
-    )
-
-
-def simulate(folder, library, temperature):
-    deck = folder / "unit.spice"
-    write_deck(deck, library, temperature)
-    output = ngspice.run(deck, folder)
-    match = RESULT_LINE.search(output)
-    if match is None:
-        raise RuntimeError(f"no unit_resistance line at {temperature:g} C, see {folder}")
-    return float(match.group(1))
+def simulate(folder, temperature):
+    return ngspice.resistance(folder, f"xunit top 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={LENGTH:g}", temperature,
+                              DRIVE_CURRENT)
 
 
 def test_res_xhigh_po_body_ignores_tc1(tmp_path):
-    library = ngspice.kit_library()
-
     # Simulate one unit per temperature
     simulated = {}
     for name, temperature in TEMPERATURES.items():
         print(f"resistor tempco: {temperature:g} C ...")
         folder = tmp_path / name
         folder.mkdir()
-        simulated[name] = simulate(folder, library, temperature)
+        simulated[name] = simulate(folder, temperature)
         card = card_resistance(temperature)
         print(
             f"resistor tempco: {temperature:g} C simulated {simulated[name] / 1e3:.3f} kohm, "

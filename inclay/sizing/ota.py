@@ -7,7 +7,7 @@ import pathlib
 import re
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import spice
 from ..bench import BenchError, run_ngspice
@@ -20,7 +20,6 @@ PAIR = ROOT / "build" / "netlist" / "ota_input_pair.spice"
 # mu0 Cox of the kit's 1 to 2 um bins, from u0 and toxe of nshort_model.4 and
 # pshort_model.4 (0.0337 m2/Vs at 4.148 nm, 9.79e-3 m2/Vs at 4.23 nm)
 MU_COX = {"nfet": 280e-6, "pfet": 80e-6}
-EPSILON_OX = 3.9 * 8.854e-12
 
 # Weak-inversion characteristic current, equation (5): I_D0 = mu Cox (W/L) VT^2 e^1.8
 EMPIRICAL = math.exp(1.8)
@@ -199,7 +198,6 @@ class Model:
     cm: float
     ct: float
     cin: float
-    notes: list = field(default_factory=list)
 
     @property
     def gain(self):
@@ -396,17 +394,16 @@ def model(table, cc, cl=2e-12):
     for role, found in (("M1", pair_a), ("M2", pair_b), ("M3", m3), ("M4", m4), ("M5", m5), ("M6", m6), ("M7", m7), ("M9", m9)):
         if not found:
             raise SizingError(f"the schematic has no {role}")
-    junction = lambda group, side: _sum(table, group, side)
     gate = lambda group: _sum(table, group, "cgg")
 
     # M9 sits at VDS = 0, so its output conductance is its triode conductance
     rz = 1 / _sum(table, m9, "gds")
-    c1 = (_sum(table, m6, "cgs") + junction(m4, "capbd") + _sum(table, m4, "cgd") + junction(pair_b, "capbd")
-          + _sum(table, pair_b, "cgd") + junction(m9, "capbs") + gate(m9) / 2)
+    c1 = (_sum(table, m6, "cgs") + _sum(table, m4, "capbd") + _sum(table, m4, "cgd") + _sum(table, pair_b, "capbd")
+          + _sum(table, pair_b, "cgd") + _sum(table, m9, "capbs") + gate(m9) / 2)
     cin = gate(pair_a)
-    c2 = cl + cin + junction(m6, "capbd") + junction(m7, "capbd") + _sum(table, m7, "cgd")
-    cm = gate(m3) + gate(m4) + junction(m3, "capbd") + junction(pair_a, "capbd") + _sum(table, pair_a, "cgd")
-    ct = (junction(m5, "capbd") + _sum(table, m5, "cgd") + junction(pair_a + pair_b, "capbs")
+    c2 = cl + cin + _sum(table, m6, "capbd") + _sum(table, m7, "capbd") + _sum(table, m7, "cgd")
+    cm = gate(m3) + gate(m4) + _sum(table, m3, "capbd") + _sum(table, pair_a, "capbd") + _sum(table, pair_a, "cgd")
+    ct = (_sum(table, m5, "capbd") + _sum(table, m5, "cgd") + _sum(table, pair_a + pair_b, "capbs")
           + _sum(table, pair_a + pair_b, "cgs"))
     return Model(
         gm1=_sum(table, pair_a, "gm"), gm3=_sum(table, m3, "gm"), gm6=_sum(table, m6, "gm"),

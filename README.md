@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) is designed and signed on its schematic at every corner of the specification, with and without its input pair's extracted netlist; its layout is not drawn yet.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist; its offset and start-up benches and its layout are not built yet.
 
 On a fresh machine, two commands do all the set-up:
 
