@@ -29,7 +29,7 @@ def test_closed_form_holds_only_at_k4():
 
 
 def test_weak_inversion_reference():
-    print("beta multiplier: n UT ln K / R by hand")
+    print("beta multiplier: n UT ln K / R against a hand calculation")
     # UT at 27 C is 8.617e-5 x 300.15 = 25.865 mV; 1.3 x 25.865 mV x 1.3863 = 46.61 mV, over 245 kOhm 190.3 nA
     assert beta.iref_weak_inversion(4, 245e3, 1.3, 27.0) == pytest.approx(190.3e-9, rel=1e-3)
     assert beta.r_weak_inversion(190.3e-9, 4, 1.3, 27.0) == pytest.approx(245e3, rel=1e-3)
@@ -83,7 +83,7 @@ def test_aspect_refuses_unknown_kind():
         ota.aspect_weak(0.0, "pfet", 27.0)
 
 
-def test_first_cut_by_hand():
+def test_first_cut_against_hand_calculation():
     print("sizing: the document's steps against a hand calculation")
     cut = ota.first_cut(ota.Target())
     # Cc = 0.22 x 2 pF; I5 = 0.01 V/us x 0.44 pF = 4.4 nA; I7 = 3 uA - 0.4 uA - 4.4 nA
