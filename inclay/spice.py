@@ -44,10 +44,6 @@ class Device:
         """ngspice's name for an operating-point quantity of this device."""
         return f"@m.{self.name}.m{self.model}[{quantity}]"
 
-    @property
-    def shorted(self):
-        return self.gate == self.drain == self.source
-
 
 def lines(text):
     """Whole logical lines in lower case, without comments or continuations."""
