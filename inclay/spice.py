@@ -126,3 +126,45 @@ def devices(text):
 
     walk(top, [], {})
     return found
+
+
+def edit(text, edits):
+    """The netlist with each edit made, as whole lines.
+
+    ("size", NAME, {KEY: VALUE}) sets parameters of one instance; ("units", PREFIX, N) keeps the
+    first N of the instances PREFIXa, PREFIXb ... (or PREFIX1, PREFIX2 ...) or repeats the first up to N.
+    Names and keys are matched without regard to case.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    first = lambda line: line.split()[0].lower() if line.split() else ""
+    for kind, name, value in edits:
+        if kind == "size":
+            found = [index for index, line in enumerate(lines) if first(line) == name.lower()]
+            if len(found) != 1:
+                raise NetlistError(f"no instance named {name} in the netlist")
+            line = lines[found[0]]
+            for key, number in value.items():
+                line, count = re.subn(rf"(?i)(?<=\s){key}=\S+", f"{key}={number}", line)
+                if count != 1:
+                    raise NetlistError(f"{name} has no single {key}=")
+            lines[found[0]] = line
+        elif kind == "units":
+            pattern = re.compile(rf"(?i){re.escape(name)}([a-z]|\d+)")
+            group = [index for index, line in enumerate(lines) if pattern.fullmatch(first(line))]
+            if not group:
+                raise NetlistError(f"no unit group {name} in the netlist")
+            template = lines[group[0]]
+            digits = template.split()[0][len(name):].isdigit()
+            units = [lines[index] for index in group][:value]
+            while len(units) < value:
+                suffix = str(len(units) + 1) if digits else chr(ord("a") + len(units))
+                units.append(template.split()[0][:len(name)] + suffix + template[len(template.split()[0]):])
+            lines = lines[:group[0]] + units + [line for index, line in enumerate(lines) if index > group[0] and index not in group]
+        else:
+            raise NetlistError(f"unknown edit {kind}")
+    return "\n".join(lines) + "\n"

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from inclay import spice
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "xschem" / "ota.spice"
 PAIR_GDS = "build/gds/ota_input_pair.gds"
@@ -45,50 +47,9 @@ class StudyError(RuntimeError):
     pass
 
 
-def logical_lines(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
-def apply(text, edits):
-    """The schematic netlist with each edit made: size an instance, or keep or repeat a unit group."""
-    lines = logical_lines(text)
-    for kind, name, value in edits:
-        if kind == "size":
-            found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
-            if len(found) != 1:
-                raise StudyError(f"no single instance {name} in the schematic")
-            line = lines[found[0]]
-            for key, number in value.items():
-                line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={number}", line)
-                if count != 1:
-                    raise StudyError(f"{name} has no single {key}=")
-            lines[found[0]] = line
-        elif kind == "units":
-            group = [index for index, line in enumerate(lines)
-                     if re.fullmatch(rf"{name}([a-z]|\d+)", line.split()[0] if line.split() else "")]
-            if not group:
-                raise StudyError(f"no unit group {name} in the schematic")
-            template = lines[group[0]]
-            digits = template.split()[0][len(name):].isdigit()
-            units = [lines[index] for index in group][:value]
-            while len(units) < value:
-                suffix = str(len(units) + 1) if digits else chr(ord("a") + len(units))
-                units.append(re.sub(rf"^{name}([a-z]|\d+)", f"{name}{suffix}", template))
-            lines = lines[:group[0]] + units + [line for index, line in enumerate(lines) if index > group[0] and index not in group]
-        else:
-            raise StudyError(f"unknown edit {kind}")
-    return "\n".join(lines) + "\n"
-
-
 def run(name, edits, folder, extracted):
     netlist = folder / f"{name}.spice"
-    netlist.write_text(apply(SCHEMATIC.read_text(), edits))
+    netlist.write_text(spice.edit(SCHEMATIC.read_text(), edits))
     out = folder / (name if extracted else f"{name}_schematic")
     command = ["signoff", "run", "signoff/ota.toml", "--only", "spec", "--out", str(out),
                "-D", f"schematic={netlist.relative_to(ROOT)}"]
@@ -136,7 +97,7 @@ def main(argv=None):
     chosen = [attempt for attempt in ATTEMPTS if not args.names or attempt[0] in args.names]
     try:
         results = [(description, run(name, edits, folder, not args.schematic_pair)) for name, description, edits in chosen]
-    except StudyError as error:
+    except (StudyError, spice.NetlistError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     print(table(results, " ".join(["python3 -m study.attempts", *(argv if argv is not None else sys.argv[1:])])), end="")

@@ -77,3 +77,35 @@ def test_params_keyword_is_read():
     print("spice: reading params_keyword.spice")
     found = read_devices("params_keyword.spice")
     assert [(device.name, device.drain, device.gate, device.source) for device in found] == [("x1.xm1", "out", "in", "0")]
+
+
+UNITS = """* units
+XM7a out pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=200 nf=10
++ mult=1 m=1
+XM7b out pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=200 nf=10
++ mult=1 m=1
+XM6 out v1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=34.2 nf=9
+"""
+
+
+def test_edit_sizes_and_counts_units():
+    print("spice: edit one size and grow and shrink a unit group")
+    sized = spice.edit(UNITS, [("size", "xm6", {"W": 40, "L": 2})])
+    assert "XM6 out v1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=40 nf=9" in sized
+    grown = spice.edit(UNITS, [("units", "XM7", 3)])
+    assert [line.split()[0] for line in grown.splitlines()[1:]] == ["XM7a", "XM7b", "XM7c", "XM6"]
+    assert "XM7c out pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=200 nf=10 mult=1 m=1" in grown
+    shrunk = spice.edit(UNITS, [("units", "XM7", 1)])
+    assert [line.split()[0] for line in shrunk.splitlines()[1:]] == ["XM7a", "XM6"]
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("size", "xm9", {"W": 1})], "no instance named xm9"),
+    ([("size", "xm6", {"ad": 1})], "no single ad="),
+    ([("units", "XM5", 2)], "no unit group XM5"),
+    ([("mirror", "XM6", 2)], "unknown edit mirror"),
+])
+def test_edit_refuses_what_it_cannot_find(edits, message):
+    print(f"spice: edit {edits}")
+    with pytest.raises(spice.NetlistError, match=message):
+        spice.edit(UNITS, edits)

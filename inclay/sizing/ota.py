@@ -121,7 +121,7 @@ def current_for_ugf(target, cc, n=1.3):
 def operating_point(schematic=SCHEMATIC, pair=PAIR, folder=None, temp=27.0, vdd=1.8, vref=0.3, cl=2e-12, changes=None):
     """Every MOSFET's operating point in unity feedback at tt, with the schematic's own sizes.
 
-    changes maps an instance name (lower case, as in the schematic) to new W and L,
+    changes maps an instance name of the schematic to new W and L,
     for trying a size without editing the schematic.
     """
     for path in (schematic, pair):
@@ -131,7 +131,12 @@ def operating_point(schematic=SCHEMATIC, pair=PAIR, folder=None, temp=27.0, vdd=
     library = pathlib.Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     if not root or not library.is_file():
         raise SizingError(f"no sky130 model library under PDK_ROOT '{root}'")
-    cells = pathlib.Path(pair).read_text() + "\n" + _resized(pathlib.Path(schematic).read_text(), changes or {})
+    edits = [("size", name, {"W": w, "L": l}) for name, (w, l) in (changes or {}).items()]
+    try:
+        drawn = spice.edit(pathlib.Path(schematic).read_text(), edits)
+    except spice.NetlistError as error:
+        raise SizingError(str(error)) from None
+    cells = pathlib.Path(pair).read_text() + "\n" + drawn
     top = [f"vdd vdd 0 {vdd}", f"vref inp 0 dc {vref} ac 1", "xdut vdd 0 inp out out ota", f"cl out 0 {cl}"]
     devices = spice.devices(cells + "\n" + "\n".join(top))
     lines = ["* ota operating point for sizing", f".lib {library} tt", f".temp {temp}", cells, *top, ".control", "op"]
@@ -164,21 +169,6 @@ def operating_point(schematic=SCHEMATIC, pair=PAIR, folder=None, temp=27.0, vdd=
         raise SizingError("ngspice printed no noise at 1 kHz")
     table["noise"] = {"en_1k_nv": float(match.group(1))}
     return table
-
-
-def _resized(text, changes):
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        name = words[0].lower() if words else ""
-        if name in changes:
-            w, l = changes[name]
-            line = re.sub(r"(?i)\bW=\S+", f"W={w}", re.sub(r"(?i)\bL=\S+", f"L={l}", line))
-            changes = {key: value for key, value in changes.items() if key != name}
-        lines.append(line)
-    if changes:
-        raise SizingError(f"no instance named {', '.join(changes)} in the schematic")
-    return "\n".join(lines)
 
 
 # Small-signal model
