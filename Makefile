@@ -2,24 +2,26 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.14
+PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout==0.30.14
 
 # Run the library from this folder, never from an installed copy, so that a
 # patched copy of the project builds its own sources.
 export PYTHONPATH := $(CURDIR)
 BUILD := build
 CELLS := ota_input_pair ota_input_pair_short
-BENCHES := pair op loop noise
+BENCHES := pair op loop noise startup offset cmrr psrr slew bias
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIGS := signoff/primitives.toml signoff/ota.toml
+# pytest workers, one for each of the CI machine's two cores
+TEST_WORKERS := 2
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists venv check-geometry test signoff sizing study clean
+.PHONY: all layout netlists venv check-geometry test signoff sizing study crossings mc table clean
 
 all: layout netlists
 
@@ -54,20 +56,51 @@ PAIR_RUN := signoff run signoff/ota.toml -v -D pair_layout=$(BUILD)/gds/ota_inpu
 sizing: all
 	$(PY) -m inclay.sizing.ota
 
-# Design attempts and corner tables for the amplifier's design page
+# Design attempts and corner tables for the amplifier's design page, written in build first
+# so that a failed run leaves the pages as they were
 study: all
-	$(PY) -m inclay.sizing.ota > doc/ota_sizing.txt
-	$(PY) -m study.attempts > doc/ota_attempts.rst
+	@mkdir -p $(BUILD)/study
+	$(PY) -m inclay.sizing.ota > $(BUILD)/study/ota_sizing.txt
+	$(PY) -m study.attempts > $(BUILD)/study/ota_attempts.rst
 	$(PY) -m study.attempts --schematic-pair chosen > /dev/null
-	$(PY) -m study.corners $(BUILD)/study/chosen > doc/ota_corners_pair.rst
-	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > doc/ota_corners_schematic.rst
+	$(PY) -m study.corners $(BUILD)/study/chosen > $(BUILD)/study/ota_corners_pair.rst
+	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > $(BUILD)/study/ota_corners_schematic.rst
+	cp $(BUILD)/study/ota_sizing.txt $(BUILD)/study/ota_attempts.rst $(BUILD)/study/ota_corners_pair.rst \
+		$(BUILD)/study/ota_corners_schematic.rst doc/
+
+# Binding rows at all sixteen crossings of the corner ranges, on the schematic. The table is
+# written in build first, so that a failed run leaves the page as it was.
+crossings: all
+	@mkdir -p $(BUILD)/study
+	$(PY) -m study.crossings > $(BUILD)/study/crossings.rst
+	cp $(BUILD)/study/crossings.rst doc/ota_crossings.rst
+
+# Every row at every corner, from the last run of signoff/ota.toml
+table:
+	@test -f $(BUILD)/signoff/ota/spec/values.csv || { echo "table: run 'signoff run signoff/ota.toml' first"; exit 1; }
+	$(PY) -m study.datasheet $(BUILD)/signoff/ota > $(BUILD)/ota_table.rst
+	cp $(BUILD)/ota_table.rst doc/ota_table.rst
+
+# Offset over mismatch samples at tt, beside its hand calculation. The report is written
+# in build first, so that a failed run leaves the page as it was.
+MC_SAMPLES := 300
+
+mc: all
+	@echo "mc: op bench at tt at $$(date +%T)"
+	signoff sim signoff/ota.toml op --corner tt
+	@echo "mc: $(MC_SAMPLES) offset samples at $$(date +%T)"
+	signoff sim signoff/ota.toml offset --samples $(MC_SAMPLES)
+	@echo "mc: report at $$(date +%T)"
+	$(PY) -m study.offset_mc $(BUILD)/signoff/ota.sim.offset --samples $(MC_SAMPLES) > $(BUILD)/ota_offset_mc.txt
+	cp $(BUILD)/ota_offset_mc.txt doc/ota_offset_mc.txt
+	@echo "mc: done at $$(date +%T)"
 
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
 
 test: all
 	@echo "test: pytest at $$(date +%T)"
-	$(PY) -m pytest
+	$(PY) -m pytest -n $(TEST_WORKERS)
 	@echo "test: geometry check at $$(date +%T)"
 	$(MAKE) check-geometry
 	@for config in $(CONFIGS); do \

@@ -34,7 +34,7 @@ Findings of the first review
      - The reference paper's start-up draws 545 nA of static current on the K = 4, 240 kOhm reference, and its devices fail the op rows.
      - high
      - The start-up's static current stays under 1 % of Iref, or every start-up device meets the op rows.
-     - Built: the ``op`` bench lists the three start-up transistors as idle (under 1 % of Iref) at every corner, and the op check holds the idle count to four (M9 and the start-up). The ``startup`` bench and the removed-start-up fault are not yet built.
+     - Built: the ``op`` bench prints each start-up transistor with its current and counts it as idle (under 1 % of Iref, 2.4 pA at most at tt) at every corner, and the op check holds the idle count to four (M9 and the start-up). The ``startup`` bench restores Iref to within 0.1 % at every corner in both R1 cases, and the ``startup_removed`` fault of ``signoff/ota.toml`` fails ``spec:startup`` at every corner.
    * - 5
      - The op check's idle count cannot match on extracted netlists, because extraction keeps the dummies that LVS drops.
      - medium
@@ -49,7 +49,7 @@ Findings of the first review
      - Cutting the input pair's L to 0.15 um at W = 1000 um keeps noise under 150 nV/rtHz at three corners, so the fault is caught only at ff_hot by accident.
      - medium
      - The fault patch keeps W/L (500/1 becomes 75/0.15), which raises the flicker noise to about 212 nV/rtHz at tt.
-     - The ``[[fault]]`` on spec:noise and a pytest that applies the patch to a copy. Not yet built.
+     - Built: ``tests/faults/pair_length_cut.patch``, a ``[[fault]]`` of ``signoff/ota.toml`` on ``spec:noise``, which sign-off applies to a copy in both amplifier runs of ``make test``. The noise reaches 173 to 209 nV/rtHz, over the row at all eight corners.
    * - 8
      - A pair cell without its ring lets the spacing fault pass DRC, and a ring check that walks the rings it finds passes when one is deleted.
      - medium
@@ -112,7 +112,7 @@ The third review read the revised bias section of the plan and reran the bias-wi
      - The worse of two offsets is a magnitude, and the sigma of a magnitude reads 0.6 of the true sigma.
      - medium
      - The offset bench runs on the netlist as it is, at tt.
-     - Not yet built (the offset bench belongs to the next issue).
+     - Built: the ``offset`` bench runs with ``--cases sim`` only, as 30 mismatch samples at tt (0.453 mV on the schematic), and ``make mc`` runs 300 (0.397 mV) beside a hand calculation from the kit's coefficients (0.415 mV).
    * - 15
      - ngspice ignores the ``tref = 30`` of the res_generic_nd model and takes 27 C, so that section reads 0.43 % high.
      - low

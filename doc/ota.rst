@@ -28,7 +28,7 @@ R1 is a res_xhigh_po strip in series with a res_generic_nd strip. The first has 
 
 The zero-nulling resistor is M9, an nfet in triode between the first-stage output ``v1`` and the Miller capacitor. Its gate is the top of a diode stack of M10 on M6R, where M6R is a replica of M6 at M6's current density fed by one unit of M44. M9's source sits at M6's gate voltage, so M9 sees the gate-source voltage of M10, and Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n, about 7 at tt. It does not depend on R1, temperature or supply, so the zero keeps its place against the output pole at every corner.
 
-The start-up injects current from ``pb`` into ``n1`` through M24 while its gate ``su`` is high. C21 couples ``su`` to the supply as it ramps, and M21, an off pfet on vdd, pulls ``su`` up by its leakage while the reference is off, so that the zero-current state does not hold in DC either. The ``startup`` bench that ramps the supply from zero belongs to the next issue. Once the reference runs, M23 (a small mirror of M11) holds ``su`` at ground, M24 is off, and the start-up draws only M21's leakage. The ``op`` bench counts M21, M23 and M24 as idle (under 1 % of Iref) at every corner.
+The start-up injects current from ``pb`` into ``n1`` through M24 while its gate ``su`` is high. C21 couples ``su`` to the supply as it ramps, and M21, an off pfet on vdd, pulls ``su`` up by its leakage while the reference is off, so that the zero-current state does not hold in DC either. Once the reference runs, M23 (a small mirror of M11) holds ``su`` at ground, M24 is off, and the start-up draws only M21's leakage. The ``op`` bench counts M21, M23 and M24 as idle (under 1 % of Iref) at every corner.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -127,7 +127,98 @@ With the pair's extracted netlist in place of M1 and M2, from ``signoff run sign
 
 The least margins are at the corners that the review predicted: the phase margin at ff_hot_low (72.2 degrees with the extracted pair), the unity-gain frequency at ss_cold with R1 at the card's coefficient (617 kHz), the noise at ss_cold (106.9 nV/rtHz) and the supply current at ff_hot (4.45 uA). gm/ID is under 20 S/A at the hot corners, where the specification does not ask for it. The stretch row of 100 nV/rtHz is missed at five of the eight corners.
 
-The crossings of the specification's ranges beyond the eight corners (for example ss at 1.98 V and 85 C with low resistors, where Iref is highest) have not been run yet.
+The sixteen crossings of the specification's ranges are in *Crossings* below, and every row of one sign-off run at every corner is in *Datasheet*.
+
+Start-up
+--------
+
+The ``startup`` bench ramps ``vdd`` from 0 V to the corner's supply over 1 ms with every node at 0 V (``uic``) and holds it for 1 ms more. It prints ``iref_ratio``, the reference current at 2 ms over its value in an operating point at the full supply. The runner finds the diode-connected pfet on ``pb`` (M44) in the netlist and hands its drain-current vector to the deck as ``$iref``, so the bench reads the same device on the schematic and with the extracted pair. The ratio is 1.000 at every corner in both R1 cases.
+
+The operating point alone proves nothing about start-up: with M24 removed, ngspice's gmin stepping still finds the running state at the full supply. The transient from zero does not, and the ratio then falls to between 5e-15 and 2e-5 (the ``startup_removed`` fault below).
+
+Once the reference runs, the start-up draws almost nothing. The ``op`` bench prints every idle device with its current. At tt M21 carries 3e-17 A, M23 2.4 pA and M24 7e-22 A, all under 0.002 % of Iref, and the bench prints their sum with M9's leakage as ``idle_na`` (0.0029 nA at tt).
+
+Offset
+------
+
+The ``offset`` bench is the ``op`` set-up in unity feedback at vref and prints the signed ``vos_mv``, v(out) - v(inp). It runs on the netlist as it is, without the card-coefficient copy, because the row is a sigma of a signed figure (design review finding 14). Sign-off runs it as the specification's 30 mismatch samples at tt with seeds 1 to 30. The kit draws one threshold shift for each transistor instance, with sigma A / sqrt(W L), where A is 5.86 mV um for pfet_01v8 and 3.36 mV um for nfet_01v8.
+
+``make mc`` runs the same bench with 300 samples (``signoff sim signoff/ota.toml offset --samples 300``) and writes the report below with ``python3 -m study.offset_mc``. The report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.186 mV, 0.415 mV together. The 30-sample sigma of sign-off is 0.453 mV (1.09 times the hand figure, within the 13 % scatter of 30 samples) and the 300-sample sigma 0.397 mV. With the pair's extracted netlist the 30 samples give 0.488 mV, because the extracted pair's units draw their numbers in another order.
+
+.. literalinclude:: ota_offset_mc.txt
+   :language: none
+
+Stretch benches
+---------------
+
+The stretch benches run at every corner in both R1 cases, as the binding ones do. Each was compared once at tt with a second simulation or a hand calculation in ``tests/test_stretch_crosscheck.py`` (figures as ``pytest -s`` printed them on 2026-12-25, R1 as simulated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 12 44
+
+   * - Bench
+     - Set-up
+     - Figures
+     - Compared at tt with
+   * - ``cmrr``
+     - The loop is closed at DC only, by a 1 GH inductor from ``out`` to ``inn``, and a 1 F capacitor drives ``inn``. AC on ``inp`` alone gives the differential gain, AC on both inputs the common-mode gain, at 1 Hz.
+     - ``cmrr_db``
+     - Unity feedback with one AC source in series with both inputs, where v(out) is the common-mode gain over the differential gain: 85.01 against 85.01 dB.
+   * - ``psrr``
+     - Unity feedback with AC on ``vdd``, read at 1 kHz.
+     - ``psrr_1k_db``
+     - A transient with a 50 mV, 1 kHz sine on ``vdd`` and the Fourier component of ``out`` in the fifth period: 96.67 against 96.67 dB.
+   * - ``slew``
+     - Unity feedback with CL. ``inp`` steps from vref - 0.2 V to vref + 0.1 V and back, and each rate is the mean slope between 20 % and 80 % of the settled step.
+     - ``rise_vus``, ``fall_vus``
+     - I5/Cc for the fall (0.425 V/us) and the smaller of I5/Cc and I7/(CL + Cc) for the rise (0.373 V/us), from the tt operating point: 0.361 and 0.332 V/us.
+   * - ``bias``
+     - Unity feedback, DC sweep of ``vdd`` from 1.62 to 1.98 V.
+     - ``iref_line_nav``
+     - Iref from two operating points at 1.62 and 1.98 V: 25.10 against 25.10 nA/V.
+
+The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.9 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 93.5 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.63 of a 200/1 unit at ss_cold (86 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 299 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
+
+Faults
+------
+
+Three planted faults act on the schematic. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds, and simulates on the one row that must fail. ``make test`` runs them on the schematic and again with the pair's extracted netlist. The figures below are from those two runs (``signoff run signoff/ota.toml -v`` and the same with ``-D pair_layout=build/gds/ota_input_pair.gds``) on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 16 24
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Figure reached (schematic / extracted pair)
+   * - ``pair_length_cut``
+     - The pair at 75/0.15 per side instead of 500/1, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7).
+     - ``spec:noise``
+     - 208.6 / 208.7 nV/rtHz at ff_hot_highrc, all eight corners over 150
+   * - ``miller_quarter``
+     - Three of the four Cc units removed.
+     - ``spec:phase_margin``
+     - 28.5 / 17.3 degrees at ff_hot_low, all eight corners under 55
+   * - ``startup_removed``
+     - M24 removed.
+     - ``spec:startup``
+     - 4.6e-15 / 4.7e-15 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
+
+Crossings
+---------
+
+``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes. Seven of them are corners of the specification. No crossing misses a binding row. The supply current is highest at ss, 1.98 V, 85 C with low passives (5.09 uA with R1 at the card's coefficient), which no corner of the specification covers, against 4.45 uA at ff_hot, the worst corner of the specification. gm/ID is judged at tt only, and falls to 18.1 to 18.9 S/A at every hot crossing.
+
+.. include:: ota_crossings.rst
+
+Datasheet
+---------
+
+Every row of the specification at every corner on the schematic, from ``signoff run signoff/ota.toml -v``, run on 2026-12-25 on the tree of the commit that added this table and read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt. A missed stretch row is marked.
+
+.. include:: ota_table.rst
 
 Design attempts
 ---------------

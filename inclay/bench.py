@@ -127,15 +127,30 @@ def device_table(output, devices):
     return rows
 
 
+def reference_block(devices, net):
+    """A control block that names the reference current for the bench's own control block.
+
+    iref is the sum of the drain currents of the diode-connected devices on the reference net,
+    and iref_save lists their vectors, for a bench that saves them before a transient or sweep.
+    """
+    diodes = [device for device in devices if device.gate == device.drain == net and device.source != net]
+    if not diodes:
+        raise BenchError(f"no diode-connected device on the reference net {net}")
+    vectors = [device.vector("id") for device in diodes]
+    return "\n".join([".control", f'set iref = "({"+".join(vectors)})"', f'set iref_save = "{" ".join(vectors)}"', ".endc"])
+
+
 def run_case(name, case, netlist, header, body, folder, options):
     """One run of the bench on the netlist as it is or at the card's coefficient."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist)
     parts = [f"* {name} bench, R1 {'at the card coefficient' if case == 'card' else 'as simulated'}",
-             f'.include "{header}"', '.include "cells.spice"', body]
-    devices = []
+             f'.include "{header}"', '.include "cells.spice"']
+    devices = spice.devices(netlist + "\n" + body) if name == "op" or options.reference else []
+    if options.reference:
+        parts.append(reference_block(devices, options.reference))
+    parts.append(body)
     if name == "op":
-        devices = spice.devices(netlist + "\n" + body)
         parts.append(device_block(devices))
     deck = folder / f"{name}.spice"
     deck.write_text("\n".join(parts) + "\n.end\n")
@@ -149,6 +164,10 @@ def run_case(name, case, netlist, header, body, folder, options):
         figures["iref_na"] = result.iref * 1e9
         figures["gmid_min"] = result.gmid_min
         figures["vds_ut_min"] = result.vds_ut_min
+        figures["idle_na"] = sum(abs(row.id) for row in result.idle) * 1e9
+        for row in result.idle:
+            progress(f"{case}: idle {row.device} ({row.model}) carries {abs(row.id):.3g} A, "
+                     f"{100 * abs(row.id) / result.iref:.2g} % of Iref")
         progress(f"{case}: least gm/ID {result.gmid_min:.2f} S/A ({result.gmid_device}), "
                  f"least |VDS|/UT {result.vds_ut_min:.2f} ({result.vds_device}), "
                  f"{len(result.biased)} biased, {len(result.idle)} idle, {len(result.dummies)} dummies")
@@ -161,7 +180,9 @@ def main(argv=None):
     parser.add_argument("--deck", help="bench deck (default build/benches/BENCH.spice)")
     parser.add_argument("--spec", default=str(ROOT / "signoff" / "ota.limits.toml"))
     parser.add_argument("--figures", required=True, help="figures the bench must print, comma-separated")
-    parser.add_argument("--reference", help="op: the net of the reference's diode-connected pfet")
+    parser.add_argument("--cases", default=",".join(CASES),
+                        help="R1 cases to run: sim (as simulated), card (at the card's coefficient), or both")
+    parser.add_argument("--reference", help="the net of the reference's diode-connected pfet, which op, startup and bias read")
     parser.add_argument("--dummies", type=int, help="op: dummy devices in the design")
     parser.add_argument("--idle", type=int, help="op: idle devices in the design")
     options = parser.parse_args(argv)
@@ -175,32 +196,41 @@ def main(argv=None):
         print("bench: op needs --reference, --dummies and --idle", file=sys.stderr)
         return 2
     wanted = [name for name in options.figures.split(",") if name]
+    cases = [case for case in options.cases.split(",") if case]
+    if not cases or any(case not in CASES for case in cases) or len(set(cases)) != len(cases):
+        print(f"bench: --cases must name sim, card or both, not {options.cases!r}", file=sys.stderr)
+        return 2
 
     try:
         options.temp = float(environment["temp"])
         bounds = limits(options.spec)
         body = deck_body(options.deck or ROOT / "build" / "benches" / f"{options.bench}.spice")
         netlist = pathlib.Path(environment["netlist"]).read_text()
-        scaled, changed = card.scale(netlist, options.temp, environment["res"])
-        if not changed:
-            raise BenchError("the netlist holds no res_xhigh_po or res_generic_nd to scale")
-        progress(f"{options.bench} at {options.temp:g} C, {changed} resistors scaled for the card case")
+        texts = {"sim": netlist}
+        if "card" in cases:
+            texts["card"], changed = card.scale(netlist, options.temp, environment["res"])
+            if not changed:
+                raise BenchError("the netlist holds no res_xhigh_po or res_generic_nd to scale")
+            progress(f"{options.bench} at {options.temp:g} C, {changed} resistors scaled for the card case")
         results = {}
-        for case, text in zip(CASES, (netlist, scaled)):
+        for case in cases:
             folder = pathlib.Path(environment["dir"]) / case
-            results[case] = run_case(options.bench, case, text, environment["header"], body, folder, options)
+            results[case] = run_case(options.bench, case, texts[case], environment["header"], body, folder, options)
     except (BenchError, card.CardError, spice.NetlistError, operating_point.OperatingPointError, OSError) as error:
         print(f"bench: {options.bench}: {error}", file=sys.stderr)
         return 1
 
-    # Report the worse case under each figure's name and both under their own
+    # Report the worse case under each figure's name and each case under its own
     for name in wanted:
-        values = {case: results[case].get(name, math.nan) for case in CASES}
+        values = {case: results[case].get(name, math.nan) for case in cases}
         if not all(math.isfinite(value) for value in values.values()):
-            print(f"bench: {options.bench} printed no finite {name} in both cases: {values}", file=sys.stderr)
+            print(f"bench: {options.bench} printed no finite {name} in every case: {values}", file=sys.stderr)
             return 1
+        if len(cases) == 1:
+            print(f"{name} = {values[cases[0]]:.6g}")
+            continue
         print(f"{name} = {worse(name, values, bounds):.6g}")
-        for case in CASES:
+        for case in cases:
             print(f"{name}_{case} = {values[case]:.6g}")
     return 0
 

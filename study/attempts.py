@@ -13,7 +13,8 @@ SCHEMATIC = ROOT / "build" / "xschem" / "ota.spice"
 PAIR_GDS = "build/gds/ota_input_pair.gds"
 ROWS = [("supply_current", "uA", "{:.2f}"), ("gain", "dB", "{:.1f}"), ("ugf", "kHz", "{:.0f}"),
         ("phase_margin", "deg", "{:.1f}"), ("noise", "nV/rtHz", "{:.1f}"), ("weak_inversion", "S/A", "{:.2f}"),
-        ("saturation", "UT", "{:.1f}")]
+        ("saturation", "UT", "{:.1f}"), ("cmrr", "dB", "{:.1f}")]
+STRETCH = {"cmrr"}
 
 # The review's replica-bias point of the bias-window survey, in the schematic's devices
 REVIEW_POINT = [("units", "XM7", 8), ("units", "XM5", 5), ("size", "XM3", dict(W=20, L=10, nf=1)),
@@ -39,6 +40,8 @@ ATTEMPTS = [
     ("short_r1", "the chosen design with R1 27/518 as in the review", [("size", "XR1a", dict(L=27)), ("size", "XR1b", dict(L=518))]),
     ("larger_load", "the chosen design with a 40/18 load for the 100 nV/rtHz stretch row",
      [("size", "XM3", dict(W=40, L=18, nf=2)), ("size", "XM4", dict(W=40, L=18, nf=2))]),
+    ("long_tail", "the chosen design with each M5 unit at 400/2 for the 80 dB stretch CMRR row",
+     [("size", f"XM5{unit}", dict(W=400, L=2, nf=10)) for unit in "abcdef"]),
     ("chosen", "the chosen design as drawn", []),
 ]
 
@@ -60,14 +63,22 @@ def run(name, edits, folder, extracted):
     report = out / "report.json"
     if not report.is_file():
         raise StudyError(f"signoff wrote no report for {name}: {done.stdout[-400:]}")
-    items = {item["name"]: item for item in json.loads(report.read_text())["checks"]["spec"]["items"]}
+    spec = json.loads(report.read_text())["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
     figures = {}
     for row, _, _ in ROWS:
-        item = items.get(f"{row}/schematic")
-        match = re.match(rf"(\S+) \S* ?\(.*?\) at (\w+)", item["text"]) if item else None
+        if row in STRETCH:
+            note = next((text for text in spec["notes"] if text.startswith(f"stretch row {row}, ")), None)
+            text = note.split(": ", 1)[-1] if note else None
+            met = bool(note) and ", met on" in note
+        else:
+            item = items.get(f"{row}/schematic")
+            text = item["text"] if item else None
+            met = bool(item) and item["status"] == "pass"
+        match = re.match(rf"(\S+) \S* ?\(.*?\) at (\w+)", text) if text else None
         if not match:
             raise StudyError(f"{name}: no figure for {row} in {report}")
-        figures[row] = (float(match.group(1)), match.group(2), item["status"] == "pass")
+        figures[row] = (float(match.group(1)), match.group(2), met)
     return figures
 
 

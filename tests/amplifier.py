@@ -39,3 +39,13 @@ def run_bench(name, folder, figures, extra=(), corner="tt", cells=None):
     if done.returncode:
         raise RuntimeError(f"bench {name} exit {done.returncode}: {done.stderr.strip()[-500:]}")
     return {key: float(value) for key, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})$", done.stdout)}
+
+
+def run_deck(folder, name, body):
+    """A deck at tt on the schematic, with the kit's models and the amplifier's netlist, and its printed figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, _, _ = write_inputs(folder)
+    deck = folder / f"{name}.spice"
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    output = ngspice.run(deck, folder)
+    return {key.lower(): float(value) for key, value in re.findall(rf"(?m)^(\S+)\s*=\s*({NUMBER})\s*$", output)}

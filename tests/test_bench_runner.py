@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from inclay import bench
+from inclay import bench, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bench"
@@ -113,3 +113,45 @@ def test_deck_body_refuses_a_bad_deck(name, message):
     print(f"bench: body of {name}")
     with pytest.raises(bench.BenchError, match=message):
         bench.deck_body(CASES / name)
+
+
+def device(name, drain, gate, source):
+    return spice.Device(["xdut", name], "sky130_fd_pr__pfet_01v8", drain, gate, source, "vdd", {})
+
+
+def test_reference_block_names_the_diode():
+    print("bench: reference block of one diode-connected pfet beside a mirror output")
+    devices = [device("xm5a", "xdut.tail", "xdut.pb", "vdd"), device("xm44", "xdut.pb", "xdut.pb", "vdd")]
+    block = bench.reference_block(devices, "xdut.pb").splitlines()
+    vector = "@m.xdut.xm44.msky130_fd_pr__pfet_01v8[id]"
+    assert block == [".control", f'set iref = "({vector})"', f'set iref_save = "{vector}"', ".endc"]
+
+
+@pytest.mark.parametrize("order", [("xm44a", "xm44b"), ("xm44b", "xm44a")])
+def test_reference_block_sums_every_diode(order):
+    print(f"bench: reference block of two diode-connected pfets in the order {order}")
+    devices = [device(name, "xdut.pb", "xdut.pb", "vdd") for name in order]
+    block = bench.reference_block(devices, "xdut.pb")
+    vectors = [f"@m.xdut.{name}.msky130_fd_pr__pfet_01v8[id]" for name in order]
+    assert f'set iref = "({vectors[0]}+{vectors[1]})"' in block
+    assert f'set iref_save = "{vectors[0]} {vectors[1]}"' in block
+
+
+@pytest.mark.parametrize("devices", [
+    [],
+    [device("xm5a", "xdut.tail", "xdut.pb", "vdd")],
+    [device("xm44", "xdut.pb", "xdut.pb", "xdut.pb")],
+])
+def test_reference_block_refuses_a_net_without_a_diode(devices):
+    print(f"bench: reference block of {len(devices)} devices with no diode on xdut.pb")
+    with pytest.raises(bench.BenchError, match="no diode-connected device"):
+        bench.reference_block(devices, "xdut.pb")
+
+
+@pytest.mark.parametrize("cases", ["", "typ", "sim,sim", "sim,card,typ"])
+def test_runner_refuses_unknown_cases(cases, monkeypatch, tmp_path, capsys):
+    print(f"bench: --cases {cases!r}")
+    for key in ("netlist", "header", "dir", "temp", "res"):
+        monkeypatch.setenv(f"SIGNOFF_{key.upper()}", str(tmp_path) if key != "temp" else "27")
+    assert bench.main(["offset", "--figures", "vos_mv", "--cases", cases]) == 2
+    assert "--cases must name" in capsys.readouterr().err

@@ -1,24 +1,11 @@
 # Amplifier figures against second simulations
 
 import math
-import re
 
 import pytest
 
 import amplifier
-import ngspice
 from inclay.checks import operating_point
-
-NUMBER = amplifier.NUMBER
-
-
-def run_deck(folder, name, body):
-    """A deck at tt on the schematic, with the kit's models and the amplifier's netlist."""
-    header, netlist, _, _ = amplifier.write_inputs(folder)
-    deck = folder / f"{name}.spice"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    output = ngspice.run(deck, folder)
-    return {key.lower(): float(value) for key, value in re.findall(rf"(?m)^(\S+)\s*=\s*({NUMBER})\s*$", output)}
 
 
 def test_probe_against_open_loop(tmp_path):
@@ -27,7 +14,7 @@ def test_probe_against_open_loop(tmp_path):
     (tmp_path / "open").mkdir()
 
     # The inductor closes the loop at DC only, and the capacitor drives inn with the AC source
-    open_loop = run_deck(tmp_path / "open", "open_loop", """
+    open_loop = amplifier.run_deck(tmp_path / "open", "open_loop", """
 vdd vdd 0 {vdd}
 vref inp 0 {vref}
 xdut vdd 0 inp inn out ota
@@ -65,7 +52,7 @@ def drain_noise(folder, devices, gate, drain, source):
     The devices' gate is g, drain d and source s; a noiseless 1 ohm transresistance reads the drain current.
     """
     folder.mkdir()
-    values = run_deck(folder, "drain_noise", f"""
+    values = amplifier.run_deck(folder, "drain_noise", f"""
 vg g 0 dc {gate} ac 1
 vd d 0 {drain}
 vs s 0 {source}
@@ -84,7 +71,7 @@ print drain_noise
 def pair_gm(folder, drain, tail):
     """gm of one half of the pair at the amplifier's bias, from a 0.1 mV step of its gate."""
     folder.mkdir()
-    values = run_deck(folder, "pair_gm", f"""
+    values = amplifier.run_deck(folder, "pair_gm", f"""
 vg g 0 0.3
 vd d 0 {drain}
 vs s 0 {tail}
@@ -108,7 +95,7 @@ def test_noise_against_device_noise(tmp_path):
     print("cross-check: input noise at 1 kHz against the pair's and load's own drain noise")
     bench = amplifier.run_bench("noise", tmp_path / "bench", ["en_1k_nv"])
     (tmp_path / "op").mkdir()
-    nodes = run_deck(tmp_path / "op", "nodes", """
+    nodes = amplifier.run_deck(tmp_path / "op", "nodes", """
 vdd vdd 0 {vdd}
 vref inp 0 {vref}
 xdut vdd 0 inp out out ota

@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist; its offset and start-up benches and its layout are not built yet.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught; its layout is not drawn yet.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -9,7 +9,7 @@ make        # builds every layout and netlist from source (creates .venv and ins
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
 
-`make test` runs `signoff run signoff/ota.toml` twice: on the amplifier's schematic, and with `-D pair_layout=build/gds/ota_input_pair.gds`, which puts the input pair's extracted netlist in its place. `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`.
+`make test` runs `signoff run signoff/ota.toml` twice: on the amplifier's schematic, and with `-D pair_layout=build/gds/ota_input_pair.gds`, which puts the input pair's extracted netlist in its place. `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges, `make mc` runs its offset bench with 300 mismatch samples and writes `doc/ota_offset_mc.txt`, and `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`.
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
@@ -28,7 +28,7 @@ These versions are the ones on the build machine.
 | OpenVAF | OpenVAF-reloaded | Verilog-A models (not used yet) |
 | signoff | 1.6c | DRC, LVS, extraction, benches at every corner, faults |
 | Python | 3.11.7 | the library |
-| numpy, scipy, pytest, klayout | 2.4.6, 1.17.1, 9.2.0, 0.30.14 | installed into `.venv` by `make` |
+| numpy, scipy, pytest, pytest-xdist, klayout | 2.4.6, 1.17.1, 9.2.0, 3.9.0, 0.30.14 | installed into `.venv` by `make`; pytest runs on two workers |
 
 xschem needs `$HOME/.xschem` to exist, and `make netlists` creates it.
 
@@ -42,7 +42,7 @@ xschem needs `$HOME/.xschem` to exist, and `make netlists` creates it.
 | `inclay/sizing/` | the amplifier's design steps, its operating-point prediction and the beta-multiplier formulas |
 | `inclay/bench.py`, `inclay/card.py`, `inclay/spice.py` | the amplifier's bench runner, the resistor card coefficients and the netlist reader |
 | `benches/`, `xschem/` | bench schematics, the amplifier's schematic and the cell symbols |
-| `study/` | the amplifier's design attempts and corner tables for its design page |
+| `study/` | the amplifier's design attempts, corner and crossing tables, offset report and datasheet table for its design page |
 | `signoff/` | one configuration per design, the locked specification and the open list `signoff/pending` |
 | `tests/` | pytest, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the user guide |
