@@ -8,8 +8,8 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout
 # patched copy of the project builds its own sources.
 export PYTHONPATH := $(CURDIR)
 BUILD := build
-CELLS := ota_input_pair ota_input_pair_short
-BENCHES := pair op loop noise startup offset cmrr psrr slew bias
+CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_r1_po ota_r1_nd ota_cc
+BENCHES := pair mirror resistor op loop noise startup offset cmrr psrr slew bias
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)

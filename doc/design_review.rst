@@ -44,7 +44,7 @@ Findings of the first review
      - An lvt current source fed from a regular-VT diode carries three orders of magnitude more current than drawn (2.5 mA for 200 nA).
      - medium
      - Every mirror is drawn within one device flavour.
-     - The schematic draws every mirror in pfet_01v8 or nfet_01v8 only, and the ``op`` bench's supply current is built (3.43 uA at tt). The ``mirror`` bench is not yet built.
+     - Built: the schematic draws every mirror in pfet_01v8 or nfet_01v8 only, the ``ratioed_mirror`` primitive refuses any other device and draws one flavour per mirror, the ``op`` bench's supply current reads 3.43 uA at tt, and the ``mirror`` bench of ``signoff/primitives.toml`` holds both of the amplifier's mirrors within 0.006 % of their drawn ratios at every corner on the extracted cells.
    * - 7
      - Cutting the input pair's L to 0.15 um at W = 1000 um keeps noise under 150 nV/rtHz at three corners, so the fault is caught only at ff_hot by accident.
      - medium
@@ -112,7 +112,7 @@ The third review read the revised bias section of the plan and reran the bias-wi
      - The worse of two offsets is a magnitude, and the sigma of a magnitude reads 0.6 of the true sigma.
      - medium
      - The offset bench runs on the netlist as it is, at tt.
-     - Built: the ``offset`` bench runs with ``--cases sim`` only, as 30 mismatch samples at tt (0.453 mV on the schematic), and ``make mc`` runs 300 (0.397 mV) beside a hand calculation from the kit's coefficients (0.415 mV).
+     - Built: the ``offset`` bench runs with ``--cases sim`` only, as 30 mismatch samples at tt (0.386 mV on the schematic), and ``make mc`` runs 300 (0.426 mV) beside a hand calculation from the kit's coefficients (0.415 mV).
    * - 15
      - ngspice ignores the ``tref = 30`` of the res_generic_nd model and takes 27 C, so that section reads 0.43 % high.
      - low

@@ -22,7 +22,7 @@ The cell has no bias pin. The CTIA's feedback capacitor and reset switch are you
 Circuit
 -------
 
-The beta multiplier sets Iref = n UT ln(K) / R1, about 187 nA at tt. M11 is a diode-connected nfet and M22 is four units of it with R1 in its source. M33 and M44 close the loop, and the gate line of M44 (``pb``) feeds every pfet current source of the amplifier. Each of them is a unit of M44 (200/1 in ten fingers), so the tail current I5 is six units (1.12 uA at tt), the second-stage current I7 nine units (1.73 uA), and the zero-nulling bias one unit.
+The beta multiplier sets Iref = n UT ln(K) / R1, about 187 nA at tt. M11 is a diode-connected nfet and M22 is four units of it with R1 in its source. M33 and M44 close the loop, and the gate line of M44 (``pb``) feeds every pfet current source of the amplifier. Each of them is a unit of M44 (200/1 in four fingers of 50 um, as ``ota_bias_mirror`` draws it), so the tail current I5 is six units (1.12 uA at tt), the second-stage current I7 nine units (1.73 uA), and the zero-nulling bias one unit.
 
 R1 is a res_xhigh_po strip in series with a res_generic_nd strip. The first has a negative temperature coefficient on the kit's card (-2.47e-3/K at 2000 ohm/sq) and the second a positive one (+1.42e-3/K), so Iref follows absolute temperature and the process more gently than with res_xhigh_po alone. This is what keeps the supply current at ff_hot and the unity-gain frequency at ss_cold inside the specification at the same time.
 
@@ -80,8 +80,8 @@ The start-up injects current from ``pb`` into ``n1`` through M24 while its gate 
      - Beta-multiplier mirror and the unit of every pfet current source.
    * - R1
      - res_xhigh_po_0p69 and res_generic_nd
-     - 0.69 x 30 and 0.42 x 590
-     - 94.6 and 162.0 kOhm at tt, which give 187 nA.
+     - 3 units of 0.69 x 10 and 10 units of 0.42 x 59, each section in series
+     - 94.6 and 162.0 kOhm at tt, which give 187 nA. Each section is split into equal units for the resistor array and its bench; the split moves R1 by under 0.01 %. The drawn res_generic_nd section reads 3.7 % high after extraction, because the kit's model leaves out its contact heads, so the amplifier's layout will run at about 2.3 % less Iref.
    * - Cc
      - cap_mim_m3_1
      - 4 units of 18 x 18
@@ -112,7 +112,7 @@ The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating
 
 The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 8 dummies (the pair's) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs.
 
-Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 GH inductor and a 1 F capacitor (83.14 dB, 930 kHz and 85.8 degrees against 83.14 dB, 971 kHz and 91.6 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41504 against 3.41502 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
+Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.9 degrees against 83.13 dB, 956 kHz and 91.5 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41504 against 3.41502 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
 
 Results
 -------
@@ -134,7 +134,7 @@ Start-up
 
 The ``startup`` bench ramps ``vdd`` from 0 V to the corner's supply over 1 ms with every node at 0 V (``uic``) and holds it for 1 ms more. It prints ``iref_ratio``, the reference current at 2 ms over its value in an operating point at the full supply. The runner finds the diode-connected pfet on ``pb`` (M44) in the netlist and hands its drain-current vector to the deck as ``$iref``, so the bench reads the same device on the schematic and with the extracted pair. The ratio is 1.000 at every corner in both R1 cases.
 
-The operating point alone proves nothing about start-up: with M24 removed, ngspice's gmin stepping still finds the running state at the full supply. The transient from zero does not, and the ratio then falls to between 5e-15 and 2e-5 (the ``startup_removed`` fault below).
+The operating point alone proves nothing about start-up: with M24 removed, ngspice's gmin stepping still finds the running state at the full supply. The transient from zero does not, and the ratio then falls to between 4e-15 and 2e-5 (the ``startup_removed`` fault below).
 
 Once the reference runs, the start-up draws almost nothing. The ``op`` bench prints every idle device with its current. At tt M21 carries 3e-17 A, M23 2.4 pA and M24 7e-22 A, all under 0.002 % of Iref, and the bench prints their sum with M9's leakage as ``idle_na`` (0.0029 nA at tt).
 
@@ -143,7 +143,7 @@ Offset
 
 The ``offset`` bench is the ``op`` set-up in unity feedback at vref and prints the signed ``vos_mv``, v(out) - v(inp). It runs on the netlist as it is, without the card-coefficient copy, because the row is a sigma of a signed figure (design review finding 14). Sign-off runs it as the specification's 30 mismatch samples at tt with seeds 1 to 30. The kit draws one threshold shift for each transistor instance, with sigma A / sqrt(W L), where A is 5.86 mV um for pfet_01v8 and 3.36 mV um for nfet_01v8.
 
-``make mc`` runs the same bench with 300 samples (``signoff sim signoff/ota.toml offset --samples 300``) and writes the report below with ``python3 -m study.offset_mc``. The report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.186 mV, 0.415 mV together. The 30-sample sigma of sign-off is 0.453 mV (1.09 times the hand figure, within the 13 % scatter of 30 samples) and the 300-sample sigma 0.397 mV. With the pair's extracted netlist the 30 samples give 0.488 mV, because the extracted pair's units draw their numbers in another order.
+``make mc`` runs the same bench with 300 samples (``signoff sim signoff/ota.toml offset --samples 300``) and writes the report below with ``python3 -m study.offset_mc``. The report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.186 mV, 0.415 mV together. The 30-sample sigma of sign-off is 0.386 mV (0.93 times the hand figure, within the 13 % scatter of 30 samples) and the 300-sample sigma 0.426 mV (1.03 times). With the pair's extracted netlist the 30 samples give 0.452 mV, because the extracted netlist's devices draw their numbers in another order. For the same reason the figures moved when R1 was split into units: each kit resistor draws its own numbers too.
 
 .. literalinclude:: ota_offset_mc.txt
    :language: none
@@ -178,7 +178,7 @@ The stretch benches run at every corner in both R1 cases, as the binding ones do
      - ``iref_line_nav``
      - Iref from two operating points at 1.62 and 1.98 V: 25.10 against 25.10 nA/V.
 
-The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.9 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 93.5 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.63 of a 200/1 unit at ss_cold (86 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 299 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
+The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.9 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 90.9 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.65 of a 200/1 unit at ss_cold (89 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 315 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
 
 Faults
 ------
@@ -204,7 +204,7 @@ Three planted faults act on the schematic. Each is a patch under ``tests/faults/
    * - ``startup_removed``
      - M24 removed.
      - ``spec:startup``
-     - 4.6e-15 / 4.7e-15 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
+     - 4.3e-15 / 4.3e-15 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
 
 Crossings
 ---------

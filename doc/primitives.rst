@@ -51,7 +51,7 @@ The array sits in its own n-well inside an n-well tap ring tied to ``tail`` by e
    * - ``kit``
      - ``sky130A``
 
-The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at the first cut of 500/1 per side, drawn as 4 rows of 8 units of 31.25/1 with 8 dummies. It measures 23.54 x 145.25 um with both rings and their implant, which fits the amplifier's 34 um strip. A second instance, ``ota_input_pair_short``, draws the same W/L at the least channel length (75/0.15 per side, 6 rows of 4 units of 6.25/0.15) and passes DRC, LVS and extraction in the same run (971.7 um2, 236.2 fF of wiring), so the generator is held at both ends of its length range. It is the size that the amplifier's shortened-pair fault will use.
+The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at the first cut of 500/1 per side, drawn as 4 rows of 8 units of 31.25/1 with 8 dummies. It measures 23.54 x 145.25 um with both rings and their implant, which fits the amplifier's 34 um strip. A second instance, ``ota_input_pair_short``, draws the same W/L at the least channel length (75/0.15 per side, 6 rows of 4 units of 6.25/0.15) and passes DRC, LVS and extraction in the same run (971.7 um2, 236.2 fF of wiring), so the generator is held at both ends of its length range. It is the size that the amplifier's shortened-pair fault (``tests/faults/pair_length_cut.patch``) draws.
 
 .. list-table:: ota_input_pair on its extracted netlist, from ``signoff run signoff/primitives.toml`` on 2026-12-25 (verdict SIGNOFF OPEN, with the layout committed beside this page)
    :header-rows: 1
@@ -74,6 +74,325 @@ The signed-off instance is ``ota_input_pair``, the CTIA amplifier's M1 and M2 at
 
 The pair bench (``benches/pair.sch``) biases the tail with 1 uA, holds both drains at 0.5 V and the gates at a common mode of 0.3 V. A servo source drives V(ga) - V(gb) until the drain currents are equal, and ``vos_mv`` is that difference, positive when ga must sit above gb. ``imbalance_pct`` is the drain-current difference over the mean at equal gate voltages.
 
+Ratioed mirror
+--------------
+
+``ratioed_mirror(name, device, w, l, nf, reference, outputs, rows)`` draws a current mirror of equal units of ``device`` (``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``, one flavour per mirror). Each unit is one generator device of ``w``/``l`` in ``nf`` fingers. ``reference`` is the number of reference units and ``outputs`` a list of (port, units), so the mirror's ratios are unit counts. Every gate is on ``ref``, which is also the reference's drain (the diode), and each output has its own drain port.
+
+The units stand in a grid of ``rows`` rows, with a one-finger dummy at each row end. A small search picks the narrowest grid of at most 16 columns in which every group's positions sum to zero about the grid centre in both axes, so that every output's gate-area centroid is the reference's. The reference takes the positions nearest the centre (the centre itself when its count is odd). The even part of every group is placed as pairs mirrored through the centre, handed out nearest first to the output that lacks the largest share. An odd output takes a free centre, or else three positions whose offsets sum to zero. The mirrored three go to a second odd output or become dummies, and so do the spare positions. A request that has no such pattern is refused.
+
+With ``nf`` greater than 1 the sources are the outer strips and every other strip between them, so a unit has a source at both ends. The gate contacts of a unit are joined by a met1 bar on top. A gate stub runs from the bar up to the row's met2 gate track, and each drain and source strip runs down at its own width to its net's met2 track below the row. The reference units tie their drain strips to the gate bar, so the diode closes inside the unit and the reference drain needs no track of its own. The supply track is the lowest, so that no drain stub crosses it, and it runs out over the inner ring on both sides. One met3 strap per net (``ref`` in the middle, the outputs to either side, ``vdd`` last on a pfet mirror) joins the rows and carries the pin to the top edge. Each drain track only spans from its group's units in that row to its strap. The dummies have gate, drain and source on the supply.
+
+A tap strip under every supply track, joined to the supply stubs' via pads, keeps every diffusion within 15 um of a tap (LU.2, LU.3) at any width. An nfet mirror sits in a p-tap ring on ``vss``. A pfet mirror sits in its own n-well inside an n-well tap ring tied to ``vdd`` by every row's supply track, and the n-well is enclosed by a p-tap ring on ``vss``.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``ref``
+     - met3
+     - every gate and the reference drains
+   * - one for each output
+     - met3
+     - that output's drains
+   * - ``vdd`` (pfet only)
+     - met3
+     - sources, n-well, the n-well ring and the n-tap strips
+   * - ``vss``
+     - met1
+     - p-tap ring (substrate), and on an nfet mirror the sources and the p-tap strips
+
+.. list-table:: Parameter limits
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+   * - ``device``
+     - ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``
+   * - ``l``
+     - at least 0.15 um (poly.1a), at least 0.26 um when ``nf`` is above 1 (below it the generator alternates the gate contacts between top and bottom), a multiple of 0.01 um
+   * - ``w``
+     - per finger, ``w / nf``, from 0.42 um (difftap.2) to 100 um (the widest model bin), a multiple of 0.01 um
+   * - ``nf``
+     - 1 or even
+   * - ``reference``
+     - at least 1 unit
+   * - ``outputs``
+     - at least one, each of at least 1 unit, named in lower case other than ``ref``, ``vss`` and ``vdd``, and few enough that the met3 straps at a 1 um pitch fit the array's width
+   * - ``rows``
+     - from 1 to 16 and no more than the units, with a pattern of at most 16 columns (an odd reference needs odd rows)
+   * - ``kit``
+     - ``sky130A``
+
+Two instances are signed off at the sizes of ``xschem/ota.sch``:
+
+* ``ota_load_mirror`` is M3 (the diode on ``d1``) and M4 (``v1``), 37/16 each, drawn as 2 reference and 2 output units of 18.5/16 in 2 rows of 2, crossed (reference and output on each diagonal). Its ports are ``ref``, ``out`` and ``vss``. It measures 69.19 x 44.23 um.
+* ``ota_bias_mirror`` is M44 (the diode on ``pb``), M5 (``tail``) and M7 (``out``). Each 200/1 device of the schematic is drawn as 2 units of 100/1 in 2 fingers of 50 um, so the reference has 2 units, the tail 12 and the output 18, every group has an even count and the whole grid is point-symmetric with no spare position. The 4 rows of 8 units, with 8 end dummies, measure 32.87 x 217.25 um with both rings, which fits the amplifier's 34 um strip. Its ports are ``ref``, ``tail``, ``out``, ``vdd`` and ``vss``. A 200/1 device is then 4 fingers of 50 um, so the schematic's M44, M5 and M7 take ``nf = 4``.
+
+The bias mirror's pattern, top row first, with R the reference, T the tail and O the output (each row also has a dummy at both ends):
+
+.. code-block:: text
+
+   O T O O O T O T
+   O T O T R T O O
+   O O T R T O T O
+   T O T O O O T O
+
+.. list-table:: Extracted capacitance of each net, summed over every capacitor that the net touches (``rc`` extraction)
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Total
+     - Largest parts
+   * - ``ota_load_mirror``
+     - ``out`` (v1)
+     - 19.2 fF
+     - 10.1 fF to ``ref``, 9.1 fF to ``vss``
+   * - ``ota_load_mirror``
+     - ``ref`` (d1)
+     - 47.9 fF
+     - 37.8 fF to ``vss``
+   * - ``ota_bias_mirror``
+     - ``out``
+     - 280.8 fF
+     - 146.2 fF to ``vdd``, 126.7 fF to ``ref``
+   * - ``ota_bias_mirror``
+     - ``tail``
+     - 203.5 fF
+     - 109.2 fF to ``vdd``, 86.4 fF to ``ref``
+   * - ``ota_bias_mirror``
+     - ``ref`` (pb)
+     - 450.9 fF
+     - 236.5 fF to ``vdd``
+
+Most of the coupling between an output and ``ref`` lies along the fingers, where each drain strip runs beside its gates.
+
+.. list-table:: Mirror ratios on the extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ratio error, worst of 3 outputs at 8 corners (``mirror_ratio``)
+     - 0.0058 % (load mirror, ff_cold)
+     - 1 %
+   * - ratio error of the load mirror, tt
+     - +0.0049 %
+     -
+   * - ratio error of the tail, tt
+     - +0.0035 %
+     -
+   * - ratio error of the bias mirror's output, tt
+     - +0.0038 %
+     -
+   * - area, ``ota_load_mirror``
+     - 3060.3 um2
+     -
+   * - area, ``ota_bias_mirror``
+     - 7141.0 um2
+     -
+   * - wiring capacitance, ``ota_load_mirror``
+     - 57.0 fF
+     -
+   * - wiring capacitance, ``ota_bias_mirror``
+     - 1407.2 fF
+     -
+
+Every output reads a little high at every corner, and more at the cold corners. The reference current flows to the diode's drains through the gate track and the gate bar, so the output gates on the track sit above the reference's own gates (by 2.1 to 2.2 uV in the load mirror at tt, read from the extracted netlist's inner nodes).
+
+The mirror bench (``benches/mirror.sch``) feeds the load mirror's reference with 560 nA, the pair's current per side at tt, and the bias mirror's with 187 nA, Iref at tt. A VCVS holds each output drain at its reference's drain voltage, and zero-volt sources measure every current. For each output it prints ``ratio_err_pct``, the magnitude of 100 (Iout / (N Iin / Nref) - 1) where N and Nref are the output's and the reference's unit counts, and ``ratio_signed_pct_load``, ``ratio_signed_pct_tail`` and ``ratio_signed_pct_out`` with the sign, positive when the output carries more than its share.
+
+Resistor array
+--------------
+
+``resistor_array(name, device, l, units, w=None, connection="series")`` draws ``units`` equal strips of one kit resistor, each ``w`` by ``l``, side by side with a dummy strip at each side. Magic's sky130 generator draws every strip, for ``sky130_fd_pr__res_xhigh_po_0p69`` (whose width of 0.69 um is fixed by its name) or ``sky130_fd_pr__res_generic_nd``. The strips keep the spacing of the generator's own arrays (0.48 um for xhigh_po, 0.30 um for nd), so every unit sees the same neighbours.
+
+In series, neighbouring strips are joined on met1 at alternate ends, bottom then top, so the string folds back and forth and every junction is a bridge of the same shape. Each junction runs out on met2 to the top or bottom edge of the cell as a tap pin, which lets a testbench read every unit between its own taps. In parallel, one met1 bar joins all top ends and another all bottom ends, and ``a`` and ``b`` leave from the middle of the bars. Both ends of each dummy are tied to the ring on met1, so the dummies carry no current.
+
+The array sits in a p-tap ring on ``vss``, which is also the body terminal of every strip. The ring keeps the generator's guard-ring clearance from the strips (0.6 um for xhigh_po, 0.5 um for nd). The geometry check finds the ring closed around the resistor bodies (the poly and diffusion resistor markers, GDS 66/13 and 65/13).
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``a``
+     - met2, top edge
+     - top end of the first strip (in parallel, the top bar)
+   * - ``t1`` ... ``t(units - 1)``
+     - met2, bottom edge for odd taps, top edge for even taps
+     - junction of strip k and strip k + 1 (series only)
+   * - ``b``
+     - met2, bottom edge for an odd number of units, top edge for an even one
+     - free end of the last strip (in parallel, the bottom bar)
+   * - ``vss``
+     - met1
+     - p-tap ring (substrate), dummies and resistor bodies
+
+.. list-table:: Parameter limits
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+   * - ``device``
+     - ``sky130_fd_pr__res_xhigh_po_0p69`` or ``sky130_fd_pr__res_generic_nd``
+   * - ``w``
+     - 0.69 um for xhigh_po (leave it out); at least 0.42 um for nd (difftap.2), a multiple of 0.01 um
+   * - ``l``
+     - at least 0.51 um for xhigh_po, at least 2.1 um for nd, a multiple of 0.01 um
+   * - ``units``
+     - a whole number, at least 2
+   * - ``connection``
+     - ``series`` or ``parallel``
+   * - ``kit``
+     - ``sky130A``
+
+The generator accepts an xhigh_po strip of l = 0.5 um, but it draws the body 0.16 um shorter than ``l`` and Magic's rules need a drawn body of at least 0.35 um (P+ poly.1a), so the least length is 0.51 um. Below the generator's least nd length of 2.1 um, Magic would silently draw 2.1 um, which the netlist would not match.
+
+The signed-off instances are the two sections of the CTIA amplifier's R1, split into the equal units of ``xschem/ota.sch``:
+
+* ``ota_r1_po``, R1a, 3 units of res_xhigh_po_0p69 0.69 x 10 um in series. It measures 7.48 x 16.27 um with its ring.
+* ``ota_r1_nd``, R1b, 10 units of res_generic_nd 0.42 x 59 um in series. It measures 10.73 x 61.94 um with its ring.
+
+.. list-table:: ota_r1_po and ota_r1_nd on their extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
+   :header-rows: 1
+
+   * - Figure
+     - ota_r1_po
+     - ota_r1_nd
+     - Limit
+   * - largest unit deviation at tt (``resistor_units``)
+     - 0.011 % (unit 2, low)
+     - 0.023 % (unit 1, high)
+     - 0.5 %
+   * - largest unit deviation, worst of eight corners
+     - 0.013 % (the four corners with low resistors)
+     - 0.083 % (ff_hot_highrc)
+     - 0.5 %
+   * - area
+     - 121.7 um2
+     - 664.6 um2
+     -
+   * - wiring capacitance
+     - 4.27 fF
+     - 4.61 fF
+     -
+
+.. list-table:: Extracted capacitance of each net of R1's cells, summed over every capacitor that the net touches, from the same run
+   :header-rows: 1
+
+   * - Cell
+     - ``a``
+     - each tap
+     - ``b``
+     - ``vss``
+   * - ``ota_r1_po``
+     - 1.11 fF
+     - 1.40 fF
+     - 1.11 fF
+     - 3.51 fF
+   * - ``ota_r1_nd``
+     - 0.41 fF
+     - 0.52 to 0.54 fF
+     - 0.41 fF
+     - 3.64 fF
+
+The resistor testbench (``benches/resistor.sch``) drives 187 nA, the reference current at tt, from an ideal current source on ``vdd`` into ``a`` of each string, with ``b`` at ground. It reads each unit's voltage between its own taps and prints, for each string after a line ``array CELL``, ``unit_err_pct``, the largest |V - mean| / mean in %, ``unit_dev_pct``, the signed deviation of that unit, and ``worst_unit``, its place counted from ``a``. Note that the mean includes the unit itself, so a single unit that is 2 % longer reads 2 (N - 1) / (N + 0.02) %, which is 1.32 % in a string of three.
+
+On the schematic netlists the units agree within 0.0003 % at tt. On the extracted netlists the first and last units carry the met2 stubs of ``a`` and ``b`` where the others carry half a bridge, which moves a unit by about 0.01 %.
+
+Each end of an nd strip adds about 300 ohm in the extracted netlist, mostly the single n-diffusion contact that a 0.42 um strip has room for (185 ohm in Magic's extraction, 182 ohm typical on the kit's card). The res_generic_nd model has no end term, so ``ota_r1_nd`` reads 3.7 % above its schematic, while ``ota_r1_po``, whose model holds its heads, reads 0.15 % above: an operating point at tt and 27 C of the extracted netlists that the sign-off run wrote (``build/signoff/primitives/netlists``), at 187 nA, gives 94.77 and 168.03 kOhm against 94.63 and 162.01 kOhm on the schematic. With both sections extracted, the amplifier's Iref falls by about 2.3 %. At 85 C the nd string's junctions to the substrate leak current along the string, so the first unit carries a little more current than the last and reads 0.08 % high. The schematic shows the same leakage (0.055 % at ss_hot).
+
+``tests/test_resistor_array.py`` holds the bench to its figures on the schematic netlists. A copy of a string with one unit 2 % longer reads that unit, with the right sign, within 0.03 points of 2 (N - 1) / (N + 0.02) %, also with a second unit 1 % shorter in either order. A unit 0.78 % longer in the string of three reads just over the 0.5 % limit and one 0.72 % longer just under it. The total resistance of each string at 27 C agrees within 0.2 % with the card's sheet resistance times L / W plus its heads by hand (2000 ohm/sq with weff = w - 0.056 um, leff = l - 0.0592 um and 188.2 / (weff + 1.41) ohm per head for xhigh_po; 120 ohm/sq with weff = w + 0.017 um for nd): 94.63 and 162.01 kOhm.
+
+MiM capacitor array
+-------------------
+
+``mim_array(name, w, l, columns, rows, dummy=False)`` draws ``columns`` x ``rows`` units of cap_mim_m3_1, each ``w`` x ``l`` um, with Magic's device generator. The units are placed at a fixed pitch, so every unit has the same capacitor, top-plate contact and bottom-plate contact, and Magic extracts the same W and L for each of them.
+
+The bottom plates are joined on met3. Units in a row share their met3, and a met3 bridge at the right end of every column joins the rows. The top plates are joined on met4. One met4 bus runs in the gap between rows 0 and 1, 2 and 3, and so on, and a short tab connects each top plate to its bus. With an odd number of rows, the last row has its own bus above it, and a met4 spine left of the array joins the buses. The ``top`` pin is the left end of the lowest bus and the ``bottom`` pin is a met3 strap at the same height on the right, so the plate wiring stays within one unit pitch of the array.
+
+With ``dummy=True``, a ring of dummy units of the same size surrounds the array. Both plates of a dummy are tied to ``bottom`` by a met4 strap from its top plate to its own bottom-plate contact, so the dummies add no capacitance between the plates, and LVS drops them as shorted devices. The array is enclosed by a p-tap ring on ``vss``, which the geometry check proves closed around the ``capm`` layer (group ``mim_caps``).
+
+The module constant ``TOP_PLATE`` names the top-plate port. LVS reads a MiM's top plate (``capm``, the kit symbol's ``c0``) first, so every unit line of the cell's netlist starts with ``top``. If you connect the cell, keep the top plate on the node that must carry the least capacitance to the substrate, because the bottom plate on met3 shields it.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``top``
+     - met4
+     - top plates (``capm``, the kit symbol's ``c0``)
+   * - ``bottom``
+     - met3
+     - bottom plates (the kit symbol's ``c1``) and every dummy unit
+   * - ``vss``
+     - met1
+     - p-tap ring (substrate)
+
+.. list-table:: Parameter limits
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+   * - ``w``, ``l``
+     - from 2 to 30 um (the generator's least and largest side), a multiple of 0.01 um
+   * - ``columns``, ``rows``
+     - whole numbers from 1 to 16, at least 2 units in all. A larger array takes several minutes of RC extraction.
+   * - ``dummy``
+     - ``True`` or ``False``
+   * - ``kit``
+     - ``sky130A``
+
+The signed-off instance is ``ota_cc``, the CTIA amplifier's Miller capacitor Cc: 2 x 2 units of 18 x 18 um, with ``top`` on ``nc`` and ``bottom`` on ``out``. The top plate goes on ``nc``, the node between the zero-nulling resistor and Cc, because ``top`` carries about a seventh of the plate capacitance to ``vss`` that ``bottom`` carries, and the low output impedance of the second stage absorbs the rest. The instance has no dummy ring. Each unit of a 2 x 2 array is a corner unit with the same neighbours, mirrored, and a dummy ring would multiply the area by four (6552.7 um2 against 1681.4 um2). The cell measures 41.63 x 40.39 um with its ring and implant. Its symbol is ``xschem/ota_cc.sym``.
+
+.. list-table:: ota_cc on its extracted netlist, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - largest unit deviation from the mean, all eight corners (``mim_units``)
+     - 0 %
+     - 1 %
+   * - capacitance between the plates at tt (``total_pf``)
+     - 2.758 pF
+     -
+   * - the same at the cap-high corners (ss_cold, ss_hot, ff_hot_highrc)
+     - 3.092 pF
+     -
+   * - the same at the cap-low corners (ff_cold, ff_hot, ff_hot_low, ss_cold_lowrc)
+     - 2.444 pF
+     -
+   * - area
+     - 1681.4 um2
+     -
+   * - wiring capacitance
+     - 159.8 fF
+     -
+
+.. list-table:: Extracted wiring capacitance of ota_cc by net pair
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance
+   * - ``top`` to ``bottom``
+     - 123.0 fF
+   * - ``bottom`` to ``vss``
+     - 32.1 fF
+   * - ``top`` to ``vss``
+     - 4.7 fF
+
+Note that 29.2 fF of the 30.75 fF between the plates of each unit is already extracted from a bare generator unit, where Magic counts the met4 over the capacitor as met4 over met3. The capacitance between the plates in the amplifier is therefore 4.7 % above the model's 2.635 pF at tt.
+
+The mim bench (``python3 -m inclay.mim_bench``) is a command bench. It reads every cap_mim_m3_1 unit of the cell's extracted netlist, leaves out the dummies (both plates on one net), and simulates each unit alone with the corner's models: a 1 V AC source at 1 MHz on its top plate gives C = abs(I) / (2 pi f V). ``unit_err_pct`` is the largest abs(C - mean) / mean of all units, in percent. ``total_pf`` is the capacitance between the plates of the whole extracted cell, from the current into ``bottom`` with 1 V AC on ``top`` and ``vss`` grounded. The bench fails on an ngspice failure, on a netlist line that is not a unit, a wire resistor or a wire capacitor, and on fewer than two units. Because the units are identical in extraction, ``unit_err_pct`` reads only differences of drawn size, not of wiring.
+
 Guard rings
 -----------
 
@@ -84,7 +403,8 @@ Geometry check
 
 ``make check-geometry`` reads each cell's GDS with klayout.db and checks what the cell declares:
 
-* each declared ring is closed: its tap, merged, is one polygon with exactly one hole, and the guarded group (the pfet gates for the n-well ring, the n-well for the p-tap ring) lies inside the hole;
+* each declared ring is closed: its tap, merged, is one polygon with exactly one hole, and the guarded group (the pfet or nfet gates, the n-well, the resistor bodies or the MiM top plates) lies inside the hole;
 * each declared pair is common-centroid: the area-weighted centroids of the A and B gates, found by connectivity from the ``ga`` and ``gb`` labels, lie less than one 5 nm grid step apart in x and in y.
+* each declared mirror is common-centroid: the gates of the reference and of each output are found by connectivity from their drain labels (a gate belongs to a group when a source or drain diffusion next to it reaches the label's net), and every output's area-weighted centroid lies less than one 5 nm grid step from the reference's in x and in y. A missing label, a label on no metal, a group with no gates or two labels on one net fails.
 
 A missing or unreadable GDS, a missing layer, a cell with no declared rings or a crash fails the check, and every failure line names the cell and the ring or pair.

@@ -15,8 +15,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ("sim", "card")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$", re.M)
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"could not find a valid modelname|unable to open|undefined parameter|failed!?\s*$")
+# A warning that one stepping method failed is no error when the next one completes; a failed
+# operating point ends in an aborted simulation and no figures
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|iteration limit reached|timestep too small|"
+                   r"no such vector|could not find a valid modelname|unable to open|undefined parameter|"
+                   r"^(?!\s*warning:).*failed!?\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 
 

@@ -33,6 +33,16 @@ class Pair:
 
 
 @dataclass
+class Mirror:
+    """A reference group and output groups, found from their drain labels,
+    whose gate-area centroids must coincide."""
+    name: str
+    device: str
+    reference: str
+    outputs: list
+
+
+@dataclass
 class Cell:
     name: str
     tcl: Script
@@ -42,6 +52,7 @@ class Cell:
     subcells: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
+    mirrors: list = field(default_factory=list)
     dummies: int = 0
 
     def children(self):
@@ -70,4 +81,5 @@ class Cell:
             "gds": str(gds_path),
             "rings": [vars(ring) for ring in self.rings],
             "pairs": [vars(pair) for pair in self.pairs],
+            "mirrors": [vars(mirror) for mirror in self.mirrors],
         }

@@ -53,6 +53,12 @@ class Script:
         if port is not None:
             self.lines.append(f"port make {port}")
 
+    def pins(self, ports, order):
+        """Sort ports into the order of their names and label each as a numbered pin."""
+        ports.sort(key=lambda port: order.index(port.name))
+        for index, port in enumerate(ports, start=1):
+            self.label(port.name, port.layer, port.rect, port=index)
+
     def make_device(self, variable, device, **params):
         """Generate one device cell and keep its name in a Tcl variable."""
         words = " ".join(f"{key} {value}" for key, value in params.items())

@@ -29,6 +29,9 @@ GDS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
+    "capm": (89, 44),
+    "poly_res": (66, 13),
+    "diff_res": (65, 13),
 }
 
 # Magic paint types
@@ -45,6 +48,7 @@ MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "met4": "metal4",
 }
 
 # MOSFETs that the library draws, with their least drawn W and L (um)

@@ -155,3 +155,18 @@ def test_runner_refuses_unknown_cases(cases, monkeypatch, tmp_path, capsys):
         monkeypatch.setenv(f"SIGNOFF_{key.upper()}", str(tmp_path) if key != "temp" else "27")
     assert bench.main(["offset", "--figures", "vos_mv", "--cases", cases]) == 2
     assert "--cases must name" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, error", [
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("Warning: source stepping failed", False),
+    ("Note: True gmin stepping completed", False),
+    ("op simulation(s) aborted", True),
+    ("doAnalyses: iteration limit reached", True),
+    ("Error: measure  ugf  (WHEN) : out of interval", True),
+    ("tran simulation failed", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-05", True),
+])
+def test_error_lines(line, error):
+    print(f"bench: is {line!r} an error")
+    assert bool(bench.ERROR.search(line)) is error

@@ -276,3 +276,150 @@ def test_command_line(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "pass top: nwell_ring closed around pfet_gates" in output
     assert "FAIL bad: declaration" in output and "FAIL absent: declaration" in output
+
+
+# Mirror rows of nfet units: each unit a 2.5 x 2 um diffusion under a 0.5 um gate,
+# drain on the left, source on the right, gate contact above. Every gate is on
+# the ref rail, and the reference's drains are too.
+MIRROR_RINGS = [{"name": "ptap_ring", "kind": "ptap", "group": "nfet_gates"}]
+UNIT_PITCH = 3.0
+
+
+def mirror_row(tmp_path, letters, outputs=("a", "b"), moves=None):
+    """An nfet mirror row written to GDS; letters give each unit's group (R the
+    reference), and moves shifts named units {index: (dx, dy)} in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    moves = moves or {}
+    right = UNIT_PITCH * len(letters)
+    rails = {"ref": 3.0}
+    for index, name in enumerate(outputs):
+        rails[name] = -1.0 - 0.6 * index
+    rails["vss"] = -1.0 - 0.6 * len(outputs)
+
+    def via(x, y):
+        paint(top, "met1", (x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+        paint(top, "via1", (x - 0.075, y - 0.075, x + 0.075, y + 0.075))
+
+    # draw each unit with its stubs to the rails
+    for index, letter in enumerate(letters):
+        dx, dy = moves.get(index, (0.0, 0.0))
+        x0, y0 = index * UNIT_PITCH + dx, dy
+        paint(top, "diff", (x0, y0, x0 + 2.5, y0 + 2.0))
+        paint(top, "poly", (x0 + 1.0, y0 - 0.3, x0 + 1.5, y0 + 3.3))
+        drain, source, gate = (x0 + 0.5, y0 + 1.0), (x0 + 2.0, y0 + 1.0), (x0 + 1.25, y0 + 3.0)
+        for point in (drain, source, gate):
+            contact(top, *point)
+        paint(top, "met1", (gate[0] - 0.2, gate[1], gate[0] + 0.2, rails["ref"]))
+        via(gate[0], rails["ref"])
+        net = "ref" if letter == "R" else letter
+        low, high = sorted((drain[1], rails[net]))
+        paint(top, "met1", (drain[0] - 0.2, low, drain[0] + 0.2, high))
+        via(drain[0], rails[net])
+        paint(top, "met1", (source[0] - 0.2, rails["vss"], source[0] + 0.2, source[1]))
+        via(source[0], rails["vss"])
+
+    # rails on met2 with their labels
+    for net, y in rails.items():
+        paint(top, "met2", (-1.0, y - 0.2, right, y + 0.2))
+        top.shapes(layout.layer(*tech.GDS["met2_label"])).insert(db.DText(net, -0.8, y))
+    ring(top, "top_ptap_ring", (-2.0, rails["vss"] - 1.0, right + 1.0, 4.5))
+    path = tmp_path / "top.gds"
+    layout.write(str(path))
+    return path
+
+
+def mirror_declaration(gds, reference="ref", outputs=("a", "b"), device="sky130_fd_pr__nfet_01v8"):
+    mirror = {"name": "mirror", "device": device, "reference": reference, "outputs": list(outputs)}
+    return {"cell": "top", "gds": str(gds), "rings": MIRROR_RINGS, "mirrors": [mirror]}
+
+
+# b a b R b a b: one reference unit, two of a, four of b, all centred on the reference
+UNEQUAL = "babRbab"
+
+
+def test_mirror_passes(tmp_path):
+    print("geometry: mirror of 1, 2 and 4 units with one centroid")
+    results = geometry.check_declaration(mirror_declaration(mirror_row(tmp_path, UNEQUAL)))
+    print("\n".join(message for _, message in results))
+    assert outcome(results, "ptap_ring")[0]
+    ok, message = outcome(results, "mirror")
+    assert ok
+    # the output gates sit on the ref net by their poly, but only the drain counts
+    assert "ref 1 gates (10.2500, 1.0000) um" in message
+    assert "a 2 gates (10.2500, 1.0000) um" in message and "b 4 gates (10.2500, 1.0000) um" in message
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("moved, unit, step", [("a", 1, 0.010), ("b", 0, 0.020)])
+def test_mirror_offset_fails(tmp_path, order, axis, moved, unit, step):
+    # Moving one of two a units by 10 nm, or one of four b units by 20 nm,
+    # moves that group's centroid by one 5 nm grid step.
+    print(f"geometry: one {moved} unit moved {1000 * step:g} nm in {axis}, outputs declared {order}")
+    shift = (step, 0.0) if axis == "x" else (0.0, step)
+    gds = mirror_row(tmp_path, UNEQUAL, moves={unit: shift})
+    ok, message = outcome(geometry.check_declaration(mirror_declaration(gds, outputs=order)), "mirror")
+    print(message)
+    assert not ok
+    assert f"{moved} differs from ref in {axis} by" in message
+    other = "b" if moved == "a" else "a"
+    assert f"{other} differs" not in message
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_mirror_limit(tmp_path, axis):
+    print(f"geometry: output centroid half and one grid step off in {axis}")
+    for step, passes in ((0.005, True), (0.010, False)):
+        shift = (step, 0.0) if axis == "x" else (0.0, step)
+        gds = mirror_row(tmp_path, UNEQUAL, moves={1: shift})
+        ok, message = outcome(geometry.check_declaration(mirror_declaration(gds)), "mirror")
+        print(message)
+        assert ok == passes
+
+
+def test_mirror_reference_moved(tmp_path):
+    print("geometry: reference unit moved one grid step, both outputs fail")
+    gds = mirror_row(tmp_path, UNEQUAL, moves={3: (0.005, 0.0)})
+    ok, message = outcome(geometry.check_declaration(mirror_declaration(gds)), "mirror")
+    print(message)
+    assert not ok and "a differs from ref in x" in message and "b differs from ref in x" in message
+
+
+def test_mirror_declaration_faults(tmp_path):
+    print("geometry: missing, garbled and clashing mirror declarations")
+    gds = mirror_row(tmp_path, UNEQUAL)
+
+    # an extra label on a met2 island reaches no gate; one off any metal sits on no net
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("top")
+    paint(top, "met2", (30.0, 0.0, 31.0, 1.0))
+    labels = top.shapes(layout.layer(*tech.GDS["met2_label"]))
+    labels.insert(db.DText("island", 30.5, 0.5))
+    labels.insert(db.DText("nowhere", 40.0, 40.0))
+    labels.insert(db.DText("a_again", 15.0, -1.0))
+    layout.write(str(gds))
+
+    cases = [
+        ("missing label", dict(outputs=("a", "x")), "no label x"),
+        ("label on no metal", dict(outputs=("a", "nowhere")), "sits on no met2"),
+        ("group with no gates", dict(outputs=("a", "island")), "reaches no sky130_fd_pr__nfet_01v8 gate"),
+        ("two labels on one net", dict(outputs=("a", "a_again")), "labels a and a_again are on one net"),
+        ("output on the reference's net", dict(outputs=("ref",)), "labels ref and ref are on one net"),
+        ("no outputs", dict(outputs=()), "not a list of labels"),
+        ("no reference", dict(reference=None), "is not a name"),
+        ("unknown device", dict(device="nokit_nfet"), "unknown device"),
+        ("pfet declared over nfets", dict(device="sky130_fd_pr__pfet_01v8"), "no nwell shapes"),
+    ]
+    for case, changes, words in cases:
+        ok, message = outcome(geometry.check_declaration(mirror_declaration(gds, **changes)), "mirror")
+        print(f"geometry: {case}: {message}")
+        assert not ok and words in message
+
+    print("geometry: mirror entry that is not an object")
+    decl = mirror_declaration(gds)
+    decl["mirrors"] = ["mirror"]
+    results = geometry.check_declaration(decl)
+    assert any(not ok and "is not a JSON object" in message for ok, message in results)

@@ -9,18 +9,19 @@ from inclay.checks import operating_point
 
 
 def test_probe_against_open_loop(tmp_path):
-    print("cross-check: loop-gain probe against an open-loop AC run broken by 1 GH and 1 F")
+    print("cross-check: loop-gain probe against an open-loop AC run broken by 1 TOhm and 1 mF")
     probe = amplifier.run_bench("loop", tmp_path / "probe", ["gain_db", "ugf_khz", "pm_deg"])
     (tmp_path / "open").mkdir()
 
-    # The inductor closes the loop at DC only, and the capacitor drives inn with the AC source
+    # The resistor closes the loop at DC only, and the capacitor drives inn with the AC source. A 1 GH
+    # inductor in its place leaves the AC matrix so ill-conditioned that the gain rises again above 1 MHz.
     open_loop = amplifier.run_deck(tmp_path / "open", "open_loop", """
 vdd vdd 0 {vdd}
 vref inp 0 {vref}
 xdut vdd 0 inp inn out ota
 cl out 0 {cl}
-lbreak out inn 1e9
-cdrive inn drive 1
+rbreak out inn 1e12
+cdrive inn drive 1e-3
 vac drive 0 dc 0 ac 1
 .control
 set num_threads=1

@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} -1830 -330 0 1 {name=l11 lab=pb}
 C {devices/lab_pin.sym} -1870 -300 0 0 {name=l12 lab=su}
 C {devices/lab_pin.sym} -1830 -270 0 1 {name=l13 lab=n1}
 C {devices/lab_pin.sym} -1830 -300 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1700 -400 0 0 {name=M33 W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -1700 -400 0 0 {name=M33 W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -1680 -430 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} -1720 -400 0 0 {name=l16 lab=pb}
 C {devices/lab_pin.sym} -1680 -370 0 1 {name=l17 lab=n1}
 C {devices/lab_pin.sym} -1680 -400 0 1 {name=l18 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -1500 -400 0 0 {name=M44 W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 -400 0 0 {name=M44 W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -1480 -430 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -1520 -400 0 0 {name=l20 lab=pb}
 C {devices/lab_pin.sym} -1480 -370 0 1 {name=l21 lab=pb}
@@ -70,40 +70,84 @@ C {devices/lab_pin.sym} -1060 -230 0 1 {name=l39 lab=pb}
 C {devices/lab_pin.sym} -1100 -200 0 0 {name=l40 lab=n1}
 C {devices/lab_pin.sym} -1060 -170 0 1 {name=l41 lab=nr}
 C {devices/lab_pin.sym} -1060 -200 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} -1500 -20 0 0 {name=R1a L=30 model=res_xhigh_po_0p69}
-C {devices/lab_pin.sym} -1500 -50 0 1 {name=l43 lab=nr}
-C {devices/lab_pin.sym} -1500 10 0 1 {name=l44 lab=nm}
-C {devices/lab_pin.sym} -1520 -20 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_generic_nd.sym} -1500 120 0 0 {name=R1b W=0.42 L=590 model=res_generic_nd}
-C {devices/lab_pin.sym} -1500 90 0 1 {name=l46 lab=nm}
-C {devices/lab_pin.sym} -1500 150 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} -1520 120 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M5a W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -1560 -20 0 0 {name=R1a1 L=10 model=res_xhigh_po_0p69}
+C {devices/lab_pin.sym} -1560 -50 0 1 {name=lr1 lab=nr}
+C {devices/lab_pin.sym} -1560 10 0 1 {name=lr2 lab=nr1}
+C {devices/lab_pin.sym} -1580 -20 0 0 {name=lr3 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -1500 -20 0 0 {name=R1a2 L=10 model=res_xhigh_po_0p69}
+C {devices/lab_pin.sym} -1500 -50 0 1 {name=lr4 lab=nr1}
+C {devices/lab_pin.sym} -1500 10 0 1 {name=lr5 lab=nr2}
+C {devices/lab_pin.sym} -1520 -20 0 0 {name=lr6 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} -1440 -20 0 0 {name=R1a3 L=10 model=res_xhigh_po_0p69}
+C {devices/lab_pin.sym} -1440 -50 0 1 {name=lr7 lab=nr2}
+C {devices/lab_pin.sym} -1440 10 0 1 {name=lr8 lab=nm}
+C {devices/lab_pin.sym} -1460 -20 0 0 {name=lr9 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1560 120 0 0 {name=R1b1 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1560 90 0 1 {name=lr10 lab=nm}
+C {devices/lab_pin.sym} -1560 150 0 1 {name=lr11 lab=nd1}
+C {devices/lab_pin.sym} -1580 120 0 0 {name=lr12 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1500 120 0 0 {name=R1b2 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1500 90 0 1 {name=lr13 lab=nd1}
+C {devices/lab_pin.sym} -1500 150 0 1 {name=lr14 lab=nd2}
+C {devices/lab_pin.sym} -1520 120 0 0 {name=lr15 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1440 120 0 0 {name=R1b3 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1440 90 0 1 {name=lr16 lab=nd2}
+C {devices/lab_pin.sym} -1440 150 0 1 {name=lr17 lab=nd3}
+C {devices/lab_pin.sym} -1460 120 0 0 {name=lr18 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1380 120 0 0 {name=R1b4 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1380 90 0 1 {name=lr19 lab=nd3}
+C {devices/lab_pin.sym} -1380 150 0 1 {name=lr20 lab=nd4}
+C {devices/lab_pin.sym} -1400 120 0 0 {name=lr21 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1320 120 0 0 {name=R1b5 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1320 90 0 1 {name=lr22 lab=nd4}
+C {devices/lab_pin.sym} -1320 150 0 1 {name=lr23 lab=nd5}
+C {devices/lab_pin.sym} -1340 120 0 0 {name=lr24 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1560 240 0 0 {name=R1b6 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1560 210 0 1 {name=lr25 lab=nd5}
+C {devices/lab_pin.sym} -1560 270 0 1 {name=lr26 lab=nd6}
+C {devices/lab_pin.sym} -1580 240 0 0 {name=lr27 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1500 240 0 0 {name=R1b7 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1500 210 0 1 {name=lr28 lab=nd6}
+C {devices/lab_pin.sym} -1500 270 0 1 {name=lr29 lab=nd7}
+C {devices/lab_pin.sym} -1520 240 0 0 {name=lr30 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1440 240 0 0 {name=R1b8 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1440 210 0 1 {name=lr31 lab=nd7}
+C {devices/lab_pin.sym} -1440 270 0 1 {name=lr32 lab=nd8}
+C {devices/lab_pin.sym} -1460 240 0 0 {name=lr33 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1380 240 0 0 {name=R1b9 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1380 210 0 1 {name=lr34 lab=nd8}
+C {devices/lab_pin.sym} -1380 270 0 1 {name=lr35 lab=nd9}
+C {devices/lab_pin.sym} -1400 240 0 0 {name=lr36 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} -1320 240 0 0 {name=R1b10 W=0.42 L=59 model=res_generic_nd}
+C {devices/lab_pin.sym} -1320 210 0 1 {name=lr37 lab=nd9}
+C {devices/lab_pin.sym} -1320 270 0 1 {name=lr38 lab=vss}
+C {devices/lab_pin.sym} -1340 240 0 0 {name=lr39 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M5a W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -780 -430 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -820 -400 0 0 {name=l50 lab=pb}
 C {devices/lab_pin.sym} -780 -370 0 1 {name=l51 lab=tail}
 C {devices/lab_pin.sym} -780 -400 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -660 -400 0 0 {name=M5b W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -400 0 0 {name=M5b W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -640 -430 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} -680 -400 0 0 {name=l54 lab=pb}
 C {devices/lab_pin.sym} -640 -370 0 1 {name=l55 lab=tail}
 C {devices/lab_pin.sym} -640 -400 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -520 -400 0 0 {name=M5c W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -520 -400 0 0 {name=M5c W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -500 -430 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} -540 -400 0 0 {name=l58 lab=pb}
 C {devices/lab_pin.sym} -500 -370 0 1 {name=l59 lab=tail}
 C {devices/lab_pin.sym} -500 -400 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -380 -400 0 0 {name=M5d W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -380 -400 0 0 {name=M5d W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -360 -430 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} -400 -400 0 0 {name=l62 lab=pb}
 C {devices/lab_pin.sym} -360 -370 0 1 {name=l63 lab=tail}
 C {devices/lab_pin.sym} -360 -400 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -240 -400 0 0 {name=M5e W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -240 -400 0 0 {name=M5e W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -220 -430 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -260 -400 0 0 {name=l66 lab=pb}
 C {devices/lab_pin.sym} -220 -370 0 1 {name=l67 lab=tail}
 C {devices/lab_pin.sym} -220 -400 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M5f W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M5f W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} -80 -430 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l70 lab=pb}
 C {devices/lab_pin.sym} -80 -370 0 1 {name=l71 lab=tail}
@@ -130,47 +174,47 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l87 lab=out}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l88 lab=v1}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M7a W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M7a W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l92 lab=pb}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l93 lab=out}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -400 0 0 {name=M7b W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -400 0 0 {name=M7b W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 260 -430 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l96 lab=pb}
 C {devices/lab_pin.sym} 260 -370 0 1 {name=l97 lab=out}
 C {devices/lab_pin.sym} 260 -400 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -400 0 0 {name=M7c W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -400 0 0 {name=M7c W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 400 -430 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 360 -400 0 0 {name=l100 lab=pb}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l101 lab=out}
 C {devices/lab_pin.sym} 400 -400 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 0 {name=M7d W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 0 {name=M7d W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 540 -430 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l104 lab=pb}
 C {devices/lab_pin.sym} 540 -370 0 1 {name=l105 lab=out}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l106 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 -400 0 0 {name=M7e W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -400 0 0 {name=M7e W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 680 -430 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l108 lab=pb}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l109 lab=out}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l110 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7f W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7f W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l112 lab=pb}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l113 lab=out}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l114 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -400 0 0 {name=M7g W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -400 0 0 {name=M7g W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 960 -430 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l116 lab=pb}
 C {devices/lab_pin.sym} 960 -370 0 1 {name=l117 lab=out}
 C {devices/lab_pin.sym} 960 -400 0 1 {name=l118 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -400 0 0 {name=M7h W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -400 0 0 {name=M7h W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 1100 -430 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1060 -400 0 0 {name=l120 lab=pb}
 C {devices/lab_pin.sym} 1100 -370 0 1 {name=l121 lab=out}
 C {devices/lab_pin.sym} 1100 -400 0 1 {name=l122 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 -400 0 0 {name=M7i W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -400 0 0 {name=M7i W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 1240 -430 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 1200 -400 0 0 {name=l124 lab=pb}
 C {devices/lab_pin.sym} 1240 -370 0 1 {name=l125 lab=out}
@@ -192,7 +236,7 @@ C {devices/lab_pin.sym} 700 -120 0 0 {name=l136 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=Cc4 W=18 L=18 MF=1 model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l137 lab=nc}
 C {devices/lab_pin.sym} 800 -120 0 0 {name=l138 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M12 W=200 L=1 nf=10 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M12 W=200 L=1 nf=4 model=pfet_01v8}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l139 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l140 lab=pb}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l141 lab=g9}

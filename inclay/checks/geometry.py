@@ -13,7 +13,8 @@ class CheckError(Exception):
 
 
 RING_KINDS = {"ntap": ("tap", "nwell"), "ptap": ("tap",)}
-GROUPS = {"pfet_gates": ("poly", "diff", "nwell"), "nfet_gates": ("poly", "diff"), "nwell": ("nwell",)}
+GROUPS = {"pfet_gates": ("poly", "diff", "nwell"), "nfet_gates": ("poly", "diff"), "nwell": ("nwell",),
+          "mim_caps": ("capm",), "resistor_bodies": ("poly_res", "diff_res")}
 
 # Conductors from poly up to met4, each with the cut above it
 STACK = [("poly", "licon"), ("li", "mcon"), ("met1", "via1"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
@@ -60,9 +61,14 @@ def layers(layout, top, names):
 def group_region(layout, top, group):
     if group not in GROUPS:
         raise CheckError(f"unknown group {group!r}, expected one of {', '.join(GROUPS)}")
+    # A resistor array draws one kind, so either marker may be empty
+    if group == "resistor_bodies":
+        return region(layout, top, "poly_res") + region(layout, top, "diff_res")
     found = layers(layout, top, GROUPS[group])
     if group == "nwell":
         return found["nwell"]
+    if group == "mim_caps":
+        return found["capm"]
     gates = found["poly"] & found["diff"]
     if group == "pfet_gates":
         return gates & found["nwell"]
@@ -138,9 +144,9 @@ def coincide(a, b, limit=tech.GRID):
     return [abs(a[axis] - b[axis]) < limit - 1e-9 for axis in (0, 1)]
 
 
-def gate_sets(layout, top, pair):
-    """Gate regions reached from the labels gate_a and gate_b."""
-    device = pair.get("device")
+def connectivity(layout, top, device):
+    """Nets from poly and diffusion up to met4, with the device's gates and
+    source and drain diffusion as layers of their own."""
     if device not in tech.MOSFETS:
         raise CheckError(f"unknown device {device!r}, expected one of {', '.join(tech.MOSFETS)}")
     layers(layout, top, ["poly", "diff"] + (["nwell"] if tech.MOSFETS[device]["well"] == "nwell" else []))
@@ -170,24 +176,39 @@ def gate_sets(layout, top, pair):
             if above:
                 l2n.connect(shapes[cut], shapes[above])
     l2n.extract_netlist()
+    return l2n, shapes, gates, source_drain
 
+
+def label_nets(layout, top, l2n, shapes, label):
+    """Nets under every text of one label, by cluster id. A missing label or
+    one on no conductor is an error."""
+    if not isinstance(label, str) or not label:
+        raise CheckError(f"label {label!r} is not a name")
+    nets = {}
+    for label_layer, conductor in LABELS.items():
+        index = layout.find_layer(*tech.GDS[label_layer])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string != label:
+                continue
+            point = shape.text_pos
+            net = l2n.probe_net(shapes[conductor], point)
+            if net is None:
+                raise CheckError(f"label {label} at {point.to_dtype(layout.dbu)} sits on no {conductor}")
+            nets[net.cluster_id] = net
+    if not nets:
+        raise CheckError(f"no label {label}")
+    return nets
+
+
+def gate_sets(layout, top, pair):
+    """Gate regions reached from the labels gate_a and gate_b."""
+    device = pair.get("device")
+    l2n, shapes, gates, _ = connectivity(layout, top, device)
     found = []
     for label in (pair.get("gate_a"), pair.get("gate_b")):
-        nets = {}
-        for label_layer, conductor in LABELS.items():
-            index = layout.find_layer(*tech.GDS[label_layer])
-            if index is None:
-                continue
-            for shape in top.shapes(index).each(db.Shapes.STexts):
-                if shape.text_string != label:
-                    continue
-                point = shape.text_pos
-                net = l2n.probe_net(shapes[conductor], point)
-                if net is None:
-                    raise CheckError(f"label {label} at {point.to_dtype(layout.dbu)} sits on no {conductor}")
-                nets[net.cluster_id] = net
-        if not nets:
-            raise CheckError(f"no label {label}")
+        nets = label_nets(layout, top, l2n, shapes, label)
         reached = db.Region()
         for net in nets.values():
             reached += l2n.shapes_of_net(net, gates, True)
@@ -199,6 +220,60 @@ def gate_sets(layout, top, pair):
     if nets_a & nets_b:
         raise CheckError(f"labels {pair.get('gate_a')} and {pair.get('gate_b')} are on one net")
     return gates_a, gates_b
+
+
+def drain_groups(layout, top, mirror):
+    """Gate regions of the reference and of each output, by drain label.
+
+    A gate belongs to a group when a source or drain diffusion next to it
+    reaches the label's net, so a diode's gates join the reference by their
+    drains and not by their gate poly.
+    """
+    device = mirror.get("device")
+    reference, outputs = mirror.get("reference"), mirror.get("outputs")
+    if not isinstance(outputs, list) or not outputs:
+        raise CheckError(f"outputs {outputs!r} is not a list of labels")
+    l2n, shapes, _, source_drain = connectivity(layout, top, device)
+    all_gates = region(layout, top, "poly") & region(layout, top, "diff")
+    nwell = region(layout, top, "nwell")
+    all_gates = all_gates & nwell if tech.MOSFETS[device]["well"] == "nwell" else all_gates - nwell
+    groups = []
+    owners = {}
+    for label in [reference] + outputs:
+        nets = label_nets(layout, top, l2n, shapes, label)
+        for cluster in nets:
+            if cluster in owners:
+                raise CheckError(f"labels {owners[cluster]} and {label} are on one net")
+            owners[cluster] = label
+        diffusion = db.Region()
+        for net in nets.values():
+            diffusion += l2n.shapes_of_net(net, source_drain, True)
+        # gates abut their diffusion, so grow it by one database unit to touch them
+        found = all_gates.interacting(diffusion.merged().sized(1)) if not diffusion.is_empty() else db.Region()
+        if found.is_empty():
+            raise CheckError(f"label {label} reaches no {device} gate by a source or drain")
+        groups.append((label, found.merged()))
+    return groups
+
+
+def check_mirror(layout, top, mirror):
+    groups = drain_groups(layout, top, mirror)
+    (reference, gates_r), outputs = groups[0], groups[1:]
+    r = centroid(gates_r, layout.dbu)
+    parts = [f"{reference} {gates_r.count()} gates ({r[0]:.4f}, {r[1]:.4f}) um"]
+    failures = []
+    for label, found in outputs:
+        o = centroid(found, layout.dbu)
+        difference = (o[0] - r[0], o[1] - r[1])
+        parts.append(f"{label} {found.count()} gates ({o[0]:.4f}, {o[1]:.4f}) um, "
+                     f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um")
+        axes = [axis for axis, ok in zip("xy", coincide(r, o)) if not ok]
+        if axes:
+            failures.append(f"{label} differs from {reference} in {' and '.join(axes)}")
+    text = "; ".join(parts)
+    if failures:
+        raise CheckError(f"{', '.join(failures)} by {tech.GRID} um or more, {text}")
+    return f"{mirror.get('name')} centroids coincide, {text}"
 
 
 def check_pair(layout, top, pair):
@@ -223,6 +298,7 @@ def results(decl):
             raise CheckError("declaration is not a JSON object")
         rings = decl.get("rings") or []
         pairs = decl.get("pairs") or []
+        mirrors = decl.get("mirrors") or []
         if not rings:
             raise CheckError("no rings declared")
         layout, top = load(decl)
@@ -230,7 +306,8 @@ def results(decl):
         yield False, f"{cell}: {error}"
         return
 
-    checks = [(ring, check_ring) for ring in rings] + [(pair, check_pair) for pair in pairs]
+    checks = ([(ring, check_ring) for ring in rings] + [(pair, check_pair) for pair in pairs]
+              + [(mirror, check_mirror) for mirror in mirrors])
     for item, check in checks:
         name = item.get("name", "?") if isinstance(item, dict) else "?"
         try:

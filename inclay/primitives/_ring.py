@@ -73,3 +73,9 @@ def draw(name, hole, width, tap, contact, well=None):
     implant = tech.RULES["psd.5b"]
     bbox = (outer[0] - implant, outer[1] - implant, outer[2] + implant, outer[3] + implant)
     return Cell(name=name, tcl=script, netlist=text, ports=ports, bbox=bbox)
+
+
+def corner_pin(hole, width):
+    """A 1 um met1 pin on the top left corner of a ring of width around hole."""
+    left, top = hole[0] - width, hole[3] + width
+    return (left, top - width, left + 1.0, top)

@@ -208,15 +208,12 @@ def common_centroid_pair(name, w, l, rows, units, device="sky130_fd_pr__pfet_01v
     script.comment("rings")
     script.place_cell(nring.name, "nwell_ring")
     script.place_cell(pring.name, "ptap_ring")
-    left, top_edge = phole[0] - ring_width, phole[3] + ring_width
-    vss_pin = (left, top_edge - ring_width, left + 1.0, top_edge)
+    vss_pin = _ring.corner_pin(phole, ring_width)
     script.paint("met1", vss_pin)
     ports.append(Port("vss", "met1", vss_pin))
 
     script.comment("pins")
-    ports.sort(key=lambda port: PORTS.index(port.name))
-    for index, port in enumerate(ports, start=1):
-        script.label(port.name, port.layer, port.rect, port=index)
+    script.pins(ports, PORTS)
 
     text = netlist.subckt(name, PORTS, devices, title=f"{name}: common-centroid pair, {w}/{l} per side")
     return Cell(

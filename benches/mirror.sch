@@ -1,0 +1,72 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Each reference is fed from an ideal current source, and each output drain is held at its reference's drain voltage by a VCVS.
+ratio_err_pct is the magnitude of 100 (Iout / (N Iin / Nref) - 1), printed once for each output,
+and ratio_signed_pct_NAME is the same figure with its sign, positive when the output carries more than its share.
+The load mirror has 2 reference and 2 output units; the bias mirror 2 reference, 12 tail and 18 out units.} -460 -520 0 0 0.3 0.3 {}
+C {devices/vsource.sym} -420 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} -420 -230 0 0 {name=p1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -420 -170 0 0 {name=p2 sig_type=std_logic lab=0}
+C {devices/isource.sym} -200 -300 0 0 {name=Iload value=560n}
+C {devices/lab_pin.sym} -200 -330 0 0 {name=p3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 -270 0 0 {name=p4 sig_type=std_logic lab=load_feed}
+C {devices/vsource.sym} -100 -300 0 0 {name=Vload_in value=0 savecurrent=false}
+C {devices/lab_pin.sym} -100 -330 0 0 {name=p5 sig_type=std_logic lab=load_feed}
+C {devices/lab_pin.sym} -100 -270 0 0 {name=p6 sig_type=std_logic lab=load_ref}
+C {xschem/ota_load_mirror.sym} 0 -100 0 0 {name=xload}
+C {devices/lab_pin.sym} -100 -120 0 0 {name=p7 sig_type=std_logic lab=load_ref}
+C {devices/lab_pin.sym} 100 -120 0 1 {name=p8 sig_type=std_logic lab=load_out}
+C {devices/lab_pin.sym} 0 -20 0 0 {name=p9 sig_type=std_logic lab=0}
+C {devices/vcvs.sym} 300 -100 0 0 {name=Eload value=1}
+C {devices/lab_pin.sym} 300 -130 0 1 {name=p10 sig_type=std_logic lab=load_hold}
+C {devices/lab_pin.sym} 300 -70 0 1 {name=p11 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 260 -120 0 0 {name=p12 sig_type=std_logic lab=load_ref}
+C {devices/lab_pin.sym} 260 -80 0 0 {name=p13 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 420 -100 0 0 {name=Vload_out value=0 savecurrent=false}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=p14 sig_type=std_logic lab=load_hold}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=p15 sig_type=std_logic lab=load_out}
+C {xschem/ota_bias_mirror.sym} 800 -100 0 0 {name=xbias}
+C {devices/lab_pin.sym} 800 -220 0 0 {name=p16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 20 0 0 {name=p17 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 700 -100 0 0 {name=p18 sig_type=std_logic lab=bias_ref}
+C {devices/lab_pin.sym} 900 -140 0 1 {name=p19 sig_type=std_logic lab=bias_tail}
+C {devices/lab_pin.sym} 900 -60 0 1 {name=p20 sig_type=std_logic lab=bias_out}
+C {devices/vsource.sym} 600 100 0 0 {name=Vbias_in value=0 savecurrent=false}
+C {devices/lab_pin.sym} 600 70 0 0 {name=p21 sig_type=std_logic lab=bias_ref}
+C {devices/lab_pin.sym} 600 130 0 0 {name=p22 sig_type=std_logic lab=bias_feed}
+C {devices/isource.sym} 600 220 0 0 {name=Ibias value=187n}
+C {devices/lab_pin.sym} 600 190 0 0 {name=p23 sig_type=std_logic lab=bias_feed}
+C {devices/lab_pin.sym} 600 250 0 0 {name=p24 sig_type=std_logic lab=0}
+C {devices/vcvs.sym} 1100 -100 0 0 {name=Ebias value=1}
+C {devices/lab_pin.sym} 1100 -130 0 1 {name=p25 sig_type=std_logic lab=bias_hold}
+C {devices/lab_pin.sym} 1100 -70 0 1 {name=p26 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 1060 -120 0 0 {name=p27 sig_type=std_logic lab=bias_ref}
+C {devices/lab_pin.sym} 1060 -80 0 0 {name=p28 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 1220 -200 0 0 {name=Vbias_tail value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=p29 sig_type=std_logic lab=bias_tail}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=p30 sig_type=std_logic lab=bias_hold}
+C {devices/vsource.sym} 1340 -200 0 0 {name=Vbias_out value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1340 -230 0 1 {name=p31 sig_type=std_logic lab=bias_out}
+C {devices/lab_pin.sym} 1340 -170 0 1 {name=p32 sig_type=std_logic lab=bias_hold}
+C {devices/code_shown.sym} -460 120 0 0 {name=control only_toplevel=false
+value=".control
+set num_threads=1
+op
+let ratio_signed_pct_load = 100*(i(Vload_out)/(2*i(Vload_in)/2)-1)
+let ratio_signed_pct_tail = 100*(i(Vbias_tail)/(12*i(Vbias_in)/2)-1)
+let ratio_signed_pct_out = 100*(i(Vbias_out)/(18*i(Vbias_in)/2)-1)
+print ratio_signed_pct_load
+print ratio_signed_pct_tail
+print ratio_signed_pct_out
+let ratio_err_pct = abs(ratio_signed_pct_load)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_tail)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_out)
+print ratio_err_pct
+.endc
+"}

@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught; its layout is not drawn yet.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught. The primitives it is built from (the input pair, the load and bias mirrors, the two sections of R1 and the Miller capacitor) are signed off on their extracted layouts; the amplifier's own layout is not drawn yet.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -40,7 +40,7 @@ xschem needs `$HOME/.xschem` to exist, and `make netlists` creates it.
 | `inclay/primitives/` | one file per primitive cell |
 | `inclay/checks/` | the geometry check (ring closure and common centroid) and the operating-point check |
 | `inclay/sizing/` | the amplifier's design steps, its operating-point prediction and the beta-multiplier formulas |
-| `inclay/bench.py`, `inclay/card.py`, `inclay/spice.py` | the amplifier's bench runner, the resistor card coefficients and the netlist reader |
+| `inclay/bench.py`, `inclay/card.py`, `inclay/spice.py`, `inclay/mim_bench.py` | the amplifier's bench runner, the resistor card coefficients, the netlist reader and the MiM array's unit bench |
 | `benches/`, `xschem/` | bench schematics, the amplifier's schematic and the cell symbols |
 | `study/` | the amplifier's design attempts, corner and crossing tables, offset report and datasheet table for its design page |
 | `signoff/` | one configuration per design, the locked specification and the open list `signoff/pending` |
