@@ -42,6 +42,17 @@ def run(deck, folder):
     return done.stdout
 
 
+def run_with_cells(text, folder, cells, extra=()):
+    """Run a bench deck at tt, with the kit's models, any extra lines, the cells' netlists and vdd after its title."""
+    lines = text.splitlines()
+    if not lines:
+        raise SimulationError("the deck is empty")
+    header = [f".lib {kit_library()} tt", *extra, *(f".include {path}" for path in cells), ".param vdd=1.8"]
+    deck = folder / "run.spice"
+    deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    return run(deck, folder)
+
+
 def resistance(folder, element, temperature, current=1e-6):
     """Resistance from node top to ground of one resistor line, driven by a current at a temperature."""
     deck = folder / "unit.spice"

@@ -24,16 +24,8 @@ class BenchError(RuntimeError):
 def run_bench(deck, folder, cell=CELL):
     if not deck.is_file():
         raise BenchError(f"no deck at {deck}")
-    lines = deck.read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{deck} is empty")
-
-    # Add models, cell and supply after the title
     try:
-        header = [f".lib {ngspice.kit_library()} tt", f".include {cell}", ".param vdd=1.8"]
-        run_deck = folder / "run.spice"
-        run_deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
-        output = ngspice.run(run_deck, folder)
+        output = ngspice.run_with_cells(deck.read_text(), folder, [cell])
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
 

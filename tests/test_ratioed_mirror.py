@@ -166,14 +166,8 @@ def run_bench(folder, cells=None, deck=DECK):
     cells = cells or CELLS
     if not deck.is_file():
         raise BenchError(f"no deck at {deck}")
-    lines = deck.read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{deck} is empty")
     try:
-        header = [f".lib {ngspice.kit_library()} tt", *(f".include {path}" for path in cells.values()), ".param vdd=1.8"]
-        run_deck = folder / "run.spice"
-        run_deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
-        output = ngspice.run(run_deck, folder)
+        output = ngspice.run_with_cells(deck.read_text(), folder, cells.values())
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
 

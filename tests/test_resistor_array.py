@@ -168,17 +168,13 @@ def run_bench(folder, deck_text=None, cells=None):
     cells = cells or {name: path.read_text() for name, path in NETLISTS.items()}
     title, body = deck_body(deck_text)
 
-    # Add models, cells and supply after the title
-    includes = []
+    # Write the cells beside the deck
+    paths = []
     for name, text in cells.items():
-        path = folder / f"{name}.spice"
-        path.write_text(text)
-        includes.append(f".include {path}")
-    header = [f".lib {ngspice.kit_library()} tt", ".temp 27", *includes, ".param vdd=1.8"]
-    deck = folder / "run.spice"
-    deck.write_text("\n".join([title, *header, *body, ".end"]) + "\n")
+        paths.append(folder / f"{name}.spice")
+        paths[-1].write_text(text)
     try:
-        output = ngspice.run(deck, folder)
+        output = ngspice.run_with_cells("\n".join([title, *body, ".end"]), folder, paths, [".temp 27"])
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
 
