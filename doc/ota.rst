@@ -112,7 +112,7 @@ The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating
 
 The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 8 dummies (the pair's) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs.
 
-Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.9 degrees against 83.13 dB, 956 kHz and 91.5 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41504 against 3.41502 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
+Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.9 degrees against 83.13 dB, 956 kHz and 91.5 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41408 against 3.41406 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
 
 Results
 -------
@@ -164,11 +164,11 @@ The stretch benches run at every corner in both R1 cases, as the binding ones do
    * - ``cmrr``
      - The loop is closed at DC only, by a 1 GH inductor from ``out`` to ``inn``, and a 1 F capacitor drives ``inn``. AC on ``inp`` alone gives the differential gain, AC on both inputs the common-mode gain, at 1 Hz.
      - ``cmrr_db``
-     - Unity feedback with one AC source in series with both inputs, where v(out) is the common-mode gain over the differential gain: 85.01 against 85.01 dB.
+     - Unity feedback with one AC source in series with both inputs, where v(out) is the common-mode gain over the differential gain: 85.02 against 85.02 dB.
    * - ``psrr``
      - Unity feedback with AC on ``vdd``, read at 1 kHz.
      - ``psrr_1k_db``
-     - A transient with a 50 mV, 1 kHz sine on ``vdd`` and the Fourier component of ``out`` in the fifth period: 96.67 against 96.67 dB.
+     - A transient with a 50 mV, 1 kHz sine on ``vdd`` and the Fourier component of ``out`` in the fifth period: 96.67 against 96.66 dB.
    * - ``slew``
      - Unity feedback with CL. ``inp`` steps from vref - 0.2 V to vref + 0.1 V and back, and each rate is the mean slope between 20 % and 80 % of the settled step.
      - ``rise_vus``, ``fall_vus``
@@ -176,7 +176,7 @@ The stretch benches run at every corner in both R1 cases, as the binding ones do
    * - ``bias``
      - Unity feedback, DC sweep of ``vdd`` from 1.62 to 1.98 V.
      - ``iref_line_nav``
-     - Iref from two operating points at 1.62 and 1.98 V: 25.10 against 25.10 nA/V.
+     - Iref from two operating points at 1.62 and 1.98 V: 25.11 against 25.11 nA/V.
 
 The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.9 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 90.9 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.65 of a 200/1 unit at ss_cold (89 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 315 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
 
