@@ -3,8 +3,9 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from . import bench
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 FREQUENCY = 1e6
@@ -112,25 +113,16 @@ def worst(values):
 
 
 def simulate(name, deck, folder):
-    """Run one ngspice deck in folder and return its 'name = number' lines."""
-    path = folder / f"{name}.spice"
+    """Run one ngspice deck in its own folder and return its 'name = number' lines."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    path = run / f"{name}.spice"
     path.write_text(deck)
-
-    # Read the kit's models in HSPICE mode with one thread, as signoff's own
-    # start-up file does when signoff runs the bench.
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     try:
-        done = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if re.search(r"(?i)\berror\b", line)]
-    if done.returncode or failed:
-        raise BenchError(f"ngspice exit {done.returncode} on {path.name}: {failed[:3]}")
-    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", done.stdout)}
+        output = bench.run_ngspice(path, run)
+    except bench.BenchError as error:
+        raise BenchError(str(error)) from None
+    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", output)}
 
 
 def control(measures):
