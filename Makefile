@@ -8,8 +8,9 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout
 # patched copy of the project builds its own sources.
 export PYTHONPATH := $(CURDIR)
 BUILD := build
-CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_r1_po ota_r1_nd ota_cc
-BENCHES := pair mirror resistor op loop noise startup offset cmrr psrr slew bias
+CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_r1_po ota_r1_nd ota_cc \
+	bandgap_pnp ring_ptap ring_nwell rings_wired
+BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew bias
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
@@ -21,7 +22,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists venv check-geometry test signoff sizing study crossings mc table clean
+.PHONY: all layout netlists venv writer-cells check-geometry test signoff sizing study crossings mc table pnp-error clean FORCE
 
 all: layout netlists
 
@@ -34,8 +35,26 @@ $(VENV)/.installed: Makefile
 
 layout: $(GDS)
 
+# WRITER=klayout draws the cells made only of rings, wiring and labels with the klayout
+# writer; the others need Magic's device generators and are drawn by Magic either way.
+WRITER ?= magic
+WRITER_CELLS := ring_ptap ring_nwell rings_wired
+
+# rebuild the writer's cells when WRITER changes
+$(BUILD)/writer: FORCE
+	@mkdir -p $(BUILD)
+	@echo $(WRITER) | cmp -s - $@ || echo $(WRITER) > $@
+
+$(WRITER_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/writer
+
 $(BUILD)/gds/%.gds: $(VENV)/.installed $(wildcard inclay/*.py inclay/primitives/*.py)
-	$(PY) -m inclay.build $* --out $(BUILD)
+	$(PY) -m inclay.build $* --out $(BUILD) $(if $(filter $*,$(WRITER_CELLS)),--writer $(WRITER))
+
+# The writer's cells drawn by the klayout writer, beside the Magic build, for signoff/writer.toml
+writer-cells: $(VENV)/.installed
+	$(PY) -m inclay.build --writer klayout $(WRITER_CELLS) --out $(BUILD)/klayout
+
+FORCE:
 
 netlists: $(DECKS) $(CELL_NETLISTS)
 
@@ -52,6 +71,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 
 # The amplifier with the input pair's extracted netlist in place of its schematic
 PAIR_RUN := signoff run signoff/ota.toml -v -D pair_layout=$(BUILD)/gds/ota_input_pair.gds --out $(BUILD)/signoff/ota_pair
+
+# The writer's cells have no rows of their own, so only their drawn checks run
+WRITER_RUN := signoff run signoff/writer.toml --only drc,lvs,pex -v
 
 sizing: all
 	$(PY) -m inclay.sizing.ota
@@ -95,6 +117,17 @@ mc: all
 	cp $(BUILD)/ota_offset_mc.txt doc/ota_offset_mc.txt
 	@echo "mc: done at $$(date +%T)"
 
+# The pnp array's dVBE error over its branch current and its terms at the bench's current,
+# on the schematic. The report is written in build first, so that a failed run leaves the page as it was.
+PNP_CURRENTS := 30n,50n,0.1u,0.17u,0.33u,1u,2u,8u,10u
+
+# The sweep runs past the row's window on purpose, so the exit of signoff sim for a missed row
+# is ignored; the study refuses a run that is missing or printed no figure.
+pnp-error: all
+	-signoff sim signoff/primitives.toml pnp --schematic --at ibranch=$(PNP_CURRENTS)
+	$(PY) -m study.pnp_error $(BUILD)/signoff/primitives.sim.pnp/spec/pnp --currents $(PNP_CURRENTS) > $(BUILD)/bandgap_pnp_error.txt
+	cp $(BUILD)/bandgap_pnp_error.txt doc/bandgap_pnp_error.txt
+
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
 
@@ -107,12 +140,16 @@ test: all
 		echo "test: signoff run $$config at $$(date +%T)"; \
 		signoff run $$config -v || exit 1; \
 	done
+	@echo "test: the klayout writer's cells through Magic's drc, lvs and pex at $$(date +%T)"
+	$(MAKE) writer-cells
+	$(WRITER_RUN)
 	@echo "test: $(PAIR_RUN) at $$(date +%T)"
 	$(PAIR_RUN)
 	@echo "test: done at $$(date +%T)"
 
-signoff: all
+signoff: all writer-cells
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(WRITER_RUN)
 	$(PAIR_RUN)
 
 clean:

@@ -123,3 +123,43 @@ The third review read the revised bias section of the plan and reran the bias-wi
      - high
      - The amplifier is designed with the extracted pair in the loop.
      - Built: ``make test`` runs the amplifier a second time with the pair's extracted netlist (``signoff run signoff/ota.toml -D pair_layout=build/gds/ota_input_pair.gds``), which meets the phase margin, unity-gain frequency and noise rows at every corner in both R1 cases. The amplifier's own extraction is not yet built.
+
+Cases of the review of the layout plan
+--------------------------------------
+
+The fourth review read the plan's layout section, the paragraphs on the pnp array and the klayout.db writer, the amplifier's design page and the drawn cells' sizes, and the extracted bias mirror of a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 17
+     - The ``op``, ``startup`` and ``bias`` benches take Iref from the devices whose gate and drain are exactly ``xdut.pb``. In an RC-extracted netlist no terminal sits on the net itself but on its pieces (``pb__...``), and a source may stand where the drain was, so the benches stop on the extracted amplifier. Cutting the suffix alone finds two of the four reference fingers and reads half of Iref without an error.
+     - high
+     - A device is diode-connected on a net when its gate and its drain or its source are pieces of the net and its other terminal is not, and Iref sums ``|id|`` over all of them. The dummy and idle rules match pieces the same way.
+     - Not yet built: it comes with the amplifier's layout, with a test on the extracted bias mirror that must find its four reference fingers and one on a netlist without a diode that must fail.
+   * - 18
+     - The layout versions of the specification's faults can crash or be caught for the wrong reason. A quarter of Cc as one 18 x 18 unit is refused by the MiM array, which needs at least two units, and signoff counts a crashed build as no catch. A fault that fails a spec row runs that row alone, so a patched copy whose route misses a strap of the shortened pair would be caught by the open drain, not by the noise it was meant to raise.
+     - medium
+     - The quarter of Cc is four 9 x 9 um units. The block script takes every route end from the placed cells' pin boxes and stops the build when one misses, and a test runs LVS alone on each patched copy and requires it to pass.
+     - Not yet built: it comes with the amplifier's layout and its faults.
+   * - 19
+     - The strip does not fit as planned. The load mirror's full-size end dummies make it fit the 34 um strip only as one row turned by 90 degrees, the drawn cells alone stack to about 660 um against a budget of 250 um, and ``out`` running beside ``inn`` along the pair couples about 14 fF against a budget of 5 fF.
+     - medium
+     - The plan now states a strip about 0.8 mm tall, the load mirror as one turned row, Cc as a column of four units, ``v1`` and ``d1`` of equal length along the pair, and a vss track between ``out`` and ``inn``.
+     - Not yet built: the block's extracted parasitics against the budget and the ``width`` row come with the amplifier's layout.
+   * - 20
+     - The pnp bench measures the model more than the array. At 1 uA a branch the card's reverse Early voltage, recombination current, emission coefficient and knee current give +1.1 to +1.3 %, and the 2 % row holds only between about 50 nA and 8 uA a branch. Only the device count (1:7 and 1:9 read -6.4 and +5.7 %, which LVS catches) or about 1 kOhm of emitter wiring moves it, and the single device in a corner reads the same.
+     - medium
+     - The bench runs at the bandgap's branch current and prints the schematic figure beside the extracted one, and the geometry check proves that the group's centroid lies on the single device.
+     - Built: the ``pnp`` bench at every corner in ``signoff run signoff/primitives.toml`` at 0.33 uA a branch, 1.23 to 1.42 % extracted against 1.22 to 1.41 % on the schematic (run of 2026-12-25, SIGNOFF PASS), with its terms and its current window in ``doc/bandgap_pnp_error.txt`` from ``make pnp-error``. ``tests/test_pnp_array.py`` moves the group of eight by one 5 nm step in each direction and the single device by one step, and each copy fails the centroid check.
+   * - 21
+     - The klayout.db writer's comparison can pass without comparing anything. A polygon XOR never sees a text, so a writer that drops every label passes it, the DRC deck and the ring check. A layer list taken from one file never compares a layer that only the other holds, the ring cells hold no wiring, and a cell that only the second writer could draw could not be signed off, since signoff reads layouts with Magic.
+     - low
+     - Texts compare on their own by string, layer and position on the 5 nm grid. Both files must hold the same layer set with shapes on every compared layer. A wired and labelled test cell joins the two rings, and a cell from the second writer is still signed off through the Magic flow.
+     - Built: ``tests/test_gds_compare.py`` fails the comparison on a shape moved by one step, a label dropped, renamed or moved, a layer that only one file holds and an empty, unreadable or missing file; ``tests/test_klayout_writer.py`` compares ``ring_ptap``, ``ring_nwell`` and ``rings_wired`` from both writers. ``signoff run signoff/writer.toml --only drc,lvs,pex`` in ``make test`` reads the klayout writer's cells with Magic, where DRC and extraction pass and LVS is refused for cells without devices (a ``tool:`` row of ``signoff/pending``).

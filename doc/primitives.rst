@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-A primitive is a Python function of its parameters that returns a cell: its name, the Magic Tcl that draws it, its SPICE netlist, its pins on metal and its bounding box. Magic's sky130 device generators draw every transistor, and the library paints the wiring, vias, taps and labels around them. ``make`` runs the Tcl in Magic and writes the cell's ``.mag`` files, its GDS, the netlist that LVS compares against, and a declaration of its guard rings and matched pairs for the geometry check.
+A primitive is a Python function of its parameters that returns a cell: its name, the Magic Tcl that draws it, its SPICE netlist, its pins on metal and its bounding box. Magic's sky130 device generators draw every transistor, capacitor and bipolar device, and the library paints the wiring, vias, taps and labels around them. ``make`` runs the Tcl in Magic and writes the cell's ``.mag`` files, its GDS, the netlist that LVS compares against, and a declaration of its guard rings and matched pairs for the geometry check.
 
 Each transistor line of a cell's netlist carries the drain and source area and perimeter of a single-finger device (0.29 um of diffusion on each side), so a schematic that uses the cell simulates with junctions like the layout's. LVS compares only W and L.
 
@@ -393,18 +393,123 @@ Note that 29.2 fF of the 30.75 fF between the plates of each unit is already ext
 
 The mim bench (``python3 -m inclay.mim_bench``) is a command bench. It reads every cap_mim_m3_1 unit of the cell's extracted netlist, leaves out the dummies (both plates on one net), and simulates each unit alone with the corner's models: a 1 V AC source at 1 MHz on its top plate gives C = abs(I) / (2 pi f V). ``unit_err_pct`` is the largest abs(C - mean) / mean of all units, in percent. ``total_pf`` is the capacitance between the plates of the whole extracted cell, from the current into ``bottom`` with 1 V AC on ``top`` and ``vss`` grounded. The bench fails on an ngspice failure, on a netlist line that is not a unit, a wire resistor or a wire capacitor, and on fewer than two units. Because the units are identical in extraction, ``unit_err_pct`` reads only differences of drawn size, not of wiring.
 
+1:8 pnp array
+-------------
+
+``pnp_array(name, dummies=True)`` places nine sky130_fd_pr__pnp_05v5_W3p40L3p40 in a 3 x 3 grid. The centre device is alone on ``e1`` and the other eight are joined on ``e8``, so the group's emitter-area centroid lies exactly on the single device. Every base is on ``b`` and every collector on ``sub``, the substrate. Magic's generator (``magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40``) places the kit's fixed device, read from ``$PDK_ROOT`` at build time, and nothing of the device is committed. The devices sit at the generator's own pitch of 6.44 um, where the collector taps of neighbours abut and their n-well bases are exactly nwell.2a apart. With ``dummies=True`` a ring of sixteen more devices, each with its emitter on its base, surrounds the grid.
+
+Each row has a met1 line over the lower side of every base ring, contacted by mcons, and a met1 spine over the last column's collector joins the rows and goes up to ``b`` on met2. Each active emitter has nine via1s to met2. A met2 loop through the eight outer emitters forms ``e8`` and leaves from the upper left one. The centre emitter goes up through nine via2s to a met3 strap, which crosses the loop to ``e1``. A p-tap guard ring 0.3 um outside the collector taps (difftap.3 is 0.27 um) is joined to them by li bridges on three sides and carries ``sub``.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``e1``
+     - met3, top edge
+     - emitter of the single device
+   * - ``e8``
+     - met2, top edge
+     - emitters of the eight
+   * - ``b``
+     - met2, top edge
+     - every base, and the dummies' emitters
+   * - ``sub``
+     - met1, top left corner of the ring
+     - collectors, the guard ring and the substrate
+
+.. list-table:: Size
+   :header-rows: 1
+
+   * - ``dummies``
+     - Devices
+     - Size with ring and implant
+   * - ``True``
+     - 25
+     - 33.71 x 33.71 um, inside the 34 um strip
+   * - ``False``
+     - 9
+     - 20.83 x 20.83 um
+
+The LVS netlist has one line for each device, in the kit's order ``c b e`` and without ``m``. The signed-off instance is ``bandgap_pnp``, with dummies, and its symbol is ``xschem/bandgap_pnp.sym``. Magic's RC extraction serves this cell (235 wiring resistors and 48.7 fF of wiring capacitance), so it is extracted with ``parasitics = "rc"`` like the other primitives.
+
+The pnp testbench (``benches/pnp.sch``) forces 0.33 uA from ideal sources named ``Ie1`` and ``Ie8`` into ``e1`` and into ``e8``, with ``b`` and ``sub`` at ground, as the bandgap connects them. The current is the branch current of the plan's bandgap, three 0.33 uA branches, which is the most that either pnp branch can carry. In the bandgap survey the pnp takes about half of it, because part of each branch flows in the resistor string across the pnp (0.17 uA at tt, 0.10 to 0.27 uA over the corners). The bench prints ``dvbe_mv``, ``dvbe_err_pct`` (``|dVBE / (kT/q ln 8) - 1|`` in %), the signed ``dvbe_dev_pct`` and ``ideal_mv``, the value of kT/q ln 8 at the run's temperature, which ngspice's ``temper`` gives to a behavioural source (41.78, 53.78 and 64.18 mV at -40, 27 and 85 C). Nine kit devices beside the cell are its schematic, fed the same way, and print ``dvbe_sch_mv`` and ``dvbe_sch_dev_pct``. Their collector currents, sensed by ``Vcs1`` and ``Vcs8``, give ``alpha1``, ``alpha8`` and ``base_term_pct``.
+
+.. list-table:: bandgap_pnp at 0.33 uA a branch, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25 (SIGNOFF PASS), extracted beside schematic
+   :header-rows: 1
+
+   * - Corner
+     - dVBE extracted (mV)
+     - error extracted (%)
+     - error on the schematic (%)
+     - kT/q ln 8 (mV)
+   * - tt
+     - 54.478
+     - 1.289
+     - 1.275
+     - 53.785
+   * - ss_cold
+     - 42.371
+     - 1.417
+     - 1.413
+     - 41.779
+   * - ss_hot
+     - 65.044
+     - 1.349
+     - 1.338
+     - 64.178
+   * - ff_cold
+     - 42.294
+     - 1.234
+     - 1.223
+     - 41.779
+   * - ff_hot, ff_hot_low
+     - 64.985
+     - 1.258
+     - 1.246
+     - 64.178
+   * - ss_cold_lowrc
+     - 42.310
+     - 1.273
+     - 1.268
+     - 41.779
+   * - ff_hot_highrc
+     - 65.030
+     - 1.328
+     - 1.316
+     - 64.178
+
+The ``pnp_dvbe`` row (at most 2 %) is met at every corner, least at ss_cold with 1.417 %. Nearly all of the figure is the model's own. The extracted cell reads 0.004 to 0.014 points above its schematic, 2 to 8 uV of emitter wiring, and that is all the layout adds. ``make pnp-error`` splits the schematic figure into its terms from the bench's own prints and the card's NF and VAR, which it reads from the kit's model file, and runs the bench over the branch current from 30 nA to 10 uA at every corner. Its report is ``doc/bandgap_pnp_error.txt``. At 0.33 uA and tt, the 1.271 % is made of the reverse Early voltage (VAR = 4.3 V, 0.713 points, because the single device's higher VBE lowers its collector current by the factor 1 - VBE/VAR), the base current (0.435 points, because the recombination current, ISE with NE = 1.64, is a larger share of the emitter current in the eight devices at one eighth of the density), the emission coefficient (NF = 1.0009, 0.090 points) and 0.033 points of high injection and series resistance. The Early term follows VBE and grows with temperature (0.57 points at -40 C, 0.82 at 85 C), and the base term falls with it (0.59 to 0.77 points at -40 C, 0.27 to 0.36 at 85 C). The resistor corner moves the figure too. The card divides IS by the p+ diffusion sheet-resistance factor, so the high-resistance corners have a higher VBE and a larger Early term (1.413 % at ss_cold against 1.268 % at ss_cold_lowrc).
+
+Over the branch current the row holds from 0.1 to 2 uA at every corner, close to the plan's window of about 50 nA to 8 uA. At ss_cold it is missed somewhere between 50 and 100 nA (2.25 % at 50 nA), and at ss_hot and ff_hot_highrc at 8 uA. At the 0.1 uA that the survey's pnp carries at ss_cold with the card's coefficient, the error is 1.85 %, close to the row. The bandgap should therefore run its pnp near the upper end of its current range.
+
+``tests/test_pnp_array.py`` holds the bench to a second simulation. A plain deck with one kit device at 0.33 uA and one at 0.33 / 8 uA gives 54.4681 mV at tt, the same as the bench's schematic figure and its cell's schematic to 1 uV, and ``ideal_mv`` agrees with kT/q ln 8 at 300.15 K by hand (53.7846 mV). Stand-in cells whose dVBE is 1.0201 and 0.9799 times kT/q ln 8 read 2.01 % with each sign, ones at 1.0199 and 0.9801 read 1.99 %, and a stand-in with ``e1`` on ``e8`` reads 100 %. A deck without its figure line, with a broken ``op`` or without its cell fails. The tests also build the terms of ``make pnp-error`` at one point by hand, and refuse a run with a missing, repeated or garbled figure.
+
 Guard rings
 -----------
 
 ``nwell_ring(name, hole, width)`` and ``ptap_ring(name, hole, width)`` draw a closed tap ring around the rectangle ``hole``, with a continuous li and met1 ring over it and contact rows along each side. The n-well ring also draws its n-well, 0.18 um beyond the tap (difftap.10). The least width is 0.33 um, one tap contact with li enclosing it by li.5 on both sides. The contact rows stop 0.2 um short of the corners, which keeps the rows of two sides apart (licon.2) and lets the tap enclose each row's end (licon.7), so the hole must be at least 0.57 um across.
+
+Ring cells and the second writer
+--------------------------------
+
+Three library cells are made only of rings, wiring and labels: ``ring_ptap`` and ``ring_nwell``, one ring each around a 10 x 10 um hole, and ``rings_wired``, an n-well ring around a 6 x 6 um hole inside a p-tap ring, with the n-well ring wired out on met2 to ``vdd`` at the top edge and the p-tap ring on ``vss``. Such cells can also be drawn by ``inclay/klayout_writer.py``, which reads the same cell description as the Tcl writer (the operations that ``Script`` records beside its Tcl) and writes GDS directly with klayout.db, as Magic's GDS output would write it: the cut arrays of each contact area, the implants around the taps, the pin and text layers of each label and the same cell hierarchy.
+
+``make layout WRITER=klayout`` draws these three cells with the klayout writer and every other cell with Magic, because the other cells need Magic's device generators. ``python -m inclay.build --writer klayout CELL`` refuses a cell that needs a generator, for example ``build: ota_cc needs a device generator, which the klayout writer does not have``. The writer also refuses shapes whose GDS it does not reproduce exactly, such as two paint types that Magic would paint over one another or implant gaps that Magic bridges. Use the Magic writer unless Magic is not at hand, because the sign-off reads every cell with Magic in any case.
+
+``inclay/gds_compare.py`` holds the two writers together (``python -m inclay.gds_compare A.gds B.gds CELL``). Both files must hold the same set of layers, with shapes on every compared layer, the merged polygons of each layer must XOR to nothing, and the texts (string, layer and position on the 5 nm grid) must be equal on their own, because an XOR never sees a label. An empty, unreadable or missing file, or a missing cell, is an error. ``tests/test_klayout_writer.py`` builds the three cells with both writers and requires them to compare equal and to pass the geometry check. ``tests/test_gds_compare.py`` requires the comparison to fail on one shape moved by one 5 nm step, one label dropped, renamed or moved, a layer that only one file holds (in either order), and an empty, unreadable or missing file.
+
+``make test`` draws the three cells with the klayout writer into ``build/klayout`` and runs ``signoff run signoff/writer.toml --only drc,lvs,pex``, which reads them with Magic. On 2026-12-25 this run gave ``SIGNOFF PARTIAL writer (not signed off): 2 passed; open: lvs``. DRC (the KLayout deck and Magic) and extraction pass for all three. Signoff's LVS fails every one with "the schematic holds no device", since a cell of wires alone has nothing for netgen to match, so the three items stand in ``signoff/pending`` as ``tool:`` rows. The geometry check's ring labels stand in for them: each ring's label must reach its tap, and ``vdd`` and ``vss`` of ``rings_wired`` must be on two nets.
 
 Geometry check
 --------------
 
 ``make check-geometry`` reads each cell's GDS with klayout.db and checks what the cell declares:
 
-* each declared ring is closed: its tap, merged, is one polygon with exactly one hole, and the guarded group (the pfet or nfet gates, the n-well, the resistor bodies or the MiM top plates) lies inside the hole;
+* each declared ring is closed: its tap, merged, is one polygon with exactly one hole, and the guarded group (the pfet or nfet gates, the n-well, the resistor bodies, the MiM top plates or, for a ring cell with nothing inside, its declared hole) lies inside the hole. Where several tap polygons span the group, the outermost is the ring, and the others, such as the pnp devices' own collector taps, are part of what it guards. A ring that declares a label must be reached from it, and no other ring's label may share that net;
 * each declared pair is common-centroid: the area-weighted centroids of the A and B gates, found by connectivity from the ``ga`` and ``gb`` labels, lie less than one 5 nm grid step apart in x and in y.
 * each declared mirror is common-centroid: the gates of the reference and of each output are found by connectivity from their drain labels (a gate belongs to a group when a source or drain diffusion next to it reaches the label's net), and every output's area-weighted centroid lies less than one 5 nm grid step from the reference's in x and in y. A missing label, a label on no metal, a group with no gates or two labels on one net fails.
+* each declared pnp group is centred on its single device: the emitters (p+ diffusion in an n-well base) reached from the ``e1`` and ``e8`` labels have area-weighted centroids less than one 5 nm grid step apart in x and in y. ``tests/test_pnp_array.py`` moves the eight devices of the built ``bandgap_pnp`` by one step in each direction, and the single device by one step, and each copy fails.
 
 A missing or unreadable GDS, a missing layer, a cell with no declared rings or a crash fails the check, and every failure line names the cell and the ring or pair.

@@ -6,10 +6,11 @@ import pathlib
 import subprocess
 import sys
 
-from . import magic
+from . import klayout_writer, magic
 from .library import CELLS
 
 ERROR_WORDS = ("Error", "error:", "couldn't", "invalid command", "No such")
+WRITERS = ("magic", "klayout")
 
 
 def magicrc():
@@ -22,7 +23,12 @@ def magicrc():
     return path
 
 
-def build(name, out):
+def build(name, out, writer="magic"):
+    if writer not in WRITERS:
+        raise ValueError(f"build: writer {writer!r} is not one of {', '.join(WRITERS)}")
+    if writer == "klayout":
+        build_klayout(name, out)
+        return
     cell = CELLS[name]()
     folders = {kind: out / kind for kind in ("tcl", "mag", "gds", "netlist", "geometry")}
     for folder in folders.values():
@@ -53,15 +59,37 @@ def build(name, out):
     print(f"build: {name} {cell.width:.2f} x {cell.height:.2f} um -> {gds}", flush=True)
 
 
+def build_klayout(name, out):
+    """Write the cell's GDS with klayout.db, with no Magic run."""
+    cell = CELLS[name]()
+    try:
+        layout, _ = klayout_writer.draw(cell)
+    except klayout_writer.WriterError as error:
+        raise SystemExit(f"build: {error}") from None
+    folders = {kind: out / kind for kind in ("gds", "netlist", "geometry")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    gds = (folders["gds"] / f"{name}.gds").resolve()
+
+    # write the netlist, the declaration and the GDS
+    print(f"build: klayout {name}", flush=True)
+    (folders["netlist"] / f"{name}.spice").write_text(cell.netlist)
+    (folders["geometry"] / f"{name}.json").write_text(json.dumps(cell.declaration(gds), indent=2) + "\n")
+    klayout_writer.save(layout, gds)
+    print(f"build: {name} {cell.width:.2f} x {cell.height:.2f} um -> {gds}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the library's cells")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", type=pathlib.Path)
+    parser.add_argument("--writer", choices=WRITERS, default="magic",
+                        help="tool that writes the GDS (default: magic)")
     args = parser.parse_args(argv)
     for name in args.cells or CELLS:
         if name not in CELLS:
             raise SystemExit(f"build: no cell named {name}")
-        build(name, args.out)
+        build(name, args.out, args.writer)
 
 
 if __name__ == "__main__":

@@ -16,11 +16,16 @@ class Ring:
     """A guard ring that the geometry check must find closed around a group.
 
     kind is "ntap" or "ptap"; group names what must lie in the ring's hole:
-    "pfet_gates", "nfet_gates" or "nwell".
+    "pfet_gates", "nfet_gates", "nwell" or, for a ring cell with nothing
+    inside, "hole", the drawn hole (x0, y0, x1, y1) in um. A label, where
+    given, is the port that must reach the ring's tap, and no other ring's
+    label may share its net.
     """
     name: str
     kind: str
     group: str
+    hole: list = None
+    label: str = None
 
 
 @dataclass
@@ -43,6 +48,16 @@ class Mirror:
 
 
 @dataclass
+class Emitters:
+    """A single bipolar device and a group of the same device, found from
+    their emitter labels, whose emitter-area centroids must coincide."""
+    name: str
+    device: str
+    single: str
+    group: str
+
+
+@dataclass
 class Cell:
     name: str
     tcl: Script
@@ -53,6 +68,7 @@ class Cell:
     rings: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
     mirrors: list = field(default_factory=list)
+    emitters: list = field(default_factory=list)
     dummies: int = 0
 
     def children(self):
@@ -79,7 +95,8 @@ class Cell:
         return {
             "cell": self.name,
             "gds": str(gds_path),
-            "rings": [vars(ring) for ring in self.rings],
+            "rings": [{key: value for key, value in vars(ring).items() if value is not None} for ring in self.rings],
             "pairs": [vars(pair) for pair in self.pairs],
             "mirrors": [vars(mirror) for mirror in self.mirrors],
+            "emitters": [vars(emitters) for emitters in self.emitters],
         }

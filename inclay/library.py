@@ -1,8 +1,10 @@
 # Cells that the library builds and signs off
 from .primitives.common_centroid_pair import common_centroid_pair
 from .primitives.mim_array import mim_array
+from .primitives.pnp_array import pnp_array
 from .primitives.ratioed_mirror import ratioed_mirror
 from .primitives.resistor_array import resistor_array
+from .primitives.ring_cells import single_ring, wired_rings
 
 
 def ota_input_pair():
@@ -46,6 +48,26 @@ def ota_bias_mirror():
                           reference=2, outputs=[("tail", 12), ("out", 18)], rows=4)
 
 
+def bandgap_pnp():
+    """The bandgap's 1:8 pnp_05v5 pair: one device at the centre of eight, in a ring of 16 dummies."""
+    return pnp_array("bandgap_pnp", dummies=True)
+
+
+def ring_ptap():
+    """A p-tap ring around a 10 x 10 um hole."""
+    return single_ring("ring_ptap", "ptap", (0, 0, 10, 10))
+
+
+def ring_nwell():
+    """An n-well ring around a 10 x 10 um hole."""
+    return single_ring("ring_nwell", "ntap", (0, 0, 10, 10))
+
+
+def rings_wired():
+    """An n-well ring around a 6 x 6 um hole inside a p-tap ring, each wired to its pin."""
+    return wired_rings("rings_wired", (0, 0, 6, 6))
+
+
 CELLS = {
     "ota_input_pair": ota_input_pair,
     "ota_input_pair_short": ota_input_pair_short,
@@ -54,4 +76,8 @@ CELLS = {
     "ota_r1_nd": ota_r1_nd,
     "ota_load_mirror": ota_load_mirror,
     "ota_bias_mirror": ota_bias_mirror,
+    "bandgap_pnp": bandgap_pnp,
+    "ring_ptap": ring_ptap,
+    "ring_nwell": ring_nwell,
+    "rings_wired": rings_wired,
 }

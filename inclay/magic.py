@@ -7,9 +7,20 @@ def um(value):
 
 
 class Script:
+    """A cell's drawing, kept both as Magic Tcl lines and as operations.
+
+    ops holds one tuple for each shape, label, placement or device call, in
+    drawing order, so that a second writer can draw the same cell:
+    ("paint", layer, rect), ("label", name, layer, rect, port),
+    ("place_cell", cell, instance, x, y), ("device", variable, device, params),
+    ("place_device", variable, instance, x, y) and ("fixed_device", device,
+    instance, x, y).
+    """
+
     def __init__(self):
         self.lines = []
         self.devices = []
+        self.ops = []
 
     def text(self):
         return "\n".join(self.lines) + "\n"
@@ -18,6 +29,7 @@ class Script:
         self.lines.append(f"# {words}")
 
     def raw(self, line):
+        """A Tcl line that draws nothing, kept out of ops."""
         self.lines.append(line)
 
     def box(self, rect):
@@ -29,6 +41,7 @@ class Script:
     def paint(self, layer, rect):
         self.box(rect)
         self.lines.append(f"paint {tech.MAGIC[layer]}")
+        self.ops.append(("paint", layer, tuple(rect)))
 
     def via1(self, x, y):
         """Draw one via1 cut centred at (x, y) with its met1 and met2 landing."""
@@ -52,6 +65,7 @@ class Script:
         self.lines.append(f"label {name} c {tech.MAGIC[layer]}")
         if port is not None:
             self.lines.append(f"port make {port}")
+        self.ops.append(("label", name, layer, tuple(rect), port))
 
     def pins(self, ports, order):
         """Sort ports into the order of their names and label each as a numbered pin."""
@@ -64,16 +78,28 @@ class Script:
         words = " ".join(f"{key} {value}" for key, value in params.items())
         self.devices.append(variable)
         self.lines.append(f"set {variable} [magic::gencell_makecell sky130::{device} {words}]")
+        self.ops.append(("device", variable, device, dict(params)))
 
     def place_device(self, variable, instance, x, y):
         """Place a generated device with its origin at (x, y)."""
         self.lines.append(f"getcell ${variable} child 0 0 parent {um(x)} {um(y)}")
         self.lines.append(f"identify {instance}")
+        self.ops.append(("place_device", variable, instance, x, y))
+
+    def place_fixed(self, device, instance, x, y):
+        """Place one of the kit's fixed-layout devices from Magic's generator,
+        its lower left corner at (x, y). The generator reads the device from
+        the kit at build time."""
+        self.lines.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
+        self.lines.append(f"magic::gencell sky130::{device} {instance} nx 1 ny 1")
+        self.lines.append(f"identify {instance}")
+        self.ops.append(("fixed_device", device, instance, x, y))
 
     def place_cell(self, cell_name, instance, x=0.0, y=0.0):
         """Place a saved cell with its origin at (x, y)."""
         self.lines.append(f"getcell {cell_name} child 0 0 parent {um(x)} {um(y)}")
         self.lines.append(f"identify {instance}")
+        self.ops.append(("place_cell", cell_name, instance, x, y))
 
 
 def cell_script(cell, gds_path):

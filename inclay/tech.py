@@ -17,18 +17,23 @@ GDS = {
     "licon": (66, 44),
     "li": (67, 20),
     "li_label": (67, 5),
+    "li_pin": (67, 16),
     "mcon": (67, 44),
     "met1": (68, 20),
     "met1_label": (68, 5),
+    "met1_pin": (68, 16),
     "via1": (68, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
+    "met2_pin": (69, 16),
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "capm": (89, 44),
     "poly_res": (66, 13),
     "diff_res": (65, 13),
@@ -56,6 +61,9 @@ MOSFETS = {
     "sky130_fd_pr__pfet_01v8": {"well": "nwell", "w_min": 0.42, "l_min": 0.15},
     "sky130_fd_pr__nfet_01v8": {"well": "pwell", "w_min": 0.42, "l_min": 0.15},
 }
+
+# Bipolar devices whose emitters the geometry check finds as p+ diffusion in the n-well base
+PNPS = ("sky130_fd_pr__pnp_05v5_W3p40L3p40",)
 
 # Largest unit that one gencell call draws, chosen to keep a finger inside the
 # kit's widest model bin (wmax = 100 um).

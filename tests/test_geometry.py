@@ -1,11 +1,12 @@
 # Ring and centroid check tests
 import json
+import pathlib
 import random
 
 import klayout.db as db
 import pytest
 
-from inclay import tech
+from inclay import library, tech
 from inclay.checks import geometry
 
 # ABBA row of 1 um x 2 um gates, lower left corners in um
@@ -423,3 +424,139 @@ def test_mirror_declaration_faults(tmp_path):
     decl["mirrors"] = ["mirror"]
     results = geometry.check_declaration(decl)
     assert any(not ok and "is not a JSON object" in message for ok, message in results)
+
+
+# Rings around other tap polygons and around a declared hole
+
+def taps_cell(tmp_path, outer=True, inner_holes=2, open_outside=False, cup=False):
+    """A p-tap ring around a tap mesh with inner_holes openings, each over an n-well."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    cell = layout.create_cell("mesh")
+    paint(cell, "tap", (0.0, 0.0, 2.0 + 3.0 * inner_holes, 4.0))
+    for index in range(inner_holes):
+        x = 1.0 + 3.0 * index
+        paint(top, "nwell", (x + 0.2, 1.2, x + 1.8, 2.8))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.GDS["tap"])))
+    for index in range(inner_holes):
+        x = 1.0 + 3.0 * index
+        region -= db.Region(db.DBox(x, 1.0, x + 2.0, 3.0).to_itype(layout.dbu))
+    cell.clear(layout.layer(*tech.GDS["tap"]))
+    cell.shapes(layout.layer(*tech.GDS["tap"])).insert(region)
+    if outer:
+        ring(top, "top_ptap_ring", (-1.0, -1.0, 3.0 + 3.0 * inner_holes, 5.0))
+    if open_outside:
+        # an open tap ring around the closed one is the outermost polygon
+        ring(top, "top_open_ring", (-2.0, -2.0, 4.0 + 3.0 * inner_holes, 6.0), gap=True)
+    if cup:
+        # a U of tap around the ring's lower part, lower than the ring's top
+        right = 5.0 + 3.0 * inner_holes
+        for box in ((-3.0, -3.0, right, -2.5), (-3.0, -3.0, -2.5, 5.2), (right - 0.5, -3.0, right, 5.2)):
+            paint(top, "tap", box)
+    path = tmp_path / "top.gds"
+    layout.write(str(path))
+    return path
+
+
+RING = [{"name": "ptap_ring", "kind": "ptap", "group": "nwell"}]
+
+
+def test_ring_around_a_tap_mesh_passes(tmp_path):
+    print("geometry: the outer p-tap ring is judged, not the collector mesh inside it")
+    results = geometry.check_declaration(declaration(taps_cell(tmp_path), rings=RING, pairs=()))
+    print("\n".join(message for _, message in results))
+    assert outcome(results, "ptap_ring")[0]
+
+
+@pytest.mark.parametrize("case, options, words", [
+    ("mesh without its outer ring", dict(outer=False), "2 holes"),
+    ("mesh with one opening and no ring", dict(outer=False, inner_holes=1), None),
+    ("open ring around the closed one", dict(open_outside=True), "no hole"),
+    ("tap cup that neither holds nor sits in the ring", dict(cup=True), "none holds the others"),
+])
+def test_ring_around_a_tap_mesh_faults(tmp_path, case, options, words):
+    print(f"geometry: {case}")
+    results = geometry.check_declaration(declaration(taps_cell(tmp_path, **options), rings=RING, pairs=()))
+    ok, message = outcome(results, "ptap_ring")
+    print(message)
+    if words is None:
+        # a mesh with exactly one opening is a closed ring of its own, which passes
+        assert ok
+    else:
+        assert not ok and words in message
+
+
+def hole_ring(hole):
+    return [{"name": "nwell_ring", "kind": "ntap", "group": "hole", "hole": hole}]
+
+
+@pytest.mark.parametrize("case, hole, words", [
+    ("declared hole inside the drawn one", [-2.0, -2.0, 12.0, 5.5], None),
+    ("declared hole 5 nm wider than the drawn one", [-2.0, -2.0, 12.005, 5.5], "outside the hole"),
+    ("declared hole of three numbers", [-2.0, -2.0, 12.0], "four numbers"),
+    ("declared hole empty", [12.0, -2.0, -2.0, 5.5], "empty"),
+    ("no declared hole", None, "four numbers"),
+])
+def test_ring_around_a_declared_hole(tmp_path, case, hole, words):
+    print(f"geometry: {case}")
+    results = geometry.check_declaration(declaration(build(tmp_path), rings=hole_ring(hole), pairs=()))
+    ok, message = outcome(results, "nwell_ring")
+    print(message)
+    if words is None:
+        assert ok
+    else:
+        assert not ok and words in message
+
+
+# Ring labels on the built wired ring cell
+
+def wired(tmp_path, change=None):
+    """The built rings_wired cell, changed by change(layout, top), and its declaration."""
+    gds = pathlib.Path(__file__).resolve().parent.parent / "build/gds/rings_wired.gds"
+    assert gds.is_file(), f"{gds} is missing; run make layout"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("rings_wired")
+    if change:
+        change(layout, top)
+    path = tmp_path / "rings_wired.gds"
+    layout.write(str(path))
+    return geometry.check_declaration(library.CELLS["rings_wired"]().declaration(path))
+
+
+def rename(old, new):
+    def change(layout, top):
+        for index in layout.layer_indexes():
+            for shape in list(top.shapes(index).each(db.Shapes.STexts)):
+                if shape.text_string == old:
+                    shape.text_string = new
+    return change
+
+
+def short(layout, top):
+    # a met1 bar from the n-well ring over to the p-tap ring on the left
+    top.shapes(layout.layer(*tech.GDS["met1"])).insert(db.DBox(-1.3, 2.0, 0.0, 2.4))
+
+
+def test_wired_rings_on_their_labels(tmp_path):
+    print("geometry: rings_wired as built, each ring on its own label")
+    results = wired(tmp_path)
+    print("\n".join(message for _, message in results))
+    assert [ok for ok, _ in results] == [True, True]
+    assert "on vdd" in results[0][1] and "on vss" in results[1][1]
+
+
+@pytest.mark.parametrize("case, change, ring, words", [
+    ("vdd and vss shorted in met1", short, 0, "labels vdd and vss are on one net"),
+    ("vdd label renamed", rename("vdd", "vddx"), 0, "no label vdd"),
+    ("labels swapped", lambda layout, top: (rename("vdd", "t")(layout, top), rename("vss", "vdd")(layout, top),
+                                            rename("t", "vss")(layout, top)), 0, "does not reach"),
+])
+def test_wired_ring_label_faults(tmp_path, case, change, ring, words):
+    print(f"geometry: rings_wired with {case}")
+    results = wired(tmp_path, change)
+    print("\n".join(message for _, message in results))
+    ok, message = results[ring]
+    assert not ok and words in message

@@ -75,27 +75,68 @@ def group_region(layout, top, group):
     return gates - region(layout, top, "nwell")
 
 
-def check_ring(layout, top, ring):
+def hole_region(layout, hole):
+    """The declared hole of a ring cell with nothing inside, as a region."""
+    if (not isinstance(hole, list) or len(hole) != 4
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in hole)):
+        raise CheckError(f"hole {hole!r} is not four numbers x0 y0 x1 y1 in um")
+    x0, y0, x1, y1 = hole
+    if x1 <= x0 or y1 <= y0:
+        raise CheckError(f"hole {hole!r} is empty")
+    return db.Region(db.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
+
+
+def tap_connectivity(layout, top):
+    """Nets from the tap layer up to met4."""
+    l2n, shapes, taps = connect_up(layout, top, ["tap"], lambda shapes: shapes["tap"])
+    return l2n, shapes
+
+
+def check_ring_label(layout, top, ring, polygon, rings):
+    """The ring's label reaches its tap polygon, and no other ring's label shares its net."""
+    label = ring.get("label")
+    l2n, shapes = tap_connectivity(layout, top)
+    nets = label_nets(layout, top, l2n, shapes, label)
+    reached = db.Region()
+    for net in nets.values():
+        reached += l2n.shapes_of_net(net, shapes["tap"], True)
+    if reached.interacting(db.Region(polygon)).is_empty():
+        raise CheckError(f"label {label} does not reach the ring's tap")
+    for other in rings:
+        other_label = other.get("label") if isinstance(other, dict) else None
+        if other_label in (None, label):
+            continue
+        if set(nets) & set(label_nets(layout, top, l2n, shapes, other_label)):
+            raise CheckError(f"labels {label} and {other_label} are on one net")
+    return label
+
+
+def check_ring(layout, top, ring, rings=()):
     name, kind, group = ring.get("name"), ring.get("kind"), ring.get("group")
     if kind not in RING_KINDS:
         raise CheckError(f"unknown ring kind {kind!r}, expected one of {', '.join(RING_KINDS)}")
     found = layers(layout, top, RING_KINDS[kind])
     taps = found["tap"] & found["nwell"] if kind == "ntap" else found["tap"] - region(layout, top, "nwell")
-    inside = group_region(layout, top, group)
+    inside = hole_region(layout, ring.get("hole")) if group == "hole" else group_region(layout, top, group)
     if inside.is_empty():
         raise CheckError(f"group {group} is empty")
     if taps.is_empty():
         raise CheckError(f"no {kind} shapes, the ring is not drawn")
 
-    # The ring is the one merged tap polygon whose bounding box holds the
-    # group's bounding box. None or several such polygons fail.
+    # The ring is the outermost merged tap polygon whose bounding box holds
+    # the group's. Tap polygons inside it, such as the collector rings of
+    # bipolar devices, belong to what it guards. Two such polygons that do
+    # not nest fail.
     span = inside.bbox()
     candidates = [polygon for polygon in taps.each() if polygon.bbox().contains(span.p1) and polygon.bbox().contains(span.p2)]
     if not candidates:
         raise CheckError(f"no {kind} polygon spans {group}")
-    if len(candidates) > 1:
-        raise CheckError(f"{len(candidates)} {kind} polygons span {group}, expected one")
-    polygon = candidates[0]
+    outer = [polygon for polygon in candidates
+             if all(polygon.bbox().contains(other.bbox().p1) and polygon.bbox().contains(other.bbox().p2)
+                    for other in candidates)]
+    if len(outer) != 1:
+        raise CheckError(f"{len(candidates)} {kind} polygons span {group} and none holds the others")
+    polygon = outer[0]
     if polygon.holes() == 0:
         raise CheckError(f"open, the {kind} polygon around {group} has no hole")
     if polygon.holes() > 1:
@@ -107,6 +148,9 @@ def check_ring(layout, top, ring):
     if not outside.is_empty():
         box = outside.bbox().to_dtype(layout.dbu)
         raise CheckError(f"{group} reaches outside the hole, at {box} um")
+    if ring.get("label") is not None:
+        label = check_ring_label(layout, top, ring, polygon, rings)
+        return f"{name} closed around {group}, on {label}"
     return f"{name} closed around {group}"
 
 
@@ -144,6 +188,39 @@ def coincide(a, b, limit=tech.GRID):
     return [abs(a[axis] - b[axis]) < limit - 1e-9 for axis in (0, 1)]
 
 
+def connect_stack(l2n, shapes, stack):
+    """Join each conductor of stack to its cut and the cut to the conductor above."""
+    for (conductor, cut), (above, _) in zip(stack, stack[1:] + [(None, None)]):
+        l2n.connect(shapes[conductor])
+        if cut:
+            l2n.connect(shapes[cut])
+            l2n.connect(shapes[conductor], shapes[cut])
+            if above:
+                l2n.connect(shapes[cut], shapes[above])
+
+
+def connect_up(layout, top, bottom_layers, bottom):
+    """Nets from a bottom conductor through licon and li up to met4.
+
+    bottom_layers are the GDS layers to read besides the stack, and
+    bottom(shapes) returns the region that licon lands on.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    shapes = {name: l2n.make_layer(layout.layer(*tech.GDS[name]), name)
+              for name in list(bottom_layers) + ["licon"] + [layer for pairing in STACK[1:] for layer in pairing if layer]}
+    base = bottom(shapes)
+    # a layer read from the file is registered already
+    if not any(base is layer for layer in shapes.values()):
+        l2n.register(base, "bottom")
+    l2n.connect(base)
+    l2n.connect(shapes["licon"])
+    l2n.connect(base, shapes["licon"])
+    l2n.connect(shapes["licon"], shapes["li"])
+    connect_stack(l2n, shapes, STACK[1:])
+    l2n.extract_netlist()
+    return l2n, shapes, base
+
+
 def connectivity(layout, top, device):
     """Nets from poly and diffusion up to met4, with the device's gates and
     source and drain diffusion as layers of their own."""
@@ -168,13 +245,7 @@ def connectivity(layout, top, device):
     l2n.connect(gates, shapes["poly"])
     l2n.connect(source_drain)
     l2n.connect(source_drain, shapes["licon"])
-    for (conductor, cut), (above, _) in zip(STACK, STACK[1:] + [(None, None)]):
-        l2n.connect(shapes[conductor])
-        if cut:
-            l2n.connect(shapes[cut])
-            l2n.connect(shapes[conductor], shapes[cut])
-            if above:
-                l2n.connect(shapes[cut], shapes[above])
+    connect_stack(l2n, shapes, STACK)
     l2n.extract_netlist()
     return l2n, shapes, gates, source_drain
 
@@ -206,20 +277,24 @@ def gate_sets(layout, top, pair):
     """Gate regions reached from the labels gate_a and gate_b."""
     device = pair.get("device")
     l2n, shapes, gates, _ = connectivity(layout, top, device)
+    return label_pair(layout, top, l2n, shapes, gates, (pair.get("gate_a"), pair.get("gate_b")), f"{device} gate")
+
+
+def label_pair(layout, top, l2n, shapes, layer, labels, what):
+    """The shapes of layer reached from each of two labels, which must be on two nets."""
     found = []
-    for label in (pair.get("gate_a"), pair.get("gate_b")):
+    for label in labels:
         nets = label_nets(layout, top, l2n, shapes, label)
         reached = db.Region()
         for net in nets.values():
-            reached += l2n.shapes_of_net(net, gates, True)
+            reached += l2n.shapes_of_net(net, layer, True)
         if reached.is_empty():
-            raise CheckError(f"label {label} reaches no {device} gate")
+            raise CheckError(f"label {label} reaches no {what}")
         found.append((set(nets), reached.merged()))
-
-    (nets_a, gates_a), (nets_b, gates_b) = found
-    if nets_a & nets_b:
-        raise CheckError(f"labels {pair.get('gate_a')} and {pair.get('gate_b')} are on one net")
-    return gates_a, gates_b
+    (nets_first, first), (nets_second, second) = found
+    if nets_first & nets_second:
+        raise CheckError(f"labels {labels[0]} and {labels[1]} are on one net")
+    return first, second
 
 
 def drain_groups(layout, top, mirror):
@@ -276,6 +351,36 @@ def check_mirror(layout, top, mirror):
     return f"{mirror.get('name')} centroids coincide, {text}"
 
 
+def emitter_sets(layout, top, emitters):
+    """Emitter regions reached from the labels of the single device and of
+    the group. An emitter is p+ diffusion in an n-well base, reached from a
+    label through its contacts."""
+    device = emitters.get("device")
+    if device not in tech.PNPS:
+        raise CheckError(f"unknown device {device!r}, expected one of {', '.join(tech.PNPS)}")
+    layers(layout, top, ["diff", "nwell"])
+
+    # extract nets from the emitters up to met4
+    l2n, shapes, emitter = connect_up(layout, top, ["diff", "nwell"], lambda shapes: shapes["diff"] & shapes["nwell"])
+
+    return label_pair(layout, top, l2n, shapes, emitter, (emitters.get("single"), emitters.get("group")),
+                      f"{device} emitter")
+
+
+def check_emitters(layout, top, emitters):
+    single, group = emitter_sets(layout, top, emitters)
+    s = centroid(single, layout.dbu)
+    g = centroid(group, layout.dbu)
+    difference = (g[0] - s[0], g[1] - s[1])
+    text = (f"{emitters.get('single')} {single.count()} emitters ({s[0]:.4f}, {s[1]:.4f}) um, "
+            f"{emitters.get('group')} {group.count()} emitters ({g[0]:.4f}, {g[1]:.4f}) um, "
+            f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um")
+    axes = [axis for axis, ok in zip("xy", coincide(s, g)) if not ok]
+    if axes:
+        raise CheckError(f"centroids differ in {' and '.join(axes)} by {tech.GRID} um or more, {text}")
+    return f"{emitters.get('name')} centroids coincide, {text}"
+
+
 def check_pair(layout, top, pair):
     gates_a, gates_b = gate_sets(layout, top, pair)
     a = centroid(gates_a, layout.dbu)
@@ -299,6 +404,7 @@ def results(decl):
         rings = decl.get("rings") or []
         pairs = decl.get("pairs") or []
         mirrors = decl.get("mirrors") or []
+        emitters = decl.get("emitters") or []
         if not rings:
             raise CheckError("no rings declared")
         layout, top = load(decl)
@@ -306,8 +412,11 @@ def results(decl):
         yield False, f"{cell}: {error}"
         return
 
-    checks = ([(ring, check_ring) for ring in rings] + [(pair, check_pair) for pair in pairs]
-              + [(mirror, check_mirror) for mirror in mirrors])
+    def ring_check(layout, top, ring):
+        return check_ring(layout, top, ring, rings)
+
+    checks = ([(ring, ring_check) for ring in rings] + [(pair, check_pair) for pair in pairs]
+              + [(mirror, check_mirror) for mirror in mirrors] + [(item, check_emitters) for item in emitters])
     for item, check in checks:
         name = item.get("name", "?") if isinstance(item, dict) else "?"
         try:

@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught. The primitives it is built from (the input pair, the load and bias mirrors, the two sections of R1 and the Miller capacitor) are signed off on their extracted layouts; the amplifier's own layout is not drawn yet.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught. The primitives it is built from (the input pair, the load and bias mirrors, the two sections of R1 and the Miller capacitor) and the bandgap's 1:8 pnp array are signed off on their extracted layouts; the amplifier's own layout is not drawn yet.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -9,7 +9,7 @@ make        # builds every layout and netlist from source (creates .venv and ins
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
 
-`make test` runs `signoff run signoff/ota.toml` twice: on the amplifier's schematic, and with `-D pair_layout=build/gds/ota_input_pair.gds`, which puts the input pair's extracted netlist in its place. `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges, `make mc` runs its offset bench with 300 mismatch samples and writes `doc/ota_offset_mc.txt`, and `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`.
+`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` twice: on the amplifier's schematic, and with `-D pair_layout=build/gds/ota_input_pair.gds`, which puts the input pair's extracted netlist in its place. `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges, `make mc` runs its offset bench with 300 mismatch samples and writes `doc/ota_offset_mc.txt`, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), and `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`.
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
@@ -36,13 +36,13 @@ xschem needs `$HOME/.xschem` to exist, and `make netlists` creates it.
 
 | Path | Contents |
 | --- | --- |
-| `inclay/` | technology values, the Magic Tcl writer, the netlist writer and the build |
+| `inclay/` | technology values, the Magic Tcl writer, the klayout.db writer and the GDS comparison that holds the two together, the netlist writer and the build |
 | `inclay/primitives/` | one file per primitive cell |
-| `inclay/checks/` | the geometry check (ring closure and common centroid) and the operating-point check |
+| `inclay/checks/` | the geometry check (ring closure, ring labels and common centroid) and the operating-point check |
 | `inclay/sizing/` | the amplifier's design steps, its operating-point prediction and the beta-multiplier formulas |
 | `inclay/bench.py`, `inclay/card.py`, `inclay/spice.py`, `inclay/mim_bench.py` | the amplifier's bench runner, the resistor card coefficients, the netlist reader and the MiM array's unit bench |
 | `benches/`, `xschem/` | bench schematics, the amplifier's schematic and the cell symbols |
-| `study/` | the amplifier's design attempts, corner and crossing tables, offset report and datasheet table for its design page |
+| `study/` | the amplifier's design attempts, corner and crossing tables, offset report and datasheet table for its design page, and the pnp array's error terms |
 | `signoff/` | one configuration per design, the locked specification and the open list `signoff/pending` |
 | `tests/` | pytest, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the user guide |
