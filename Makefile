@@ -8,7 +8,8 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout
 # patched copy of the project builds its own sources.
 export PYTHONPATH := $(CURDIR)
 BUILD := build
-CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_r1_po ota_r1_nd ota_cc \
+CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_beta_core ota_second_stage \
+	ota_startup ota_r1_po ota_r1_nd ota_cc \
 	bandgap_pnp ring_ptap ring_nwell rings_wired
 BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew bias
 SCHEMATICS := ota
@@ -78,17 +79,16 @@ WRITER_RUN := signoff run signoff/writer.toml --only drc,lvs,pex -v
 sizing: all
 	$(PY) -m inclay.sizing.ota
 
-# Design attempts and corner tables for the amplifier's design page, written in build first
+# The sizing report and corner tables for the amplifier's design page, written in build first
 # so that a failed run leaves the pages as they were
 study: all
 	@mkdir -p $(BUILD)/study
 	$(PY) -m inclay.sizing.ota > $(BUILD)/study/ota_sizing.txt
-	$(PY) -m study.attempts > $(BUILD)/study/ota_attempts.rst
+	$(PY) -m study.attempts chosen > /dev/null
 	$(PY) -m study.attempts --schematic-pair chosen > /dev/null
 	$(PY) -m study.corners $(BUILD)/study/chosen > $(BUILD)/study/ota_corners_pair.rst
 	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > $(BUILD)/study/ota_corners_schematic.rst
-	cp $(BUILD)/study/ota_sizing.txt $(BUILD)/study/ota_attempts.rst $(BUILD)/study/ota_corners_pair.rst \
-		$(BUILD)/study/ota_corners_schematic.rst doc/
+	cp $(BUILD)/study/ota_sizing.txt $(BUILD)/study/ota_corners_pair.rst $(BUILD)/study/ota_corners_schematic.rst doc/
 
 # Binding rows at all sixteen crossings of the corner ranges, on the schematic. The table is
 # written in build first, so that a failed run leaves the page as it was.

@@ -7,7 +7,8 @@ E {}
 T {Each reference is fed from an ideal current source, and each output drain is held at its reference's drain voltage by a VCVS.
 ratio_err_pct is the magnitude of 100 (Iout / (N Iin / Nref) - 1), printed once for each output,
 and ratio_signed_pct_NAME is the same figure with its sign, positive when the output carries more than its share.
-The load mirror has 2 reference and 2 output units; the bias mirror 2 reference, 12 tail and 18 out units.} -460 -520 0 0 0.3 0.3 {}
+The load mirror has 2 reference and 2 output units; the bias mirror 2 reference, 12 tail, 18 out, 2 n1 and 2 g9 units.
+The beta-multiplier core has 1 reference unit (M11) and 4 output units (M22), with the outputs' sources (nr) at ground.} -460 -520 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -420 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -420 -230 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 -170 0 0 {name=p2 sig_type=std_logic lab=0}
@@ -33,8 +34,10 @@ C {xschem/ota_bias_mirror.sym} 800 -100 0 0 {name=xbias}
 C {devices/lab_pin.sym} 800 -220 0 0 {name=p16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 20 0 0 {name=p17 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 700 -100 0 0 {name=p18 sig_type=std_logic lab=bias_ref}
-C {devices/lab_pin.sym} 900 -140 0 1 {name=p19 sig_type=std_logic lab=bias_tail}
-C {devices/lab_pin.sym} 900 -60 0 1 {name=p20 sig_type=std_logic lab=bias_out}
+C {devices/lab_pin.sym} 900 -160 0 1 {name=p19 sig_type=std_logic lab=bias_tail}
+C {devices/lab_pin.sym} 900 -120 0 1 {name=p20 sig_type=std_logic lab=bias_out}
+C {devices/lab_pin.sym} 900 -80 0 1 {name=p33 sig_type=std_logic lab=bias_n1}
+C {devices/lab_pin.sym} 900 -40 0 1 {name=p34 sig_type=std_logic lab=bias_g9}
 C {devices/vsource.sym} 600 100 0 0 {name=Vbias_in value=0 savecurrent=false}
 C {devices/lab_pin.sym} 600 70 0 0 {name=p21 sig_type=std_logic lab=bias_ref}
 C {devices/lab_pin.sym} 600 130 0 0 {name=p22 sig_type=std_logic lab=bias_feed}
@@ -52,21 +55,58 @@ C {devices/lab_pin.sym} 1220 -170 0 1 {name=p30 sig_type=std_logic lab=bias_hold
 C {devices/vsource.sym} 1340 -200 0 0 {name=Vbias_out value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1340 -230 0 1 {name=p31 sig_type=std_logic lab=bias_out}
 C {devices/lab_pin.sym} 1340 -170 0 1 {name=p32 sig_type=std_logic lab=bias_hold}
-C {devices/code_shown.sym} -460 120 0 0 {name=control only_toplevel=false
+C {devices/vsource.sym} 1460 -200 0 0 {name=Vbias_n1 value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1460 -230 0 1 {name=p35 sig_type=std_logic lab=bias_n1}
+C {devices/lab_pin.sym} 1460 -170 0 1 {name=p36 sig_type=std_logic lab=bias_hold}
+C {devices/vsource.sym} 1580 -200 0 0 {name=Vbias_g9 value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1580 -230 0 1 {name=p37 sig_type=std_logic lab=bias_g9}
+C {devices/lab_pin.sym} 1580 -170 0 1 {name=p38 sig_type=std_logic lab=bias_hold}
+C {devices/isource.sym} -200 300 0 0 {name=Icore value=187n}
+C {devices/lab_pin.sym} -200 270 0 0 {name=p39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 330 0 0 {name=p40 sig_type=std_logic lab=core_feed}
+C {devices/vsource.sym} -100 300 0 0 {name=Vcore_in value=0 savecurrent=false}
+C {devices/lab_pin.sym} -100 270 0 0 {name=p41 sig_type=std_logic lab=core_feed}
+C {devices/lab_pin.sym} -100 330 0 0 {name=p42 sig_type=std_logic lab=core_n1}
+C {xschem/ota_beta_core.sym} 0 500 0 0 {name=xcore}
+C {devices/lab_pin.sym} -100 480 0 0 {name=p43 sig_type=std_logic lab=core_n1}
+C {devices/lab_pin.sym} 100 480 0 1 {name=p44 sig_type=std_logic lab=core_pb}
+C {devices/lab_pin.sym} 100 520 0 1 {name=p45 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 0 580 0 0 {name=p46 sig_type=std_logic lab=0}
+C {devices/vcvs.sym} 300 500 0 0 {name=Ecore value=1}
+C {devices/lab_pin.sym} 300 470 0 1 {name=p47 sig_type=std_logic lab=core_hold}
+C {devices/lab_pin.sym} 300 530 0 1 {name=p48 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 260 480 0 0 {name=p49 sig_type=std_logic lab=core_n1}
+C {devices/lab_pin.sym} 260 520 0 0 {name=p50 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 420 500 0 0 {name=Vcore_out value=0 savecurrent=false}
+C {devices/lab_pin.sym} 420 470 0 1 {name=p51 sig_type=std_logic lab=core_hold}
+C {devices/lab_pin.sym} 420 530 0 1 {name=p52 sig_type=std_logic lab=core_pb}
+C {devices/code_shown.sym} -460 640 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
 op
 let ratio_signed_pct_load = 100*(i(Vload_out)/(2*i(Vload_in)/2)-1)
 let ratio_signed_pct_tail = 100*(i(Vbias_tail)/(12*i(Vbias_in)/2)-1)
 let ratio_signed_pct_out = 100*(i(Vbias_out)/(18*i(Vbias_in)/2)-1)
+let ratio_signed_pct_n1 = 100*(i(Vbias_n1)/(2*i(Vbias_in)/2)-1)
+let ratio_signed_pct_g9 = 100*(i(Vbias_g9)/(2*i(Vbias_in)/2)-1)
+let ratio_signed_pct_core = 100*(i(Vcore_out)/(4*i(Vcore_in)/1)-1)
 print ratio_signed_pct_load
 print ratio_signed_pct_tail
 print ratio_signed_pct_out
+print ratio_signed_pct_n1
+print ratio_signed_pct_g9
+print ratio_signed_pct_core
 let ratio_err_pct = abs(ratio_signed_pct_load)
 print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_tail)
 print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_out)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_n1)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_g9)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_core)
 print ratio_err_pct
 .endc
 "}

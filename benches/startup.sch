@@ -30,7 +30,8 @@ let iref_op = $iref
 save $iref_save v(out)
 tran 1u 2m uic
 let iref_t = $iref
-meas tran iref_end find iref_t at=2m
+* the last point of the run, at 2 ms; a measure at exactly 2 ms can fall just past it
+let iref_end = iref_t[length(iref_t) - 1]
 let iref_ratio = iref_end/op1.iref_op
 print iref_ratio
 .endc

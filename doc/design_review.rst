@@ -112,7 +112,7 @@ The third review read the revised bias section of the plan and reran the bias-wi
      - The worse of two offsets is a magnitude, and the sigma of a magnitude reads 0.6 of the true sigma.
      - medium
      - The offset bench runs on the netlist as it is, at tt.
-     - Built: the ``offset`` bench runs with ``--cases sim`` only, as 30 mismatch samples at tt (0.386 mV on the schematic), and ``make mc`` runs 300 (0.426 mV) beside a hand calculation from the kit's coefficients (0.415 mV).
+     - Built: the ``offset`` bench runs with ``--cases sim`` only, as 30 mismatch samples at tt (0.389 mV on the schematic), and ``make mc`` runs 300 (0.397 mV) beside a hand calculation from the kit's coefficients (0.415 mV).
    * - 15
      - ngspice ignores the ``tref = 30`` of the res_generic_nd model and takes 27 C, so that section reads 0.43 % high.
      - low
@@ -142,7 +142,7 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - The ``op``, ``startup`` and ``bias`` benches take Iref from the devices whose gate and drain are exactly ``xdut.pb``. In an RC-extracted netlist no terminal sits on the net itself but on its pieces (``pb__...``), and a source may stand where the drain was, so the benches stop on the extracted amplifier. Cutting the suffix alone finds two of the four reference fingers and reads half of Iref without an error.
      - high
      - A device is diode-connected on a net when its gate and its drain or its source are pieces of the net and its other terminal is not, and Iref sums ``|id|`` over all of them. The dummy and idle rules match pieces the same way.
-     - Not yet built: it comes with the amplifier's layout, with a test on the extracted bias mirror that must find its four reference fingers and one on a netlist without a diode that must fail.
+     - Built: the rule is in ``inclay/checks/operating_point.py`` and the bench runner. ``tests/test_operating_point.py`` extracts the bias mirror with ``signoff extract`` and finds all four reference fingers, two of them with their source on ``ref``, and the same Iref as the schematic (187.0 nA in both), a netlist with no diode on the net fails, and the dummy and idle counts hold on the extracted pair. ``tests/test_bench_runner.py`` runs a transient that must save both diode units through ``iref_save``, which a quoted string of two names did not. The benches on the extracted amplifier wait for its layout.
    * - 18
      - The layout versions of the specification's faults can crash or be caught for the wrong reason. A quarter of Cc as one 18 x 18 unit is refused by the MiM array, which needs at least two units, and signoff counts a crashed build as no catch. A fault that fails a spec row runs that row alone, so a patched copy whose route misses a strap of the shortened pair would be caught by the open drain, not by the noise it was meant to raise.
      - medium
@@ -152,7 +152,7 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - The strip does not fit as planned. The load mirror's full-size end dummies make it fit the 34 um strip only as one row turned by 90 degrees, the drawn cells alone stack to about 660 um against a budget of 250 um, and ``out`` running beside ``inn`` along the pair couples about 14 fF against a budget of 5 fF.
      - medium
      - The plan now states a strip about 0.8 mm tall, the load mirror as one turned row, Cc as a column of four units, ``v1`` and ``d1`` of equal length along the pair, and a vss track between ``out`` and ``inn``.
-     - Not yet built: the block's extracted parasitics against the budget and the ``width`` row come with the amplifier's layout.
+     - Partly built: every cell that the amplifier places is at most 32.87 um wide (``tests/test_ratioed_mirror.py``, ``tests/test_second_stage.py``, ``tests/test_startup_cell.py``, ``tests/test_mim_array.py``). The load mirror is one column of four rows, 24.30 x 86.83 um, without turned devices, Cc a column of four units, 23.27 x 80.55 um, and the nine cells stack to 735 um. The block's extracted parasitics against the budget and the ``width`` row come with the amplifier's layout.
    * - 20
      - The pnp bench measures the model more than the array. At 1 uA a branch the card's reverse Early voltage, recombination current, emission coefficient and knee current give +1.1 to +1.3 %, and the 2 % row holds only between about 50 nA and 8 uA a branch. Only the device count (1:7 and 1:9 read -6.4 and +5.7 %, which LVS catches) or about 1 kOhm of emitter wiring moves it, and the single device in a corner reads the same.
      - medium

@@ -1,7 +1,7 @@
 CTIA amplifier
 ==============
 
-The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. The layout is not drawn yet, so the specification's rows are judged on the schematic (``ROW/schematic`` in ``signoff run signoff/ota.toml``).
+The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the nine cells that the layout will place, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/ota_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The layout is not drawn yet, so the specification's rows are judged on the schematic (``ROW/schematic`` in ``signoff run signoff/ota.toml``).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -44,16 +44,16 @@ The start-up injects current from ``pb`` into ``n1`` through M24 while its gate 
      - ``ota_input_pair``, the library's common-centroid pair (16 units of 31.25/1 a side, 8 dummies). 22 S/A at 560 nA a side; a smaller pair raises its flicker noise above the budget.
    * - M3, M4
      - nfet_01v8
-     - 37/16, two fingers
+     - 37/16, two units of 18.5/16 (``ota_load_mirror``)
      - The load sets most of the noise. At 592 um2 it gives 98 nV/rtHz at tt and keeps 21.7 S/A; a larger load lowers the unity-gain frequency faster than the noise.
    * - M5
      - pfet_01v8
-     - 6 units of 200/1
+     - 6 units of 200/1 (``ota_bias_mirror``)
      - Tail, 1.12 uA at tt. Each unit runs near 1 nA per square for 22 S/A.
    * - M6
      - nfet_01v8
-     - 34.2/1, nine fingers
-     - Second-stage driver, nine fingers of M6R so that both run at the same density.
+     - 34.2/1, nine single fingers (``ota_second_stage``)
+     - Second-stage driver, nine fingers of M6R's size in M6R's row so that both run at the same density.
    * - M7
      - pfet_01v8
      - 9 units of 200/1
@@ -72,7 +72,7 @@ The start-up injects current from ``pb`` into ``n1`` through M24 while its gate 
      - One unit of M44 that feeds M10 and M6R.
    * - M11, M22
      - nfet_01v8
-     - 20/2, 4 units of 20/2
+     - 20/2, 4 units of 20/2 (``ota_beta_core``)
      - Beta multiplier, K = 4.
    * - M33, M44
      - pfet_01v8
@@ -84,11 +84,11 @@ The start-up injects current from ``pb`` into ``n1`` through M24 while its gate 
      - 94.6 and 162.0 kOhm at tt, which give 187 nA. Each section is split into equal units for the resistor array and its bench; the split moves R1 by under 0.01 %. The drawn res_generic_nd section reads 3.7 % high after extraction, because the kit's model leaves out its contact heads, so the amplifier's layout will run at about 2.3 % less Iref.
    * - Cc
      - cap_mim_m3_1
-     - 4 units of 18 x 18
+     - 4 units of 18 x 18 in a column (``ota_cc``)
      - 2.64 pF at tt, top plates on ``nc`` and bottom plates on ``out``.
    * - M21, M23, M24, C21
      - pfet_01v8, nfet_01v8, cap_mim_m3_1
-     - 1/0.5, 0.42/8, 1/1, 10 x 10
+     - 1/0.5, 0.42/8, 1/1, 10 x 10 (``ota_startup``)
      - Start-up.
 
 Every mirror is drawn within one device flavour, and no subcircuit of the library carries ``m=``: repeated units are separate instances.
@@ -96,7 +96,7 @@ Every mirror is drawn within one device flavour, and no subcircuit of the librar
 Sizing
 ------
 
-``make sizing`` (``python3 -m inclay.sizing.ota``) runs the design steps of the low-noise OTA paper for infrared readout (Section II.E) and prints them beside the drawn design. It then reads every transistor's operating point in unity feedback at tt and predicts the loop from it, in two ways: a pole-zero estimate from the usual hand formulas, and a nodal model that stamps each device's conductances and BSIM4 charge derivatives on the signal nets and breaks the loop at M1's gate as the probe does. ``tests/test_sizing.py`` holds the nodal model's phase margin to the ``loop`` bench within 5 degrees at tt (82.5 against 85.8 degrees at 922 and 930 kHz). ``inclay/sizing/beta_multiplier.py`` gives Iref in the paper's square-law form and in weak-inversion form, and its test shows that the paper's closed form R = 1/sqrt(2 beta Iref) holds only at K = 4.
+``make sizing`` (``python3 -m inclay.sizing.ota``) runs the design steps of the low-noise OTA paper for infrared readout (Section II.E) and prints them beside the drawn design. It then reads every transistor's operating point in unity feedback at tt and predicts the loop from it, in two ways: a pole-zero estimate from the usual hand formulas, and a nodal model that stamps each device's conductances and BSIM4 charge derivatives on the signal nets and breaks the loop at M1's gate as the probe does. ``tests/test_sizing.py`` holds the nodal model's phase margin to the ``loop`` bench within 5 degrees at tt (82.2 against 85.6 degrees at 922 and 930 kHz). ``inclay/sizing/beta_multiplier.py`` gives Iref in the paper's square-law form and in weak-inversion form, and its test shows that the paper's closed form R = 1/sqrt(2 beta Iref) holds only at K = 4.
 
 .. literalinclude:: ota_sizing.txt
    :language: none
@@ -110,9 +110,9 @@ Benches
 
 The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
 
-The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 8 dummies (the pair's) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs.
+The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 38 dummies (8 in the pair, 8 in the load mirror, 14 in the bias mirror, 6 in the second stage and 2 in the beta-multiplier core, as each cell reports them) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs. A terminal is on a net when its name is the net or a piece of it (``NET__...`` in an RC-extracted netlist), so the rules hold on extracted cells too.
 
-Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.9 degrees against 83.13 dB, 956 kHz and 91.5 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41408 against 3.41406 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
+Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.6 degrees against 83.13 dB, 957 kHz and 91.3 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41401 against 3.41406 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
 
 Results
 -------
@@ -125,14 +125,96 @@ With the pair's extracted netlist in place of M1 and M2, from ``signoff run sign
 
 .. include:: ota_corners_pair.rst
 
-The least margins are at the corners that the review predicted: the phase margin at ff_hot_low (72.2 degrees with the extracted pair), the unity-gain frequency at ss_cold with R1 at the card's coefficient (617 kHz), the noise at ss_cold (106.9 nV/rtHz) and the supply current at ff_hot (4.45 uA). gm/ID is under 20 S/A at the hot corners, where the specification does not ask for it. The stretch row of 100 nV/rtHz is missed at five of the eight corners.
+The least margins are at the corners that the review predicted: the phase margin at ff_hot_low (72.7 degrees with the extracted pair), the unity-gain frequency at ss_cold with R1 at the card's coefficient (656 kHz), the noise at ss_cold (106.9 nV/rtHz) and the supply current at ff_hot (4.45 uA). gm/ID is under 20 S/A at the hot corners, where the specification does not ask for it. The stretch row of 100 nV/rtHz is missed at five of the eight corners.
 
 The sixteen crossings of the specification's ranges are in *Crossings* below, and every row of one sign-off run at every corner is in *Datasheet*.
+
+Hierarchy
+---------
+
+The schematic places the layout's nine cells: the input pair, the load mirror, the bias mirror (every 200/1 pfet unit), the second stage with M6R, M10 and M9, the beta-multiplier core, the start-up, the two R1 sections and Cc. Every row was rerun at all eight corners in both R1 cases after the change, on the schematic (``signoff run signoff/ota.toml -v``) and with the pair's extracted netlist (``make study``), both on 2026-12-25. The worst figure of each row moved as follows (before, the flat schematic of commit 90db65f in its CI run; after, this tree).
+
+.. list-table:: Worst figure of each row before and after the hierarchy
+   :header-rows: 1
+
+   * - Row
+     - Schematic, before
+     - Schematic, after
+     - Extracted pair, before
+     - Extracted pair, after
+   * - supply current (uA)
+     - 4.448
+     - 4.448
+     - 4.448
+     - 4.448
+   * - gain (dB)
+     - 82.09
+     - 82.09
+     - 82.09
+     - 82.09
+   * - unity-gain frequency (kHz)
+     - 633.3
+     - 676.0
+     - 616.7
+     - 655.7
+   * - phase margin (deg)
+     - 80.45
+     - 80.51
+     - 72.27
+     - 72.65
+   * - noise (nV/rtHz)
+     - 106.9
+     - 106.9
+     - 106.9
+     - 106.9
+   * - offset, sigma of 30 samples (mV)
+     - 0.386
+     - 0.389
+     - 0.452
+     - 0.497
+   * - least gm/ID at tt (S/A)
+     - 21.73
+     - 21.73
+     - 21.73
+     - 21.73
+   * - least VDS/UT
+     - 9.715
+     - 9.715
+     - 9.715
+     - 9.715
+   * - start-up ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - CMRR, stretch (dB)
+     - 78.87
+     - 78.58
+     - 78.87
+     - 78.58
+
+Two rows moved by more than 1 %. The unity-gain frequency rose by 6.7 % at ss_cold, and fell by up to 5.3 % at the ff corners, because M6 is now drawn as nine single fingers where the flat schematic had one device of nine fingers. The kit's model gives the nine-finger device a lower threshold than its one-finger replica M6R, so on the flat schematic the replica did not run at M6's density and Rz gm6 followed the process; putting the nine-finger line back into the cell restores 673.6 kHz at ss_cold (see *Second stage* in the primitives' page). The offset's 30 samples moved because the cells add devices, dummies among them, and every kit device draws its own mismatch numbers, so each sample draws different numbers for the pair and the load; the 300 samples of ``make mc`` give 0.397 mV against 0.415 mV by hand. The other rows moved by less than 1 %, from the single-finger junctions of the cells' netlists.
+
+.. list-table:: Extracted capacitance that each cell puts on the first stage's nets, summed over every capacitor that touches the net (``signoff run signoff/primitives.toml`` on 2026-12-25)
+   :header-rows: 1
+
+   * - Net
+     - Cell and port
+     - Capacitance
+   * - ``v1``
+     - ``ota_input_pair`` ``db``, ``ota_load_mirror`` ``out``, ``ota_second_stage`` ``v1``
+     - 162.5, 26.2 and 15.5 fF
+   * - ``d1``
+     - ``ota_input_pair`` ``da``, ``ota_load_mirror`` ``ref``
+     - 162.4 and 52.2 fF
+   * - ``nc``
+     - ``ota_second_stage`` ``nc``, ``ota_cc`` ``top`` (119.7 fF of it to ``out``)
+     - 3.8 and 125.9 fF
 
 Start-up
 --------
 
-The ``startup`` bench ramps ``vdd`` from 0 V to the corner's supply over 1 ms with every node at 0 V (``uic``) and holds it for 1 ms more. It prints ``iref_ratio``, the reference current at 2 ms over its value in an operating point at the full supply. The runner finds the diode-connected pfet on ``pb`` (M44) in the netlist and hands its drain-current vector to the deck as ``$iref``, so the bench reads the same device on the schematic and with the extracted pair. The ratio is 1.000 at every corner in both R1 cases.
+The ``startup`` bench ramps ``vdd`` from 0 V to the corner's supply over 1 ms with every node at 0 V (``uic``) and holds it for 1 ms more. It prints ``iref_ratio``, the reference current at 2 ms over its value in an operating point at the full supply. The runner finds every device that is diode-connected on ``pb`` (M44, two units of the bias mirror): its gate and either its drain or its source are pieces of the net and the other terminal is not. It hands the sum of their drain currents to the deck as ``$iref`` and the list of their vectors as ``$iref_save``, so the bench reads the same devices on the schematic and on extracted cells, where Magic may have turned a finger round. ``iref_save`` is an ngspice list variable, because a quoted string of two names reaches ``save`` as one word and ngspice then saves neither. The ratio is 1.000 at every corner in both R1 cases.
 
 The operating point alone proves nothing about start-up: with M24 removed, ngspice's gmin stepping still finds the running state at the full supply. The transient from zero does not, and the ratio then falls to between 4e-15 and 2e-5 (the ``startup_removed`` fault below).
 
@@ -143,7 +225,7 @@ Offset
 
 The ``offset`` bench is the ``op`` set-up in unity feedback at vref and prints the signed ``vos_mv``, v(out) - v(inp). It runs on the netlist as it is, without the card-coefficient copy, because the row is a sigma of a signed figure (design review finding 14). Sign-off runs it as the specification's 30 mismatch samples at tt with seeds 1 to 30. The kit draws one threshold shift for each transistor instance, with sigma A / sqrt(W L), where A is 5.86 mV um for pfet_01v8 and 3.36 mV um for nfet_01v8.
 
-``make mc`` runs the same bench with 300 samples (``signoff sim signoff/ota.toml offset --samples 300``) and writes the report below with ``python3 -m study.offset_mc``. The report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.186 mV, 0.415 mV together. The 30-sample sigma of sign-off is 0.386 mV (0.93 times the hand figure, within the 13 % scatter of 30 samples) and the 300-sample sigma 0.426 mV (1.03 times). With the pair's extracted netlist the 30 samples give 0.452 mV, because the extracted netlist's devices draw their numbers in another order. For the same reason the figures moved when R1 was split into units: each kit resistor draws its own numbers too.
+``make mc`` runs the same bench with 300 samples (``signoff sim signoff/ota.toml offset --samples 300``) and writes the report below with ``python3 -m study.offset_mc``. The report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.187 mV, 0.415 mV together. The 30-sample sigma of sign-off is 0.389 mV (0.94 times the hand figure, within the 13 % scatter of 30 samples) and the 300-sample sigma 0.397 mV (0.96 times). With the pair's extracted netlist the 30 samples give 0.497 mV, because the extracted netlist's devices draw their numbers in another order. For the same reason the figures moved when R1 was split into units and when the schematic took the cells' hierarchy (0.386 and 0.426 mV before, 0.452 mV with the extracted pair): each kit device, dummies included, draws its own numbers.
 
 .. literalinclude:: ota_offset_mc.txt
    :language: none
@@ -164,21 +246,21 @@ The stretch benches run at every corner in both R1 cases, as the binding ones do
    * - ``cmrr``
      - The loop is closed at DC only, by a 1 GH inductor from ``out`` to ``inn``, and a 1 F capacitor drives ``inn``. AC on ``inp`` alone gives the differential gain, AC on both inputs the common-mode gain, at 1 Hz.
      - ``cmrr_db``
-     - Unity feedback with one AC source in series with both inputs, where v(out) is the common-mode gain over the differential gain: 85.02 against 85.02 dB.
+     - Unity feedback with one AC source in series with both inputs, where v(out) is the common-mode gain over the differential gain: 85.01 against 85.01 dB.
    * - ``psrr``
      - Unity feedback with AC on ``vdd``, read at 1 kHz.
      - ``psrr_1k_db``
-     - A transient with a 50 mV, 1 kHz sine on ``vdd`` and the Fourier component of ``out`` in the fifth period: 96.67 against 96.66 dB.
+     - A transient with a 50 mV, 1 kHz sine on ``vdd`` and the Fourier component of ``out`` in the fifth period: 96.66 against 96.66 dB.
    * - ``slew``
      - Unity feedback with CL. ``inp`` steps from vref - 0.2 V to vref + 0.1 V and back, and each rate is the mean slope between 20 % and 80 % of the settled step.
      - ``rise_vus``, ``fall_vus``
-     - I5/Cc for the fall (0.425 V/us) and the smaller of I5/Cc and I7/(CL + Cc) for the rise (0.373 V/us), from the tt operating point: 0.361 and 0.332 V/us.
+     - I5/Cc for the fall (0.425 V/us) and the smaller of I5/Cc and I7/(CL + Cc) for the rise (0.373 V/us), from the tt operating point: 0.361 and 0.331 V/us.
    * - ``bias``
      - Unity feedback, DC sweep of ``vdd`` from 1.62 to 1.98 V.
      - ``iref_line_nav``
      - Iref from two operating points at 1.62 and 1.98 V: 25.11 against 25.11 nA/V.
 
-The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.9 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 90.9 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.65 of a 200/1 unit at ss_cold (89 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 315 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
+The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.6 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 90.9 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.65 of a 200/1 unit at ss_cold (89 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 315 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
 
 Faults
 ------
@@ -194,36 +276,36 @@ Three planted faults act on the schematic. Each is a patch under ``tests/faults/
      - Must fail
      - Figure reached (schematic / extracted pair)
    * - ``pair_length_cut``
-     - The pair at 75/0.15 per side instead of 500/1, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7).
+     - The pair at 75/0.15 per side instead of 500/1 in ``inclay/library.py``, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7).
      - ``spec:noise``
-     - 208.6 / 208.7 nV/rtHz at ff_hot_highrc, all eight corners over 150
+     - 207.5 / 207.5 nV/rtHz at ff_hot_highrc, all eight corners over 150
    * - ``miller_quarter``
-     - Three of the four Cc units removed.
+     - Each of the four units of ``ota_cc`` cut from 18 x 18 to 9 x 9 um, a quarter of Cc (25.5 %), as design review finding 18 asks of the layout's version.
      - ``spec:phase_margin``
-     - 28.5 / 17.3 degrees at ff_hot_low, all eight corners under 55
+     - 28.1 / 17.1 degrees at ff_hot_low, all eight corners under 55
    * - ``startup_removed``
-     - M24 removed.
+     - M24 left out of the start-up cell's netlist (its layout is unchanged until the amplifier's layout needs the fault there).
      - ``spec:startup``
-     - 4.3e-15 / 4.3e-15 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
+     - 4.3e-15 / 4.4e-15 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
 
 Crossings
 ---------
 
-``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes. Seven of them are corners of the specification. No crossing misses a binding row. The supply current is highest at ss, 1.98 V, 85 C with low passives (5.09 uA with R1 at the card's coefficient), which no corner of the specification covers, against 4.45 uA at ff_hot, the worst corner of the specification. gm/ID is judged at tt only, and falls to 18.1 to 18.9 S/A at every hot crossing.
+``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes. Seven of them are corners of the specification. No crossing misses a binding row. The supply current is highest at ss, 1.98 V, 85 C with low passives (5.09 uA with R1 at the card's coefficient), which no corner of the specification covers, against 4.45 uA at ff_hot, the worst corner of the specification. gm/ID is judged at tt only, and falls to 18.4 to 18.8 S/A at every hot crossing. The least unity-gain frequency is 610 kHz, at ff, 1.62 V, -40 C with high passives.
 
 .. include:: ota_crossings.rst
 
 Datasheet
 ---------
 
-Every row of the specification at every corner on the schematic, from ``signoff run signoff/ota.toml -v``, run on 2026-12-25 on the tree of the commit that added this table and read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt. A missed stretch row is marked.
+Every row of the specification at every corner on the schematic, from ``signoff run signoff/ota.toml -v``, run on 2026-12-25 on the tree of the commit that gave the schematic its hierarchy and read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt. A missed stretch row is marked.
 
 .. include:: ota_table.rst
 
 Design attempts
 ---------------
 
-``make study`` (``python3 -m study.attempts``) runs each attempt through signoff with the pair's extracted netlist, at all eight corners in both R1 cases, and prints the worst figure of each row with its corner. Each attempt is a set of size changes to the schematic netlist, listed in ``study/attempts.py``.
+Each attempt below was a set of size changes to the flat schematic netlist, run through signoff with the pair's extracted netlist at all eight corners in both R1 cases, with the worst figure of each row and its corner. The table was written by ``python3 -m study.attempts`` at commit 52922df, before the schematic took the layout's hierarchy, and the attempts run only on that commit (``git show 52922df:study/attempts.py``). ``make study`` now runs the drawn design alone, for the corner tables.
 
 .. include:: ota_attempts.rst
 

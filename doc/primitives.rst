@@ -126,21 +126,25 @@ A tap strip under every supply track, joined to the supply stubs' via pads, keep
    * - ``kit``
      - ``sky130A``
 
-Two instances are signed off at the sizes of ``xschem/ota.sch``:
+The optional ``reference_net`` names the net of the gates and the reference drains (``ref`` by default), ``output_source`` puts every output's sources on a port of their own instead of the supply, and ``dummy_length`` draws the one-finger end dummies at another length than ``l``.
 
-* ``ota_load_mirror`` is M3 (the diode on ``d1``) and M4 (``v1``), 37/16 each, drawn as 2 reference and 2 output units of 18.5/16 in 2 rows of 2, crossed (reference and output on each diagonal). Its ports are ``ref``, ``out`` and ``vss``. It measures 69.19 x 44.23 um.
-* ``ota_bias_mirror`` is M44 (the diode on ``pb``), M5 (``tail``) and M7 (``out``). Each 200/1 device of the schematic is drawn as 2 units of 100/1 in 2 fingers of 50 um, so the reference has 2 units, the tail 12 and the output 18, every group has an even count and the whole grid is point-symmetric with no spare position. The 4 rows of 8 units, with 8 end dummies, measure 32.87 x 217.25 um with both rings, which fits the amplifier's 34 um strip. Its ports are ``ref``, ``tail``, ``out``, ``vdd`` and ``vss``. A 200/1 device is then 4 fingers of 50 um, so the schematic's M44, M5 and M7 take ``nf = 4``.
+Three instances are signed off at the sizes of the amplifier, every one within the 34 um strip:
 
-The bias mirror's pattern, top row first, with R the reference, T the tail and O the output (each row also has a dummy at both ends):
+* ``ota_load_mirror`` is M3 (the diode on ``d1``) and M4 (``v1``), 37/16 each, drawn as 2 reference and 2 output units of 18.5/16 in one column of 4 rows, ``out``, ``ref``, ``ref``, ``out`` from the bottom, so the centroids coincide along the column. Each unit has an 18.5/2 dummy on each side, because full 18.5/16 end dummies would make the cell 52 um wide. All four units see the same dummies at the same spacing. It measures 24.30 x 86.83 um, against 69.19 x 44.23 um as the earlier 2 x 2 grid. Its ports are ``ref``, ``out`` and ``vss``. The fold cancels a gradient along the column only.
+* ``ota_bias_mirror`` is every 200/1 pfet of the amplifier: M44 (the diode on ``pb``), M5 (``tail``), M7 (``out``), M33 (``n1``) and M12 (``g9``). Each 200/1 device is 2 units of 100/1 in 2 fingers of 50 um, so the groups have 2, 12, 18, 2 and 2 units, all even. The 36 units take 5 rows of 8, the 4 spare positions at the corners hold dummies, and every row end has a one-finger dummy, 14 dummies in all. It measures 32.87 x 276.65 um with both rings. Its ports are ``ref``, ``tail``, ``out``, ``n1``, ``g9``, ``vdd`` and ``vss``.
+* ``ota_beta_core`` is the nfet pair of the beta multiplier (``inclay/primitives/beta_core.py``): M11, one 20/2 unit, the diode on ``n1`` with its source on ``vss``, at the centre of one row between two pairs of M22 units (20/2, drains on ``pb``, sources on ``nr``), with a full-size dummy at each end. It measures 21.86 x 25.03 um. Its ports are ``n1``, ``pb``, ``nr`` and ``vss``. The K = 4 ratio sets the reference's accuracy, so the mirror bench holds it to the ``mirror_ratio`` row.
+
+The bias mirror's pattern, top row first, with R the reference, T the tail, O the output, n ``n1``, g ``g9`` and a dot a dummy (each row also has a dummy at both ends):
 
 .. code-block:: text
 
-   O T O O O T O T
-   O T O T R T O O
-   O O T R T O T O
-   T O T O O O T O
+   . O O O T T T .
+   O O O O T g T T
+   O O n R R n O O
+   T T g T O O O O
+   . T T T O O O .
 
-.. list-table:: Extracted capacitance of each net, summed over every capacitor that the net touches (``rc`` extraction)
+.. list-table:: Extracted capacitance of each net, summed over every capacitor that the net touches (``rc`` extraction, ``signoff run signoff/primitives.toml`` on 2026-12-25)
    :header-rows: 1
 
    * - Cell
@@ -149,61 +153,102 @@ The bias mirror's pattern, top row first, with R the reference, T the tail and O
      - Largest parts
    * - ``ota_load_mirror``
      - ``out`` (v1)
-     - 19.2 fF
-     - 10.1 fF to ``ref``, 9.1 fF to ``vss``
+     - 26.2 fF
+     - 16.3 fF to ``ref``, 9.9 fF to ``vss``
    * - ``ota_load_mirror``
      - ``ref`` (d1)
-     - 47.9 fF
-     - 37.8 fF to ``vss``
-   * - ``ota_bias_mirror``
-     - ``out``
-     - 280.8 fF
-     - 146.2 fF to ``vdd``, 126.7 fF to ``ref``
-   * - ``ota_bias_mirror``
-     - ``tail``
-     - 203.5 fF
-     - 109.2 fF to ``vdd``, 86.4 fF to ``ref``
+     - 52.2 fF
+     - 35.9 fF to ``vss``
    * - ``ota_bias_mirror``
      - ``ref`` (pb)
-     - 450.9 fF
-     - 236.5 fF to ``vdd``
+     - 524.9 fF
+     - 265.4 fF to ``vdd``, 126.2 fF to ``out``, 91.0 fF to ``tail``
+   * - ``ota_bias_mirror``
+     - ``out``
+     - 288.5 fF
+     - 135.9 fF to ``vdd``, 126.2 fF to ``ref``, 21.6 fF to ``g9``
+   * - ``ota_bias_mirror``
+     - ``tail``
+     - 210.0 fF
+     - 93.6 fF to ``vdd``, 91.0 fF to ``ref``, 21.7 fF to ``n1``
+   * - ``ota_bias_mirror``
+     - ``n1``
+     - 78.4 fF
+     - 37.0 fF to ``vdd``
+   * - ``ota_bias_mirror``
+     - ``g9``
+     - 73.3 fF
+     - 24.1 fF to ``ref``, 23.5 fF to ``vdd``, 21.6 fF to ``out``
+   * - ``ota_beta_core``
+     - ``n1``, ``pb``, ``nr``
+     - 25.3, 25.8, 26.3 fF
+     - about 10 fF between each two of them
 
-Most of the coupling between an output and ``ref`` lies along the fingers, where each drain strip runs beside its gates.
+Most of the coupling between an output and ``ref`` lies along the fingers, where each drain strip runs beside its gates. The bias mirror's met3 straps run in port order along its 277 um, which couples ``out`` to ``g9`` and ``tail`` to ``n1`` by about 22 fF each.
 
-.. list-table:: Mirror ratios on the extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
+.. list-table:: Mirror ratios on the extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, in which DRC, LVS and PEX pass for every cell
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
-   * - ratio error, worst of 3 outputs at 8 corners (``mirror_ratio``)
-     - 0.0058 % (load mirror, ff_cold)
+   * - ratio error, worst of 6 outputs at 8 corners (``mirror_ratio``)
+     - 0.0133 % (beta-multiplier core, ff_cold)
      - 1 %
-   * - ratio error of the load mirror, tt
-     - +0.0049 %
+   * - load mirror, tt
+     - +0.0079 %
      -
-   * - ratio error of the tail, tt
-     - +0.0035 %
+   * - tail, output, n1 and g9 of the bias mirror, tt
+     - +0.0084, +0.0060, +0.0010 and +0.0052 %
      -
-   * - ratio error of the bias mirror's output, tt
-     - +0.0038 %
+   * - beta-multiplier core, tt
+     - -0.0106 %
      -
-   * - area, ``ota_load_mirror``
-     - 3060.3 um2
+   * - area and wiring capacitance, ``ota_load_mirror``
+     - 2110.0 um2, 62.1 fF
      -
-   * - area, ``ota_bias_mirror``
-     - 7141.0 um2
+   * - area and wiring capacitance, ``ota_bias_mirror``
+     - 9093.5 um2, 1740.8 fF
      -
-   * - wiring capacitance, ``ota_load_mirror``
-     - 57.0 fF
-     -
-   * - wiring capacitance, ``ota_bias_mirror``
-     - 1407.2 fF
+   * - area and wiring capacitance, ``ota_beta_core``
+     - 547.2 um2, 48.6 fF
      -
 
-Every output reads a little high at every corner, and more at the cold corners. The reference current flows to the diode's drains through the gate track and the gate bar, so the output gates on the track sit above the reference's own gates (by 2.1 to 2.2 uV in the load mirror at tt, read from the extracted netlist's inner nodes).
+The outputs of the two pfet and nfet mirrors read a little high at every corner, and more at the cold corners. The reference current flows to the diode's drains through the gate track and the gate bar, so the output gates on the track sit above the reference's own gates by a few microvolts. The core's output reads low, because its reference is a single unit.
 
-The mirror bench (``benches/mirror.sch``) feeds the load mirror's reference with 560 nA, the pair's current per side at tt, and the bias mirror's with 187 nA, Iref at tt. A VCVS holds each output drain at its reference's drain voltage, and zero-volt sources measure every current. For each output it prints ``ratio_err_pct``, the magnitude of 100 (Iout / (N Iin / Nref) - 1) where N and Nref are the output's and the reference's unit counts, and ``ratio_signed_pct_load``, ``ratio_signed_pct_tail`` and ``ratio_signed_pct_out`` with the sign, positive when the output carries more than its share.
+The mirror bench (``benches/mirror.sch``) feeds the load mirror's reference with 560 nA, the pair's current per side at tt, and the bias mirror's and the core's with 187 nA, Iref at tt. A VCVS holds each output drain at its reference's drain voltage, and zero-volt sources measure every current. The core's ``nr`` is held at ground, so its outputs see the reference's source voltage. For each output it prints ``ratio_err_pct``, the magnitude of 100 (Iout / (N Iin / Nref) - 1) where N and Nref are the output's and the reference's unit counts, and ``ratio_signed_pct_NAME`` with the sign, positive when the output carries more than its share. The bench measures matching at equal sources, not the effect of R1's drop across ``nr``.
+
+Second stage
+------------
+
+``second_stage(name, finger, fingers, l, w10, l10, w9, l9)`` (``inclay/primitives/second_stage.py``) draws M6, the second-stage driver, as ``fingers`` single-finger nfet units of ``finger``/``l``, with its replica M6R as one more unit of the same width and orientation in the same row, so that M6R tracks M6 in threshold, length and stress. The row is searched for the shortest pattern in which M6R lies on the centroid of M6's fingers. For nine fingers it takes 12 positions with two inner dummies, ``d D D D D D R D d D d D D d``, and M6 averages exactly onto M6R's position. A second row holds M10 (the diode on ``g9``, source on ``s10``) and M9 (the zero-nulling device from ``nc`` to ``v1``, gate ``g9``), each with a dummy of its own size. Everything is in a p-tap ring on ``vss``, and a tap strip runs under each ``vss`` track.
+
+The geometry check proves that M6R's gate centroid is M6's, as a pair with ``v1`` (M6's gates) and ``s10`` (M6R's gate, a label that is not a port).
+
+.. list-table:: Pins of ``ota_second_stage``
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``v1``
+     - met3, top edge
+     - M6's gates and M9's source
+   * - ``out``, ``nc``, ``g9``
+     - met3, bottom edge
+     - M6's drains, M9's drain, the gates of M9 and M10
+   * - ``vss``
+     - met1, top left corner of the ring
+     - sources, ring and tap strips
+
+The signed-off ``ota_second_stage`` has nine fingers of 3.8/1, M10 9/1 and M9 10/1, and measures 28.09 x 22.84 um. Its extracted wiring is 38.4 fF: 15.5 fF on ``v1`` (10.4 fF to ``vss``), 14.9 fF on ``out``, 7.4 fF on ``g9`` and 3.8 fF on ``nc``.
+
+The single fingers move the amplifier's figures at the process corners. On the flat schematic M6 was one device of nine fingers beside a one-finger M6R. Putting that single nf = 9 line back into the cell netlist restores the earlier 673.6 kHz at ss_cold (as simulated), against 717.7 kHz with single fingers, so the change comes from M6 alone. The kit's model gives a nine-finger device a threshold below that of nine single fingers of the same width (5.5 mV at tt, 6.9 mV at ss and 4.2 mV at ff, at -40 C and VGS = 0.35 V, from an ngspice operating point of each), so the flat M6 did not sit at its replica's current density. With M6 drawn as single fingers the replica matches it, and the least unity-gain frequency rises from 633 to 676 kHz at ss_cold (see the amplifier's design page).
+
+Start-up
+--------
+
+``startup(name, w21, l21, w23, l23, w24, l24, cap_w, cap_l)`` (``inclay/primitives/startup.py``) draws the reference's start-up: M23 and M24 (nfets) and M21 (a pfet in its own n-well ring on ``vdd``) in one row, and C21, a MiM capacitor, below it, with its top plate on the internal net ``su``. Everything is in a p-tap ring on ``vss``. The signed-off ``ota_startup`` has M21 1/0.5, M23 0.42/8, M24 1/1 and C21 10 x 10 um, and measures 15.99 x 19.49 um. Its ports are ``n1``, ``pb`` and ``vdd`` on met3 at the top edge and ``vss`` on the ring's corner. Its extracted wiring is 28.7 fF, 10.3 fF of it from ``su`` to ``vdd`` beside C21.
 
 Resistor array
 --------------
@@ -350,9 +395,9 @@ The module constant ``TOP_PLATE`` names the top-plate port. LVS reads a MiM's to
    * - ``kit``
      - ``sky130A``
 
-The signed-off instance is ``ota_cc``, the CTIA amplifier's Miller capacitor Cc: 2 x 2 units of 18 x 18 um, with ``top`` on ``nc`` and ``bottom`` on ``out``. The top plate goes on ``nc``, the node between the zero-nulling resistor and Cc, because ``top`` carries about a seventh of the plate capacitance to ``vss`` that ``bottom`` carries, and the low output impedance of the second stage absorbs the rest. The instance has no dummy ring. Each unit of a 2 x 2 array is a corner unit with the same neighbours, mirrored, and a dummy ring would multiply the area by four (6552.7 um2 against 1681.4 um2). The cell measures 41.63 x 40.39 um with its ring and implant. Its symbol is ``xschem/ota_cc.sym``.
+The signed-off instance is ``ota_cc``, the CTIA amplifier's Miller capacitor Cc: a column of 4 units of 18 x 18 um, with ``top`` on ``nc`` and ``bottom`` on ``out``, so that the met3 bottom plate stays on the low-impedance output. The top plate goes on ``nc``, the node between the zero-nulling device and Cc, because ``top`` carries about a sixth of the capacitance to ``vss`` that ``bottom`` carries. The column measures 23.27 x 80.55 um with its ring and implant and fits the 34 um strip; the earlier 2 x 2 grid was 41.63 x 40.39 um. The instance has no dummy ring, which would triple its width. Its symbol is ``xschem/ota_cc.sym``.
 
-.. list-table:: ota_cc on its extracted netlist, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
+.. list-table:: ota_cc on its extracted netlist, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, in which DRC, LVS and PEX pass for every cell
    :header-rows: 1
 
    * - Figure
@@ -362,19 +407,19 @@ The signed-off instance is ``ota_cc``, the CTIA amplifier's Miller capacitor Cc:
      - 0 %
      - 1 %
    * - capacitance between the plates at tt (``total_pf``)
-     - 2.758 pF
+     - 2.755 pF
      -
    * - the same at the cap-high corners (ss_cold, ss_hot, ff_hot_highrc)
-     - 3.092 pF
+     - 3.089 pF
      -
    * - the same at the cap-low corners (ff_cold, ff_hot, ff_hot_low, ss_cold_lowrc)
-     - 2.444 pF
+     - 2.441 pF
      -
    * - area
-     - 1681.4 um2
+     - 1874.4 um2
      -
    * - wiring capacitance
-     - 159.8 fF
+     - 161.1 fF
      -
 
 .. list-table:: Extracted wiring capacitance of ota_cc by net pair
@@ -382,12 +427,12 @@ The signed-off instance is ``ota_cc``, the CTIA amplifier's Miller capacitor Cc:
 
    * - Nets
      - Capacitance
-   * - ``top`` to ``bottom``
-     - 123.0 fF
+   * - ``top`` (nc) to ``bottom`` (out)
+     - 119.7 fF
    * - ``bottom`` to ``vss``
-     - 32.1 fF
+     - 35.2 fF
    * - ``top`` to ``vss``
-     - 4.7 fF
+     - 6.2 fF
 
 Note that 29.2 fF of the 30.75 fF between the plates of each unit is already extracted from a bare generator unit, where Magic counts the met4 over the capacitor as met4 over met3. The capacitance between the plates in the amplifier is therefore 4.7 % above the model's 2.635 pF at tt.
 

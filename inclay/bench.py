@@ -1,5 +1,6 @@
 # Amplifier bench runner
 import argparse
+import dataclasses
 import math
 import os
 import pathlib
@@ -130,17 +131,63 @@ def device_table(output, devices):
     return rows
 
 
+def port_nets(text):
+    """The top-level net on each port of each subcircuit instance, keyed by the port's name inside the instance."""
+    subcircuits, top = spice.read(text)
+    ports = {}
+
+    def walk(instances, path, nets):
+        for item in instances:
+            if item.model.startswith(spice.KIT_PREFIX) or item.model not in subcircuits:
+                continue
+            if len(path) > 20:
+                raise spice.NetlistError(f"{item.name}: the hierarchy is deeper than 20 levels")
+            part = subcircuits[item.model]
+            if len(part.ports) != len(item.nodes):
+                raise spice.NetlistError(f"{item.name} gives {len(item.nodes)} nodes to {part.name}, which has {len(part.ports)} ports")
+            mapped = [node if node == "0" else nets.get(node, ".".join([*path, node]) if path else node) for node in item.nodes]
+            inner = [*path, item.name]
+            ports.update({".".join([*inner, port]): net for port, net in zip(part.ports, mapped)})
+            walk(part.instances, inner, dict(zip(part.ports, mapped)))
+
+    walk(top, [], {})
+    return ports
+
+
+def rooted(node, ports):
+    """A node named as a piece of its top-level net.
+
+    Extraction names a piece after the port of its own cell, so a piece xdut.xpair.tail__label4xt46
+    of the port tail, which xpair wires to xdut.tail, becomes xdut.tail__xdut.xpair.tail__label4xt46.
+    Every other node keeps its name.
+    """
+    path, dot, local = node.rpartition(".")
+    base, mark, _ = local.partition("__")
+    net = ports.get(f"{path}.{base}") if dot and mark and base else None
+    return f"{rooted(net, ports)}__{node}" if net is not None else node
+
+
+def root_pieces(devices, text):
+    """The devices of the netlist text with their terminals named as in rooted."""
+    ports = port_nets(text)
+    return [dataclasses.replace(device, **{terminal: rooted(getattr(device, terminal), ports)
+                                           for terminal in ("drain", "gate", "source", "body")}) for device in devices]
+
+
 def reference_block(devices, net):
     """A control block that names the reference current for the bench's own control block.
 
     iref is the sum of the drain currents of the diode-connected devices on the reference net,
     and iref_save lists their vectors, for a bench that saves them before a transient or sweep.
+    ngspice gives a MOSFET's id in its direction of conduction, whichever side the netlist calls
+    the drain, so a finger that extraction turned round adds with the same sign as the others.
     """
-    diodes = [device for device in devices if device.gate == device.drain == net and device.source != net]
+    diodes = [device for device in devices if operating_point.diode_connected(device.gate, device.drain, device.source, net)]
     if not diodes:
         raise BenchError(f"no diode-connected device on the reference net {net}")
     vectors = [device.vector("id") for device in diodes]
-    return "\n".join([".control", f'set iref = "({"+".join(vectors)})"', f'set iref_save = "{" ".join(vectors)}"', ".endc"])
+    # a list variable, so that save gets each vector as its own word
+    return "\n".join([".control", f'set iref = "({"+".join(vectors)})"', f'set iref_save = ( {" ".join(vectors)} )', ".endc"])
 
 
 def run_case(name, case, netlist, header, body, folder, options):
@@ -149,7 +196,8 @@ def run_case(name, case, netlist, header, body, folder, options):
     (folder / "cells.spice").write_text(netlist)
     parts = [f"* {name} bench, R1 {'at the card coefficient' if case == 'card' else 'as simulated'}",
              f'.include "{header}"', '.include "cells.spice"']
-    devices = spice.devices(netlist + "\n" + body) if name == "op" or options.reference else []
+    text = netlist + "\n" + body
+    devices = root_pieces(spice.devices(text), text) if name == "op" or options.reference else []
     if options.reference:
         parts.append(reference_block(devices, options.reference))
     parts.append(body)

@@ -1,10 +1,13 @@
 # Cells that the library builds and signs off
+from .primitives.beta_core import beta_core
 from .primitives.common_centroid_pair import common_centroid_pair
 from .primitives.mim_array import mim_array
 from .primitives.pnp_array import pnp_array
 from .primitives.ratioed_mirror import ratioed_mirror
 from .primitives.resistor_array import resistor_array
 from .primitives.ring_cells import single_ring, wired_rings
+from .primitives.second_stage import second_stage
+from .primitives.startup import startup
 
 
 def ota_input_pair():
@@ -18,10 +21,9 @@ def ota_input_pair_short():
 
 
 def ota_cc():
-    """Cc of the CTIA amplifier: 4 units of 18 x 18 um, top plates on nc and
-    bottom plates on out. Every unit of a 2 x 2 array is a corner unit, so the
-    units see the same surroundings without a ring of dummies."""
-    return mim_array("ota_cc", w=18, l=18, columns=2, rows=2)
+    """Cc of the CTIA amplifier: a column of 4 units of 18 x 18 um, top plates
+    on nc and bottom plates on out, to fit the 34 um strip."""
+    return mim_array("ota_cc", w=18, l=18, columns=1, rows=4)
 
 
 def ota_r1_po():
@@ -35,17 +37,38 @@ def ota_r1_nd():
 
 
 def ota_load_mirror():
-    """M3 (the diode on d1) and M4 (v1) of the CTIA amplifier, 37/16 each as 2 units of 18.5/16."""
+    """M3 (the diode on d1) and M4 (v1) of the CTIA amplifier, 37/16 each as 2 units of 18.5/16,
+    in a column of 4 rows that fits the 34 um strip. Every unit has the same 18.5/2 end dummies
+    on both sides, since a full 18.5/16 dummy at each end would make the cell 52 um wide."""
     return ratioed_mirror("ota_load_mirror", "sky130_fd_pr__nfet_01v8", w=18.5, l=16, nf=1,
-                          reference=2, outputs=[("out", 2)], rows=2)
+                          reference=2, outputs=[("out", 2)], rows=4, dummy_length=2)
 
 
 def ota_bias_mirror():
-    """M44 (the diode on pb), M5 (tail, 6 x 200/1) and M7 (out, 9 x 200/1) of the CTIA
-    amplifier. Each 200/1 device is drawn as 2 units of 100/1, so that every group
-    has an even count and sits in point-symmetric pairs."""
+    """M44 (the diode on pb), M5 (tail, 6 x 200/1), M7 (out, 9 x 200/1), M33 (n1) and
+    M12 (g9) of the CTIA amplifier. Each 200/1 device is drawn as 2 units of 100/1, so
+    that every group has an even count and sits in point-symmetric pairs. The 36 units
+    take 5 rows of 8, and the 4 spare positions at the corners are dummies."""
     return ratioed_mirror("ota_bias_mirror", "sky130_fd_pr__pfet_01v8", w=100, l=1, nf=2,
-                          reference=2, outputs=[("tail", 12), ("out", 18)], rows=4)
+                          reference=2, outputs=[("tail", 12), ("out", 18), ("n1", 2), ("g9", 2)], rows=5)
+
+
+def ota_beta_core():
+    """M11 (the diode on n1) and M22 (pb, 4 units of 20/2 with their sources on nr) of the
+    CTIA amplifier's beta multiplier, in one row with M11 at the centre."""
+    return beta_core("ota_beta_core", w=20, l=2, units=4)
+
+
+def ota_second_stage():
+    """M6 (34.2/1 as 9 fingers of 3.8/1) of the CTIA amplifier with its replica M6R (3.8/1) on
+    the fingers' centroid, the diode M10 (9/1) and the zero-nulling device M9 (10/1)."""
+    return second_stage("ota_second_stage", finger=3.8, fingers=9, l=1, w10=9, l10=1, w9=10, l9=1)
+
+
+def ota_startup():
+    """The start-up of the CTIA amplifier's reference: M21 (pfet 1/0.5), C21 (10 x 10 um MiM),
+    M23 (0.42/8) and M24 (1/1)."""
+    return startup("ota_startup", w21=1, l21=0.5, w23=0.42, l23=8, w24=1, l24=1, cap_w=10, cap_l=10)
 
 
 def bandgap_pnp():
@@ -76,8 +99,16 @@ CELLS = {
     "ota_r1_nd": ota_r1_nd,
     "ota_load_mirror": ota_load_mirror,
     "ota_bias_mirror": ota_bias_mirror,
+    "ota_beta_core": ota_beta_core,
+    "ota_second_stage": ota_second_stage,
+    "ota_startup": ota_startup,
     "bandgap_pnp": bandgap_pnp,
     "ring_ptap": ring_ptap,
     "ring_nwell": ring_nwell,
     "rings_wired": rings_wired,
 }
+
+
+# The cells that the CTIA amplifier places, in the order of its schematic
+AMPLIFIER_CELLS = ("ota_input_pair", "ota_load_mirror", "ota_bias_mirror", "ota_second_stage", "ota_beta_core",
+                   "ota_startup", "ota_r1_po", "ota_r1_nd", "ota_cc")

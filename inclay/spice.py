@@ -102,18 +102,26 @@ def read(text):
 
 def devices(text):
     """Every kit MOSFET under the top-level instances, in netlist order."""
+    found = []
+    for path, item, mapped in kit_instances(text):
+        if MOSFET.fullmatch(item.model):
+            if len(mapped) != 4:
+                raise NetlistError(f"{item.name} has {len(mapped)} nodes, a MOSFET has 4")
+            found.append(Device(path, item.model, *mapped, item.params))
+    return found
+
+
+def kit_instances(text):
+    """Every kit device under the top-level instances as (path, instance, nodes),
+    with its nodes named at the top level, in netlist order."""
     subcircuits, top = read(text)
     found = []
 
     def walk(instances, path, nets):
         for item in instances:
             mapped = [node if node == "0" else nets.get(node, ".".join([*path, node]) if path else node) for node in item.nodes]
-            if MOSFET.fullmatch(item.model):
-                if len(mapped) != 4:
-                    raise NetlistError(f"{item.name} has {len(mapped)} nodes, a MOSFET has 4")
-                found.append(Device([*path, item.name], item.model, *mapped, item.params))
-            elif item.model.startswith(KIT_PREFIX):
-                continue
+            if item.model.startswith(KIT_PREFIX):
+                found.append(([*path, item.name], item, mapped))
             elif item.model in subcircuits:
                 part = subcircuits[item.model]
                 if len(part.ports) != len(mapped):

@@ -17,36 +17,10 @@ ROWS = [("supply_current", "uA", "{:.2f}"), ("gain", "dB", "{:.1f}"), ("ugf", "k
 STRETCH = {"cmrr"}
 
 
-def r1(po_length, nd_length):
-    """R1 at the given total lengths, spread evenly over its three res_xhigh_po and ten res_generic_nd units."""
-    edits = [("size", f"XR1a{unit}", dict(L=round(po_length / 3, 4))) for unit in range(1, 4)]
-    return edits + [("size", f"XR1b{unit}", dict(L=round(nd_length / 10, 4))) for unit in range(1, 11)]
-
-
-# The review's replica-bias point of the bias-window survey, in the schematic's devices
-REVIEW_POINT = [("units", "XM7", 8), ("units", "XM5", 5), ("size", "XM3", dict(W=20, L=10, nf=1)),
-                ("size", "XM4", dict(W=20, L=10, nf=1)), ("size", "XM6", dict(W=40, L=1, nf=4)),
-                ("size", "XM6R", dict(W=5, L=1, nf=1)), ("size", "XM10", dict(W=7.5, L=1, nf=1)),
-                ("units", "XCc", 1), ("size", "XCc1", dict(W=29.15, L=29.15)), *r1(27, 518)]
-
-# More second-stage current and Cc: M7 ten units, M6 and M10 kept at M6R's density and Rz gm6 near 6
-MORE_CURRENT = [("units", "XM7", 10), ("units", "XM5", 5), ("size", "XM3", dict(W=20, L=10, nf=1)),
-                ("size", "XM4", dict(W=20, L=10, nf=1)), ("size", "XM6", dict(W=50, L=1, nf=5)),
-                ("size", "XM6R", dict(W=5, L=1, nf=1)), ("size", "XM10", dict(W=7.8, L=1, nf=1)),
-                ("size", "XCc1", dict(W=17, L=17)), ("size", "XCc2", dict(W=17, L=17)),
-                ("size", "XCc3", dict(W=17, L=17)), ("size", "XCc4", dict(W=17, L=17)), *r1(27, 518)]
-
+# The design attempts before the schematic took the layout's hierarchy were size
+# changes to the flat schematic of commit 52922df, and run only on that commit
+# (git show 52922df:study/attempts.py). The drawn design remains.
 ATTEMPTS = [
-    ("review_point", "the review's point: pair 500/1, load 20/10, M5 5 and M7 8 units, Cc 1.7 pF, M10 7.5/1, R1 27/518",
-     REVIEW_POINT),
-    ("more_current", "M7 10 units with M6 50/1, Cc 2.3 pF, M10 7.8/1 for Rz gm6 near 6", MORE_CURRENT),
-    ("zero_at_output_pole", "the same with M10 3.25/1, which puts Rz gm6 near 2.5 and the zero near the output pole",
-     [*MORE_CURRENT, ("size", "XM10", dict(W=3.25, L=1, nf=1))]),
-    ("short_r1", "the chosen design with R1 27/518 as in the review", r1(27, 518)),
-    ("larger_load", "the chosen design with a 40/18 load for the 100 nV/rtHz stretch row",
-     [("size", "XM3", dict(W=40, L=18, nf=2)), ("size", "XM4", dict(W=40, L=18, nf=2))]),
-    ("long_tail", "the chosen design with each M5 unit at 400/2 for the 80 dB stretch CMRR row",
-     [("size", f"XM5{unit}", dict(W=400, L=2, nf=10)) for unit in "abcdef"]),
     ("chosen", "the chosen design as drawn", []),
 ]
 

@@ -12,12 +12,27 @@ import sys
 import time
 import tomllib
 
+from inclay.library import AMPLIFIER_CELLS
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPEC = ROOT / "signoff" / "ota.limits.toml"
-PAIR = ROOT / "build" / "netlist" / "ota_input_pair.spice"
+NETLISTS = [ROOT / "build" / "netlist" / f"{name}.spice" for name in AMPLIFIER_CELLS]
 SCHEMATIC = ROOT / "build" / "xschem" / "ota.spice"
 RUNS = ROOT / "build" / "study" / "crossings"
-BENCHES = {"op": ["op", "--figures", "idd_ua,iref_na,gmid_min,vds_ut_min", "--reference", "xdut.pb", "--dummies", "8", "--idle", "4"],
+CONFIG = ROOT / "signoff" / "ota.toml"
+
+
+def op_counts(config=CONFIG):
+    """The op bench's dummy and idle counts, as the amplifier's configuration gives them."""
+    benches = tomllib.loads(pathlib.Path(config).read_text()).get("bench", [])
+    command = next((bench.get("command", "") for bench in benches if bench.get("name") == "op"), "")
+    counts = [re.search(rf"--{name} (\d+)", command) for name in ("dummies", "idle")]
+    if not all(counts):
+        raise SystemExit(f"crossings: no op bench with --dummies and --idle in {config}")
+    return [word for name, match in zip(("--dummies", "--idle"), counts) for word in (name, match.group(1))]
+
+
+BENCHES = {"op": ["op", "--figures", "idd_ua,iref_na,gmid_min,vds_ut_min", "--reference", "xdut.pb", *op_counts()],
            "loop": ["loop", "--figures", "gain_db,ugf_khz,pm_deg"]}
 WORKERS = 6
 CASES = {"sim": "R1 as simulated", "card": "R1 at the card coefficient"}
@@ -174,12 +189,12 @@ def run_bench(bench, crossing, folder, netlist):
 
 def run_all(found, params, folder, workers):
     """Every bench at every crossing, a few at a time, stopping at the first failure."""
-    for path in (PAIR, SCHEMATIC):
+    for path in (*NETLISTS, SCHEMATIC):
         if not path.is_file():
             raise CrossingError(f"{path} is missing; run 'make'")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
-    netlist.write_text(PAIR.read_text() + "\n" + SCHEMATIC.read_text())
+    netlist.write_text("\n".join(path.read_text() for path in (*NETLISTS, SCHEMATIC)))
     for crossing in found:
         (folder / crossing.name).mkdir(exist_ok=True)
         (folder / crossing.name / "header.spice").write_text(header(crossing, params))

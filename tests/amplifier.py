@@ -4,14 +4,23 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 import ngspice
+from inclay.library import AMPLIFIER_CELLS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "xschem" / "ota.spice"
-PAIR = ROOT / "build" / "netlist" / "ota_input_pair.spice"
+NETLISTS = [ROOT / "build" / "netlist" / f"{name}.spice" for name in AMPLIFIER_CELLS]
 CORNERS = {"tt": ("tt", 1.8, 27.0, "typ"), "ss_cold": ("ss", 1.62, -40.0, "high")}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def op_counts():
+    """The op bench's --dummies and --idle arguments, as signoff/ota.toml gives them."""
+    command = next(bench["command"] for bench in tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())["bench"]
+                   if bench["name"] == "op")
+    return [word for name in ("dummies", "idle") for word in (f"--{name}", re.search(rf"--{name} (\d+)", command)[1])]
 
 
 def write_inputs(folder, corner="tt", cells=None):
@@ -19,12 +28,12 @@ def write_inputs(folder, corner="tt", cells=None):
     process, vdd, temp, res = CORNERS[corner]
     if res != "typ":
         raise ValueError("only typical passives are written here")
-    for path in (SCHEMATIC, PAIR):
+    for path in (SCHEMATIC, *NETLISTS):
         assert path.is_file(), f"{path} is missing; run 'make'"
     header = folder / "header.spice"
     header.write_text(f".lib {ngspice.kit_library()} {process}\n.temp {temp}\n.param vdd={vdd}\n.param cl=2e-12 vref=0.3\n")
     netlist = folder / "cells.spice"
-    netlist.write_text(cells if cells is not None else PAIR.read_text() + "\n" + SCHEMATIC.read_text())
+    netlist.write_text(cells if cells is not None else "\n".join(path.read_text() for path in (*NETLISTS, SCHEMATIC)))
     return header, netlist, temp, res
 
 

@@ -1,9 +1,11 @@
 # Bench runner helpers
 import math
+import re
 from pathlib import Path
 
 import pytest
 
+import ngspice
 from inclay import bench, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,7 +126,7 @@ def test_reference_block_names_the_diode():
     devices = [device("xm5a", "xdut.tail", "xdut.pb", "vdd"), device("xm44", "xdut.pb", "xdut.pb", "vdd")]
     block = bench.reference_block(devices, "xdut.pb").splitlines()
     vector = "@m.xdut.xm44.msky130_fd_pr__pfet_01v8[id]"
-    assert block == [".control", f'set iref = "({vector})"', f'set iref_save = "{vector}"', ".endc"]
+    assert block == [".control", f'set iref = "({vector})"', f'set iref_save = ( {vector} )', ".endc"]
 
 
 @pytest.mark.parametrize("order", [("xm44a", "xm44b"), ("xm44b", "xm44a")])
@@ -134,7 +136,7 @@ def test_reference_block_sums_every_diode(order):
     block = bench.reference_block(devices, "xdut.pb")
     vectors = [f"@m.xdut.{name}.msky130_fd_pr__pfet_01v8[id]" for name in order]
     assert f'set iref = "({vectors[0]}+{vectors[1]})"' in block
-    assert f'set iref_save = "{vectors[0]} {vectors[1]}"' in block
+    assert f'set iref_save = ( {vectors[0]} {vectors[1]} )' in block
 
 
 @pytest.mark.parametrize("devices", [
@@ -170,3 +172,109 @@ def test_runner_refuses_unknown_cases(cases, monkeypatch, tmp_path, capsys):
 def test_error_lines(line, error):
     print(f"bench: is {line!r} an error")
     assert bool(bench.ERROR.search(line)) is error
+
+
+@pytest.mark.parametrize("order", [("xm44a", "xm44b"), ("xm44b", "xm44a")])
+def test_reference_block_takes_a_finger_turned_round(order):
+    # xm44a has its drain on a piece of pb, xm44b its source, as extraction may order them
+    print(f"bench: reference block of two extracted fingers in the order {order}")
+    fingers = {"xm44a": device("xm44a", "xdut.pb__label0xt42", "xdut.pb__label0xt11", "vdd__label3xt29"),
+               "xm44b": device("xm44b", "vdd__label3xt46", "xdut.pb__label0xt62", "xdut.pb__label0xt47")}
+    block = bench.reference_block([fingers[name] for name in order], "xdut.pb")
+    vectors = {name: f"@m.xdut.{name}.msky130_fd_pr__pfet_01v8[id]" for name in order}
+    assert f'set iref = "({vectors[order[0]]}+{vectors[order[1]]})"' in block
+    assert f'set iref_save = ( {vectors[order[0]]} {vectors[order[1]]} )' in block
+
+
+@pytest.mark.parametrize("devices", [
+    [device("xm5a", "xdut.tail__label1xt3", "xdut.pb__label0xt31", "vdd__label3xt8")],
+    [device("xm44", "xdut.pb__label0xt1", "xdut.pb__label0xt2", "xdut.pb__label0xt3")],
+    [device("xm44", "xdut.pb2", "xdut.pb2", "vdd")],
+    [device("xm44", "xdut.pbx__1", "xdut.pbx__2", "vdd")],
+    [device("xm44", "xdut.pb_1", "xdut.pb_2", "vdd")],
+])
+def test_reference_block_refuses_pieces_without_a_diode(devices):
+    print(f"bench: reference block of {devices[0].drain} {devices[0].gate} {devices[0].source} on xdut.pb")
+    with pytest.raises(bench.BenchError, match="no diode-connected device"):
+        bench.reference_block(devices, "xdut.pb")
+
+
+HIERARCHY = """* extracted mirror under the amplifier
+.subckt mirror ref out vdd
+X0 vdd__label3xt46 ref__label0xt42 ref__label0xt43 vdd__label3xt29 sky130_fd_pr__pfet_01v8 w=50 l=1
+X1 ref__label0xt11 ref__label0xt12 vdd__label3xt77 vdd__label3xt31 sky130_fd_pr__pfet_01v8 w=50 l=1
+X2 out__label2xt23 ref__label0xt62 vdd__label3xt19 vdd__label3xt18 sky130_fd_pr__pfet_01v8 w=50 l=1
+X3 n5__label7xt1 refx__label8xt1 ref2__label9xt1 vdd__label3xt18 sky130_fd_pr__pfet_01v8 w=50 l=1
+R0 ref ref__label0xt42 12.5
+.ends
+.subckt ota vdd out
+xbias pb out vdd mirror
+XM9 out pb__label5xt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends
+xdut vdd out ota
+"""
+
+
+def test_pieces_of_a_port_are_named_after_the_net_on_it():
+    print("bench: terminals of an extracted mirror placed in the amplifier")
+    devices = bench.root_pieces(spice.devices(HIERARCHY), HIERARCHY)
+    terminals = {device.name: (device.drain, device.gate, device.source, device.body) for device in devices}
+    assert terminals["xdut.xbias.x0"] == ("vdd__xdut.xbias.vdd__label3xt46", "xdut.pb__xdut.xbias.ref__label0xt42",
+                                          "xdut.pb__xdut.xbias.ref__label0xt43", "vdd__xdut.xbias.vdd__label3xt29")
+    assert terminals["xdut.xbias.x2"][0] == "out__xdut.xbias.out__label2xt23"
+
+    # Keep a piece of an inner net, and pieces of nets that only share a prefix with a port
+    assert terminals["xdut.xbias.x3"][:3] == ("xdut.xbias.n5__label7xt1", "xdut.xbias.refx__label8xt1",
+                                              "xdut.xbias.ref2__label9xt1")
+    assert terminals["xdut.xm9"] == ("out", "xdut.pb__label5xt1", "vdd", "vdd")
+
+
+def test_reference_block_reaches_into_an_extracted_cell():
+    print("bench: reference block of xdut.pb through the extracted mirror's port ref")
+    devices = bench.root_pieces(spice.devices(HIERARCHY), HIERARCHY)
+    block = bench.reference_block(devices, "xdut.pb")
+    vectors = [f"@m.xdut.xbias.{name}.msky130_fd_pr__pfet_01v8[id]" for name in ("x0", "x1")]
+    assert f'set iref = "({vectors[0]}+{vectors[1]})"' in block
+
+
+def test_pieces_of_a_schematic_keep_their_names():
+    print("bench: terminals of the schematic bench deck")
+    text = (CASES / "op_deck.spice").read_text()
+    devices = spice.devices(text)
+    assert [device.name for device in devices] == ["xdut.xm1", "xdut.xpair.xma"]
+    assert bench.root_pieces(devices, text) == devices
+
+
+@pytest.mark.parametrize("text, message", [
+    (HIERARCHY.replace(".ends\n.subckt ota", ".subckt ota", 1), "has no .ends"),
+    (HIERARCHY.replace("xbias pb out vdd mirror", "xbias pb out mirror"), "gives 2 nodes"),
+])
+def test_garbled_hierarchy_is_refused(text, message):
+    print(f"bench: ports of a garbled netlist, expecting {message!r}")
+    with pytest.raises(spice.NetlistError, match=message):
+        bench.port_nets(text)
+
+
+def test_saved_reference_reaches_a_transient(tmp_path):
+    # A quoted string of two names reaches save as one word, and ngspice then saves neither
+    print("bench: both diode pfets of a reference saved through iref_save into a transient")
+    devices = [device(name, "pb", "pb", "vdd") for name in ("xm44a", "xm44b")]
+    for item in devices:
+        item.path = [item.path[1]]
+        item.body = "vdd"
+    block = bench.reference_block(devices, "pb")
+    deck = tmp_path / "save.spice"
+    deck.write_text("\n".join([
+        "reference saved into a transient",
+        f".lib {ngspice.kit_library()} tt",
+        "vdd vdd 0 1.8",
+        "ipb pb 0 200n",
+        "xm44a pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1",
+        "xm44b pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1",
+        block,
+        ".control", "op", "save $iref_save", "tran 1u 10u", "let iref_t = $iref",
+        "let iref_end = iref_t[length(iref_t) - 1]", "print iref_end", ".endc", ".end"]) + "\n")
+    output = ngspice.run(deck, tmp_path)
+    value = float(re.search(r"(?m)^iref_end = (\S+)", output)[1])
+    print(f"  iref at the end of the transient {value:.4g} A")
+    assert abs(value) == pytest.approx(200e-9, rel=1e-3)

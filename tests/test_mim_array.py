@@ -16,7 +16,7 @@ DW = 0.15
 # Magic's wiring between the plates of one 18 x 18 unit of ota_cc (Cw0 to Cw7 below)
 WIRING = 3.075e-14
 
-# A copy of ota_cc's extracted netlist, as signoff's PEX writes it
+# A copy of the extracted netlist of ota_cc as a 2 x 2 array (commit 52922df), as signoff's PEX wrote it
 EXTRACTED = """\
 * ota_cc, extracted by Magic
 .subckt ota_cc top bottom vss
@@ -113,17 +113,17 @@ def test_netlist_text():
 
 
 def test_signed_instance_pins():
-    print("ota_cc: 2 x 2 units of 18 x 18, top plate first, on met4, bottom plate on met3")
+    print("ota_cc: a column of 4 units of 18 x 18, top plate first, on met4, bottom plate on met3, within the strip")
     cell = library.ota_cc()
     assert [port.name for port in cell.ports] == mim.PORTS == ["top", "bottom", "vss"]
     assert mim.TOP_PLATE == mim.PORTS[0]
     layers = {port.name: port.layer for port in cell.ports}
     assert layers == {"top": "met4", "bottom": "met3", "vss": "met1"}
     units = [line for line in cell.netlist.splitlines() if line.startswith("X")]
-    assert units == [f"Xc_r{row}c{column} top bottom sky130_fd_pr__cap_mim_m3_1 w=18 l=18"
-                     for row in range(2) for column in range(2)]
+    assert units == [f"Xc_r{row}c0 top bottom sky130_fd_pr__cap_mim_m3_1 w=18 l=18" for row in range(4)]
     assert cell.dummies == 0
     print(f"ota_cc: {cell.width:.2f} x {cell.height:.2f} um")
+    assert cell.width <= 34
 
 
 def test_reading_refuses_a_garbled_line():

@@ -1,10 +1,16 @@
 # Operating-point check
+import shutil
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
+import ngspice
+from inclay import bench, spice
 from inclay.checks import operating_point as op
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "op"
 GMID_LIMIT = 20.0
 VDS_UT_LIMIT = 3.0
@@ -192,3 +198,223 @@ def test_main_prints_the_least_values(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
     assert lines[-2:] == ["gmid_min = 23", "vds_ut_min = 3.47962"]
+
+
+def pfet(name, drain, gate, source, current, gm=2.5e-6, vds=-0.4, vgs=-0.4):
+    return op.Row(name, PFET, drain, gate, source, "vdd", current, gm, vds, vgs)
+
+
+@pytest.mark.parametrize("terminal, net, on", [
+    ("pb", "pb", True),
+    ("pb__label0xt42", "pb", True),
+    ("xdut.pb__xdut.xbias.ref__label0xt42", "xdut.pb", True),
+    ("pb2", "pb", False),
+    ("pbx__1", "pb", False),
+    ("pb_1", "pb", False),
+    ("xdut.pb", "pb", False),
+    ("pb", "pb__1", False),
+    ("pb", "", False),
+    ("__1", "", False),
+])
+def test_terminal_on_a_net(terminal, net, on):
+    print(f"op: is {terminal!r} on {net!r}")
+    assert op.on_net(terminal, net) is on
+
+
+@pytest.mark.parametrize("order", ["listed", "swapped"])
+def test_reference_sums_fingers_turned_either_way(order):
+    # xm44a reads -100 nA with its drain on pb, xm44b +300 nA with its source there, so Iref is 400 nA
+    print(f"op: Iref from two extracted fingers, rows {order}")
+    rows = [pfet("xm44a", "pb__label0xt42", "pb__label0xt11", "vdd__label3xt29", -1e-7),
+            pfet("xm44b", "vdd__label3xt46", "pb__label0xt62", "pb__label0xt47", 3e-7),
+            pfet("xm5a", "tail__label1xt3", "pb__label0xt31", "vdd__label3xt8", -6e-7),
+            pfet("xm5b", "vdd__label3xt9", "pb__label0xt32", "tail__label1xt4", 6e-7)]
+    if order == "swapped":
+        rows.reverse()
+    assert op.reference_current(rows, "pb") == pytest.approx(4e-7, rel=1e-12)
+
+
+@pytest.mark.parametrize("rows", [
+    [pfet("xm5a", "tail__label1xt3", "pb__label0xt31", "vdd__label3xt8", -6e-7)],
+    [pfet("xd1", "pb__label0xt1", "pb__label0xt2", "pb__label0xt3", -1e-9)],
+    [pfet("xm44", "pb2", "pb2", "vdd", -1e-7)],
+    [pfet("xm44", "pbx__1", "pbx__2", "vdd", -1e-7)],
+    [pfet("xm44", "vdd", "pb2__1", "pb__2", -1e-7)],
+])
+def test_reference_refuses_pieces_without_a_diode(rows):
+    print(f"op: Iref on pb from {rows[0].drain} {rows[0].gate} {rows[0].source}")
+    with pytest.raises(op.OperatingPointError, match="no diode-connected device"):
+        op.reference_current(rows, "pb")
+
+
+def test_reference_refuses_extracted_diodes_without_current():
+    print("op: Iref of extracted diodes that carry nothing")
+    rows = [pfet("xm44a", "pb__1", "pb__2", "vdd__1", 0.0), pfet("xm44b", "vdd__2", "pb__3", "pb__4", 0.0)]
+    with pytest.raises(op.OperatingPointError, match="carries no current"):
+        op.reference_current(rows, "pb")
+
+
+@pytest.mark.parametrize("drain, gate, source, shorted", [
+    ("tail__label4xt46", "tail__label4xt44", "tail__label4xt45", True),
+    ("xdut.tail__xdut.xpair.tail__label4xt46", "xdut.tail", "xdut.tail__xdut.xpair.tail__label4xt45", True),
+    ("vdd", "vdd__label3xt91", "vdd__label3xt92", True),
+    ("tail__1", "tail2__1", "tail__2", False),
+    ("tail2", "tail", "tail", False),
+    ("tailx__1", "tail__1", "tail__2", False),
+    ("tail__1", "tail__2", "da__1", False),
+])
+def test_dummy_by_pieces(drain, gate, source, shorted):
+    # Every device here carries current, so only its nets can make it a dummy
+    print(f"op: is {drain} {gate} {source} a dummy")
+    row = pfet("xd1", drain, gate, source, -1e-7)
+    assert row.shorted is shorted and row.dummy is shorted
+
+
+def test_dummy_and_idle_counts_on_pieces():
+    print("op: counts of an extracted mirror's rows")
+    rows = [pfet("xm44", "vdd__1", "pb__1", "pb__2", 1e-7),
+            pfet("xm5a", "tail__1", "pb__3", "vdd__2", -6e-7),
+            pfet("xd1", "vdd__3", "vdd__4", "vdd__5", -1e-10),
+            pfet("xm21", "su__1", "vdd__6", "vdd__7", -1e-12, gm=3e-11, vds=-1.8, vgs=0.0)]
+    result = op.judge(rows, 27.0, op.reference_current(rows, "pb"))
+    assert [row.device for row in result.dummies] == ["xd1"]
+    assert [row.device for row in result.idle] == ["xm21"]
+    op.hold_counts(result, dummies=1, idle=1)
+
+
+# Extracted cells, fed as in the amplifier: 187 nA into the reference, 6 Iref into the pair's tail
+REFERENCE_AMPS = 187e-9
+TAIL_AMPS = 6 * REFERENCE_AMPS
+SUPPLY_VOLTS = 1.8
+OUTPUT_VOLTS = 0.9
+GATE_VOLTS = 0.3
+
+
+def extracted(cell, folder):
+    """The cell's RC-extracted netlist from signoff, copied into folder."""
+    if shutil.which("signoff") is None:
+        pytest.fail(f"signoff is not on PATH, so {cell} can't be extracted")
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; run 'make'")
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    started = time.time()
+    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    output = (done.stdout + done.stderr).strip()
+    if done.returncode or not netlist.is_file() or netlist.stat().st_mtime < started - 1:
+        pytest.fail(f"signoff extract {cell} exit {done.returncode} left no fresh {netlist}: {output[-500:]}")
+    copy = folder / f"{cell}.extracted.spice"
+    shutil.copyfile(netlist, copy)
+    return copy
+
+
+def schematic(cell, folder):
+    """The cell's schematic netlist from the library's build, copied into folder."""
+    netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run 'make'")
+    copy = folder / f"{cell}.schematic.spice"
+    shutil.copyfile(netlist, copy)
+    return copy
+
+
+def cell_rows(path, cell, folder, sources, reference=None):
+    """Devices and op rows of one cell at tt, each port on its own node with any source given for it.
+
+    With a reference net, the bench's reference block runs too and its iref is returned.
+    """
+    text = path.read_text()
+    subcircuits, _ = spice.read(text)
+    if cell not in subcircuits:
+        pytest.fail(f"{path} defines no subcircuit {cell}")
+    ports = subcircuits[cell].ports
+    circuit = [f"x{cell} {' '.join('0' if port == 'vss' else port for port in ports)} {cell}",
+               *(f"{kind}{port} {value}" for port in ports if port in sources for kind, value in [sources[port]])]
+    devices = bench.root_pieces(spice.devices(text + "\n" + "\n".join(circuit)), text + "\n" + "\n".join(circuit))
+    deck = [f"* {cell} operating point", *circuit]
+    if reference:
+        deck += [bench.reference_block(devices, reference), ".control", "op", "let iref_op = $iref", "print iref_op", ".endc"]
+    else:
+        deck += [".control", "op", ".endc"]
+    folder.mkdir(parents=True, exist_ok=True)
+    output = ngspice.run_with_cells("\n".join([*deck, bench.device_block(devices), ".end"]), folder, [path])
+    rows = bench.device_table(output, devices)
+    if not reference:
+        return devices, rows, None
+    printed = [line.split("=", 1)[1] for line in output.splitlines() if line.strip().startswith("iref_op")]
+    if len(printed) != 1:
+        pytest.fail(f"ngspice printed {len(printed)} iref_op lines, see {folder}")
+    return devices, rows, float(printed[0])
+
+
+def fingers(devices, net):
+    """Fingers of the diode-connected devices on a net, counting each device nf times."""
+    return sum(int(float(device.params.get("nf", "1"))) for device in devices
+               if op.diode_connected(device.gate, device.drain, device.source, net))
+
+
+def mirror_sources(ports):
+    # Hold every output at mid-supply and pull the reference current out of ref
+    sources = {port: ("V", f"{port} 0 {OUTPUT_VOLTS}") for port in ports if port not in ("ref", "vdd", "vss")}
+    sources.update(vdd=("V", f"vdd 0 {SUPPLY_VOLTS}"), ref=("I", f"ref 0 {REFERENCE_AMPS}"))
+    return sources
+
+
+def test_reference_finds_every_finger_of_the_extracted_bias_mirror(tmp_path):
+    cell = "ota_bias_mirror"
+    drawn = schematic(cell, tmp_path)
+    print(f"op: extracting {cell} with signoff")
+    netlists = {"schematic": drawn, "extracted": extracted(cell, tmp_path)}
+
+    # Count the reference fingers of the schematic, whose drains are ref
+    part = spice.read(drawn.read_text())[0][cell]
+    if not {"ref", "vdd", "vss"} <= set(part.ports):
+        pytest.fail(f"{cell} has the ports {part.ports}, without ref, vdd and vss")
+    expected = sum(int(float(item.params.get("nf", "1"))) for item in part.instances
+                   if spice.MOSFET.fullmatch(item.model) and item.nodes[0] == "ref")
+    print(f"op: the schematic has {expected} reference fingers")
+    assert expected > 0
+
+    # Count dummies by fingers too, since extraction splits a dummy of nf = 2 in two
+    currents, dummies = {}, {}
+    for kind, path in netlists.items():
+        devices, rows, iref = cell_rows(path, cell, tmp_path / kind, mirror_sources(part.ports), reference="ref")
+        found = fingers(devices, "ref")
+        currents[kind] = op.reference_current(rows, "ref")
+        dummies[kind] = sum(int(float(device.params.get("nf", "1"))) for device, row in zip(devices, rows) if row.shorted)
+        print(f"op: {kind} {cell}: {found} reference fingers, Iref {currents[kind] * 1e9:.4g} nA by the op check, "
+              f"{iref * 1e9:.4g} nA by the bench's iref, {dummies[kind]} dummy fingers")
+        assert found == expected
+        assert abs(iref) == pytest.approx(currents[kind], rel=1e-4)
+    assert currents["extracted"] == pytest.approx(currents["schematic"], rel=0.01)
+    assert dummies["extracted"] == dummies["schematic"] > 0
+
+
+def pair_sources(ports):
+    # Put both gates at the amplifier's common mode, both drains at ground, and feed the tail
+    sources = {port: ("V", f"{port} 0 {GATE_VOLTS}") for port in ("ga", "gb")}
+    sources.update({port: ("V", f"{port} 0 0") for port in ("da", "db")})
+    sources["tail"] = ("I", f"0 tail {TAIL_AMPS}")
+    if not set(sources) <= set(ports):
+        pytest.fail(f"ota_input_pair has the ports {ports}, without ga, gb, da, db and tail")
+    return sources
+
+
+def test_dummy_and_idle_counts_hold_on_the_extracted_pair(tmp_path):
+    cell = "ota_input_pair"
+    drawn = schematic(cell, tmp_path)
+    print(f"op: extracting {cell} with signoff")
+    netlists = {"schematic": drawn, "extracted": extracted(cell, tmp_path)}
+    ports = spice.read(drawn.read_text())[0][cell].ports
+
+    counts = {}
+    for kind, path in netlists.items():
+        _, rows, _ = cell_rows(path, cell, tmp_path / kind, pair_sources(ports))
+        result = op.judge(rows, 27.0, REFERENCE_AMPS)
+        counts[kind] = (sum(row.shorted for row in rows), len(result.dummies), len(result.idle))
+        print(f"op: {kind} {cell}: {counts[kind][0]} dummies by their nets, {counts[kind][1]} dummies, "
+              f"{counts[kind][2]} idle, {len(result.biased)} biased")
+    assert counts["schematic"][0] > 0
+    assert counts["extracted"] == counts["schematic"]
+    assert counts["schematic"][0] == counts["schematic"][1]

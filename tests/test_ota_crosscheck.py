@@ -137,7 +137,7 @@ print tail d1 v1
 def test_supply_current_against_branches(tmp_path):
     print("cross-check: idd_ua against the sum of the currents from vdd in the device table")
     figures = amplifier.run_bench("op", tmp_path, ["idd_ua", "iref_na"],
-                                  ["--reference", "xdut.pb", "--dummies", "8", "--idle", "4"])
+                                  ["--reference", "xdut.pb", *amplifier.op_counts()])
     rows = operating_point.read_table(tmp_path / "sim" / "devices.tsv")
     branches = [row for row in rows if row.source == "vdd"]
     total = sum(abs(row.id) for row in branches) * 1e6

@@ -1,17 +1,24 @@
-# Ratioed mirror parameters, pattern, netlist and bench
+# Ratioed mirror and beta core tests
 import math
 import re
+import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 import ngspice
 from inclay import library
+from inclay.checks import geometry
+from inclay.primitives.beta_core import beta_core
 from inclay.primitives.ratioed_mirror import pattern, ratioed_mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "mirror.spice"
-CELLS = {name: ROOT / "build" / "netlist" / f"{name}.spice" for name in ("ota_load_mirror", "ota_bias_mirror")}
+NAMES = ("ota_load_mirror", "ota_bias_mirror", "ota_beta_core")
+CELLS = {name: ROOT / "build" / "netlist" / f"{name}.spice" for name in NAMES}
+FIGURES = ["load", "tail", "out", "n1", "g9", "core"]
+STRIP = 34.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -52,6 +59,16 @@ MIRROR_LIMITS = [
     ("device", dict(device="sky130_fd_pr__nfet_01v8_lvt"), dict(device=NFET)),
     ("device", dict(device="nokit_nfet"), dict(device=PFET)),
     ("kit", dict(kit="nokit"), dict(kit="sky130A")),
+    ("reference_net", dict(reference_net="vss"), dict(reference_net="n1")),
+    ("reference_net", dict(reference_net="N1"), dict(reference_net="n1")),
+    ("reference_net", dict(reference_net="out"), dict(reference_net="n1")),
+    ("output_source", dict(output_source="vss"), dict(output_source="nr")),
+    ("output_source", dict(output_source="out"), dict(output_source="nr")),
+    ("output_source", dict(output_source="ref"), dict(output_source="nr")),
+    ("outputs", dict(output_source="nr", outputs=[("nr", 2)]), dict(output_source="nr", outputs=[("pb", 2)])),
+    ("dummy_length", dict(dummy_length=0.14), dict(dummy_length=0.15)),
+    ("dummy_length", dict(dummy_length=0.155), dict(dummy_length=0.16)),
+    ("dummy_length", dict(dummy_length="2"), dict(dummy_length=2)),
 ]
 
 
@@ -75,8 +92,9 @@ def grid_centroids(grid):
 
 
 @pytest.mark.parametrize("name, reference, outputs, names, rows", [
-    ("ota_load_mirror", 2, [2], ["out"], 2),
-    ("ota_bias_mirror", 2, [12, 18], ["tail", "out"], 4),
+    ("ota_load_mirror", 2, [2], ["out"], 4),
+    ("ota_bias_mirror", 2, [12, 18, 2, 2], ["tail", "out", "n1", "g9"], 5),
+    ("ota_beta_core", 1, [4], ["pb"], 1),
 ])
 def test_signed_off_patterns(name, reference, outputs, names, rows):
     print(f"{name}: pattern centroids and unit counts")
@@ -97,33 +115,105 @@ def test_signed_off_patterns(name, reference, outputs, names, rows):
     spare = sum(line.count(None) for line in grid)
     assert len(lines) == sum(counts) + spare + 2 * rows
     assert cell.dummies == spare + 2 * rows
-    assert [(mirror.reference, mirror.outputs) for mirror in cell.mirrors] == [("ref", names)]
+    reference_net = "n1" if name == "ota_beta_core" else "ref"
+    assert [(mirror.reference, mirror.outputs) for mirror in cell.mirrors] == [(reference_net, names)]
 
 
-@pytest.mark.parametrize("name, widths", [
-    ("ota_load_mirror", {"ref": 37, "out": 37}),
-    ("ota_bias_mirror", {"ref": 200, "tail": 1200, "out": 1800}),
+def test_bias_mirror_pattern():
+    print("ota_bias_mirror: 5 rows of 8 with the spare positions at the four corners")
+    grid = pattern(5, 2, [12, 18, 2, 2])
+    assert len(grid) == 5 and all(len(line) == 8 for line in grid)
+    spare = [(row, column) for row, line in enumerate(grid) for column, group in enumerate(line) if group is None]
+    print(f"ota_bias_mirror: dummies at {spare}")
+    assert spare == [(0, 0), (0, 7), (4, 0), (4, 7)]
+
+    # every group is point-symmetric about the centre
+    for row, line in enumerate(grid):
+        for column, group in enumerate(line):
+            assert grid[4 - row][7 - column] == group
+
+
+def test_beta_core_pattern():
+    print("ota_beta_core: M11 at the centre of one row of M22 units")
+    grid = pattern(1, 1, [4])
+    print(f"ota_beta_core: {grid}")
+    assert grid == [[1, 1, 0, 1, 1]]
+    cell = library.ota_beta_core()
+    units = [line.split()[0] for line in cell.netlist.splitlines() if line.startswith("X")]
+    assert units == ["Xd_r0c0", "Xpb_r0c1", "Xpb_r0c2", "Xn1_r0c3", "Xpb_r0c4", "Xpb_r0c5", "Xd_r0c6"]
+
+
+def test_load_mirror_pattern():
+    print("ota_load_mirror: one column, the reference in the middle rows, short end dummies")
+    assert pattern(4, 2, [2]) == [[1], [0], [0], [1]]
+    cell = library.ota_load_mirror()
+    dummies = [line for line in cell.netlist.splitlines() if line.startswith("Xd_")]
+    assert len(dummies) == 8
+    assert all(" w=18.5 l=2 nf=1 " in line and line.split()[1:5] == ["vss"] * 4 for line in dummies)
+
+
+@pytest.mark.parametrize("name, widths, length, sources", [
+    ("ota_load_mirror", {"ref": 37, "out": 37}, "16", {"ref": "vss", "out": "vss"}),
+    ("ota_bias_mirror", {"ref": 200, "tail": 1200, "out": 1800, "n1": 200, "g9": 200}, "1",
+     {net: "vdd" for net in ("ref", "tail", "out", "n1", "g9")}),
+    ("ota_beta_core", {"n1": 20, "pb": 80}, "2", {"n1": "vss", "pb": "nr"}),
 ])
-def test_signed_off_sizes(name, widths):
-    print(f"{name}: total width of each group against xschem/ota.sch")
+def test_signed_off_sizes(name, widths, length, sources):
+    print(f"{name}: total width, length and source of each group against xschem/ota.sch")
     cell = library.CELLS[name]()
     totals = {}
     for line in cell.netlist.splitlines():
         if line.startswith("X") and not line.startswith("Xd_"):
-            drain = line.split()[1]
+            drain, _, source, _ = line.split()[1:5]
             totals[drain] = totals.get(drain, 0) + float(re.search(r"\bw=(\S+)", line)[1])
-            assert re.search(r"\bl=(\S+)", line)[1] == ("16" if name == "ota_load_mirror" else "1")
+            assert re.search(r"\bl=(\S+)", line)[1] == length
+            assert source == sources[drain]
     print(f"{name}: {totals}")
     assert totals == pytest.approx(widths)
 
 
-def test_bias_mirror_fits_the_strip():
-    print("ota_bias_mirror: width with both rings against the 34 um strip")
-    cell = library.ota_bias_mirror()
-    print(f"ota_bias_mirror: {cell.width:.2f} x {cell.height:.2f} um")
-    assert cell.width <= 34.0
-    assert [ring.name for ring in cell.rings] == ["nwell_ring", "ptap_ring"]
-    assert [port.name for port in cell.ports] == ["ref", "tail", "out", "vdd", "vss"]
+@pytest.mark.parametrize("name, ports, rings", [
+    ("ota_load_mirror", ["ref", "out", "vss"], ["ptap_ring"]),
+    ("ota_bias_mirror", ["ref", "tail", "out", "n1", "g9", "vdd", "vss"], ["nwell_ring", "ptap_ring"]),
+    ("ota_beta_core", ["n1", "pb", "nr", "vss"], ["ptap_ring"]),
+])
+def test_cells_fit_the_strip(name, ports, rings):
+    print(f"{name}: width with its rings and implant against the {STRIP:g} um strip, and its pins")
+    cell = library.CELLS[name]()
+    print(f"{name}: {cell.width:.2f} x {cell.height:.2f} um")
+    assert cell.width <= STRIP
+    assert [ring.name for ring in cell.rings] == rings
+    assert [port.name for port in cell.ports] == ports
+    assert cell.netlist.splitlines()[1] == f".subckt {name} {' '.join(ports)}"
+
+    # met3 pins on the top edge, vss on the ring's top left corner inside the implant
+    for port in cell.ports:
+        assert port.layer == ("met1" if port.name == "vss" else "met3")
+        top = cell.bbox[3] - (0.125 if port.name == "vss" else 0.0)
+        assert port.rect[3] == pytest.approx(top)
+    vss = cell.ports[-1].rect
+    assert vss[0] == pytest.approx(cell.bbox[0] + 0.125)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_symbol_pin_order(name):
+    print(f"{name}: pins of xschem/{name}.sym in the cell's port order")
+    text = (ROOT / "xschem" / f"{name}.sym").read_text()
+    pins = re.findall(r"(?m)^B 5 .*\{name=(\w+) dir=inout\}$", text)
+    cell = library.CELLS[name]()
+    print(f"{name}: symbol {pins}")
+    assert pins == [port.name for port in cell.ports]
+    assert f'format="@name @pinlist {name}"' in text
+
+
+def test_beta_core_limits():
+    print("beta core: units refused when odd or under 2, accepted at 2")
+    for units in (0, 1, 3, 2.0, True):
+        with pytest.raises(ValueError, match="units"):
+            beta_core("test_core", w=2, l=0.5, units=units)
+    assert beta_core("test_core", w=2, l=0.5, units=2).name == "test_core"
+    with pytest.raises(ValueError, match="l:"):
+        beta_core("test_core", w=2, l=0.14, units=2)
 
 
 SMALL = """\
@@ -146,6 +236,54 @@ def test_mirror_netlist_text():
     assert cell.declaration("x.gds")["mirrors"] == [
         {"name": "small_mirror", "device": NFET, "reference": "ref", "outputs": ["out"]}]
     assert [ring.kind for ring in cell.rings] == ["ptap"]
+
+
+SMALL_CORE = """\
+* small_core: 1:2 mirror of 2/0.5 units, nf = 1
+.subckt small_core n1 pb nr vss
+Xd_r0c0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpb_r0c1 pb n1 nr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn1_r0c2 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpb_r0c3 pb n1 nr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r0c4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends small_core
+"""
+
+SHORT_DUMMIES = """\
+* short_dummies: 1:2 mirror of 2/4 units, nf = 1
+.subckt short_dummies ref out vss
+Xd_r0c0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_r0c1 out ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r0c2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r1c0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref_r1c1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r1c2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r2c0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_r2c1 out ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r2c2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends short_dummies
+"""
+
+
+def test_beta_core_netlist_text():
+    print("beta core: netlist of a 1:2 core against the expected text")
+    cell = beta_core("small_core", w=2, l=0.5, units=2)
+    assert cell.netlist == SMALL_CORE
+    assert "m=" not in cell.netlist
+    assert cell.declaration("x.gds")["mirrors"] == [
+        {"name": "small_core", "device": NFET, "reference": "n1", "outputs": ["pb"]}]
+    assert [port.name for port in cell.ports] == ["n1", "pb", "nr", "vss"]
+
+
+def test_short_dummies_netlist_text():
+    print("mirror: end dummies of their own length, and a narrower cell for them")
+    cell = ratioed_mirror("short_dummies", NFET, w=2, l=4, nf=1, reference=1, outputs=[("out", 2)], rows=3,
+                          dummy_length=1)
+    assert cell.netlist == SHORT_DUMMIES
+    full = ratioed_mirror("full_dummies", NFET, w=2, l=4, nf=1, reference=1, outputs=[("out", 2)], rows=3)
+    print(f"mirror: {cell.width:.2f} um against {full.width:.2f} um with full dummies")
+    assert full.width - cell.width == pytest.approx(2 * (4 - 1))
+    assert cell.dummies == full.dummies == 6
 
 
 def test_pfet_mirror_ports():
@@ -174,8 +312,9 @@ def run_bench(folder, cells=None, deck=DECK):
     # read the figures
     signed = {name: float(value) for name, value in re.findall(rf"(?m)^ratio_signed_pct_(\w+) = ({NUMBER})\s*$", output)}
     errors = [float(value) for value in re.findall(rf"(?m)^ratio_err_pct = ({NUMBER})\s*$", output)]
-    if sorted(signed) != ["load", "out", "tail"] or len(errors) != 3:
-        raise BenchError(f"expected three signed figures and three ratio_err_pct lines, read {signed} and {errors}")
+    if sorted(signed) != sorted(FIGURES) or len(errors) != len(FIGURES):
+        raise BenchError(f"expected {len(FIGURES)} signed figures and {len(FIGURES)} ratio_err_pct lines, "
+                         f"read {signed} and {errors}")
     if not all(math.isfinite(value) for value in [*signed.values(), *errors]):
         raise BenchError("a figure is not finite")
     return signed, errors
@@ -205,13 +344,17 @@ def test_matched_mirrors_read_zero(schematic_cells, tmp_path):
     signed, errors = run_bench(tmp_path)
     print(f"mirror bench: signed {signed}, ratio_err_pct {errors}")
     assert all(abs(value) < 1e-4 for value in signed.values())
-    assert errors == pytest.approx([abs(signed[name]) for name in ("load", "tail", "out")], rel=1e-4, abs=1e-9)
+    assert errors == pytest.approx([abs(signed[name]) for name in FIGURES], rel=1e-4, abs=1e-9)
 
 
 @pytest.mark.parametrize("cell, prefix, count, figure", [
     ("ota_load_mirror", "Xout_", 2, "load"),
     ("ota_bias_mirror", "Xtail_", 12, "tail"),
+    ("ota_bias_mirror", "Xn1_", 2, "n1"),
+    ("ota_bias_mirror", "Xg9_", 2, "g9"),
     ("ota_bias_mirror", "Xref_", 2, None),
+    ("ota_beta_core", "Xpb_", 4, "core"),
+    ("ota_beta_core", "Xn1_", 1, None),
 ])
 def test_wider_units(schematic_cells, tmp_path, cell, prefix, count, figure):
     print(f"mirror bench: {cell} units {prefix}* {100 * (WIDTH_STEP - 1):g} % wider")
@@ -223,21 +366,47 @@ def test_wider_units(schematic_cells, tmp_path, cell, prefix, count, figure):
 
     # In weak inversion the current follows W: a wider output reads +2 %, a
     # wider reference takes its share and every output reads 1/1.02 - 1.
+    expected = {name: 0.0 for name in signed}
     if figure:
-        expected = {name: 0.0 for name in signed}
         expected[figure] = 100 * (WIDTH_STEP - 1)
     else:
-        expected = {"load": 0.0, "tail": 100 * (1 / WIDTH_STEP - 1), "out": 100 * (1 / WIDTH_STEP - 1)}
+        followers = ["core"] if cell == "ota_beta_core" else ["tail", "out", "n1", "g9"]
+        expected.update({name: 100 * (1 / WIDTH_STEP - 1) for name in followers})
     print(f"mirror bench: expected {expected}")
     for name, value in expected.items():
         assert signed[name] == pytest.approx(value, abs=0.15)
-    assert errors == pytest.approx([abs(signed[name]) for name in ("load", "tail", "out")], rel=1e-4, abs=1e-9)
+    assert errors == pytest.approx([abs(signed[name]) for name in FIGURES], rel=1e-4, abs=1e-9)
+
+
+def mirror_limit():
+    """The mirror_ratio row's limit in % from the locked primitives limits."""
+    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
+    rows = [row for row in limits["spec"] if row["name"] == "mirror_ratio"]
+    assert len(rows) == 1 and rows[0]["figure"] == "mirror.ratio_err_pct"
+    return rows[0]["max"]
+
+
+@pytest.mark.parametrize("factor, past", [(1.011, True), (1 / 1.011, True), (1.009, False), (1 / 1.009, False)])
+def test_beta_core_at_the_limit(schematic_cells, tmp_path, factor, past):
+    limit = mirror_limit()
+    print(f"mirror bench: M22 units {100 * (factor - 1):+.2f} % in width against the {limit:g} % row")
+    text, changed = widen(schematic_cells["ota_beta_core"], "Xpb_", factor)
+    assert changed == 4
+    (tmp_path / "ota_beta_core.spice").write_text(text)
+    signed, errors = run_bench(tmp_path, {**CELLS, "ota_beta_core": tmp_path / "ota_beta_core.spice"})
+    print(f"mirror bench: core {signed['core']:+.4f} %, worst ratio_err_pct {max(errors):.4f} %")
+
+    # the core's figure alone moves, and it decides the row
+    assert signed["core"] == pytest.approx(100 * (factor - 1), abs=0.05)
+    assert max(errors) == pytest.approx(abs(signed["core"]), rel=1e-4)
+    assert (max(errors) > limit) == past
 
 
 @pytest.mark.parametrize("damage, reason", [
     ("unknown cell", "ngspice exit"),
     ("cut short", "ngspice exit"),
-    ("figure renamed", "expected three"),
+    ("figure renamed", "expected 6"),
+    ("core figure dropped", "expected 6"),
     ("empty", "is empty"),
 ])
 def test_damaged_deck_raises(schematic_cells, tmp_path, damage, reason):
@@ -249,6 +418,8 @@ def test_damaged_deck_raises(schematic_cells, tmp_path, damage, reason):
         text = text[: text.index(".control")]
     elif damage == "figure renamed":
         text = text.replace("print ratio_signed_pct_tail", "print ratio_signed_pct_missing")
+    elif damage == "core figure dropped":
+        text = text.replace("let ratio_err_pct = abs(ratio_signed_pct_core)\nprint ratio_err_pct\n", "")
     else:
         text = ""
     deck = tmp_path / "damaged.spice"
@@ -261,3 +432,54 @@ def test_missing_deck_raises(tmp_path):
     print("mirror bench: missing deck")
     with pytest.raises(BenchError, match="no deck"):
         run_bench(tmp_path, deck=tmp_path / "absent.spice")
+
+
+def moved_layout(tmp_path, name, unit, dx, dy):
+    """The built GDS of a cell with one placed unit moved by (dx, dy) um."""
+    cell = library.CELLS[name]()
+    places = {op[2]: (op[3], op[4]) for op in cell.tcl.ops if op[0] == "place_device"}
+    x, y = places[unit]
+    gds = ROOT / "build" / "gds" / f"{name}.gds"
+    assert gds.is_file(), f"{gds} is missing; run 'make layout'"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(name)
+    found = [inst for inst in top.each_inst()
+             if abs(inst.dcplx_trans.disp.x - x) < 1e-3 and abs(inst.dcplx_trans.disp.y - y) < 1e-3]
+    assert len(found) == 1, f"{len(found)} instances at ({x}, {y}) for {unit}"
+    found[0].dcplx_trans = db.DCplxTrans(1, 0, False, x + dx, y + dy)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return cell.declaration(path)
+
+
+def mirror_outcome(declaration, name):
+    results = geometry.check_declaration(declaration)
+    for ok, message in results:
+        print(f"geometry: {'pass' if ok else 'FAIL'} {message}")
+    lines = [(ok, message) for ok, message in results if message.startswith(f"{name}: {name}")]
+    assert len(lines) == 1, results
+    return lines[0]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_built_centroids(tmp_path, name):
+    print(f"geometry: {name} as built, every group on the reference's centroid")
+    declaration = library.CELLS[name]().declaration(ROOT / "build" / "gds" / f"{name}.gds")
+    assert Path(declaration["gds"]).is_file(), f"{declaration['gds']} is missing; run 'make layout'"
+    ok, message = mirror_outcome(declaration, name)
+    assert ok, message
+
+
+@pytest.mark.parametrize("name, unit, dx, dy, failed", [
+    ("ota_beta_core", "pb_r0c1", 0.1, 0.0, "pb differs from n1 in x"),
+    ("ota_beta_core", "n1_r0c3", 0.0, 0.05, "pb differs from n1 in y"),
+    ("ota_load_mirror", "out_r3c1", 0.0, 0.02, "out differs from ref in y"),
+    ("ota_bias_mirror", "g9_r1c3", 0.02, 0.0, "g9 differs from ref in x"),
+    ("ota_bias_mirror", "n1_r2c3", 0.0, -0.02, "n1 differs from ref in y"),
+])
+def test_moved_unit_fails(tmp_path, name, unit, dx, dy, failed):
+    print(f"geometry: {name} with {unit} moved by ({dx}, {dy}) um")
+    ok, message = mirror_outcome(moved_layout(tmp_path, name, unit, dx, dy), name)
+    assert not ok
+    assert failed in message

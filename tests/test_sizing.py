@@ -151,5 +151,7 @@ def test_missing_netlist_is_refused(tmp_path):
     print("sizing: a missing schematic netlist")
     with pytest.raises(ota.SizingError, match="no netlist"):
         ota.operating_point(schematic=tmp_path / "absent.spice")
-    with pytest.raises(ota.SizingError, match="no instance"):
-        ota.operating_point(changes={"xm99": (1, 1)}, folder=tmp_path)
+    with pytest.raises(ota.SizingError, match="no netlist"):
+        ota.operating_point(netlists=tmp_path, folder=tmp_path)
+    with pytest.raises(ota.SizingError, match="no unit"):
+        ota.resize(ota.cell_netlists(), "ota_load_mirror", "nowhere", 10, 10)

@@ -3,18 +3,25 @@
 import pytest
 
 import amplifier
+from inclay import spice
 from inclay.checks import operating_point
 from inclay.sizing import ota
 
 # The benches run with R1 as simulated only, since the second simulations do too
 SIM = ["--cases", "sim"]
-REFERENCE = "@m.xdut.xm44.msky130_fd_pr__pfet_01v8[id]"
+def reference():
+    """The sum of the drain currents of the bias mirror's diode units on pb, read from the netlist."""
+    text = "\n".join(path.read_text() for path in (*amplifier.NETLISTS, amplifier.SCHEMATIC))
+    devices = spice.devices(text + "\nxdut vdd 0 inp out out ota\n")
+    diodes = [device.vector("id") for device in devices if device.drain == device.gate == "xdut.pb"]
+    assert diodes, "no diode on pb"
+    return "(" + "+".join(diodes) + ")"
 
 
 def test_slew_against_branch_currents(tmp_path):
     print("cross-check: slew rates against I5/Cc and I7/(CL + Cc) from the tt operating point")
     slew = amplifier.run_bench("slew", tmp_path / "slew", ["rise_vus", "fall_vus"], SIM)
-    amplifier.run_bench("op", tmp_path / "op", ["idd_ua"], [*SIM, "--reference", "xdut.pb", "--dummies", "8", "--idle", "4"])
+    amplifier.run_bench("op", tmp_path / "op", ["idd_ua"], [*SIM, "--reference", "xdut.pb", *amplifier.op_counts()])
     rows = operating_point.read_table(tmp_path / "op" / "sim" / "devices.tsv")
     tail = sum(abs(row.id) for row in rows if row.drain == "xdut.tail" and row.source == "vdd")
     second = sum(abs(row.id) for row in rows if row.drain == "out" and row.source == "vdd")
@@ -90,7 +97,7 @@ cl out 0 {{cl}}
 .control
 set num_threads=1
 op
-let iref_line = {REFERENCE}
+let iref_line = {reference()}
 print iref_line
 .endc""")
         currents[vdd] = values["iref_line"]

@@ -19,6 +19,24 @@ class OperatingPointError(ValueError):
     pass
 
 
+def on_net(terminal, net):
+    """Whether a terminal is on a net: the net itself or, in an RC-extracted netlist, one of its pieces NET__*."""
+    return bool(net) and (terminal == net or terminal.startswith(net + "__"))
+
+
+def nets(terminal):
+    """Every net that a terminal is on: its own name and each part of it that ends before a double underscore."""
+    return [terminal, *(terminal[:index] for index in range(1, len(terminal)) if terminal.startswith("__", index))]
+
+
+def diode_connected(gate, drain, source, net):
+    """A gate on the net with exactly one of drain and source.
+
+    Extraction orders a finger's two sides freely, so a diode can have its SPICE source on the net.
+    """
+    return on_net(gate, net) and on_net(drain, net) != on_net(source, net)
+
+
 @dataclass
 class Row:
     device: str
@@ -33,9 +51,14 @@ class Row:
     vgs: float
 
     @property
+    def shorted(self):
+        """Gate, drain and source on one net, or on pieces of one."""
+        return any(on_net(self.drain, net) and on_net(self.source, net) for net in nets(self.gate))
+
+    @property
     def dummy(self):
         still = abs(self.vgs) < ZERO_VOLTS and abs(self.vds) < ZERO_VOLTS and abs(self.id) < ZERO_AMPS
-        return self.gate == self.drain == self.source or still
+        return self.shorted or still
 
 
 @dataclass
@@ -85,8 +108,8 @@ def write_table(path, rows):
 
 
 def reference_current(rows, net):
-    """Iref: the drain current of the diode-connected devices on the reference net."""
-    diodes = [row for row in rows if row.gate == row.drain == net and row.source != net]
+    """Iref: the sum of |ID| over the diode-connected devices on the reference net."""
+    diodes = [row for row in rows if diode_connected(row.gate, row.drain, row.source, net)]
     if not diodes:
         raise OperatingPointError(f"no diode-connected device on the reference net {net}")
     current = sum(abs(row.id) for row in diodes)

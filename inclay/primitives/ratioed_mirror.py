@@ -175,7 +175,11 @@ def centroids(grid):
     return {group: (x / count, y / count) for group, (x, y, count) in sums.items()}
 
 
-def check(device, w, l, nf, reference, outputs, rows, kit):
+def port_name(text):
+    return isinstance(text, str) and text.isidentifier() and text.lower() == text
+
+
+def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", output_source=None, dummy_length=None):
     tech.check_kit(kit)
     if device not in tech.MOSFETS:
         raise ValueError(f"device: {device!r} is not one of {', '.join(tech.MOSFETS)}")
@@ -199,15 +203,37 @@ def check(device, w, l, nf, reference, outputs, rows, kit):
     if not tech.on_grid(finger / 2):
         raise ValueError(f"w: {w} um in {nf} fingers gives {finger:.6g} um per finger, which is not a multiple "
                          f"of {2 * tech.GRID} um")
+    if dummy_length is not None:
+        if not isinstance(dummy_length, (int, float)) or isinstance(dummy_length, bool):
+            raise ValueError(f"dummy_length: {dummy_length!r} is not a length in um")
+        if dummy_length < limits["l_min"] - 1e-9:
+            raise ValueError(f"dummy_length: {dummy_length} um is under the least channel length "
+                             f"{limits['l_min']} um (poly.1a)")
+        if not tech.on_grid(dummy_length / 2):
+            raise ValueError(f"dummy_length: {dummy_length} um must be a multiple of {2 * tech.GRID} um so that "
+                             "the gate centre is on grid")
     if not isinstance(reference, int) or reference < 1:
         raise ValueError(f"reference: {reference!r} units, at least 1")
+    supplies = {"vss", "vdd"}
+    if not port_name(reference_net) or reference_net in supplies:
+        raise ValueError(f"reference_net: {reference_net!r} is not a lower-case port name other than vss and vdd")
     if not outputs:
         raise ValueError("outputs: a mirror needs at least one output")
     names = [output for output, _ in outputs]
-    taken = {"ref", "vss", "vdd"}
+    if reference_net in names:
+        raise ValueError(f"outputs: {reference_net!r} names an output and the reference_net as well")
+    taken = {reference_net} | supplies
+    if output_source is not None:
+        if output_source in names:
+            raise ValueError(f"output_source: {output_source!r} names one of the outputs as well")
+        if not port_name(output_source) or output_source in taken:
+            raise ValueError(f"output_source: {output_source!r} is not a free lower-case port name "
+                             f"({', '.join(sorted(taken | set(names)))} are taken)")
+        taken.add(output_source)
     for output, count in outputs:
-        if not isinstance(output, str) or not output.isidentifier() or output.lower() != output or output in taken:
-            raise ValueError(f"outputs: {output!r} is not a free lower-case port name (ref, vss and vdd are taken)")
+        if not port_name(output) or output in taken:
+            raise ValueError(f"outputs: {output!r} is not a free lower-case port name "
+                             f"({', '.join(sorted(taken))} are taken)")
         if names.count(output) > 1:
             raise ValueError(f"outputs: {output!r} is named twice")
         if not isinstance(count, int) or count < 1:
@@ -225,22 +251,31 @@ def check(device, w, l, nf, reference, outputs, rows, kit):
     return tech.snap(finger), grid
 
 
-def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130A"):
+def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130A",
+                   reference_net="ref", output_source=None, dummy_length=None):
     """Current mirror of w/l units (nf fingers each) in a common-centroid grid.
 
-    outputs is a list of (port, units). Every gate is on ref, the reference's
-    drain; each output has its own drain port. An nfet mirror sits in a p-tap
-    ring on vss; a pfet mirror in an n-well ring on vdd inside a p-tap ring on vss.
+    outputs is a list of (port, units). Every gate is on reference_net, the
+    reference's drain; each output has its own drain port. The outputs'
+    sources are on output_source where it is given, and on the supply
+    otherwise. The end dummies are one finger of dummy_length (by default l).
+    An nfet mirror sits in a p-tap ring on vss; a pfet mirror in an n-well
+    ring on vdd inside a p-tap ring on vss.
     """
-    finger, grid = check(device, w, l, nf, reference, outputs, rows, kit)
+    finger, grid = check(device, w, l, nf, reference, outputs, rows, kit, reference_net, output_source, dummy_length)
     pfet = tech.MOSFETS[device]["well"] == "nwell"
     supply = SUPPLY[device]
-    groups = ["ref"] + [output for output, _ in outputs]
-    ports_order = ["ref"] + groups[1:] + [supply] + (["vss"] if pfet else [])
+    gate = reference_net
+    source = output_source or supply
+    groups = [gate] + [output for output, _ in outputs]
+    separate = [output_source] if output_source else []
+    ports_order = groups + separate + [supply] + (["vss"] if pfet else [])
+    end_length = l if dummy_length is None else dummy_length
     script = Script()
 
     # strip offsets of a unit and of the one-finger end dummy, from the unit centre
     pitch = l + 2 * tech.GEN_GATE_TO_DIFFCONT
+    end_pitch = end_length + 2 * tech.GEN_GATE_TO_DIFFCONT
     if nf == 1:
         strips = [-pitch / 2, pitch / 2]
         roles = ["drain", "source"]
@@ -250,12 +285,13 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
     gates = [(strips[index] + strips[index + 1]) / 2 for index in range(len(strips) - 1)]
     span = strips[-1] - strips[0]
     column_pitch = tech.snap(span + UNIT_GAP)
-    dummy_step = span / 2 + UNIT_GAP + pitch / 2
+    dummy_step = span / 2 + UNIT_GAP + end_pitch / 2
+    one_finger_ends = nf > 1 or end_length != l
 
-    # rows of tracks: the gate above, drains and the supply below
+    # rows of tracks: the gate above, drains, the outputs' sources and the supply below
     half_w = finger / 2
-    below = groups[1:] + [supply]
-    track_y = {"ref": half_w + GATE_TRACK}
+    below = groups[1:] + separate + [supply]
+    track_y = {gate: half_w + GATE_TRACK}
     for index, net in enumerate(below):
         track_y[net] = -half_w - TRACK_PITCH * (index + 1)
     row_pitch = tech.snap(finger + GATE_TRACK + TRACK_PITCH * len(below) + 2 * STUB_END + ROW_GAP)
@@ -264,9 +300,9 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
 
     # array extent in met1 and diffusion
     x_first, x_last = 0.0, (columns - 1) * column_pitch
-    reach = dummy_step + pitch / 2 + STUB / 2
+    reach = dummy_step + end_pitch / 2 + STUB / 2
     y_top = (rows - 1) * row_pitch
-    array = (x_first - reach, track_y[below[-1]] - STUB_END, x_last + reach, y_top + track_y["ref"] + STUB_END)
+    array = (x_first - reach, track_y[below[-1]] - STUB_END, x_last + reach, y_top + track_y[gate] + STUB_END)
     centre_x = (x_first + x_last) / 2
 
     # rings
@@ -293,9 +329,10 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
     bbox = outer.bbox
 
     # met3 straps over the array: the reference in the middle, outputs to either side
-    straps = ["ref"]
+    straps = [gate]
     for index, net in enumerate(groups[1:]):
         straps = straps + [net] if index % 2 == 0 else [net] + straps
+    straps += separate
     if pfet:
         straps.append(supply)
     strap_x = {net: centre_x + (index - (len(straps) - 1) / 2) * STRAP_PITCH for index, net in enumerate(straps)}
@@ -305,8 +342,8 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
 
     script.comment("units")
     script.make_device("unit", device, w=finger, l=l, nf=nf, m=1, guard=0, topc=1, botc=0)
-    if nf > 1:
-        script.make_device("dummy", device, w=finger, l=l, nf=1, m=1, guard=0, topc=1, botc=0)
+    if one_finger_ends:
+        script.make_device("dummy", device, w=finger, l=end_length, nf=1, m=1, guard=0, topc=1, botc=0)
     devices = []
     dummies = 0
     body = supply
@@ -319,18 +356,20 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
         for column, (x, group, end) in enumerate(placements):
             dummy = group is None
             instance = f"{'d' if dummy else groups[group]}_r{row}c{column}"
-            one_finger = end and nf > 1
+            one_finger = end and one_finger_ends
             script.place_device("dummy" if one_finger else "unit", instance, x, y + offset)
-            unit_strips = [-pitch / 2, pitch / 2] if one_finger else strips
+            unit_pitch = end_pitch if one_finger else pitch
+            unit_strips = [-unit_pitch / 2, unit_pitch / 2] if one_finger else strips
             unit_roles = ["drain", "source"] if one_finger else roles
             unit_gates = [0.0] if one_finger else gates
 
             # nets of the gate and the strips
             if dummy:
-                gate_net, drain_net = supply, supply
+                gate_net, drain_net, source_net = supply, supply, supply
             else:
-                gate_net, drain_net = "ref", groups[group]
-            nets = [drain_net if role == "drain" else supply for role in unit_roles]
+                gate_net, drain_net = gate, groups[group]
+                source_net = supply if group == 0 else source
+            nets = [drain_net if role == "drain" else source_net for role in unit_roles]
 
             # Run the gate bar over the generator's whole pad, which sits 0.02 um
             # lower at long L than at short L.
@@ -345,24 +384,24 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
             ties = []
             if dummy:
                 ties = [unit_strips[0]]
-            elif drain_net == "ref":
+            elif drain_net == gate:
                 ties = [s for s, role in zip(unit_strips, unit_roles) if role == "drain"]
             for tie in ties:
-                beside = [gate for gate in unit_gates if abs(abs(gate - tie) - pitch / 2) < 1e-6]
-                clear = pitch - STRIP_HALF - tech.RULES["m1.2"]
+                beside = [centre for centre in unit_gates if abs(abs(centre - tie) - unit_pitch / 2) < 1e-6]
+                clear = unit_pitch - STRIP_HALF - tech.RULES["m1.2"]
                 low = max(min(beside + [tie - STRIP_HALF]), tie - clear)
                 high = min(max(beside + [tie + STRIP_HALF]), tie + clear)
                 script.paint("met1", (x + low, y + half_w - 0.1, x + high, pad[1]))
 
             # gate stub up to the gate track
             if not dummy:
-                script.paint("met1", (x - STUB / 2, pad[0], x + STUB / 2, y + track_y["ref"] + STUB_END))
-                script.via1(x, y + track_y["ref"])
-                reached["ref"].append(x)
+                script.paint("met1", (x - STUB / 2, pad[0], x + STUB / 2, y + track_y[gate] + STUB_END))
+                script.via1(x, y + track_y[gate])
+                reached[gate].append(x)
 
             # strips down to their tracks at the strips' own width
             for strip, net in zip(unit_strips, nets):
-                if net == "ref":
+                if net == gate:
                     continue
                 sx = x + strip
                 script.paint("met1", (sx - STRIP_HALF, y + track_y[net] - STUB_END, sx + STRIP_HALF, y - half_w + 0.1))
@@ -373,9 +412,10 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
             if dummy:
                 dummies += 1
                 devices.append(Unit(instance, device, supply, supply, supply, body,
-                                    finger * (1 if one_finger else nf), l, 1 if one_finger else nf))
+                                    finger * (1 if one_finger else nf), end_length if one_finger else l,
+                                    1 if one_finger else nf))
             else:
-                devices.append(Unit(instance, device, drain_net, "ref", supply, body, finger * nf, l, nf))
+                devices.append(Unit(instance, device, drain_net, gate, source_net, body, finger * nf, l, nf))
 
         script.comment(f"row {row} tracks")
         for net, xs in reached.items():
@@ -437,6 +477,6 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
         bbox=bbox,
         subcells=subcells,
         rings=rings,
-        mirrors=[Mirror(name, device, "ref", groups[1:])],
+        mirrors=[Mirror(name, device, gate, groups[1:])],
         dummies=dummies,
     )

@@ -11,11 +11,12 @@ from dataclasses import dataclass
 
 from .. import spice
 from ..bench import BenchError, run_ngspice
+from ..library import AMPLIFIER_CELLS
 from .beta_multiplier import thermal_voltage
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "build" / "xschem" / "ota.spice"
-PAIR = ROOT / "build" / "netlist" / "ota_input_pair.spice"
+NETLISTS = ROOT / "build" / "netlist"
 
 # mu0 Cox of the kit's 1 to 2 um bins, from u0 and toxe of nshort_model.4 and
 # pshort_model.4 (0.0337 m2/Vs at 4.148 nm, 9.79e-3 m2/Vs at 4.23 nm)
@@ -118,25 +119,49 @@ def current_for_ugf(target, cc, n=1.3):
 
 # Operating point of the drawn design
 
-def operating_point(schematic=SCHEMATIC, pair=PAIR, folder=None, temp=27.0, vdd=1.8, vref=0.3, cl=2e-12, changes=None):
+def cell_netlists(netlists=NETLISTS):
+    """The netlists of every cell that the amplifier places, from the library's build."""
+    texts = []
+    for name in AMPLIFIER_CELLS:
+        path = pathlib.Path(netlists) / f"{name}.spice"
+        if not path.is_file():
+            raise SizingError(f"no netlist at {path}; run 'make'")
+        texts.append(path.read_text())
+    return "\n".join(texts)
+
+
+def resize(text, cell, drain, w, l):
+    """A cell netlist with every unit of cell whose drain is drain set to w/l."""
+    lines, inside, count = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("x") and len(words) > 1 and words[1] == drain:
+            line = re.sub(r"(?<=\s)w=\S+", f"w={w:g}", line)
+            line = re.sub(r"(?<=\s)l=\S+", f"l={l:g}", line)
+            count += 1
+        lines.append(line)
+    if not count:
+        raise SizingError(f"no unit of {cell} has its drain on {drain}")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(schematic=SCHEMATIC, netlists=NETLISTS, folder=None, temp=27.0, vdd=1.8, vref=0.3, cl=2e-12,
+                    cells=None):
     """Every MOSFET's operating point in unity feedback at tt, with the schematic's own sizes.
 
-    changes maps an instance name of the schematic to new W and L,
-    for trying a size without editing the schematic.
+    cells replaces the cell netlists, for trying a size without editing the library.
     """
-    for path in (schematic, pair):
-        if not pathlib.Path(path).is_file():
-            raise SizingError(f"no netlist at {path}; run 'make'")
+    if not pathlib.Path(schematic).is_file():
+        raise SizingError(f"no netlist at {schematic}; run 'make'")
     root = os.environ.get("PDK_ROOT", "")
     library = pathlib.Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     if not root or not library.is_file():
         raise SizingError(f"no sky130 model library under PDK_ROOT '{root}'")
-    edits = [("size", name, {"W": w, "L": l}) for name, (w, l) in (changes or {}).items()]
-    try:
-        drawn = spice.edit(pathlib.Path(schematic).read_text(), edits)
-    except spice.NetlistError as error:
-        raise SizingError(str(error)) from None
-    cells = pathlib.Path(pair).read_text() + "\n" + drawn
+    cells = (cells if cells is not None else cell_netlists(netlists)) + "\n" + pathlib.Path(schematic).read_text()
     top = [f"vdd vdd 0 {vdd}", f"vref inp 0 dc {vref} ac 1", "xdut vdd 0 inp out out ota", f"cl out 0 {cl}"]
     devices = spice.devices(cells + "\n" + "\n".join(top))
     lines = ["* ota operating point for sizing", f".lib {library} tt", f".temp {temp}", cells, *top, ".control", "op"]
@@ -368,6 +393,26 @@ def predict(table, cc, cl=2e-12):
     return frequency, 180 + math.degrees(cmath.phase(loop_gain(table, cc, cl, 1.0))) + phase
 
 
+# Devices of each role by their drain and gate nets, so that the roles hold in any hierarchy.
+# M9 conducts both ways at VDS = 0, so its drain may be written on either side.
+ROLES = {"M3": ("xdut.d1", "xdut.d1"), "M4": ("xdut.v1", "xdut.d1"), "M5": ("xdut.tail", "xdut.pb"),
+         "M6": ("out", "xdut.v1"), "M7": ("out", "xdut.pb"), "M9": ("xdut.nc", "xdut.g9")}
+EITHER_WAY = ("M9",)
+
+
+def role(table, name):
+    """The devices of one role, found by the nets that the operating point lists."""
+    drain, gate = ROLES[name]
+    found = []
+    for device, values in table.items():
+        if device == "noise":
+            continue
+        on_drain, on_gate, on_source, _ = values["nets"]
+        if on_gate == gate and (on_drain == drain or (name in EITHER_WAY and on_source == drain)):
+            found.append(device)
+    return found
+
+
 def _sum(table, names, quantity):
     if not names:
         raise SizingError(f"no device for {quantity}")
@@ -376,14 +421,12 @@ def _sum(table, names, quantity):
 
 def model(table, cc, cl=2e-12):
     """The small-signal model from the operating point, by the roles of the schematic's devices."""
-    names = [name for name in table if name != "noise"]
-    find = lambda pattern: [name for name in names if re.fullmatch(pattern, name)]
-    pair_a, pair_b = find(r"xdut\.xpair\.xa_\w+"), find(r"xdut\.xpair\.xb_\w+")
-    m3, m4, m6, m9 = find(r"xdut\.xm3"), find(r"xdut\.xm4"), find(r"xdut\.xm6"), find(r"xdut\.xm9")
-    m5, m7 = find(r"xdut\.xm5\w*"), find(r"xdut\.xm7\w*")
-    for role, found in (("M1", pair_a), ("M2", pair_b), ("M3", m3), ("M4", m4), ("M5", m5), ("M6", m6), ("M7", m7), ("M9", m9)):
+    pair_a, pair_b = [name for name in table if re.fullmatch(r"xdut\.xpair\.xa_\w+", name)], \
+        [name for name in table if re.fullmatch(r"xdut\.xpair\.xb_\w+", name)]
+    m3, m4, m5, m6, m7, m9 = (role(table, name) for name in ("M3", "M4", "M5", "M6", "M7", "M9"))
+    for name, found in (("M1", pair_a), ("M2", pair_b), ("M3", m3), ("M4", m4), ("M5", m5), ("M6", m6), ("M7", m7), ("M9", m9)):
         if not found:
-            raise SizingError(f"the schematic has no {role}")
+            raise SizingError(f"the schematic has no {name}")
     gate = lambda group: _sum(table, group, "cgg")
 
     # M9 sits at VDS = 0, so its output conductance is its triode conductance
@@ -402,16 +445,19 @@ def model(table, cc, cl=2e-12):
         rz=rz, cc=cc, c1=c1, c2=c2, cm=cm, ct=ct, cin=cin)
 
 
-def miller_capacitance(schematic=SCHEMATIC):
+def miller_capacitance(schematic=SCHEMATIC, netlists=NETLISTS, cells=None):
     """Cc: the cap_mim_m3_1 units between nc and out, at the kit's typical 2 fF/um2 with each side 0.15 um wider."""
     if not pathlib.Path(schematic).is_file():
         raise SizingError(f"no netlist at {schematic}; run 'make'")
+    text = (cells if cells is not None else cell_netlists(netlists)) + "\n" + pathlib.Path(schematic).read_text()
     total = 0.0
-    for line in spice.lines(pathlib.Path(schematic).read_text()):
-        words = line.split()
-        if "sky130_fd_pr__cap_mim_m3_1" in words and {"nc", "out"} <= set(words[1:3]):
-            size = dict(word.split("=", 1) for word in words if "=" in word)
-            total += MIM_AREA * (float(size["w"]) + MIM_GROWTH) * (float(size["l"]) + MIM_GROWTH)
+    try:
+        found = spice.kit_instances(text + "\nxdut vdd 0 inp out out ota\n")
+    except spice.NetlistError as error:
+        raise SizingError(str(error)) from None
+    for _, item, nodes in found:
+        if item.model == "sky130_fd_pr__cap_mim_m3_1" and {"xdut.nc", "out"} == set(nodes[:2]):
+            total += MIM_AREA * (float(item.params["w"]) + MIM_GROWTH) * (float(item.params["l"]) + MIM_GROWTH)
     if not total:
         raise SizingError(f"{schematic} has no MiM capacitor between nc and out")
     return total
@@ -442,7 +488,7 @@ class LoadCheck:
         return not self.reasons
 
 
-def check_load(width, length, schematic=SCHEMATIC, pair=PAIR, noise_limit=150.0, gmid_limit=20.0, folder=None):
+def check_load(width, length, schematic=SCHEMATIC, netlists=NETLISTS, noise_limit=150.0, gmid_limit=20.0, folder=None):
     """M3 and M4 at width/length, judged at tt on gm/ID, noise and the phase margin that the mirror pole leaves.
 
     The plan's 2.5 times screen on the mirror pole is printed with the rest but does not refuse a load,
@@ -450,11 +496,15 @@ def check_load(width, length, schematic=SCHEMATIC, pair=PAIR, noise_limit=150.0,
     """
     if not (width > 0 and length > 0):
         raise ValueError(f"load: {width}/{length} um is not a size")
-    table = operating_point(schematic, pair, folder=folder, changes={"xm3": (width, length), "xm4": (width, length)})
-    design = model(table, miller_capacitance(schematic))
+    # Each of M3 and M4 is two units of the load mirror
+    cells = cell_netlists(netlists)
+    for drain in ("ref", "out"):
+        cells = resize(cells, "ota_load_mirror", drain, width / 2, length)
+    table = operating_point(schematic, folder=folder, cells=cells)
+    design = model(table, miller_capacitance(schematic, cells=cells))
     ugf, margin = predict(table, design.cc)
-    m3 = table["xdut.xm3"]
-    gmid = m3["gm"] / abs(m3["id"])
+    m3 = role(table, "M3")
+    gmid = _sum(table, m3, "gm") / _sum(table, m3, "id")
     noise = table["noise"]["en_1k_nv"]
     reasons = []
     if gmid < gmid_limit:
@@ -477,9 +527,9 @@ def report(target, table, cc):
     lines.append(f"{'quantity':34s} {'document first cut':>20s} {'chosen':>14s}")
     rows = [
         ("Cc (pF)", cut["cc"] * 1e12, cc * 1e12),
-        ("I5, tail (nA)", cut["i5"] * 1e9, current(r"xdut\.xm5\w*") * 1e9),
+        ("I5, tail (nA)", cut["i5"] * 1e9, _sum(table, role(table, "M5"), "id") * 1e9),
         ("I1 per side (nA)", cut["i1"] * 1e9, current(r"xdut\.xpair\.xa_\w+") * 1e9),
-        ("I7, second stage (nA)", cut["i7"] * 1e9, current(r"xdut\.xm7\w*") * 1e9),
+        ("I7, second stage (nA)", cut["i7"] * 1e9, _sum(table, role(table, "M7"), "id") * 1e9),
         ("gm1 (uS)", cut["gm1"] * 1e6, design.gm1 * 1e6),
         ("gm6 (uS)", cut["gm6"] * 1e6, design.gm6 * 1e6),
         ("Rz (kOhm)", cut["rz"] * 1e-3, design.rz * 1e-3),
@@ -512,11 +562,11 @@ def report(target, table, cc):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the CTIA amplifier's sizing report")
     parser.add_argument("--schematic", default=str(SCHEMATIC))
-    parser.add_argument("--pair", default=str(PAIR))
+    parser.add_argument("--netlists", default=str(NETLISTS))
     args = parser.parse_args(argv)
     try:
-        table = operating_point(args.schematic, args.pair)
-        print(report(Target(), table, miller_capacitance(args.schematic)), end="")
+        table = operating_point(args.schematic, args.netlists)
+        print(report(Target(), table, miller_capacitance(args.schematic, args.netlists)), end="")
     except (SizingError, spice.NetlistError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
