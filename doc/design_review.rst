@@ -163,3 +163,8 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - low
      - Texts compare on their own by string, layer and position on the 5 nm grid. Both files must hold the same layer set with shapes on every compared layer. A wired and labelled test cell joins the two rings, and a cell from the second writer is still signed off through the Magic flow.
      - Built: ``tests/test_gds_compare.py`` fails the comparison on a shape moved by one step, a label dropped, renamed or moved, a layer that only one file holds and an empty, unreadable or missing file; ``tests/test_klayout_writer.py`` compares ``ring_ptap``, ``ring_nwell`` and ``rings_wired`` from both writers. ``signoff run signoff/writer.toml --only drc,lvs,pex`` in ``make test`` reads the klayout writer's cells with Magic, where DRC and extraction pass and LVS is refused for cells without devices (a ``tool:`` row of ``signoff/pending``).
+   * - 22
+     - Every primitive's extracted netlist in the loop at once, with the routing still ideal, reads 588 kHz at ss_cold and 68.1 degrees at ff_hot_low, so the block's routes have about 88 kHz and 13 degrees left, and the extracted amplifier simulates about 40 times slower than the schematic (36 s for one ``loop`` run at tt, 111 s for the ``startup`` transient).
+     - medium
+     - The configuration runs ngspice with KLU, the block's routes stay inside the parasitic budget, CI time is stated per stage, and the run with only the pair extracted is dropped once the whole layout is signed.
+     - Partly built: ``signoff/ota.toml`` sets KLU, and the schematic run of 2026-12-25 gave every figure the same as with SPARSE; the ``noise`` bench switches back to SPARSE for ``.noise``, which KLU does not run in ngspice 45. The extracted amplifier, its times and the dropped pair run wait for the amplifier's layout.
