@@ -19,11 +19,14 @@ CONFIGS := signoff/primitives.toml signoff/ota.toml
 # pytest workers, one for each of the CI machine's two cores
 TEST_WORKERS := 2
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+# Blocks placed and routed from the signed-off cells
+BLOCKS := ota
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists venv writer-cells check-geometry test signoff sizing study crossings mc table pnp-error clean FORCE
+.PHONY: all layout netlists venv writer-cells check-geometry test signoff sizing study crossings mc table pnp-error plan clean FORCE
 
 all: layout netlists
 
@@ -48,7 +51,7 @@ $(BUILD)/writer: FORCE
 
 $(WRITER_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/writer
 
-$(BUILD)/gds/%.gds: $(VENV)/.installed $(wildcard inclay/*.py inclay/primitives/*.py)
+$(BUILD)/gds/%.gds: $(VENV)/.installed $(wildcard inclay/*.py inclay/primitives/*.py inclay/blocks/*.py)
 	$(PY) -m inclay.build $* --out $(BUILD) $(if $(filter $*,$(WRITER_CELLS)),--writer $(WRITER))
 
 # The writer's cells drawn by the klayout writer, beside the Magic build, for signoff/writer.toml
@@ -127,6 +130,11 @@ pnp-error: all
 	-signoff sim signoff/primitives.toml pnp --schematic --at ibranch=$(PNP_CURRENTS)
 	$(PY) -m study.pnp_error $(BUILD)/signoff/primitives.sim.pnp/spec/pnp --currents $(PNP_CURRENTS) > $(BUILD)/bandgap_pnp_error.txt
 	cp $(BUILD)/bandgap_pnp_error.txt doc/bandgap_pnp_error.txt
+
+# Plan view of the amplifier's block for its design page, drawn from the GDS by KLayout
+plan: layout
+	$(PY) -m study.plan_view $(BUILD)/gds/ota.gds $(BUILD)/ota_plan.png
+	cp $(BUILD)/ota_plan.png doc/ota_plan.png
 
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)

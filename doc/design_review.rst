@@ -147,12 +147,12 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - The layout versions of the specification's faults can crash or be caught for the wrong reason. A quarter of Cc as one 18 x 18 unit is refused by the MiM array, which needs at least two units, and signoff counts a crashed build as no catch. A fault that fails a spec row runs that row alone, so a patched copy whose route misses a strap of the shortened pair would be caught by the open drain, not by the noise it was meant to raise.
      - medium
      - The quarter of Cc is four 9 x 9 um units. The block script takes every route end from the placed cells' pin boxes and stops the build when one misses, and a test runs LVS alone on each patched copy and requires it to pass.
-     - Not yet built: it comes with the amplifier's layout and its faults.
+     - Partly built: ``ota_cc``'s quarter in ``miller_quarter`` is four 9 x 9 um units, and ``startup_removed`` takes M24 out of the start-up cell's layout and netlist together (its LVS passes, run on a patched copy on 2026-12-25). The block takes every route end from the placed cells' pin boxes and stops with the net's name when one misses (``tests/test_ota_block.py``). The LVS test of each patched copy and ``miller_open`` wait for the block's sign-off in CI.
    * - 19
      - The strip does not fit as planned. The load mirror's full-size end dummies make it fit the 34 um strip only as one row turned by 90 degrees, the drawn cells alone stack to about 660 um against a budget of 250 um, and ``out`` running beside ``inn`` along the pair couples about 14 fF against a budget of 5 fF.
      - medium
      - The plan now states a strip about 0.8 mm tall, the load mirror as one turned row, Cc as a column of four units, ``v1`` and ``d1`` of equal length along the pair, and a vss track between ``out`` and ``inn``.
-     - Partly built: every cell that the amplifier places is at most 32.87 um wide (``tests/test_ratioed_mirror.py``, ``tests/test_second_stage.py``, ``tests/test_startup_cell.py``, ``tests/test_mim_array.py``). The load mirror is one column of four rows, 24.30 x 86.83 um, without turned devices, Cc a column of four units, 23.27 x 80.55 um, and the nine cells stack to 735 um. The block's extracted parasitics against the budget and the ``width`` row come with the amplifier's layout.
+     - Partly built: every cell that the amplifier places is at most 32.87 um wide (``tests/test_ratioed_mirror.py``, ``tests/test_second_stage.py``, ``tests/test_startup_cell.py``, ``tests/test_mim_array.py``). The load mirror is one column of four rows, 24.30 x 86.83 um, without turned devices, Cc a column of four units, 23.27 x 80.55 um, and the block is 34.00 x 769.85 um (``inclay/blocks/ota.py``). ``d1`` and ``v1`` leave the pair at equal length side by side and a vss track runs between ``tail`` and ``out``. In the block's extraction of 2026-12-25 (``build/signoff/ota_layout``) the routes add 34.5 fF on ``v1`` and 31.2 fF on ``d1``, inside 100 fF, and no capacitance from ``out`` to ``inn``. The ``width`` row reads the block once it is the configuration's layout.
    * - 20
      - The pnp bench measures the model more than the array. At 1 uA a branch the card's reverse Early voltage, recombination current, emission coefficient and knee current give +1.1 to +1.3 %, and the 2 % row holds only between about 50 nA and 8 uA a branch. Only the device count (1:7 and 1:9 read -6.4 and +5.7 %, which LVS catches) or about 1 kOhm of emitter wiring moves it, and the single device in a corner reads the same.
      - medium

@@ -211,6 +211,150 @@ Two rows moved by more than 1 %. The unity-gain frequency rose by 6.7 % at ss_co
      - ``ota_second_stage`` ``nc``, ``ota_cc`` ``top`` (119.7 fF of it to ``out``)
      - 3.8 and 125.9 fF
 
+Layout
+------
+
+``inclay/blocks/ota.py`` places the nine cells in one column of the 34 um strip and routes them, and ``make`` writes ``build/gds/ota.gds``. The block measures 34.00 x 769.85 um. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
+
+.. image:: ota_plan.png
+   :alt: Plan view of the amplifier's block, the input pair at the top and R1 at the bottom
+
+The plan view is drawn from the GDS by ``study/plan_view.py`` (``make plan``).
+
+The pair sits at the top edge for the shortest ``inn`` and ``inp``, with the load mirror right under its drains, shifted so that its ``ref`` and ``out`` pins sit either side of the pair's tail strap. The second stage and Cc follow, with their pins facing each other across one channel, then the bias mirror with its pins up towards ``tail``, ``out`` and ``g9``, and the DC cells of the reference at the bottom, far from ``out``. ``d1`` and ``v1`` leave the pair's drains at equal length and run side by side down to the load mirror, and a vss track runs between ``tail`` and ``out`` from the top rail down to Cc, so that ``out`` never runs beside a net of the pair.
+
+.. list-table:: Cell positions in the block (bounding boxes, um), from the top
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - x0
+     - y0
+     - x1
+     - y1
+   * - ``xpair``
+     - ``ota_input_pair``
+     - 1.380
+     - 618.100
+     - 24.920
+     - 763.350
+   * - ``xload``
+     - ``ota_load_mirror``
+     - 1.000
+     - 529.770
+     - 25.300
+     - 616.600
+   * - ``xstage``
+     - ``ota_second_stage``
+     - 1.000
+     - 504.930
+     - 29.090
+     - 527.770
+   * - ``xcc``
+     - ``ota_cc``
+     - 1.000
+     - 420.380
+     - 24.270
+     - 500.930
+   * - ``xbias``
+     - ``ota_bias_mirror``
+     - 1.000
+     - 138.730
+     - 33.870
+     - 415.380
+   * - ``xstart``
+     - ``ota_startup``
+     - 1.000
+     - 115.240
+     - 16.995
+     - 134.730
+   * - ``xcore``
+     - ``ota_beta_core``
+     - 1.000
+     - 87.210
+     - 22.860
+     - 112.240
+   * - ``xr1po``
+     - ``ota_r1_po``
+     - 1.000
+     - 68.440
+     - 8.480
+     - 84.710
+   * - ``xr1nd``
+     - ``ota_r1_nd``
+     - 1.000
+     - 4.500
+     - 11.730
+     - 66.440
+
+``signoff run signoff/ota.toml -v -D ota_layout=build/gds/ota.gds --out build/signoff/ota_layout`` judges the amplifier on the block's extracted netlist. In that run on 2026-12-25, DRC (the KLayout deck and Magic), LVS (152 devices and 5 ports) and extraction (3104 fF and 44,285 resistors of wiring) pass. The block is not yet the configuration's default, so ``make test`` still judges the schematic; the rows below are from that run's benches as far as it had gone when this page was written.
+
+.. list-table:: Wiring capacitance that the block's routes add, the block's extraction less its cells' own (``build/signoff/ota_layout`` and ``build/signoff/primitives``)
+   :header-rows: 1
+
+   * - Net
+     - Block
+     - Cells alone
+     - Routes add
+     - Budget
+   * - ``v1``
+     - 238.7 fF
+     - 204.2 fF
+     - 34.5 fF (17.6 fF of it to ``d1``)
+     - 100 fF
+   * - ``d1``
+     - 245.8 fF
+     - 214.6 fF
+     - 31.2 fF
+     - 100 fF
+   * - ``nc``
+     - 132.5 fF
+     - 129.7 fF
+     - 2.8 fF
+     - 50 fF
+   * - ``tail``
+     - 929.2 fF
+     - 875.6 fF
+     - 53.6 fF
+     -
+   * - ``out``
+     - 499.9 fF
+     - 458.2 fF
+     - 41.7 fF
+     -
+
+Magic extracts no capacitance from ``out`` or ``nc`` to ``inn`` (its smallest printed term is 0.4 aF), against the budget of 5 fF. Every route is inside its budget.
+
+.. list-table:: Worst figure of each binding row on the extracted block (the run above), against the schematic
+   :header-rows: 1
+
+   * - Row
+     - Extracted block
+     - Schematic
+   * - supply current
+     - 4.339 uA at ff_hot, 7 of 8 corners (ff_cold stopped, see below)
+     - 4.448 uA at ff_hot
+   * - gain
+     - 82.07 dB at ff_cold
+     - 82.09 dB at ff_cold
+   * - unity-gain frequency
+     - 620.5 kHz at ss_cold
+     - 676.0 kHz at ss_cold
+   * - phase margin
+     - 66.0 degrees at ff_hot_low
+     - 80.5 degrees at ff_hot_low
+   * - noise at 1 kHz
+     - 107.4 nV/rtHz at ss_cold
+     - 106.9 nV/rtHz at ss_cold
+   * - least gm/ID at tt
+     - 21.77 S/A
+     - 21.73 S/A
+   * - least VDS/UT
+     - 9.71 at ff_hot
+     - 9.715 at ff_hot
+
+The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. The extraction takes 14.5 degrees of margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz). At ff_cold with R1 at the card's coefficient the ``op`` bench stops: ngspice prints ``Error: 6.5644e+264, 2 out of range for ^`` from a res_xhigh_po body's voltage-coefficient expression in its first Newton attempt, before gmin stepping finds the operating point, and the runner counts any error line as a failed run. This is the false start that the bandgap survey avoided with a ``.nodeset``, and it stays open with the block's sign-off.
+
 Start-up
 --------
 

@@ -126,8 +126,11 @@ def device_table(output, devices):
             if not match:
                 raise BenchError(f"ngspice printed no {quantity} for {device.name}")
             values[quantity] = float(match.group(1))
+        fingers = device.params.get("nf", "1")
+        if not re.fullmatch(r"\d+", fingers) or int(fingers) < 1:
+            raise BenchError(f"{device.name} has nf={fingers}, not a count of fingers")
         rows.append(operating_point.Row(device.name, device.model, device.drain, device.gate, device.source,
-                                        device.body, **values))
+                                        device.body, **values, fingers=int(fingers)))
     return rows
 
 

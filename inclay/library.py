@@ -109,6 +109,21 @@ CELLS = {
 }
 
 
-# The cells that the CTIA amplifier places, in the order of its schematic
+# The CTIA amplifier's instances in the order of its schematic: instance, cell and the net on each pin.
+# The schematic writer and the block both read this table.
+AMPLIFIER = [
+    ("xstart", "ota_startup", {"n1": "n1", "pb": "pb", "vdd": "vdd", "vss": "vss"}),
+    ("xcore", "ota_beta_core", {"n1": "n1", "pb": "pb", "nr": "nr", "vss": "vss"}),
+    ("xr1po", "ota_r1_po", {"a": "nr", "t1": "nr1", "t2": "nr2", "b": "nm", "vss": "vss"}),
+    ("xr1nd", "ota_r1_nd", {"a": "nm", **{f"t{index}": f"nd{index}" for index in range(1, 10)}, "b": "vss", "vss": "vss"}),
+    ("xbias", "ota_bias_mirror", {"ref": "pb", "tail": "tail", "out": "out", "n1": "n1", "g9": "g9", "vdd": "vdd",
+                                  "vss": "vss"}),
+    ("xpair", "ota_input_pair", {"ga": "inn", "gb": "inp", "da": "d1", "db": "v1", "tail": "tail", "vss": "vss"}),
+    ("xload", "ota_load_mirror", {"ref": "d1", "out": "v1", "vss": "vss"}),
+    ("xstage", "ota_second_stage", {"out": "out", "v1": "v1", "nc": "nc", "g9": "g9", "vss": "vss"}),
+    ("xcc", "ota_cc", {"top": "nc", "bottom": "out", "vss": "vss"}),
+]
+
+# The cells that the CTIA amplifier places, in the order of its signoff configuration
 AMPLIFIER_CELLS = ("ota_input_pair", "ota_load_mirror", "ota_bias_mirror", "ota_second_stage", "ota_beta_core",
                    "ota_startup", "ota_r1_po", "ota_r1_nd", "ota_cc")

@@ -59,6 +59,14 @@ class Script:
         self.paint("met3", (x - pad, y - pad, x + pad, y + pad))
         self.paint("via2", (x - half, y - half, x + half, y + half))
 
+    def via3(self, x, y):
+        """Draw one via3 cut centred at (x, y) with its met3 and met4 landing."""
+        half = tech.VIA3_DRAWN / 2
+        pad = tech.RULES["via3.1"] / 2 + tech.RULES["via3.5"]
+        self.paint("met3", (x - pad, y - pad, x + pad, y + pad))
+        self.paint("met4", (x - pad, y - pad, x + pad, y + pad))
+        self.paint("via3", (x - half, y - half, x + half, y + half))
+
     def label(self, name, layer, rect, port=None):
         """Place a label on metal; a port number makes it a pin."""
         self.box(rect)

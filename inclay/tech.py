@@ -53,6 +53,7 @@ MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "via3": "via3",
     "met4": "metal4",
 }
 
@@ -108,12 +109,19 @@ RULES = {
     "m3.1": 0.30,         # met3 width
     "m3.2": 0.30,         # met3 spacing
     "m3.4": 0.065,        # met3 enclosure of via2
+    "via3.1": 0.20,       # via3 size
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "via3.5": 0.09,       # met3 enclosure of via3, one direction
+    "m4.1": 0.30,         # met4 width
+    "m4.2": 0.30,         # met4 spacing
+    "m4.3": 0.065,        # met4 enclosure of via3
 }
 
 # Magic draws a via as its cut plus the lower metal's enclosure, so the
 # painted square is larger than the cut.
 VIA1_DRAWN = RULES["via.1a"] + 2 * RULES["via.4a"]     # 0.26
 VIA2_DRAWN = RULES["via2.1a"] + 2 * RULES["via2.4"]    # 0.28
+VIA3_DRAWN = RULES["via3.1"] + 2 * RULES["via3.4"]     # 0.32
 
 # Gate-contact geometry of Magic's MOSFET generator (sky130A.tcl ruleset)
 GEN_GATE_TO_POLYCONT = 0.32   # pfet_01v8 and nfet_01v8 override of 0.275

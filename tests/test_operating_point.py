@@ -120,7 +120,7 @@ def test_hold_counts_accepts_the_design_counts():
     op.hold_counts(result, dummies=2, idle=1)
 
 
-@pytest.mark.parametrize("dummies, idle, message", [(2, 0, "1 idle devices"), (3, 1, "2 dummies")])
+@pytest.mark.parametrize("dummies, idle, message", [(2, 0, "1 idle devices"), (3, 1, "2 dummy fingers")])
 def test_hold_counts_refuses_a_count_off_by_one(dummies, idle, message):
     print(f"op: design counts {dummies} dummies, {idle} idle against mirror.tsv")
     rows = op.read_table(CASES / "mirror.tsv")
@@ -418,3 +418,26 @@ def test_dummy_and_idle_counts_hold_on_the_extracted_pair(tmp_path):
     assert counts["schematic"][0] > 0
     assert counts["extracted"] == counts["schematic"]
     assert counts["schematic"][0] == counts["schematic"][1]
+
+
+def test_dummies_count_in_fingers():
+    print("op: a dummy of two fingers counts two, as extraction splits it")
+    rows = op.read_table(CASES / "mirror.tsv")
+    result = op.judge(rows, 27.0, op.reference_current(rows, "xdut.pb"))
+    counted = sum(row.fingers for row in result.dummies)
+    doubled = [op.Row(**{**vars(row), "fingers": 2}) if row in result.dummies[:1] else row for row in rows]
+    result = op.judge(doubled, 27.0, op.reference_current(doubled, "xdut.pb"))
+    op.hold_counts(result, counted + 1, len(result.idle))
+    with pytest.raises(op.OperatingPointError, match=f"{counted + 1} dummy fingers where the design has {counted}"):
+        op.hold_counts(result, counted, len(result.idle))
+
+
+@pytest.mark.parametrize("value", ["0", "2.5", "two", "-1"])
+def test_table_refuses_a_garbled_finger_count(tmp_path, value):
+    print(f"op: a device table with fingers {value!r} is refused")
+    lines = (CASES / "mirror.tsv").read_text().splitlines()
+    lines[1] = lines[1].rsplit("\t", 1)[0] + "\t" + value
+    path = tmp_path / "garbled.tsv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(op.OperatingPointError, match="not a count"):
+        op.read_table(path)

@@ -39,13 +39,17 @@ def test_configuration_lists_every_cell():
 
 
 def test_op_bench_holds_the_cells_dummies():
-    print("the op bench's --dummies is the count of MOSFET dummies that the cells report")
+    print("the op bench's --dummies is the count of MOSFET dummy fingers in the cells' netlists")
     config = tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())
     command = next(bench["command"] for bench in config["bench"] if bench["name"] == "op")
     declared = int(re.search(r"--dummies (\d+)", command)[1])
     counted = 0
     for name in library.AMPLIFIER_CELLS:
-        cell = library.CELLS[name]()
-        if spice.MOSFET.search(cell.netlist):
-            counted += cell.dummies
+        for line in library.CELLS[name]().netlist.splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x") and spice.MOSFET.fullmatch(words[5]) \
+                    and words[1] == words[2] == words[3]:
+                nf = re.search(r"\bnf=(\d+)", line)
+                counted += int(nf[1]) if nf else 1
+    print(f"  {counted} dummy fingers in the cells, {declared} in the op bench")
     assert declared == counted

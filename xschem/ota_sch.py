@@ -8,21 +8,11 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from inclay.library import AMPLIFIER as INSTANCES  # noqa: E402
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)")
 
-# instance, cell, and the net on each of its pins
-INSTANCES = [
-    ("xstart", "ota_startup", {"n1": "n1", "pb": "pb", "vdd": "vdd", "vss": "vss"}),
-    ("xcore", "ota_beta_core", {"n1": "n1", "pb": "pb", "nr": "nr", "vss": "vss"}),
-    ("xr1po", "ota_r1_po", {"a": "nr", "t1": "nr1", "t2": "nr2", "b": "nm", "vss": "vss"}),
-    ("xr1nd", "ota_r1_nd", {"a": "nm", **{f"t{index}": f"nd{index}" for index in range(1, 10)}, "b": "vss", "vss": "vss"}),
-    ("xbias", "ota_bias_mirror", {"ref": "pb", "tail": "tail", "out": "out", "n1": "n1", "g9": "g9", "vdd": "vdd",
-                                  "vss": "vss"}),
-    ("xpair", "ota_input_pair", {"ga": "inn", "gb": "inp", "da": "d1", "db": "v1", "tail": "tail", "vss": "vss"}),
-    ("xload", "ota_load_mirror", {"ref": "d1", "out": "v1", "vss": "vss"}),
-    ("xstage", "ota_second_stage", {"out": "out", "v1": "v1", "nc": "nc", "g9": "g9", "vss": "vss"}),
-    ("xcc", "ota_cc", {"top": "nc", "bottom": "out", "vss": "vss"}),
-]
 PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "out")]
 PITCH = 500
 NOTES = """CTIA amplifier: two-stage Miller OTA in weak inversion with its K = 4 beta-multiplier bias.

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-COLUMNS = ("device", "model", "drain", "gate", "source", "body", "id", "gm", "vds", "vgs")
+COLUMNS = ("device", "model", "drain", "gate", "source", "body", "id", "gm", "vds", "vgs", "fingers")
 
 # A device below this share of Iref is idle; a dummy also needs every value under these
 IDLE_SHARE = 0.01
@@ -49,6 +49,7 @@ class Row:
     gm: float
     vds: float
     vgs: float
+    fingers: int = 1
 
     @property
     def shorted(self):
@@ -93,7 +94,9 @@ def read_table(path):
                 raise OperatingPointError(f"{path} line {number}: a value is not a number") from None
             if not all(math.isfinite(value) for value in values.values()):
                 raise OperatingPointError(f"{path} line {number}: a value is not finite")
-            rows.append(Row(*(record[key] for key in COLUMNS[:6]), **values))
+            if not record["fingers"].isdigit() or int(record["fingers"]) < 1:
+                raise OperatingPointError(f"{path} line {number}: fingers {record['fingers']!r} is not a count")
+            rows.append(Row(*(record[key] for key in COLUMNS[:6]), **values, fingers=int(record["fingers"])))
     if not rows:
         raise OperatingPointError(f"{path} holds no devices")
     return rows
@@ -137,10 +140,14 @@ def judge(rows, temp, iref):
 
 
 def hold_counts(result, dummies, idle):
-    """Refuse a result whose dummy or idle devices differ in number from the design's lists."""
+    """Refuse a result whose dummy or idle devices differ in number from the design's lists.
+
+    Dummies are counted in fingers, because extraction splits a dummy of nf = 2 in two devices.
+    """
     problems = []
-    if len(result.dummies) != dummies:
-        problems.append(f"{len(result.dummies)} dummies where the design has {dummies}")
+    found = sum(row.fingers for row in result.dummies)
+    if found != dummies:
+        problems.append(f"{found} dummy fingers where the design has {dummies}")
     if len(result.idle) != idle:
         names = ", ".join(row.device for row in result.idle) or "none"
         problems.append(f"{len(result.idle)} idle devices ({names}) where the design has {idle}")

@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught. Its schematic places the nine cells that its layout will place (the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor), each no wider than the 34 um column strip. These cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts; the amplifier's own layout is not drawn yet.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught. Its schematic places the nine cells that its layout will place (the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor), each no wider than the 34 um column strip. These cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts. The amplifier's block (`inclay/blocks/ota.py`, `build/gds/ota.gds`) is drawn and passes DRC, LVS and extraction with `signoff run signoff/ota.toml -D ota_layout=build/gds/ota.gds`, but CI still judges the amplifier on its schematic.
 
 On a fresh machine, two commands do all the set-up:
 
