@@ -167,4 +167,4 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - Every primitive's extracted netlist in the loop at once, with the routing still ideal, reads 588 kHz at ss_cold and 68.1 degrees at ff_hot_low, so the block's routes have about 88 kHz and 13 degrees left, and the extracted amplifier simulates about 40 times slower than the schematic (36 s for one ``loop`` run at tt, 111 s for the ``startup`` transient).
      - medium
      - The configuration runs ngspice with KLU, the block's routes stay inside the parasitic budget, CI time is stated per stage, and the run with only the pair extracted is dropped once the whole layout is signed.
-     - Partly built: ``signoff/ota.toml`` sets KLU, and the schematic run of 2026-12-25 gave every figure the same as with SPARSE; the ``noise`` bench switches back to SPARSE for ``.noise``, which KLU does not run in ngspice 45. The extracted amplifier, its times and the dropped pair run wait for the amplifier's layout.
+     - Not yet built: KLU was tried on the schematic on 2026-12-25 and gave the same loop figures, but it runs no ``.noise`` in ngspice 45, and the ``bias`` bench's sweep at ss_cold stopped on an overflow in a resistor body's expression, so the configuration keeps SPARSE. The extracted block's first run (``build/signoff/ota_layout``, with KLU) met the phase margin at 66.0 degrees and the unity-gain frequency at 620.5 kHz. Its times, the dropped pair run and the block's sign-off in CI are open.

@@ -108,7 +108,7 @@ The plan asked the sizing code to screen the output pole, the mirror pole and th
 Benches
 -------
 
-The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The configuration runs ngspice with KLU (``[spice] options = "klu"``), which solves the extracted netlists faster. On the schematic, ``signoff run signoff/ota.toml`` on 2026-12-25 printed every row's worst figure and every loop figure at every corner the same to the printed digit with KLU as with SPARSE. ngspice 45 runs no ``.noise`` under KLU, so the ``noise`` bench switches to SPARSE (``option sparse``) just before its analysis. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
+The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. KLU was tried for the extracted netlists and is not set. On the schematic, ``signoff run signoff/ota.toml`` with ``[spice] options = "klu"`` on 2026-12-25 printed every loop figure at every corner and every binding row's worst figure the same to the printed digit as with SPARSE, but ngspice 45 runs no ``.noise`` under KLU (the ``noise`` bench needs ``option sparse`` before its analysis), and the ``bias`` bench's DC sweep at ss_cold stopped on ``Error: 1.13227e+201, 2 out of range for ^`` from a resistor body's voltage-coefficient expression. The same error stops the ``op`` bench on the extracted block at ff_cold (see *Layout*). The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
 
 The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 38 dummies (8 in the pair, 8 in the load mirror, 14 in the bias mirror, 6 in the second stage and 2 in the beta-multiplier core, as each cell reports them) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs. A terminal is on a net when its name is the net or a piece of it (``NET__...`` in an RC-extracted netlist), so the rules hold on extracted cells too.
 
@@ -353,7 +353,7 @@ Magic extracts no capacitance from ``out`` or ``nc`` to ``inn`` (its smallest pr
      - 9.71 at ff_hot
      - 9.715 at ff_hot
 
-The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. The extraction takes 14.5 degrees of margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz). At ff_cold with R1 at the card's coefficient the ``op`` bench stops: ngspice prints ``Error: 6.5644e+264, 2 out of range for ^`` from a res_xhigh_po body's voltage-coefficient expression in its first Newton attempt, before gmin stepping finds the operating point, and the runner counts any error line as a failed run. This is the false start that the bandgap survey avoided with a ``.nodeset``, and it stays open with the block's sign-off.
+The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. The extraction takes 14.5 degrees of margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz). At ff_cold with R1 at the card's coefficient the ``op`` bench stops: ngspice prints ``Error: 6.5644e+264, 2 out of range for ^`` from a res_xhigh_po body's voltage-coefficient expression in its first Newton attempt, before gmin stepping finds the operating point, and the runner counts any error line as a failed run. That run used KLU. This is the false start that the bandgap survey avoided with a ``.nodeset``, and it stays open with the block's sign-off.
 
 Start-up
 --------
