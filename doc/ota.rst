@@ -287,7 +287,7 @@ The pair sits at the top edge for the shortest ``inn`` and ``inp``, with the loa
      - 11.730
      - 66.440
 
-``signoff run signoff/ota.toml -v -D ota_layout=build/gds/ota.gds --out build/signoff/ota_layout`` judges the amplifier on the block's extracted netlist. In that run on 2026-12-25, DRC (the KLayout deck and Magic), LVS (152 devices and 5 ports) and extraction (3104 fF and 44,285 resistors of wiring) pass. The block is not yet the configuration's default, so ``make test`` still judges the schematic; the rows below are from that run's benches as far as it had gone when this page was written.
+``signoff run signoff/ota.toml -v -D ota_layout=build/gds/ota.gds --out build/signoff/ota_layout`` judges the amplifier on the block's extracted netlist. In that run on 2026-12-25, DRC (the KLayout deck and Magic), LVS (152 devices and 5 ports) and extraction (3104 fF and 44,285 resistors of wiring) pass. The block is not yet the configuration's default, so ``make test`` still judges the schematic. That run was stopped after the ``op``, ``loop`` and ``noise`` benches: the 2 ms ``startup`` transient on the extracted block had not finished after 25 minutes at tt, with eight transients sharing eight cores, so the start-up, offset and stretch rows and the faults on the layout are not yet measured.
 
 .. list-table:: Wiring capacitance that the block's routes add, the block's extraction less its cells' own (``build/signoff/ota_layout`` and ``build/signoff/primitives``)
    :header-rows: 1
