@@ -129,6 +129,12 @@ class Router:
         self.land(net, placed, port, layer, end)
         return x
 
+    def branch(self, net, placed, port, trunk, row):
+        """Leave a met4 trunk at height row through a via3 and run on met3 into a pin on the cell's edge."""
+        self.script.via3(trunk, row)
+        x = self.drop(net, placed, port, row)
+        self.horizontal("met3", x, trunk, row)
+
     def via_on_pin(self, net, placed, port):
         """Put a via3 inside a met3 pin on the cell's top edge and return its centre."""
         x = placed.centre(port)[0]
@@ -272,9 +278,7 @@ def ota_block():
     script.comment("v1 on to the second stage")
     v1_row = stage.bbox[3] + CHANNELS["xstage"] / 2
     route.vertical("met4", trunk_v1, load.bbox[3] - REACH, v1_row)
-    script.via3(trunk_v1, v1_row)
-    x = route.drop("v1", stage, "v1", v1_row)
-    route.horizontal("met3", trunk_v1, x, v1_row)
+    route.branch("v1", stage, "v1", trunk_v1, v1_row)
 
     script.comment("tail from the pair to the bias mirror")
     tail_row = pair_top + 2.0
@@ -284,9 +288,7 @@ def ota_block():
     bias_top = bias.bbox[3]
     tail_low = bias_top + 2.0
     route.vertical("met4", TRUNK_TAIL, tail_row, tail_low)
-    script.via3(TRUNK_TAIL, tail_low)
-    x = route.drop("tail", bias, "tail", tail_low)
-    route.horizontal("met3", x, TRUNK_TAIL, tail_low)
+    route.branch("tail", bias, "tail", TRUNK_TAIL, tail_low)
 
     script.comment("vss shield between out and tail")
     route.supply_stack(TRUNK_SHIELD, middles["vss_top"])
@@ -301,14 +303,10 @@ def ota_block():
     route.vertical("met4", TRUNK_OUT, out_row, out_low)
     cc_top = cc.bbox[3]
     stage_row = cc_top + 1.0
-    script.via3(TRUNK_OUT, stage_row)
-    x = route.drop("out", stage, "out", stage_row)
-    route.horizontal("met3", x, TRUNK_OUT, stage_row)
+    route.branch("out", stage, "out", TRUNK_OUT, stage_row)
     y = route.side("out", cc, "bottom", TRUNK_OUT, "met3")
     script.via3(TRUNK_OUT, y)
-    script.via3(TRUNK_OUT, out_low)
-    x = route.drop("out", bias, "out", out_low)
-    route.horizontal("met3", x, TRUNK_OUT, out_low)
+    route.branch("out", bias, "out", TRUNK_OUT, out_low)
 
     # nc turns to met4 at once so that it crosses the stage's out drop
     script.comment("nc from the stage to the top plates of Cc")

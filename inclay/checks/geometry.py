@@ -367,32 +367,31 @@ def emitter_sets(layout, top, emitters):
                       f"{device} emitter")
 
 
-def check_emitters(layout, top, emitters):
-    single, group = emitter_sets(layout, top, emitters)
-    s = centroid(single, layout.dbu)
-    g = centroid(group, layout.dbu)
-    difference = (g[0] - s[0], g[1] - s[1])
-    text = (f"{emitters.get('single')} {single.count()} emitters ({s[0]:.4f}, {s[1]:.4f}) um, "
-            f"{emitters.get('group')} {group.count()} emitters ({g[0]:.4f}, {g[1]:.4f}) um, "
-            f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um")
-    axes = [axis for axis, ok in zip("xy", coincide(s, g)) if not ok]
-    if axes:
-        raise CheckError(f"centroids differ in {' and '.join(axes)} by {tech.GRID} um or more, {text}")
-    return f"{emitters.get('name')} centroids coincide, {text}"
-
-
-def check_pair(layout, top, pair):
-    gates_a, gates_b = gate_sets(layout, top, pair)
-    a = centroid(gates_a, layout.dbu)
-    b = centroid(gates_b, layout.dbu)
+def compare_centroids(name, first, second, dbu):
+    """Judge two (label, region, what) groups: their area-weighted centroids must lie
+    less than one grid step apart in x and in y."""
+    (label_a, region_a, what), (label_b, region_b, _) = first, second
+    a = centroid(region_a, dbu)
+    b = centroid(region_b, dbu)
     difference = (a[0] - b[0], a[1] - b[1])
-    text = (f"A {gates_a.count()} gates ({a[0]:.4f}, {a[1]:.4f}) um, "
-            f"B {gates_b.count()} gates ({b[0]:.4f}, {b[1]:.4f}) um, "
+    text = (f"{label_a} {region_a.count()} {what} ({a[0]:.4f}, {a[1]:.4f}) um, "
+            f"{label_b} {region_b.count()} {what} ({b[0]:.4f}, {b[1]:.4f}) um, "
             f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um")
     axes = [axis for axis, ok in zip("xy", coincide(a, b)) if not ok]
     if axes:
         raise CheckError(f"centroids differ in {' and '.join(axes)} by {tech.GRID} um or more, {text}")
-    return f"{pair.get('name')} centroids coincide, {text}"
+    return f"{name} centroids coincide, {text}"
+
+
+def check_emitters(layout, top, emitters):
+    single, group = emitter_sets(layout, top, emitters)
+    return compare_centroids(emitters.get("name"), (emitters.get("single"), single, "emitters"),
+                             (emitters.get("group"), group, "emitters"), layout.dbu)
+
+
+def check_pair(layout, top, pair):
+    gates_a, gates_b = gate_sets(layout, top, pair)
+    return compare_centroids(pair.get("name"), ("A", gates_a, "gates"), ("B", gates_b, "gates"), layout.dbu)
 
 
 def results(decl):
