@@ -21,6 +21,8 @@ TEST_WORKERS := 2
 
 # Blocks placed and routed from the signed-off cells
 BLOCKS := ota
+AMPLIFIER_CELLS := ota_input_pair ota_load_mirror ota_bias_mirror ota_second_stage ota_beta_core ota_startup \
+	ota_r1_po ota_r1_nd ota_cc
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
@@ -73,8 +75,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
-# The amplifier with the input pair's extracted netlist in place of its schematic
-PAIR_RUN := signoff run signoff/ota.toml -v -D pair_layout=$(BUILD)/gds/ota_input_pair.gds --out $(BUILD)/signoff/ota_pair
+# The amplifier on its schematic, beside the configuration's own run on the extracted block. Its
+# faults run on the block alone, since miller_open acts on the layout only.
+SCHEMATIC_RUN := signoff run signoff/ota.toml -v --only lock,spec -D ota_layout= -D cell_layout= -D pair_layout= \
+	--out $(BUILD)/signoff/ota_schematic
 
 # The writer's cells have no rows of their own, so only their drawn checks run
 WRITER_RUN := signoff run signoff/writer.toml --only drc,lvs,pex -v
@@ -93,12 +97,16 @@ study: all
 	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > $(BUILD)/study/ota_corners_schematic.rst
 	cp $(BUILD)/study/ota_sizing.txt $(BUILD)/study/ota_corners_pair.rst $(BUILD)/study/ota_corners_schematic.rst doc/
 
-# Binding rows at all sixteen crossings of the corner ranges, on the schematic. The table is
-# written in build first, so that a failed run leaves the page as it was.
+# Binding rows at all sixteen crossings of the corner ranges, on the schematic and on the block's
+# extraction. The tables are written in build first, so that a failed run leaves the pages as they were.
 crossings: all
 	@mkdir -p $(BUILD)/study
 	$(PY) -m study.crossings > $(BUILD)/study/crossings.rst
+	signoff extract signoff/ota.toml ota
+	$(PY) -m study.crossings --extracted $(BUILD)/extracted/ota.spice --out $(BUILD)/study/crossings_layout \
+		> $(BUILD)/study/crossings_layout.rst
 	cp $(BUILD)/study/crossings.rst doc/ota_crossings.rst
+	cp $(BUILD)/study/crossings_layout.rst doc/ota_crossings_layout.rst
 
 # Every row at every corner, from the last run of signoff/ota.toml
 table:
@@ -106,18 +114,28 @@ table:
 	$(PY) -m study.datasheet $(BUILD)/signoff/ota > $(BUILD)/ota_table.rst
 	cp $(BUILD)/ota_table.rst doc/ota_table.rst
 
-# Offset over mismatch samples at tt, beside its hand calculation. The report is written
-# in build first, so that a failed run leaves the page as it was.
+# Offset over mismatch samples at tt, on the schematic and on the block's extraction, beside its
+# hand calculation from the schematic. The reports are written in build first, so that a failed run
+# leaves the pages as they were.
 MC_SAMPLES := 300
+MC_HAND := $(BUILD)/study/mc_schematic
 
 mc: all
-	@echo "mc: op bench at tt at $$(date +%T)"
-	signoff sim signoff/ota.toml op --corner tt
-	@echo "mc: $(MC_SAMPLES) offset samples at $$(date +%T)"
+	@mkdir -p $(BUILD)/study
+	@echo "mc: op bench at tt on the schematic at $$(date +%T)"
+	signoff sim signoff/ota.toml op --corner tt --schematic
+	@echo "mc: $(MC_SAMPLES) offset samples on the schematic at $$(date +%T)"
+	signoff sim signoff/ota.toml offset --samples $(MC_SAMPLES) --schematic
+	rm -rf $(MC_HAND) && mkdir -p $(MC_HAND)
+	cp -r $(BUILD)/signoff/ota.sim.offset $(MC_HAND)/offset
+	cp $(BUILD)/signoff/ota.sim.op/spec/op/tt/sim/devices.tsv $(MC_HAND)/devices.tsv
+	$(PY) -m study.offset_mc $(MC_HAND)/offset --samples $(MC_SAMPLES) --op $(MC_HAND)/devices.tsv > $(BUILD)/ota_offset_mc.txt
+	@echo "mc: $(MC_SAMPLES) offset samples on the extracted block at $$(date +%T)"
 	signoff sim signoff/ota.toml offset --samples $(MC_SAMPLES)
-	@echo "mc: report at $$(date +%T)"
-	$(PY) -m study.offset_mc $(BUILD)/signoff/ota.sim.offset --samples $(MC_SAMPLES) > $(BUILD)/ota_offset_mc.txt
+	$(PY) -m study.offset_mc $(BUILD)/signoff/ota.sim.offset --samples $(MC_SAMPLES) --op $(MC_HAND)/devices.tsv \
+		--hand $(MC_HAND)/offset > $(BUILD)/ota_offset_mc_layout.txt
 	cp $(BUILD)/ota_offset_mc.txt doc/ota_offset_mc.txt
+	cp $(BUILD)/ota_offset_mc_layout.txt doc/ota_offset_mc_layout.txt
 	@echo "mc: done at $$(date +%T)"
 
 # The pnp array's dVBE error over its branch current and its terms at the bench's current,
@@ -131,10 +149,17 @@ pnp-error: all
 	$(PY) -m study.pnp_error $(BUILD)/signoff/primitives.sim.pnp/spec/pnp --currents $(PNP_CURRENTS) > $(BUILD)/bandgap_pnp_error.txt
 	cp $(BUILD)/bandgap_pnp_error.txt doc/bandgap_pnp_error.txt
 
-# Plan view of the amplifier's block for its design page, drawn from the GDS by KLayout
+# Plan view of the amplifier's block for its design page, drawn from the GDS by KLayout, its cells'
+# positions, and the wiring capacitance that its routes add
 plan: layout
 	$(PY) -m study.plan_view $(BUILD)/gds/ota.gds $(BUILD)/ota_plan.png
+	$(PY) -m study.block_cells > $(BUILD)/ota_cells.rst
+	signoff extract signoff/ota.toml ota
+	signoff extract signoff/primitives.toml $(AMPLIFIER_CELLS)
+	$(PY) -m study.parasitics --block $(BUILD)/extracted/ota.spice --cells $(BUILD)/extracted > $(BUILD)/ota_parasitics.rst
 	cp $(BUILD)/ota_plan.png doc/ota_plan.png
+	cp $(BUILD)/ota_cells.rst doc/ota_cells.rst
+	cp $(BUILD)/ota_parasitics.rst doc/ota_parasitics.rst
 
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
@@ -151,14 +176,14 @@ test: all
 	@echo "test: the klayout writer's cells through Magic's drc, lvs and pex at $$(date +%T)"
 	$(MAKE) writer-cells
 	$(WRITER_RUN)
-	@echo "test: $(PAIR_RUN) at $$(date +%T)"
-	$(PAIR_RUN)
+	@echo "test: $(SCHEMATIC_RUN) at $$(date +%T)"
+	$(SCHEMATIC_RUN)
 	@echo "test: done at $$(date +%T)"
 
 signoff: all writer-cells
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(WRITER_RUN)
-	$(PAIR_RUN)
+	$(SCHEMATIC_RUN)
 
 clean:
 	rm -rf $(BUILD)

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Line regulation of the reference: a DC sweep of vdd from 1.62 V to 1.98 V in unity feedback.
-iref_line_nav is the change of the reference current per volt of supply over the sweep, in nA/V.
+T {Line regulation of the reference: operating points at vdd = 1.62 V and 1.98 V in unity feedback.
+iref_line_nav is the change of the reference current per volt of supply between the two, in nA/V.
 The runner sets iref to the reference's drain current and iref_save to the vectors it needs.} -420 -460 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -380 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -25,11 +25,14 @@ C {devices/lab_pin.sym} 240 -140 0 1 {name=l11 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
-save $iref_save v(out)
-dc vdd 1.62 1.98 0.01
-let iref_t = $iref
-let last = length(iref_t)-1
-let iref_line_nav = (iref_t[last]-iref_t[0])/0.36*1e9
+* the figure needs only the two ends of the range, so two operating points stand for the sweep
+alter @vdd[dc]=1.62
+op
+let iref_low = $iref
+alter @vdd[dc]=1.98
+op
+let iref_high = $iref
+let iref_line_nav = (iref_high-op1.iref_low)/0.36*1e9
 print iref_line_nav
 .endc
 "}

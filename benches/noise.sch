@@ -23,6 +23,8 @@ C {devices/lab_pin.sym} 240 -140 0 1 {name=l11 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
+* ngspice 45 runs no .noise under KLU
+option sparse
 noise v(out) vref dec 10 1k 100k
 setplot noise1
 let en_1k_nv = inoise_spectrum[0]*1e9

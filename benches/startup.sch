@@ -28,7 +28,9 @@ set num_threads=1
 op
 let iref_op = $iref
 save $iref_save v(out)
-tran 1u 2m uic
+* ngspice's time step collapses under KLU, so the transient runs on SPARSE
+option sparse
+tran 10u 2m uic
 let iref_t = $iref
 * the last point of the run, at 2 ms; a measure at exactly 2 ms can fall just past it
 let iref_end = iref_t[length(iref_t) - 1]

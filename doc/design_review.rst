@@ -122,7 +122,7 @@ The third review read the revised bias section of the plan and reran the bias-wi
      - The extracted 500/1 pair takes about 10 degrees of phase margin from the schematic point, 8 of them from its drain wiring to the tail track and well.
      - high
      - The amplifier is designed with the extracted pair in the loop.
-     - Built: ``make test`` runs the amplifier a second time with the pair's extracted netlist (``signoff run signoff/ota.toml -D pair_layout=build/gds/ota_input_pair.gds``), which meets the phase margin, unity-gain frequency and noise rows at every corner in both R1 cases. The amplifier's own extraction is not yet built.
+     - Built: the amplifier was designed with the pair's extracted netlist in the loop (``make study``), and CI now judges the whole block's extraction, which meets the phase margin, unity-gain frequency and noise rows at every corner in both R1 cases (65.98 degrees at ff_hot_low, 620.5 kHz at ss_cold, 107.4 nV/rtHz at ss_cold in the run of 2026-12-26 in *Layout* of the design page). The run with only the pair extracted was dropped from ``make test``.
 
 Cases of the review of the layout plan
 --------------------------------------
@@ -142,17 +142,17 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - The ``op``, ``startup`` and ``bias`` benches take Iref from the devices whose gate and drain are exactly ``xdut.pb``. In an RC-extracted netlist no terminal sits on the net itself but on its pieces (``pb__...``), and a source may stand where the drain was, so the benches stop on the extracted amplifier. Cutting the suffix alone finds two of the four reference fingers and reads half of Iref without an error.
      - high
      - A device is diode-connected on a net when its gate and its drain or its source are pieces of the net and its other terminal is not, and Iref sums ``|id|`` over all of them. The dummy and idle rules match pieces the same way.
-     - Built: the rule is in ``inclay/checks/operating_point.py`` and the bench runner. ``tests/test_operating_point.py`` extracts the bias mirror with ``signoff extract`` and finds all four reference fingers, two of them with their source on ``ref``, and the same Iref as the schematic (187.0 nA in both), a netlist with no diode on the net fails, and the dummy and idle counts hold on the extracted pair. ``tests/test_bench_runner.py`` runs a transient that must save both diode units through ``iref_save``, which a quoted string of two names did not. The benches on the extracted amplifier wait for its layout.
+     - Built: the rule is in ``inclay/checks/operating_point.py`` and the bench runner. ``tests/test_operating_point.py`` extracts the bias mirror with ``signoff extract`` and finds all four reference fingers, two of them with their source on ``ref``, and the same Iref as the schematic (187.0 nA in both), a netlist with no diode on the net fails, and the dummy and idle counts hold on the extracted pair. ``tests/test_bench_runner.py`` runs a transient that must save both diode units through ``iref_save``, which a quoted string of two names did not. The ``op``, ``startup`` and ``bias`` benches find all four reference fingers on the extracted block at every corner in ``signoff run signoff/ota.toml``, and ``startup_removed`` is caught there, not crashed.
    * - 18
      - The layout versions of the specification's faults can crash or be caught for the wrong reason. A quarter of Cc as one 18 x 18 unit is refused by the MiM array, which needs at least two units, and signoff counts a crashed build as no catch. A fault that fails a spec row runs that row alone, so a patched copy whose route misses a strap of the shortened pair would be caught by the open drain, not by the noise it was meant to raise.
      - medium
      - The quarter of Cc is four 9 x 9 um units. The block script takes every route end from the placed cells' pin boxes and stops the build when one misses, and a test runs LVS alone on each patched copy and requires it to pass.
-     - Partly built: ``ota_cc``'s quarter in ``miller_quarter`` is four 9 x 9 um units, and ``startup_removed`` takes M24 out of the start-up cell's layout and netlist together (its LVS passes, run on a patched copy on 2026-12-25). The block takes every route end from the placed cells' pin boxes and stops with the net's name when one misses (``tests/test_ota_block.py``). The LVS test of each patched copy and ``miller_open`` wait for the block's sign-off in CI.
+     - Built: ``miller_quarter`` cuts each of Cc's four units to 9 x 9 um, ``startup_removed`` takes M24 out of the start-up cell's layout and netlist together, and ``pair_length_cut`` redraws the pair cell, each in the one source that the layout and the schematic share. The block takes every route end from the placed cells' pin boxes and stops with the net's name when one misses (``tests/test_ota_block.py``). ``tests/test_fault_layouts.py`` builds a patched copy for each of the three and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The faults check of ``signoff run signoff/ota.toml`` catches all four on the extracted block, ``miller_open`` by LVS.
    * - 19
      - The strip does not fit as planned. The load mirror's full-size end dummies make it fit the 34 um strip only as one row turned by 90 degrees, the drawn cells alone stack to about 660 um against a budget of 250 um, and ``out`` running beside ``inn`` along the pair couples about 14 fF against a budget of 5 fF.
      - medium
      - The plan now states a strip about 0.8 mm tall, the load mirror as one turned row, Cc as a column of four units, ``v1`` and ``d1`` of equal length along the pair, and a vss track between ``out`` and ``inn``.
-     - Partly built: every cell that the amplifier places is at most 32.87 um wide (``tests/test_ratioed_mirror.py``, ``tests/test_second_stage.py``, ``tests/test_startup_cell.py``, ``tests/test_mim_array.py``). The load mirror is one column of four rows, 24.30 x 86.83 um, without turned devices, Cc a column of four units, 23.27 x 80.55 um, and the block is 34.00 x 769.85 um (``inclay/blocks/ota.py``). ``d1`` and ``v1`` leave the pair at equal length side by side and a vss track runs between ``tail`` and ``out``. In the block's extraction of 2026-12-25 (``build/signoff/ota_layout``) the routes add 34.5 fF on ``v1`` and 31.2 fF on ``d1``, inside 100 fF, and no capacitance from ``out`` to ``inn``. The ``width`` row reads the block once it is the configuration's layout.
+     - Built: every cell is at most 32.87 um wide, the load mirror is one column of four rows (24.30 x 86.83 um) and Cc a column of four units (23.27 x 80.55 um), and the block is 34.00 x 769.85 um, which the ``width`` row reads (34 um, met). ``d1`` and ``v1`` leave the pair at equal length side by side, and a vss track runs between ``tail`` and ``out``. ``make plan`` lists the routes' share of the extracted capacitance: 34.5 fF on ``v1`` and 31.2 fF on ``d1`` against 100 fF, 2.8 fF on ``nc`` against 50 fF, and none from ``out`` or ``nc`` to ``inn`` (``doc/ota_parasitics.rst``, with ``tests/test_parasitics.py``).
    * - 20
      - The pnp bench measures the model more than the array. At 1 uA a branch the card's reverse Early voltage, recombination current, emission coefficient and knee current give +1.1 to +1.3 %, and the 2 % row holds only between about 50 nA and 8 uA a branch. Only the device count (1:7 and 1:9 read -6.4 and +5.7 %, which LVS catches) or about 1 kOhm of emitter wiring moves it, and the single device in a corner reads the same.
      - medium
@@ -167,4 +167,54 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - Every primitive's extracted netlist in the loop at once, with the routing still ideal, reads 588 kHz at ss_cold and 68.1 degrees at ff_hot_low, so the block's routes have about 88 kHz and 13 degrees left, and the extracted amplifier simulates about 40 times slower than the schematic (36 s for one ``loop`` run at tt, 111 s for the ``startup`` transient).
      - medium
      - The configuration runs ngspice with KLU, the block's routes stay inside the parasitic budget, CI time is stated per stage, and the run with only the pair extracted is dropped once the whole layout is signed.
-     - Not yet built: KLU was tried on the schematic on 2026-12-25 and gave the same loop figures, but it runs no ``.noise`` in ngspice 45, and the ``bias`` bench's sweep at ss_cold stopped on an overflow in a resistor body's expression, so the configuration keeps SPARSE. The extracted block's first run (``build/signoff/ota_layout``, with KLU) met the phase margin at 66.0 degrees and the unity-gain frequency at 620.5 kHz. Its times, the dropped pair run and the block's sign-off in CI are open.
+     - Built: ``signoff/ota.toml`` sets KLU for every run, and the ``noise``, ``startup`` and ``slew`` benches switch to SPARSE before their analysis. The block's routes stay inside the parasitic budget and cost about 2 degrees and 32 kHz beyond the cells' own extraction (65.98 degrees, 620.5 kHz). The run with only the pair extracted was dropped. ``signoff run signoff/ota.toml`` took 30.7 minutes on eight cores on 2026-12-26, and the design page gives each bench's cost.
+
+Findings of the review of the bench cost, the bandgap and the settling
+----------------------------------------------------------------------
+
+Finding 23 was found when the drawn block was first extracted, findings 24 to 28 by the review of the bandgap's part of the plan, and finding 29 in the review of the amplifier's first layout, each by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 23
+     - The whole block's extraction costs far more simulation than finding 22 predicted: 44,285 resistors, 42,541 of them on ``vss`` and ``vdd``, with values from 0.02 ohm to 1e15 ohm. As configured, ``op`` takes 56 s, ``loop`` 4.5 min, ``startup`` 8.4 min and ``slew`` 18 min at tt, about 700 core-minutes for the whole run. Under KLU every transient's step collapses and ``.noise`` does not run.
+     - high
+     - KLU for operating points and AC sweeps, SPARSE for ``.noise``, the DC sweep and every transient, a step ceiling that resolves each transient's fastest edge and a record no longer than its figure needs. No corner, case, sample or row is dropped.
+     - Built: the benches as the design page's *Bench cost on the extracted block* gives them, each compared once at tt with its previous setting on the extracted block. KLU also fails at some corners where SPARSE converges, so the runner runs a failed KLU case again with SPARSE (22 of the run's KLU cases on 2026-12-26, ``tests/test_bench_runner.py``). The whole ``signoff run signoff/ota.toml`` took 173 core-minutes and 30.7 minutes on eight cores.
+   * - 24
+     - The bandgap's sign-off cannot fit its CI budget with DC sweeps: on the extracted amplifier a temperature sweep of 26 points takes 13.6 min and a supply sweep of 19 points 13.8 min with SPARSE.
+     - high
+     - ``line`` from two operating points and ``tempco`` from six, each under KLU with a nodeset.
+     - Not yet built: the bandgap's benches.
+   * - 25
+     - A nodeset holds only at a DC sweep's first point, and the resistor model's voltage coefficient lets Newton land on false roots (vref at -1504 V at one point of a supply sweep, or vref at 8 uV with the amplifier's R1 node at 148 V).
+     - high
+     - No DC sweep in the bandgap's benches. Each point is an operating point with a nodeset and ``reltol=1e-5``, and the runner fails a run in which any main node lies outside the rails.
+     - Not yet built: the bandgap's runner.
+   * - 26
+     - The card case cannot be applied to a temperature sweep: scaled once at the corner's temperature, ``tempco`` reads 58.8 ppm/C at ss_cold where the true figure is 12.0.
+     - medium
+     - In the card case each temperature point's resistor bodies are scaled at that point's own temperature.
+     - Not yet built: the ``tempco`` bench.
+   * - 27
+     - The 2 % output row over mismatch fails by design: 30 samples on the survey's schematic give a vref sigma of 23.4 and 23.7 mV, with 8 to 10 samples outside 24 mV.
+     - medium
+     - The design page budgets every contributor and sizes the dominant ones, and ``output_spread`` stays listed as missed until it holds.
+     - Not yet built: the bandgap's design page.
+   * - 28
+     - A one-row resistor array cannot centre R1 (5 units) or R3 (55 units), because an odd number of half-integer positions never sums to zero.
+     - low
+     - Every dimension of the array has an odd number of positions, a dummy filling the spare one.
+     - Not yet built: the bandgap's resistor array.
+   * - 29
+     - The amplifier settles with a slow tail that no row sees: after a 10 mV step the error at 5 us is 4.8e-4 on the schematic and 9.1e-4 on the extracted block, and it vanishes with ``pb`` held, so the output disturbs the bias line.
+     - high
+     - A ``settling`` bench and the project's row ``err_5us`` at most 1e-4 at every corner, and a design that removes the coupling or decouples ``pb``.
+     - Not yet built: the ``settling`` bench. The extracted block's ``slew`` bench shows a second coupling at the hot corners, from ``out`` into ``g9`` (see *Layout* of the design page).

@@ -1,7 +1,7 @@
 CTIA amplifier
 ==============
 
-The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the nine cells that the layout will place, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/ota_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The layout is not drawn yet, so the specification's rows are judged on the schematic (``ROW/schematic`` in ``signoff run signoff/ota.toml``).
+The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the nine cells that the layout will place, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/ota_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The block ``inclay/blocks/ota.py`` places and routes the same cells in one 34 um strip, and every row of the specification is judged on its extracted netlist (see *Layout*).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -108,7 +108,7 @@ The plan asked the sizing code to screen the output pole, the mirror pole and th
 Benches
 -------
 
-The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. KLU was tried for the extracted netlists and is not set. On the schematic, ``signoff run signoff/ota.toml`` with ``[spice] options = "klu"`` on 2026-12-25 printed every loop figure at every corner and every binding row's worst figure the same to the printed digit as with SPARSE, but ngspice 45 runs no ``.noise`` under KLU (the ``noise`` bench needs ``option sparse`` before its analysis), and the ``bias`` bench's DC sweep at ss_cold stopped on ``Error: 1.13227e+201, 2 out of range for ^`` from a resistor body's voltage-coefficient expression. The same error stops the ``op`` bench on the extracted block at ff_cold (see *Layout*). The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
+The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The configuration sets ``[spice] options = "klu"``, because KLU solves the extracted block's operating points and AC sweeps about four times faster than SPARSE. ngspice 45 runs no ``.noise`` under KLU, and a transient's time step collapses under it, so the ``noise``, ``startup`` and ``slew`` benches switch to SPARSE (``option sparse``) before their analysis. The start-up bench's operating point still runs on KLU. KLU has no absolute pivot tolerance, and on the extracted block it fails at some corners where SPARSE converges: Newton throws a res_xhigh_po body's voltage-coefficient expression out of range (``Error: 2.3e+173, 2 out of range for ^``), or gmin and source stepping both fail and ngspice falls back on a transient operating point, which did not end in an hour under KLU. The runner therefore stops a KLU run at once when ngspice reports that source stepping failed, and runs any failed KLU case again with SPARSE, keeping the first log as ``run_klu.log``. A case that fails on SPARSE fails the bench. A ``.nodeset`` of the main nets at their tt values was tried first: it ended the overflow at ff_cold but not the stepping failures at ss_cold, even with the nets set to their schematic values at ss_cold, and at the default ``reltol`` it moved the unity-gain frequency at tt by 1.8 %, because Newton stopped within the tolerance of the nodeset's path. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
 
 The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 38 dummies (8 in the pair, 8 in the load mirror, 14 in the bias mirror, 6 in the second stage and 2 in the beta-multiplier core, as each cell reports them) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs. A terminal is on a net when its name is the net or a piece of it (``NET__...`` in an RC-extracted netlist), so the rules hold on extracted cells too.
 
@@ -121,7 +121,7 @@ On the schematic, from ``signoff run signoff/ota.toml --only spec -D schematic=b
 
 .. include:: ota_corners_schematic.rst
 
-With the pair's extracted netlist in place of M1 and M2, from ``signoff run signoff/ota.toml --only spec -D schematic=build/study/chosen.spice -D pair_layout=build/gds/ota_input_pair.gds --out build/study/chosen`` in the same ``make study``. ``make test`` runs the same configuration in full (``--out build/signoff/ota_pair``), so these rows gate CI as well.
+With the pair's extracted netlist in place of M1 and M2, from ``signoff run signoff/ota.toml --only spec -D schematic=build/study/chosen.spice -D pair_layout=build/gds/ota_input_pair.gds --out build/study/chosen`` in the same ``make study``. This was the design's reference before the block was laid out. CI now judges the block's own extraction (see *Layout*).
 
 .. include:: ota_corners_pair.rst
 
@@ -214,7 +214,7 @@ Two rows moved by more than 1 %. The unity-gain frequency rose by 6.7 % at ss_co
 Layout
 ------
 
-``inclay/blocks/ota.py`` places the nine cells in one column of the 34 um strip and routes them, and ``make`` writes ``build/gds/ota.gds``. The block measures 34.00 x 769.85 um. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
+``inclay/blocks/ota.py`` places the nine cells in one column of the 34 um strip, in the plan's order from the top edge down, and routes them. ``make`` writes ``build/gds/ota.gds`` and the block's LEF, ``build/lef/ota.lef`` (Magic's ``lef write``: every pin on its metal, obstructions over the rest). The block measures 34.00 x 769.85 um, 26,175 um2. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
 
 .. image:: ota_plan.png
    :alt: Plan view of the amplifier's block, the input pair at the top and R1 at the bottom
@@ -223,137 +223,109 @@ The plan view is drawn from the GDS by ``study/plan_view.py`` (``make plan``).
 
 The pair sits at the top edge for the shortest ``inn`` and ``inp``, with the load mirror right under its drains, shifted so that its ``ref`` and ``out`` pins sit either side of the pair's tail strap. The second stage and Cc follow, with their pins facing each other across one channel, then the bias mirror with its pins up towards ``tail``, ``out`` and ``g9``, and the DC cells of the reference at the bottom, far from ``out``. ``d1`` and ``v1`` leave the pair's drains at equal length and run side by side down to the load mirror, and a vss track runs between ``tail`` and ``out`` from the top rail down to Cc, so that ``out`` never runs beside a net of the pair.
 
-.. list-table:: Cell positions in the block (bounding boxes, um), from the top
-   :header-rows: 1
+.. include:: ota_cells.rst
 
-   * - Instance
-     - Cell
-     - x0
-     - y0
-     - x1
-     - y1
-   * - ``xpair``
-     - ``ota_input_pair``
-     - 1.380
-     - 618.100
-     - 24.920
-     - 763.350
-   * - ``xload``
-     - ``ota_load_mirror``
-     - 1.000
-     - 529.770
-     - 25.300
-     - 616.600
-   * - ``xstage``
-     - ``ota_second_stage``
-     - 1.000
-     - 504.930
-     - 29.090
-     - 527.770
-   * - ``xcc``
-     - ``ota_cc``
-     - 1.000
-     - 420.380
-     - 24.270
-     - 500.930
-   * - ``xbias``
-     - ``ota_bias_mirror``
-     - 1.000
-     - 138.730
-     - 33.870
-     - 415.380
-   * - ``xstart``
-     - ``ota_startup``
-     - 1.000
-     - 115.240
-     - 16.995
-     - 134.730
-   * - ``xcore``
-     - ``ota_beta_core``
-     - 1.000
-     - 87.210
-     - 22.860
-     - 112.240
-   * - ``xr1po``
-     - ``ota_r1_po``
-     - 1.000
-     - 68.440
-     - 8.480
-     - 84.710
-   * - ``xr1nd``
-     - ``ota_r1_nd``
-     - 1.000
-     - 4.500
-     - 11.730
-     - 66.440
+Parasitic budget
+~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ota.toml -v -D ota_layout=build/gds/ota.gds --out build/signoff/ota_layout`` judges the amplifier on the block's extracted netlist. In that run on 2026-12-25, DRC (the KLayout deck and Magic), LVS (152 devices and 5 ports) and extraction (3104 fF and 44,285 resistors of wiring) pass. The block is not yet the configuration's default, so ``make test`` still judges the schematic. That run was stopped after the ``op``, ``loop`` and ``noise`` benches: the 2 ms ``startup`` transient on the extracted block had not finished after 25 minutes at tt, with eight transients sharing eight cores, so the start-up, offset and stretch rows and the faults on the layout are not yet measured.
+The table lists the capacitance that the block's routes add, as the block's extraction less the sum of its cells' own extractions with each cell's ports renamed to the block's nets (``python3 -m study.parasitics`` in ``make plan``, on ``signoff extract`` of the block and of its nine cells). A capacitor is counted on every net that it touches, except one between two pieces of the same net.
 
-.. list-table:: Wiring capacitance that the block's routes add, the block's extraction less its cells' own (``build/signoff/ota_layout`` and ``build/signoff/primitives``)
-   :header-rows: 1
+.. include:: ota_parasitics.rst
 
-   * - Net
-     - Block
-     - Cells alone
-     - Routes add
-     - Budget
-   * - ``v1``
-     - 238.7 fF
-     - 204.2 fF
-     - 34.5 fF (17.6 fF of it to ``d1``)
-     - 100 fF
-   * - ``d1``
-     - 245.8 fF
-     - 214.6 fF
-     - 31.2 fF
-     - 100 fF
-   * - ``nc``
-     - 132.5 fF
-     - 129.7 fF
-     - 2.8 fF
-     - 50 fF
-   * - ``tail``
-     - 929.2 fF
-     - 875.6 fF
-     - 53.6 fF
-     -
-   * - ``out``
-     - 499.9 fF
-     - 458.2 fF
-     - 41.7 fF
-     -
+Every route is inside the plan's budget: 34.5 fF on ``v1`` and 31.2 fF on ``d1`` against 100 fF, and 2.8 fF on ``nc`` against 50 fF. Magic extracts no capacitance from ``out`` or ``nc`` to ``inn`` (its smallest printed term is 0.4 aF), against the budget of 5 fF, because the vss track and the pair's own gate tracks lie between them. No net is over its budget, so none costs phase margin or noise beyond the figures below. Of the 17.6 fF that the routes add between ``v1`` and ``d1``, the two met4 trunks side by side account for 11.9 fF by hand (148.25 um at 0.6 um spacing, Magic's 94.0 aF/um over the spacing plus 0.57 um), which Magic also gives for the two trunks drawn alone. ``tests/test_parasitics.py`` holds the routes' share between that figure and 1.6 times it. The other 5.7 fF was not traced to a shape.
 
-Magic extracts no capacitance from ``out`` or ``nc`` to ``inn`` (its smallest printed term is 0.4 aF), against the budget of 5 fF. Every route is inside its budget.
+Sign-off on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Worst figure of each binding row on the extracted block (the run above), against the schematic
+``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (152 devices and 5 ports for the block, each cell on its own), extraction (3104 fF and 44,282 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on this tree on 2026-12-26, which took 30.7 minutes on eight cores; the CI run of the final commit printed the same figures.
+
+.. list-table:: Worst figure of each row at the eight corners in both R1 cases
    :header-rows: 1
 
    * - Row
      - Extracted block
      - Schematic
-   * - supply current
-     - 4.339 uA at ff_hot, 7 of 8 corners (ff_cold stopped, see below)
-     - 4.448 uA at ff_hot
-   * - gain
-     - 82.07 dB at ff_cold
-     - 82.09 dB at ff_cold
-   * - unity-gain frequency
-     - 620.5 kHz at ss_cold
-     - 676.0 kHz at ss_cold
-   * - phase margin
-     - 66.0 degrees at ff_hot_low
-     - 80.5 degrees at ff_hot_low
-   * - noise at 1 kHz
-     - 107.4 nV/rtHz at ss_cold
-     - 106.9 nV/rtHz at ss_cold
-   * - least gm/ID at tt
-     - 21.77 S/A
-     - 21.73 S/A
-   * - least VDS/UT
-     - 9.71 at ff_hot
-     - 9.715 at ff_hot
+   * - supply current (at most 6 uA)
+     - 4.339 uA at ff_hot, card
+     - 4.448 uA at ff_hot, card
+   * - gain (at least 70 dB)
+     - 82.07 dB at ff_cold, card
+     - 82.09 dB at ff_cold, card
+   * - unity-gain frequency (at least 500 kHz)
+     - 620.5 kHz at ss_cold, card
+     - 676.0 kHz at ss_cold, card
+   * - phase margin (at least 55 degrees)
+     - 65.98 degrees at ff_hot_low, as simulated
+     - 80.51 degrees at ff_hot_low, as simulated
+   * - noise at 1 kHz (at most 150 nV/rtHz)
+     - 107.4 nV/rtHz at ss_cold, card
+     - 106.9 nV/rtHz at ss_cold, card
+   * - offset, sigma of 30 samples at tt (at most 1 mV)
+     - 0.396 mV
+     - 0.389 mV
+   * - least gm/ID at tt (at least 20 S/A)
+     - 21.77 S/A, card
+     - 21.73 S/A, card
+   * - least VDS/UT (at least 3)
+     - 9.711 at ff_hot, card
+     - 9.715 at ff_hot, card
+   * - start-up ratio (0.95 to 1.05)
+     - 0.99999 to 1.00005
+     - 0.99985 to 1.00005
+   * - noise, stretch (at most 100 nV/rtHz)
+     - missed at 5 of 8 corners, 107.4 at ss_cold
+     - missed at 5 of 8 corners, 106.9 at ss_cold
+   * - CMRR, stretch (at least 80 dB)
+     - missed at ff_hot, ff_hot_low and ff_hot_highrc, 78.63 dB at ff_hot_low
+     - 78.58 dB at ff_hot_low
+   * - PSRR at 1 kHz, stretch (at least 60 dB)
+     - 92.89 dB at ss_cold_lowrc
+     - 92.64 dB at ss_cold_lowrc
+   * - slew, stretch (at least 0.01 V/us)
+     - rise 0.189 and fall 0.331 V/us at ss_cold
+     - rise 0.235 and fall 0.236 V/us at ss_cold
+   * - width, stretch (at most 34 um)
+     - 34.00 um
+     -
 
-The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. The extraction takes 14.5 degrees of margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz). At ff_cold with R1 at the card's coefficient the ``op`` bench stops: ngspice prints ``Error: 6.5644e+264, 2 out of range for ^`` from a res_xhigh_po body's voltage-coefficient expression in its first Newton attempt, before gmin stepping finds the operating point, and the runner counts any error line as a failed run. That run used KLU. This is the false start that the bandgap survey avoided with a ``.nodeset``, and it stays open with the block's sign-off.
+The schematic column is the same configuration with ``-D ota_layout= -D cell_layout= -D pair_layout=`` (``build/signoff/ota_schematic`` in ``make test``). The extraction takes 14.5 degrees of phase margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz), so the block's own routes cost about 2 degrees and 32 kHz. The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
+
+At the three hot corners ff_hot, ff_hot_low and ss_hot the extracted block's output falls from vref + 0.1 V to vref - 0.2 V much faster than the slew rate I5/Cc: at ff_hot it drops 0.24 V in 50 ns, undershoots to 0.155 V and rings back to 0.216 V, and settles near 2 us, so the ``slew`` bench reads 7.8 to 8.6 V/us where the schematic reads 0.34 to 0.49 V/us. With ``g9`` held by a 10 nF capacitor the fall reads 0.96 V/us, and with ``pb`` held it still reads 8.4 V/us, so the cause is ``out`` coupling into ``g9``, the gate line of the zero-nulling device M9, which runs beside ``out`` in the bias mirror's met3 straps (about 22 fF). A fast fall kicks M9's gate, Rz rises, and Cc lets go of ``v1`` while M6 sinks many times its bias current. The stretch rows are met, and the settling of the integrator's output, which this disturbs, is the subject of the ``settling`` bench that the plan adds.
+
+Bench cost on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's extraction simulates 40 to 300 times slower than the schematic, mostly because 42,541 of its 44,282 resistors sit on ``vss`` and ``vdd``, from the rings' and taps' contact rows. The benches were made cheaper without dropping a row, corner, case or sample. Each change was compared once at tt with R1 as simulated on the extracted block against the bench as it was (one ngspice thread each, run side by side on 2026-12-25 and 2026-12-26, so the times include the load of the other runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Figures before / after
+   * - ``loop``
+     - SPARSE
+     - KLU, 35 s
+     - 83.128 dB, 834.796 kHz, 70.98 degrees with both solvers
+   * - ``startup``
+     - 1 us step ceiling, 962 s
+     - 10 us ceiling, operating point on KLU and the transient on SPARSE, 95 s
+     - 0.999999 / 0.999996
+   * - ``slew``
+     - one 45 us record at a 10 ns ceiling, 1718 s
+     - each edge in its own 6 us run from a settled operating point, ``trtol=1`` under a 300 ns ceiling, 376 s
+     - rise 0.26693 / 0.26699 V/us, fall 0.47474 / 0.47290 V/us
+   * - ``bias``
+     - DC sweep of 37 points on SPARSE, 2279 s
+     - two operating points on KLU, 16 s
+     - 24.513 / 24.513 nA/V
+   * - ``cmrr``
+     - SPARSE, 67 s
+     - KLU, 13 s
+     - 85.080 / 85.099 dB
+
+The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. In the run above 22 of the KLU cases failed and ran again with SPARSE (15 where every stepping method failed, 7 on the resistor body's overflow), most of them at ff_hot_highrc and in the ``cmrr`` bench. The whole run took 173 minutes of processor time, of which the faults took about 60.
 
 Start-up
 --------
@@ -377,7 +349,7 @@ The ``offset`` bench is the ``op`` set-up in unity feedback at vref and prints t
 Stretch benches
 ---------------
 
-The stretch benches run at every corner in both R1 cases, as the binding ones do. Each was compared once at tt with a second simulation or a hand calculation in ``tests/test_stretch_crosscheck.py`` (figures as ``pytest -s`` printed them on 2026-12-25, R1 as simulated).
+The stretch benches run at every corner in both R1 cases, as the binding ones do. Each was compared once at tt with a second simulation or a hand calculation in ``tests/test_stretch_crosscheck.py`` (figures as ``pytest -s`` printed them on 2026-12-26, R1 as simulated).
 
 .. list-table::
    :header-rows: 1
@@ -396,20 +368,20 @@ The stretch benches run at every corner in both R1 cases, as the binding ones do
      - ``psrr_1k_db``
      - A transient with a 50 mV, 1 kHz sine on ``vdd`` and the Fourier component of ``out`` in the fifth period: 96.66 against 96.66 dB.
    * - ``slew``
-     - Unity feedback with CL. ``inp`` steps from vref - 0.2 V to vref + 0.1 V and back, and each rate is the mean slope between 20 % and 80 % of the settled step.
+     - Unity feedback with CL. ``inp`` steps from vref - 0.2 V to vref + 0.1 V in one 6 us run and back in a second, each from the operating point at its first level, which is the other run's settled level. Each rate is the mean slope between 20 % and 80 % of the step.
      - ``rise_vus``, ``fall_vus``
-     - I5/Cc for the fall (0.425 V/us) and the smaller of I5/Cc and I7/(CL + Cc) for the rise (0.373 V/us), from the tt operating point: 0.361 and 0.331 V/us.
+     - I5/Cc for the fall (0.425 V/us) and the smaller of I5/Cc and I7/(CL + Cc) for the rise (0.373 V/us), from the tt operating point: 0.361 and 0.333 V/us.
    * - ``bias``
-     - Unity feedback, DC sweep of ``vdd`` from 1.62 to 1.98 V.
+     - Unity feedback, operating points at ``vdd`` = 1.62 and 1.98 V.
      - ``iref_line_nav``
-     - Iref from two operating points at 1.62 and 1.98 V: 25.11 against 25.11 nA/V.
+     - A DC sweep of ``vdd`` from 1.62 to 1.98 V: 25.11 against 25.11 nA/V.
 
 The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, which five of the eight corners miss (106.9 nV/rtHz at ss_cold). The common-mode rejection misses its 80 dB at the four hot corners (78.6 dB at ff_hot_low). Its limit there is the tail's output resistance. Each M5 unit at 400/2 instead of 200/1 raises the least CMRR to 90.9 dB (the ``long_tail`` attempt below), but a 400/2 unit at M44's gate voltage carries only 0.65 of a 200/1 unit at ss_cold (89 against 136 nA), so the tail current falls and the unity-gain frequency with it, to 315 kHz. Matching the unit would take about 640/2, 5000 um2 more gate than the drawn tail, and a tail unit other than the one that M44, M7 and M12 share. The CTIA holds both inputs at vref, so the design keeps the shared unit and leaves the stretch row open.
 
 Faults
 ------
 
-Three planted faults act on the schematic. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds, and simulates on the one row that must fail. ``make test`` runs them on the schematic and again with the pair's extracted netlist. The figures below are from those two runs (``signoff run signoff/ota.toml -v`` and the same with ``-D pair_layout=build/gds/ota_input_pair.gds``) on 2026-12-25.
+Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26, on the extracted block), with the schematic figure of the run before the block's sign-off for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -418,19 +390,23 @@ Three planted faults act on the schematic. Each is a patch under ``tests/faults/
    * - Fault
      - Patch
      - Must fail
-     - Figure reached (schematic / extracted pair)
+     - Figure reached on the block (schematic)
    * - ``pair_length_cut``
-     - The pair at 75/0.15 per side instead of 500/1 in ``inclay/library.py``, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7).
+     - The pair at 75/0.15 per side instead of 500/1 in ``inclay/library.py``, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7). The block places the pair cell so redrawn.
      - ``spec:noise``
-     - 207.5 / 207.5 nV/rtHz at ff_hot_highrc, all eight corners over 150
+     - 208.2 nV/rtHz at ff_hot_highrc, all eight corners over 150 (207.5)
    * - ``miller_quarter``
      - Each of the four units of ``ota_cc`` cut from 18 x 18 to 9 x 9 um, a quarter of Cc (25.5 %), as design review finding 18 asks of the layout's version.
      - ``spec:phase_margin``
-     - 28.1 / 17.1 degrees at ff_hot_low, all eight corners under 55
+     - 12.9 degrees at ff_hot_low, all eight corners under 55 (28.1)
    * - ``startup_removed``
-     - M24 left out of the start-up cell's netlist (its layout is unchanged until the amplifier's layout needs the fault there).
+     - M24 left out of the start-up cell, from its layout (the device and its three stubs) and its netlist together.
      - ``spec:startup``
-     - 4.3e-15 / 4.4e-15 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
+     - 7.8e-14 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05 (4.3e-15)
+   * - ``miller_open``
+     - The route from the ``out`` trunk into the bottom plates of Cc left out of the block script, with the schematic unchanged.
+     - ``lvs``
+     - LVS: the layout has 17 nets against the schematic's 16, and ``out`` lacks Cc's bottom plate
 
 Crossings
 ---------

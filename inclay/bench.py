@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 
 from . import card, spice
@@ -22,6 +23,11 @@ ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|iteration l
                    r"no such vector|could not find a valid modelname|unable to open|undefined parameter|"
                    r"^(?!\s*warning:).*failed!?\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+# Once gmin and source stepping have failed, ngspice tries a transient operating point, which
+# did not end in an hour under KLU, so that warning stops the run at once
+STUCK = re.compile(r"source stepping failed", re.I)
+KLU = re.compile(r"(?im)^\s*\.options?\b.*\bklu\b")
+SPARSE = ".control\n* KLU found no operating point, so this run solves with SPARSE\noption sparse\n.endc"
 
 
 class BenchError(RuntimeError):
@@ -91,21 +97,43 @@ def worse(name, values, bounds):
     return min(values.values(), key=lambda value: margin(value, bounds[name]))
 
 
-def run_ngspice(deck, folder):
-    """Run one deck in batch in its own folder and return its output, refusing any failed run."""
+def run_ngspice(deck, folder, log="run.log", stop_when_stuck=False):
+    """Run one deck in batch in its own folder and return its output, refusing any failed run.
+
+    ngspice writes its warnings to stderr, which is read line by line for the end of every
+    stepping method, while a thread collects stdout, where the figures are.
+    """
     if "SPICE_USERINIT_DIR" not in os.environ:
         (folder / ".spiceinit").write_text(SPICEINIT)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                                   stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
+    printed = []
+    reader = threading.Thread(target=lambda: printed.append(process.stdout.read()))
+    reader.start()
+    warnings, stuck = [], False
+    for line in process.stderr:
+        warnings.append(line)
+        if stop_when_stuck and STUCK.search(line):
+            stuck = True
+            process.kill()
+            break
+    process.stderr.close()
+    code = process.wait()
+    reader.join()
+    process.stdout.close()
+    stdout = "".join(printed)
+    output = stdout + "".join(warnings)
+    (folder / log).write_text(output)
+    if stuck:
+        raise BenchError(f"ngspice found no operating point in {folder}: every stepping method failed")
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice exit {done.returncode} in {folder}: {'; '.join(errors[:3])}")
-    return done.stdout
+    if code or errors:
+        raise BenchError(f"ngspice exit {code} in {folder}: {'; '.join(errors[:3])}")
+    return stdout
 
 
 def device_block(devices):
@@ -208,7 +236,19 @@ def run_case(name, case, netlist, header, body, folder, options):
         parts.append(device_block(devices))
     deck = folder / f"{name}.spice"
     deck.write_text("\n".join(parts) + "\n.end\n")
-    output = run_ngspice(deck, folder)
+    klu = bool(KLU.search(pathlib.Path(header).read_text()))
+    try:
+        output = run_ngspice(deck, folder, stop_when_stuck=klu)
+    except BenchError as error:
+        # KLU has no absolute pivot tolerance and fails at some corners of the extracted block
+        # where SPARSE converges
+        if not klu:
+            raise
+        progress(f"{case}: {error}; running again with SPARSE")
+        (folder / "run.log").rename(folder / "run_klu.log")
+        parts.insert(3, SPARSE)
+        deck.write_text("\n".join(parts) + "\n.end\n")
+        output = run_ngspice(deck, folder)
     figures = {key: float(value) for key, value in FIGURE.findall(output)}
     if name == "op":
         rows = device_table(output, devices)

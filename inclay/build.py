@@ -30,16 +30,18 @@ def build(name, out, writer="magic"):
         build_klayout(name, out)
         return
     cell = CELLS[name]()
-    folders = {kind: out / kind for kind in ("tcl", "mag", "gds", "netlist", "geometry")}
+    folders = {kind: out / kind for kind in ("tcl", "mag", "gds", "lef", "netlist", "geometry")}
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
     gds = (folders["gds"] / f"{name}.gds").resolve()
-    if gds.exists():
-        gds.unlink()
+    lef = (folders["lef"] / f"{name}.lef").resolve()
+    for path in (gds, lef):
+        if path.exists():
+            path.unlink()
 
     # write the script and the netlist
     tcl = folders["tcl"] / f"{name}.tcl"
-    tcl.write_text(magic.cell_script(cell, gds))
+    tcl.write_text(magic.cell_script(cell, gds, lef))
     (folders["netlist"] / f"{name}.spice").write_text(cell.netlist)
     (folders["geometry"] / f"{name}.json").write_text(json.dumps(cell.declaration(gds), indent=2) + "\n")
 
@@ -53,10 +55,10 @@ def build(name, out, writer="magic"):
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if any(word in line for word in ERROR_WORDS)]
-    if result.returncode != 0 or errors or not gds.is_file():
+    if result.returncode != 0 or errors or not gds.is_file() or not lef.is_file():
         print("\n".join(errors[:20]), file=sys.stderr)
         raise SystemExit(f"build: {name} failed, see {log}")
-    print(f"build: {name} {cell.width:.2f} x {cell.height:.2f} um -> {gds}", flush=True)
+    print(f"build: {name} {cell.width:.2f} x {cell.height:.2f} um -> {gds}, {lef}", flush=True)
 
 
 def build_klayout(name, out):

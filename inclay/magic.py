@@ -110,7 +110,7 @@ class Script:
         self.ops.append(("place_cell", cell_name, instance, x, y))
 
 
-def cell_script(cell, gds_path):
+def cell_script(cell, gds_path, lef_path=None):
     """Whole Magic batch script for a cell and the subcells it places.
 
     Magic runs it in the folder that takes the .mag files, so that the
@@ -133,5 +133,7 @@ def cell_script(cell, gds_path):
         script.raw(f"writeall force ${variable}")
     script.raw(f"save {cell.name}")
     script.raw(f"gds write {gds_path}")
+    if lef_path is not None:
+        script.raw(f"lef write {lef_path}")
     script.raw("quit -noprompt")
     return script.text()

@@ -34,9 +34,8 @@ def run(name, edits, folder, extracted):
     netlist.write_text(spice.edit(SCHEMATIC.read_text(), edits))
     out = folder / (name if extracted else f"{name}_schematic")
     command = ["signoff", "run", "signoff/ota.toml", "--only", "spec", "--out", str(out),
-               "-D", f"schematic={netlist.relative_to(ROOT)}"]
-    if extracted:
-        command += ["-D", f"pair_layout={PAIR_GDS}"]
+               "-D", f"schematic={netlist.relative_to(ROOT)}", "-D", "ota_layout=", "-D", "cell_layout="]
+    command += ["-D", f"pair_layout={PAIR_GDS if extracted else ''}"]
     print(f"study: {' '.join(command)}", file=sys.stderr, flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     report = out / "report.json"

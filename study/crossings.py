@@ -125,7 +125,18 @@ def binding_rows(spec):
     return rows
 
 
-def header(crossing, params):
+def spice_options(config=CONFIG):
+    """The ngspice options that the amplifier's configuration gives every run."""
+    try:
+        options = tomllib.loads(pathlib.Path(config).read_text()).get("spice", {}).get("options", "")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"can't read {config}: {error}") from None
+    if not isinstance(options, str):
+        raise CrossingError(f"{config}: [spice] options is not a string")
+    return options
+
+
+def header(crossing, params, options=""):
     """The deck header that signoff writes for a corner of this process, supply, temperature and passives."""
     root = os.environ.get("PDK_ROOT", "")
     kit = pathlib.Path(root, "sky130A", "libs.tech", "combined")
@@ -143,7 +154,7 @@ def header(crossing, params):
     lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                                                          ("process_mc_factor", 1), ("mismatch_factor", 1))]
     lines += [f".include {kit / file}" for file in files]
-    lines += [".option seed=1", f".temp {crossing.temp:g}", f".param vdd={crossing.vdd:g}"]
+    lines += [" ".join([".option seed=1", options]).rstrip(), f".temp {crossing.temp:g}", f".param vdd={crossing.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -187,17 +198,21 @@ def run_bench(bench, crossing, folder, netlist):
         raise CrossingError(f"{bench} at {crossing.name} {error}; see {log}") from None
 
 
-def run_all(found, params, folder, workers):
-    """Every bench at every crossing, a few at a time, stopping at the first failure."""
-    for path in (*NETLISTS, SCHEMATIC):
+def run_all(found, params, folder, workers, extracted=None, options=""):
+    """Every bench at every crossing, a few at a time, stopping at the first failure.
+
+    The benches run on the schematic with its cells' netlists, or on an extracted netlist of the block.
+    """
+    sources = [pathlib.Path(extracted)] if extracted else [*NETLISTS, SCHEMATIC]
+    for path in sources:
         if not path.is_file():
-            raise CrossingError(f"{path} is missing; run 'make'")
+            raise CrossingError(f"{path} is missing; run 'make'" + (" and 'signoff extract signoff/ota.toml ota'" if extracted else ""))
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(path.read_text() for path in (*NETLISTS, SCHEMATIC)))
+    netlist.write_text("\n".join(path.read_text() for path in sources))
     for crossing in found:
         (folder / crossing.name).mkdir(exist_ok=True)
-        (folder / crossing.name / "header.spice").write_text(header(crossing, params))
+        (folder / crossing.name / "header.spice").write_text(header(crossing, params, options))
 
     # Run the benches in a small pool, each ngspice on one thread
     results = {crossing.name: {} for crossing in found}
@@ -271,6 +286,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the op and loop benches at every crossing of the corner ranges")
     parser.add_argument("--out", default=str(RUNS), help="run folder (default build/study/crossings)")
     parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1), help="benches run at once")
+    parser.add_argument("--extracted", help="the block's extracted netlist, in place of the schematic")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -278,7 +294,8 @@ def main(argv=None):
         found = crossings(spec)
         rows = binding_rows(spec)
         progress(f"{len(found)} crossings, {len(BENCHES)} benches each, {args.workers} at a time")
-        results = run_all(found, parameters(spec), pathlib.Path(args.out).resolve(), args.workers)
+        results = run_all(found, parameters(spec), pathlib.Path(args.out).resolve(), args.workers, args.extracted,
+                          spice_options())
     except (CrossingError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

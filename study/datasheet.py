@@ -71,9 +71,12 @@ def table(values, corners, rows, command):
         found = values.get(row["name"], {})
         cells = [name, bound(row)]
         if row["figure"].split(".", 1)[-1] in LAYOUT_FIGURES:
-            if found:
-                raise DatasheetError(f"{row['name']} reads a layout figure, which this table does not show")
-            body.append(cells + ["no layout yet"] + [""] * (len(corners) - 1))
+            if len(found) > 1:
+                raise DatasheetError(f"{row['name']} reads a layout figure but has {len(found)} values")
+            if not found:
+                body.append(cells + ["no layout yet"] + [""] * (len(corners) - 1))
+            else:
+                body.append(cells + [format_value(row, *found.values()), "from the layout"] + [""] * (len(corners) - 2))
             continue
         if "samples" in row:
             where = f"{corners[0]}, {row.get('statistic', 'every')} of {row['samples']} samples"

@@ -302,7 +302,17 @@ def hand_calculation(run, table, pdk_root):
                 pathlib.Path(table))
 
 
-def report(summary, hand, command, count, samples):
+def netlist_kind(run):
+    """Whether the run's samples simulated the block's extraction or the schematic."""
+    path = pathlib.Path(run) / "spec" / "offset" / "tt_sample_1" / "sim" / "cells.spice"
+    if not path.is_file():
+        raise OffsetError(f"no {path}")
+    with path.open() as netlist:
+        first = netlist.readline()
+    return "the block's extracted netlist" if "extracted by magic" in first.lower() else "the schematic"
+
+
+def report(summary, hand, command, count, samples, kind="the schematic"):
     if all(sample.seed == sample.number for sample in samples):
         seeds = "Sample N ran with seed N."
     else:
@@ -317,9 +327,9 @@ def report(summary, hand, command, count, samples):
             ("sigma over hand calculation", f"{summary.sigma / hand.sigma_mv:.3f}"),
             (f"sigma of samples 1 to {SIGNOFF_SAMPLES} (mV)", first),
             (f"{SIGNOFF_SAMPLES}-sample sigma over hand calculation", first_ratio)]
-    lines = [f"CTIA amplifier input offset over mismatch samples at tt, written by '{command}'",
-             f"from the run of 'signoff sim signoff/ota.toml offset --samples {count}'. You can regenerate it",
-             "with 'make mc'.", ""]
+    lines = [f"CTIA amplifier input offset over mismatch samples at tt on {kind}, written by",
+             f"'{command}' from the run of 'signoff sim signoff/ota.toml offset --samples {count}'.",
+             "You can regenerate it with 'make mc'.", ""]
     lines += [f"{label:40}{value}" for label, value in rows]
     lines += [
         "",
@@ -364,18 +374,21 @@ def main(argv=None):
     parser.add_argument("run", help="a signoff sim folder of the offset bench, such as build/signoff/ota.sim.offset")
     parser.add_argument("--samples", type=int, default=300, help="the samples that the run must hold, numbered 1 to N")
     parser.add_argument("--op", default=OP_TABLE, help="the device table of the op bench at tt")
+    parser.add_argument("--hand", help="the offset run whose netlist the hand calculation reads (default: RUN)")
     args = parser.parse_args(argv)
     command = f"python3 -m study.offset_mc {args.run} --samples {args.samples}"
     if args.op != OP_TABLE:
         command += f" --op {args.op}"
+    if args.hand:
+        command += f" --hand {args.hand}"
     try:
         progress(f"reading {args.samples} samples in {args.run}")
         samples = read_samples(args.run, args.samples)
         summary = summarize(samples)
         progress(f"sigma {summary.sigma:.4f} mV over {summary.count} samples; hand calculation from {args.op}")
-        hand = hand_calculation(args.run, args.op, os.environ.get("PDK_ROOT"))
+        hand = hand_calculation(args.hand or args.run, args.op, os.environ.get("PDK_ROOT"))
         progress(f"hand-calculated sigma {hand.sigma_mv:.4f} mV")
-        print(report(summary, hand, command, args.samples, samples), end="")
+        print(report(summary, hand, command, args.samples, samples, netlist_kind(args.run)), end="")
     except (OffsetError, spice.NetlistError, operating_point.OperatingPointError, OSError) as error:
         print(f"offset_mc: {error}", file=sys.stderr)
         return 1

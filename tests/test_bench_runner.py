@@ -1,5 +1,7 @@
 # Bench runner helpers
+import argparse
 import math
+import os
 import re
 from pathlib import Path
 
@@ -278,3 +280,60 @@ def test_saved_reference_reaches_a_transient(tmp_path):
     value = float(re.search(r"(?m)^iref_end = (\S+)", output)[1])
     print(f"  iref at the end of the transient {value:.4g} A")
     assert abs(value) == pytest.approx(200e-9, rel=1e-3)
+
+
+# A stand-in for ngspice: it fails as KLU can, or prints a figure once the deck switches to SPARSE
+FAKE_NGSPICE = """#!/bin/sh
+deck="$2"
+if grep -q '^option sparse' "$deck"; then
+    echo "gain_db = 80"
+    exit 0
+fi
+case "$FAKE_KLU" in
+stuck)
+    echo "Warning: Dynamic gmin stepping failed" >&2
+    echo "Warning: source stepping failed" >&2
+    echo "Note: Transient op started" >&2
+    exec sleep 600;;
+error)
+    echo "Error: 2.3e+173, 2 out of range for ^" >&2
+    echo "gain_db = 80";;
+*)
+    echo "gain_db = 81";;
+esac
+"""
+
+
+def fake_case(tmp_path, monkeypatch, mode, header_options):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_KLU", mode)
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.option seed=1 {header_options}\n.temp 27\n")
+    options = argparse.Namespace(reference=None)
+    return bench.run_case("loop", "sim", "* no cells\n", header, ".control\nac lin 1 1 1\n.endc", tmp_path / "run", options)
+
+
+@pytest.mark.parametrize("mode", ["stuck", "error"])
+def test_klu_failure_runs_again_on_sparse(tmp_path, monkeypatch, mode):
+    print(f"bench: a KLU run that ends {mode} is run again with SPARSE, whose figure counts")
+    figures = fake_case(tmp_path, monkeypatch, mode, "klu")
+    assert figures == {"gain_db": 80.0}
+    assert (tmp_path / "run" / "run_klu.log").is_file()
+    assert "option sparse" in (tmp_path / "run" / "loop.spice").read_text()
+
+
+def test_klu_run_that_passes_is_kept(tmp_path, monkeypatch):
+    print("bench: a KLU run that passes is not run again")
+    assert fake_case(tmp_path, monkeypatch, "pass", "klu") == {"gain_db": 81.0}
+    assert not (tmp_path / "run" / "run_klu.log").exists()
+
+
+def test_sparse_failure_is_not_retried(tmp_path, monkeypatch):
+    print("bench: without KLU in the header an error fails the bench at once")
+    with pytest.raises(bench.BenchError, match="out of range"):
+        fake_case(tmp_path, monkeypatch, "error", "")

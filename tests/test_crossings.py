@@ -87,3 +87,27 @@ def test_garbled_or_missing_figure_fails(output):
     print(f"crossings: op output {output[-40:]!r}")
     with pytest.raises(crossings.CrossingError):
         crossings.figures(output, ["idd_ua", "vds_ut_min"])
+
+
+def test_header_carries_the_configuration_options(tmp_path):
+    print("crossings: the header's option line carries [spice] options, as signoff's does")
+    config = tmp_path / "ota.toml"
+    config.write_text('[spice]\noptions = "klu"\n')
+    crossing = crossings.crossings(SPEC)[0]
+    text = crossings.header(crossing, {"cl": 2e-12}, crossings.spice_options(config))
+    assert ".option seed=1 klu" in text.splitlines()
+
+
+@pytest.mark.parametrize("body", ['[spice]\noptions = 3\n', '[spice\n'])
+def test_unreadable_options_fail(tmp_path, body):
+    print(f"crossings: a configuration of {body!r} is refused")
+    config = tmp_path / "ota.toml"
+    config.write_text(body)
+    with pytest.raises(crossings.CrossingError):
+        crossings.spice_options(config)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    print("crossings: a missing extracted netlist is refused before any bench runs")
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.run_all(crossings.crossings(SPEC)[:1], {}, tmp_path, 1, extracted=tmp_path / "none.spice")

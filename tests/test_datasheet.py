@@ -58,3 +58,15 @@ def test_refuses_a_bad_run(values, message):
     print(f"datasheet: table of {values}")
     with pytest.raises(datasheet.DatasheetError, match=message):
         build(values)
+
+
+def test_layout_figure_from_the_layout():
+    print("datasheet: a width just past its limit read from the layout")
+    rows = cells(build("layout.csv"))
+    assert rows[5] == ["width (stretch)", "at most 34", "**34.01** (missed)", "from the layout"]
+
+
+def test_layout_figure_with_two_values_fails():
+    print("datasheet: a layout figure with two values is refused")
+    with pytest.raises(datasheet.DatasheetError, match="has 2 values"):
+        build("layout_twice.csv")

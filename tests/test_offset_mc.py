@@ -185,3 +185,20 @@ def test_drawn_pair_alone_is_near_budget():
     pair = offset_mc.input_sigma(sigmas, [0.0, 0.0], 0.0) * 1e3
     print(f"offset_mc: pair alone {pair:.4f} mV")
     assert pair == pytest.approx(0.37, abs=0.005)
+
+
+@pytest.mark.parametrize("first, kind", [("* ota, extracted by Magic\n", "the block's extracted netlist"),
+                                         ("* ota: CTIA amplifier built from its cells\n", "the schematic")])
+def test_netlist_kind_from_the_samples(tmp_path, first, kind):
+    print(f"offset_mc: a first line {first.strip()!r} names {kind}")
+    run = write_run(tmp_path, [0.1])
+    netlist = run / "spec" / "offset" / "tt_sample_1" / "sim" / "cells.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(first + ".subckt ota vdd vss inp inn out\n.ends\n")
+    assert offset_mc.netlist_kind(run) == kind
+
+
+def test_netlist_kind_without_netlist_fails(tmp_path):
+    print("offset_mc: a run without the first sample's netlist is refused")
+    with pytest.raises(offset_mc.OffsetError, match="cells.spice"):
+        offset_mc.netlist_kind(write_run(tmp_path, [0.1]))

@@ -84,24 +84,26 @@ print closed_cmrr_db
     assert bench["cmrr_db"] == pytest.approx(closed["closed_cmrr_db"], abs=1.0)
 
 
-def test_line_regulation_against_two_operating_points(tmp_path):
-    print("cross-check: iref_line_nav against Iref from two operating points at 1.62 V and 1.98 V")
+def test_line_regulation_against_a_supply_sweep(tmp_path):
+    print("cross-check: iref_line_nav from two operating points against a DC sweep of vdd from 1.62 V to 1.98 V")
     bench = amplifier.run_bench("bias", tmp_path / "bench", ["iref_line_nav"], [*SIM, "--reference", "xdut.pb"])
-    currents = {}
-    for vdd in (1.62, 1.98):
-        values = amplifier.run_deck(tmp_path / f"op_{vdd}", "line", f"""
-vdd vdd 0 {vdd}
+    values = amplifier.run_deck(tmp_path / "sweep", "line", f"""
+.options reltol=1e-5
+vdd vdd 0 1.8
 vref inp 0 {{vref}}
 xdut vdd 0 inp out out ota
 cl out 0 {{cl}}
 .control
 set num_threads=1
-op
-let iref_line = {reference()}
-print iref_line
+save {reference()[1:-1].replace("+", " ")}
+dc vdd 1.62 1.98 0.01
+let iref_sweep = {reference()}
+let last = length(iref_sweep) - 1
+let iref_low = iref_sweep[0]
+let iref_high = iref_sweep[last]
+let sweep_line = (iref_high - iref_low)/0.36*1e9
+print iref_low iref_high sweep_line
 .endc""")
-        currents[vdd] = values["iref_line"]
-    line = (currents[1.98] - currents[1.62]) / 0.36 * 1e9
-    print(f"cross-check: Iref {currents[1.62] * 1e9:.2f} nA at 1.62 V, {currents[1.98] * 1e9:.2f} nA at 1.98 V, "
-          f"{line:.2f} nA/V; the bench reads {bench['iref_line_nav']:.2f} nA/V")
-    assert bench["iref_line_nav"] == pytest.approx(line, rel=0.02)
+    print(f"cross-check: Iref {values['iref_low'] * 1e9:.2f} nA at 1.62 V, {values['iref_high'] * 1e9:.2f} nA at 1.98 V "
+          f"in the sweep, {values['sweep_line']:.2f} nA/V; the bench reads {bench['iref_line_nav']:.2f} nA/V")
+    assert bench["iref_line_nav"] == pytest.approx(values["sweep_line"], rel=0.02)

@@ -363,7 +363,7 @@ def ota_block():
     tie_row = r1nd_top + 0.5
     x = route.drop("vss", r1nd, "b", tie_row, layer="met2", width=MET2)
     script.via1(x, tie_row)
-    route.horizontal("met1", 0.0, x, tie_row)
+    route.rect("met1", 0.0, tie_row - WIRE / 2, x, tie_row + WIRE / 2)
 
     script.comment("pins")
     script.pins(ports, PORTS)

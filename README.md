@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier (`xschem/ota.sch`) meets the specification's binding rows on its schematic at every corner, with and without its input pair's extracted netlist, and its three schematic faults are caught. Its schematic places the nine cells that its layout will place (the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor), each no wider than the 34 um column strip. These cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts. The amplifier's block (`inclay/blocks/ota.py`, `build/gds/ota.gds`) is drawn and passes DRC, LVS and extraction with `signoff run signoff/ota.toml -D ota_layout=build/gds/ota.gds`, but CI still judges the amplifier on its schematic.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier is laid out whole as one 34 um column strip (`inclay/blocks/ota.py`, `build/gds/ota.gds`, with its LEF in `build/lef/ota.lef`), placed and routed from nine signed-off cells: the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor. `signoff run signoff/ota.toml` judges it on the block's extracted netlist at every corner, with its four planted faults. Its schematic (`xschem/ota.sch`) places the same cells through their symbols, and `make test` judges it as well. The cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -9,7 +9,7 @@ make        # builds every layout and netlist from source (creates .venv and ins
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
 
-`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` twice: on the amplifier's schematic, and with `-D pair_layout=build/gds/ota_input_pair.gds`, which puts the input pair's extracted netlist in its place. `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges, `make mc` runs its offset bench with 300 mismatch samples and writes `doc/ota_offset_mc.txt`, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), and `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`.
+`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` twice: on the block's extracted netlist, which is the configuration's default, and on the amplifier's schematic with `-D ota_layout=` (`build/signoff/ota_schematic`). `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), and `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`.
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
