@@ -237,7 +237,7 @@ Every route is inside the plan's budget: 34.5 fF on ``v1`` and 31.2 fF on ``d1``
 Sign-off on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (152 devices and 5 ports for the block, each cell on its own), extraction (3104 fF and 44,282 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on this tree on 2026-12-26, which took 30.7 minutes on eight cores; the CI run of the final commit printed the same figures.
+``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (152 devices and 5 ports for the block, each cell on its own), extraction (3104 fF and 44,282 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 on the tree of commit ac193cf, which judges every cell on its own layout. It took 31.6 minutes on eight cores and 182 minutes of processor time: 20 minutes for the rows at every corner and 11.6 minutes for the four faults.
 
 .. list-table:: Worst figure of each row at the eight corners in both R1 cases
    :header-rows: 1
@@ -270,7 +270,7 @@ Sign-off on the extracted block
      - 9.711 at ff_hot, card
      - 9.715 at ff_hot, card
    * - start-up ratio (0.95 to 1.05)
-     - 0.99999 to 1.00005
+     - 0.99999 to 1.00013
      - 0.99985 to 1.00005
    * - noise, stretch (at most 100 nV/rtHz)
      - missed at 5 of 8 corners, 107.4 at ss_cold
@@ -325,7 +325,7 @@ The block's extraction simulates 40 to 300 times slower than the schematic, most
      - KLU, 13 s
      - 85.080 / 85.099 dB
 
-The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. In the run above 22 of the KLU cases failed and ran again with SPARSE (15 where every stepping method failed, 7 on the resistor body's overflow), most of them at ff_hot_highrc and in the ``cmrr`` bench. The whole run took 173 minutes of processor time, of which the faults took about 60.
+The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
 
 Start-up
 --------
@@ -341,9 +341,34 @@ Offset
 
 The ``offset`` bench is the ``op`` set-up in unity feedback at vref and prints the signed ``vos_mv``, v(out) - v(inp). It runs on the netlist as it is, without the card-coefficient copy, because the row is a sigma of a signed figure (design review finding 14). Sign-off runs it as the specification's 30 mismatch samples at tt with seeds 1 to 30. The kit draws one threshold shift for each transistor instance, with sigma A / sqrt(W L), where A is 5.86 mV um for pfet_01v8 and 3.36 mV um for nfet_01v8.
 
-``make mc`` runs the same bench with 300 samples (``signoff sim signoff/ota.toml offset --samples 300``) and writes the report below with ``python3 -m study.offset_mc``. The report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.187 mV, 0.415 mV together. The 30-sample sigma of sign-off is 0.389 mV (0.94 times the hand figure, within the 13 % scatter of 30 samples) and the 300-sample sigma 0.397 mV (0.96 times). With the pair's extracted netlist the 30 samples give 0.497 mV, because the extracted netlist's devices draw their numbers in another order. For the same reason the figures moved when R1 was split into units and when the schematic took the cells' hierarchy (0.386 and 0.426 mV before, 0.452 mV with the extracted pair): each kit device, dummies included, draws its own numbers.
+``make mc`` runs the same bench with 300 samples on the schematic and on the block's extraction (``signoff sim signoff/ota.toml offset --samples 300``, with ``--schematic`` for the first) and writes the two reports below with ``python3 -m study.offset_mc``. Each report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the schematic's tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.187 mV, 0.415 mV together. The figures are from ``make mc`` on 2026-12-26, which took 19 minutes on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Sigma of samples 1 to 30 (sign-off's row)
+     - Sigma of 300 samples
+     - 300 samples over the hand calculation
+   * - schematic
+     - 0.389 mV
+     - 0.397 mV
+     - 0.957
+   * - block's extraction
+     - 0.396 mV
+     - 0.407 mV
+     - 0.980
+
+The extraction's 30-sample sigma equals the sign-off run's figure (0.3963 mV), and both 300-sample figures lie within 5 % of the hand calculation, about the scatter of 300 samples (4 %). The samples of the two netlists differ one by one, because the extracted netlist lists its devices in another order and each kit device, dummies included, draws its own numbers. For the same reason the figures moved when R1 was split into units and when the schematic took the cells' hierarchy (0.386 and 0.426 mV before). The wiring adds no offset that the samples can resolve, since the extraction's 300-sample sigma is 2.4 % above the schematic's, inside that scatter.
+
+On the schematic:
 
 .. literalinclude:: ota_offset_mc.txt
+   :language: none
+
+On the block's extraction:
+
+.. literalinclude:: ota_offset_mc_layout.txt
    :language: none
 
 Stretch benches
@@ -411,14 +436,22 @@ Four planted faults act on the block. Each is a patch under ``tests/faults/`` an
 Crossings
 ---------
 
-``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes. Seven of them are corners of the specification. No crossing misses a binding row. The supply current is highest at ss, 1.98 V, 85 C with low passives (5.09 uA with R1 at the card's coefficient), which no corner of the specification covers, against 4.45 uA at ff_hot, the worst corner of the specification. gm/ID is judged at tt only, and falls to 18.4 to 18.8 S/A at every hot crossing. The least unity-gain frequency is 610 kHz, at ff, 1.62 V, -40 C with high passives.
+``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes and its ``[spice] options``. Seven of them are corners of the specification. It runs them on the schematic and then on the block's extraction (``signoff extract signoff/ota.toml ota``, then ``--extracted build/extracted/ota.spice``). The tables below are from ``make crossings`` on 2026-12-26, which took 4.7 minutes on eight cores.
+
+No crossing misses a binding row on either netlist. The supply current is highest at ss, 1.98 V, 85 C with low passives (5.09 uA on the schematic and 4.95 uA on the block, with R1 at the card's coefficient), which no corner of the specification covers, against 4.45 and 4.34 uA at ff_hot, the worst corner of the specification. gm/ID is judged at tt only, and falls to 18.4 to 18.8 S/A at every hot crossing. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 610 kHz on the schematic and 562 kHz on the block, 58 kHz under the least corner of the specification (620.5 kHz at ss_cold). The least phase margin on the block is 64.4 degrees at ss, 1.62 V, 85 C with low passives.
+
+On the schematic:
 
 .. include:: ota_crossings.rst
+
+On the block's extraction:
+
+.. include:: ota_crossings_layout.rst
 
 Datasheet
 ---------
 
-Every row of the specification at every corner on the schematic, from ``signoff run signoff/ota.toml -v``, run on 2026-12-25 on the tree of the commit that gave the schematic its hierarchy and read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt. A missed stretch row is marked.
+Every row of the specification at every corner on the block's extraction, from ``signoff run signoff/ota.toml -v`` on 2026-12-26 (the run in *Layout*), read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
 
 .. include:: ota_table.rst
 

@@ -66,7 +66,7 @@ def read_seed(header, number):
     text = header.read_text()
     if not re.search(r"(?mi)^\.param\s+mc_mm_switch\s*=\s*1\s*$", text):
         raise OffsetError(f"sample {number} ran without mismatch: {header} sets no MC_MM_SWITCH=1")
-    seeds = re.findall(r"(?mi)^\.options?\s+seed\s*=\s*(\d+)\s*$", text)
+    seeds = re.findall(r"(?mi)^\.options?\b.*?\bseed\s*=\s*(\d+)\b", text)
     if len(seeds) != 1:
         raise OffsetError(f"sample {number} names {len(seeds)} seeds in {header}, not one")
     return int(seeds[0])
@@ -307,9 +307,14 @@ def netlist_kind(run):
     path = pathlib.Path(run) / "spec" / "offset" / "tt_sample_1" / "sim" / "cells.spice"
     if not path.is_file():
         raise OffsetError(f"no {path}")
+    # signoff heads the cells with comment lines, one of which names an extraction
+    heading = []
     with path.open() as netlist:
-        first = netlist.readline()
-    return "the block's extracted netlist" if "extracted by magic" in first.lower() else "the schematic"
+        for line in netlist:
+            if not line.startswith("*"):
+                break
+            heading.append(line.lower())
+    return "the block's extracted netlist" if any("extracted by magic" in line for line in heading) else "the schematic"
 
 
 def report(summary, hand, command, count, samples, kind="the schematic"):
@@ -328,7 +333,8 @@ def report(summary, hand, command, count, samples, kind="the schematic"):
             (f"sigma of samples 1 to {SIGNOFF_SAMPLES} (mV)", first),
             (f"{SIGNOFF_SAMPLES}-sample sigma over hand calculation", first_ratio)]
     lines = [f"CTIA amplifier input offset over mismatch samples at tt on {kind}, written by",
-             f"'{command}' from the run of 'signoff sim signoff/ota.toml offset --samples {count}'.",
+             f"'{command}' from the run of 'signoff sim signoff/ota.toml offset --samples {count}"
+             f"{' --schematic' if kind == 'the schematic' else ''}'.",
              "You can regenerate it with 'make mc'.", ""]
     lines += [f"{label:40}{value}" for label, value in rows]
     lines += [

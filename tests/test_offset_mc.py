@@ -187,7 +187,10 @@ def test_drawn_pair_alone_is_near_budget():
     assert pair == pytest.approx(0.37, abs=0.005)
 
 
-@pytest.mark.parametrize("first, kind", [("* ota, extracted by Magic\n", "the block's extracted netlist"),
+@pytest.mark.parametrize("first, kind", [("* The cells of bench offset\n* ota, extracted by Magic\n", "the block's extracted netlist"),
+                                         ("* ota, extracted by Magic\n", "the block's extracted netlist"),
+                                         ("* The cells of bench offset\n* ota\n.subckt ota_startup n1 pb vdd vss\n"
+                                          "* extracted by Magic\n.ends\n", "the schematic"),
                                          ("* ota: CTIA amplifier built from its cells\n", "the schematic")])
 def test_netlist_kind_from_the_samples(tmp_path, first, kind):
     print(f"offset_mc: a first line {first.strip()!r} names {kind}")
@@ -202,3 +205,19 @@ def test_netlist_kind_without_netlist_fails(tmp_path):
     print("offset_mc: a run without the first sample's netlist is refused")
     with pytest.raises(offset_mc.OffsetError, match="cells.spice"):
         offset_mc.netlist_kind(write_run(tmp_path, [0.1]))
+
+
+@pytest.mark.parametrize("line, seed", [(".option seed=7 klu", 7), (".options klu seed=12", 12)])
+def test_seed_beside_other_options(tmp_path, line, seed):
+    print(f"offset_mc: the seed is read from {line!r}")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt sample\n.param MC_MM_SWITCH=1\n{line}\n.temp 27\n")
+    assert offset_mc.read_seed(header, 1) == seed
+
+
+def test_two_seed_lines_fail(tmp_path):
+    print("offset_mc: a header with two seeds is refused")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample\n.param MC_MM_SWITCH=1\n.option seed=1 klu\n.option seed=2\n")
+    with pytest.raises(offset_mc.OffsetError, match="2 seeds"):
+        offset_mc.read_seed(header, 1)
