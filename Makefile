@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout==0.30.14
+PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout==0.30.14 cace==2.13.0 matplotlib==3.11.2
 
 # Run the library from this folder, never from an installed copy, so that a
 # patched copy of the project builds its own sources.
@@ -28,9 +28,10 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists venv writer-cells check-geometry test signoff sizing study crossings mc table pnp-error plan clean FORCE
+.PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study crossings mc table pnp-error plan \
+	model-params behavioural datasheet datasheet-build clean FORCE
 
-all: layout netlists
+all: layout netlists models
 
 venv: $(VENV)/.installed
 
@@ -64,6 +65,15 @@ FORCE:
 
 netlists: $(DECKS) $(CELL_NETLISTS)
 
+# The amplifier's Verilog-A model, compiled by OpenVAF for ngspice
+MODELS := $(BUILD)/models/ota.osdi
+
+models: $(MODELS)
+
+$(BUILD)/models/%.osdi: models/%.va
+	@mkdir -p $(BUILD)/models
+	openvaf $< -o $@
+
 $(BUILD)/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p $(BUILD)/benches $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(abspath $(BUILD)/benches) -N $*.spice $<
@@ -75,9 +85,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
-# The amplifier on its schematic, beside the configuration's own run on the extracted block. Its
-# faults run on the block alone, since miller_open acts on the layout only.
-SCHEMATIC_RUN := signoff run signoff/ota.toml -v --only lock,spec -D ota_layout= -D cell_layout= -D pair_layout= \
+# The amplifier's benches on its schematic, beside the configuration's own run on the extracted
+# block. signoff run fails every row of a design with no layout, so the schematic runs under signoff
+# sim, which is no sign-off and fails only where a binding row is missed.
+SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp,$(BENCHES)) --schematic \
 	--out $(BUILD)/signoff/ota_schematic
 
 # The writer's cells have no rows of their own, so only their drawn checks run
@@ -107,6 +118,17 @@ crossings: all
 		> $(BUILD)/study/crossings_layout.rst
 	cp $(BUILD)/study/crossings.rst doc/ota_crossings.rst
 	cp $(BUILD)/study/crossings_layout.rst doc/ota_crossings_layout.rst
+
+# The model's parameters at each corner, fitted to the last run of signoff/ota.toml, and the
+# model against that run's transistor figures. The table is written in build first, so that a
+# failed fit leaves the committed table as it was.
+model-params: all
+	@test -f $(BUILD)/signoff/ota/spec/values.csv || { echo "model-params: run 'signoff run signoff/ota.toml' first"; exit 1; }
+	$(PY) models/ota_params.py $(BUILD)/signoff/ota > $(BUILD)/ota_params.csv
+	cp $(BUILD)/ota_params.csv models/ota_params.csv
+
+behavioural: all
+	$(PY) -m inclay.checks.behavioural $(BUILD)/signoff/ota
 
 # Every row at every corner, from the last run of signoff/ota.toml
 table:
@@ -161,6 +183,24 @@ plan: layout
 	cp $(BUILD)/ota_cells.rst doc/ota_cells.rst
 	cp $(BUILD)/ota_parasitics.rst doc/ota_parasitics.rst
 
+# The amplifier's CACE datasheet on the block's extraction, or on its schematic with SOURCE=schematic,
+# beside the last sign-off run of the same netlist, which gives the corner headers and the figures
+# that CACE does not simulate. It is written in build first, so that a failed run leaves the page as it was.
+SOURCE ?= rcx
+DATASHEET_RUN ?= $(if $(filter schematic,$(SOURCE)),$(BUILD)/signoff/ota_schematic,$(BUILD)/signoff/ota)
+DATASHEET_JOBS ?= 2
+
+datasheet-build: all
+	@test -f $(DATASHEET_RUN)/spec/values.csv || { echo "datasheet: no finished sign-off run in $(DATASHEET_RUN);" \
+		"run $(if $(filter schematic,$(SOURCE)),'$(SCHEMATIC_RUN)','signoff run signoff/ota.toml') first"; exit 1; }
+	$(PY) -m inclay.datasheet prepare --source $(SOURCE) --run $(DATASHEET_RUN)
+	$(PY) -m inclay.datasheet run --source $(SOURCE) --jobs $(DATASHEET_JOBS) --out $(BUILD)/datasheet
+	$(PY) -m inclay.datasheet write --out $(BUILD)/datasheet
+
+datasheet: datasheet-build
+	cp $(BUILD)/datasheet/ota_datasheet.md doc/ota_datasheet.md
+	cp $(BUILD)/datasheet/ota_datasheet_*.png doc/
+
 check-geometry: layout
 	$(PY) -m inclay.checks.geometry $(CELLS:%=$(BUILD)/geometry/%.json)
 
@@ -173,11 +213,16 @@ test: all
 		echo "test: signoff run $$config at $$(date +%T)"; \
 		signoff run $$config -v || exit 1; \
 	done
+	@echo "test: the amplifier's model against the transistor benches at $$(date +%T)"
+	$(MAKE) behavioural
 	@echo "test: the klayout writer's cells through Magic's drc, lvs and pex at $$(date +%T)"
 	$(MAKE) writer-cells
 	$(WRITER_RUN)
 	@echo "test: $(SCHEMATIC_RUN) at $$(date +%T)"
 	$(SCHEMATIC_RUN)
+	@echo "test: the CACE datasheet on the schematic at $$(date +%T)"
+	$(MAKE) datasheet-build SOURCE=schematic
+	$(PY) -m inclay.datasheet compare phase_margin --corner ff_hot_low --tolerance 0.001
 	@echo "test: done at $$(date +%T)"
 
 signoff: all writer-cells

@@ -44,6 +44,10 @@ let ti = ac2.i(vz)/ac2.i(vb)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+* the loop gain for the datasheet's plot and the model's fit
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat tdb tph
 meas ac ugf when tdb=0
 meas ac phu find tph when tdb=0
 let gain_db = tdb[0]

@@ -25,9 +25,14 @@ value=".control
 set num_threads=1
 * ngspice 45 runs no .noise under KLU
 option sparse
-noise v(out) vref dec 10 1k 100k
+noise v(out) vref dec 10 10 1meg
 setplot noise1
-let en_1k_nv = inoise_spectrum[0]*1e9
+* ten points a decade from 10 Hz put 1 kHz at index 20
+let en_1k_nv = inoise_spectrum[20]*1e9
+* the input noise density for the datasheet's plot and the model's fit
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.dat inoise_spectrum
 print en_1k_nv
 .endc
 "}

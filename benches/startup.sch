@@ -35,6 +35,10 @@ let iref_t = $iref
 * the last point of the run, at 2 ms; a measure at exactly 2 ms can fall just past it
 let iref_end = iref_t[length(iref_t) - 1]
 let iref_ratio = iref_end/op1.iref_op
+* the start-up transient for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat iref_t v(out)
 print iref_ratio
 .endc
 "}

@@ -237,7 +237,7 @@ Every route is inside the plan's budget: 34.5 fF on ``v1`` and 31.2 fF on ``d1``
 Sign-off on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (152 devices and 5 ports for the block, each cell on its own), extraction (3104 fF and 44,282 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 on the tree of commit ac193cf, which judges every cell on its own layout. It took 31.6 minutes on eight cores and 182 minutes of processor time: 20 minutes for the rows at every corner and 11.6 minutes for the four faults.
+``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (152 devices and 5 ports for the block, each cell on its own), extraction (3104 fF and 44,282 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 on the tree of commit ac193cf, which judges every cell on its own layout. It took 31.6 minutes on eight cores and 182 minutes of processor time: 20 minutes for the rows at every corner and 11.6 minutes for the four faults. The run of the commit that added the amplifier's views (*Views*), which also passed ``rebuilt``, printed the same worst figure for every row. At single corners a few figures moved in the fourth or fifth digit (cmrr at ss_hot from 80.293 to 80.279 dB), because KLU failed at other cases in that run and those ran on SPARSE.
 
 .. list-table:: Worst figure of each row at the eight corners in both R1 cases
    :header-rows: 1
@@ -288,7 +288,7 @@ Sign-off on the extracted block
      - 34.00 um
      -
 
-The schematic column is the same configuration with ``-D ota_layout= -D cell_layout= -D pair_layout=`` (``build/signoff/ota_schematic`` in ``make test``). The extraction takes 14.5 degrees of phase margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz), so the block's own routes cost about 2 degrees and 32 kHz. The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
+The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row. The extraction takes 14.5 degrees of phase margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz), so the block's own routes cost about 2 degrees and 32 kHz. The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
 
 At the three hot corners ff_hot, ff_hot_low and ss_hot the extracted block's output falls from vref + 0.1 V to vref - 0.2 V much faster than the slew rate I5/Cc: at ff_hot it drops 0.24 V in 50 ns, undershoots to 0.155 V and rings back to 0.216 V, and settles near 2 us, so the ``slew`` bench reads 7.8 to 8.6 V/us where the schematic reads 0.34 to 0.49 V/us. With ``g9`` held by a 10 nF capacitor the fall reads 0.96 V/us, and with ``pb`` held it still reads 8.4 V/us, so the cause is ``out`` coupling into ``g9``, the gate line of the zero-nulling device M9, which runs beside ``out`` in the bias mirror's met3 straps (about 22 fF). A fast fall kicks M9's gate, Rz rises, and Cc lets go of ``v1`` while M6 sinks many times its bias current. The stretch rows are met, and the settling of the integrator's output, which this disturbs, is the subject of the ``settling`` bench that the plan adds.
 
@@ -451,9 +451,96 @@ On the block's extraction:
 Datasheet
 ---------
 
-Every row of the specification at every corner on the block's extraction, from ``signoff run signoff/ota.toml -v`` on 2026-12-26 (the run in *Layout*), read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
+Every row of the specification at every corner on the block's extraction, from ``signoff run signoff/ota.toml -v`` on 2026-12-26 on the commit that added the views (see *Layout*), read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
 
 .. include:: ota_table.rst
+
+Views
+-----
+
+The amplifier is delivered with four views besides its layout, so that it can be placed in a column, simulated quickly and read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - How it is held to the block
+   * - LEF abstract
+     - ``lef/ota.lef``
+     - Magic's ``lef write`` in the layout build writes ``build/lef/ota.lef``, and sign-off's ``rebuilt`` check requires the committed copy to equal it. The ``lef`` check judges its size, its pins and its cover of every metal.
+   * - xschem symbol
+     - ``xschem/ota.sym``
+     - ``tests/test_views.py`` requires its pins, the LEF's pins and the ports of ``signoff/ota.toml`` to carry the same names in the same order (vdd, vss, inp, inn, out), with matching directions.
+   * - Verilog-A model
+     - ``models/ota.va`` and ``models/ota_params.csv``
+     - ``make behavioural`` runs the ``loop``, ``noise`` and ``slew`` benches on it at every corner and compares each figure with the extracted sign-off run.
+   * - Datasheet
+     - ``doc/ota_datasheet.md``, ``cace/ota.yaml``
+     - ``make datasheet`` runs every bench of the specification through CACE on the block's extraction, with the decks that sign-off runs.
+
+LEF
+~~~
+
+The block script gives each pin its direction and use before ``lef write``: vdd and vss are INOUT with USE POWER and GROUND, ``inp`` and ``inn`` are INPUT and ``out`` is OUTPUT, all three with USE ANALOG. The macro is a BLOCK of 34.00 by 769.85 um. Every metal that is not a pin lies under an obstruction on li1 and met1 to met4, and nothing is drawn on met5. The README gives the placement rules. After a change to the layout, ``make layout`` writes the new LEF, sign-off fails ``rebuilt`` until ``build/lef/ota.lef`` is copied to ``lef/ota.lef``, and the copy goes in with the change.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+``models/ota.va`` is compiled by OpenVAF in ``make`` to ``build/models/ota.osdi``. Its signal path is a transconductor that saturates at the slew currents, into the dominant pole's node, then a second pole and a left-half-plane zero, and a 100 ohm output. The output clamps softly 0.1 V inside either rail, each input has 0.1 pF to vss, and the supply draws the op bench's current. The input noise is white with a flicker corner. Each corner's parameters in ``models/ota_params.csv`` are written by ``models/ota_params.py`` (``make model-params``) from one extracted sign-off run, with R1 as simulated:
+
+* the DC gain, the crossover and the phase margin of the ``loop`` bench are matched exactly, and the zero is the one that best fits the loop gain within a decade of the crossover;
+* the noise density at 1 kHz is matched exactly, and the flicker corner is fitted to the spectrum from 10 Hz to 10 kHz;
+* each slew rate is bisected on the model's own ``slew`` bench until it reads the transistor figure.
+
+The swing limits, the input capacitance and the output resistance are not fitted, because no bench of the specification measures them. The poles hold for the benches' 2 pF load, and the model does not move them with the load.
+
+To use it in a column deck, load the compiled model and give the ``ota`` subcircuit the row of your corner::
+
+    .control
+    pre_osdi build/models/ota.osdi
+    .endc
+    .subckt ota vdd vss inp inn out
+    Ndut vdd vss inp inn out ota_model
+    .ends
+    .model ota_model ota_va a0=14335.1 fp1=64.17 fp2=1.73843e6 fz=7.19258e6 sr_rise=275636 sr_fall=539243
+    + idd=3.33401e-6 en=8.451e-8 fc=365.069 vol=0.1 voh=0.1
+
+``python3 -m inclay.checks.behavioural build/signoff/ota`` (``make behavioural``, run by ``make test``) writes that subcircuit with each corner's row, runs the three benches on it with each corner's temperature, supply and bench parameters, and compares every figure with the transistor figure of the same run: gain within 1 dB, phase margin within 3 degrees, and unity-gain frequency, noise at 1 kHz and each slew rate within 10 %. A miss that ``signoff/pending`` lists as ``inclay:behavioural:CORNER:FIGURE`` is reported without failing, and a listed miss that now passes fails. Because the parameters were fitted to the same run, the loop and noise figures agree to the fit's precision by construction, and the comparison shows that the compiled model, its parameters and the benches reproduce them. Against the extracted run on 2026-12-26 (the run of the commit that added the model), 45 of the 48 figures are within tolerance, each to within 0.1 degree or 0.03 %:
+
+.. list-table:: The model against the extracted block, worst difference of each figure over the eight corners
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance
+     - Worst difference
+   * - gain
+     - 1 dB
+     - 0.00 dB
+   * - unity-gain frequency
+     - 10 %
+     - +0.03 % (ss_cold)
+   * - phase margin
+     - 3 degrees
+     - -0.08 degrees (ff_hot)
+   * - noise at 1 kHz
+     - 10 %
+     - 0.0 %
+   * - rising slew
+     - 10 %
+     - 0.0 %
+   * - falling slew
+     - 10 %
+     - -88.9 % at ss_hot and ff_hot_low, -88.0 % at ff_hot (listed misses)
+
+The three misses are the hot corners where the extracted block's output falls at 7.8 to 8.6 V/us, because ``out`` kicks ``g9`` (see *Layout*). The model's fall there is limited by its linear loop, 0.86 to 1.01 V/us at the highest slew rate that the fit tries, so no rate parameter reaches the block's figure. In the same check the ``slew`` transient at tt took 176.7 s on the extracted netlist in the sign-off run, under the load of the run's other benches, and 0.01 to 0.03 s on the model, about 10,000 times faster.
+
+CACE datasheet
+~~~~~~~~~~~~~~
+
+``cace/ota.yaml`` holds every row of the specification with its limits, each corner's conditions and the bench that measures it, and ``tests/test_cace_datasheet.py`` holds it to ``signoff/ota.limits.toml``. Its templates in ``cace/templates/`` are written by ``cace/templates/write_templates.py``, and each includes the corner's header, the block's netlist and the bench's body exactly as the bench runner assembles it. ``make datasheet`` takes the corner headers from the last ``signoff run signoff/ota.toml``, runs CACE 2.13 when it is installed (``make`` installs it) and the same decks in batch ngspice otherwise, and writes ``doc/ota_datasheet.md`` with plots of the loop gain, the input noise from 10 Hz to 1 MHz and the start-up, each at tt and at its worst corner. The page names the path that ran, the netlist, the date and the sign-off run. The figures at R1's card coefficient, the least gm/ID and |VDS|/UT and the width are not simulated again and come from the sign-off run. ``doc/ota_datasheet.md`` was written by ``make datasheet DATASHEET_JOBS=4`` on 2026-12-26, through CACE on the block's extraction, in 22 minutes (1319 s of them in CACE), from the sign-off run of the commit that added it. Its CACE figures equal that run's. ``make test`` runs the same on the schematic (``make datasheet-build SOURCE=schematic``) and requires its phase margin at ff_hot_low to equal the schematic run's within 0.1 %.
+
+Under CACE a KLU run that finds no operating point never ends, because CACE has no time-out, so each bench and corner that sign-off had to run again with SPARSE starts on SPARSE. KLU failed at different cases in two sign-off runs of the same netlist (6 cases, all in ``cmrr``, on one and 10 cases in seven benches on the next), so a case that the last run did not rerun can still stop CACE. ``python3 -m inclay.datasheet run --batch`` avoids that, because the batch path stops such a run and reruns it with SPARSE, as the bench runner does.
 
 Design attempts
 ---------------

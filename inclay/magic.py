@@ -1,6 +1,11 @@
 # Magic Tcl writer
 from . import tech
 
+# The pin classes and uses that Magic's port command takes, which lef write turns into
+# DIRECTION and USE
+PORT_CLASSES = ("input", "output", "inout", "tristate", "feedthrough")
+PORT_USES = ("signal", "analog", "power", "ground", "clock")
+
 
 def um(value):
     return f"{tech.snap(value):.3f}um"
@@ -67,19 +72,27 @@ class Script:
         self.paint("met4", (x - pad, y - pad, x + pad, y + pad))
         self.paint("via3", (x - half, y - half, x + half, y + half))
 
-    def label(self, name, layer, rect, port=None):
-        """Place a label on metal; a port number makes it a pin."""
+    def label(self, name, layer, rect, port=None, kind=None):
+        """Place a label on metal; a port number makes it a pin, and kind gives
+        the pin's LEF direction and use, as ("input", "analog")."""
         self.box(rect)
         self.lines.append(f"label {name} c {tech.MAGIC[layer]}")
         if port is not None:
             self.lines.append(f"port make {port}")
+            if kind is not None:
+                direction, use = kind
+                if direction not in PORT_CLASSES or use not in PORT_USES:
+                    raise ValueError(f"pin {name}: no LEF direction {direction!r} or use {use!r}")
+                self.lines.append(f"port class {direction}")
+                self.lines.append(f"port use {use}")
         self.ops.append(("label", name, layer, tuple(rect), port))
 
-    def pins(self, ports, order):
-        """Sort ports into the order of their names and label each as a numbered pin."""
+    def pins(self, ports, order, kinds=None):
+        """Sort ports into the order of their names and label each as a numbered pin,
+        with its direction and use from kinds where it names the pin."""
         ports.sort(key=lambda port: order.index(port.name))
         for index, port in enumerate(ports, start=1):
-            self.label(port.name, port.layer, port.rect, port=index)
+            self.label(port.name, port.layer, port.rect, port=index, kind=(kinds or {}).get(port.name))
 
     def make_device(self, variable, device, **params):
         """Generate one device cell and keep its name in a Tcl variable."""

@@ -1,10 +1,10 @@
 # Datasheet table of a sign-off run
 import argparse
-import csv
-import math
 import pathlib
 import sys
 import tomllib
+
+from inclay import datasheet
 
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "ota.limits.toml"
@@ -28,22 +28,10 @@ def read_limits(path=LIMITS):
 
 def read_values(path):
     """Each row's figure at each corner, from the run's values.csv."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no values at {path}; run 'signoff run signoff/ota.toml' first")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path} has no row, where and value columns")
-        for number, record in enumerate(reader, start=2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path} line {number}: {record['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path} line {number}: {record['value']} is not finite")
-            values.setdefault(record["row"], {})[record["where"]] = value
+    try:
+        values, _ = datasheet.read_values(path)
+    except datasheet.DatasheetError as error:
+        raise DatasheetError(str(error)) from None
     return values
 
 

@@ -7,6 +7,9 @@ from ..magic import Script
 
 NAME = "ota"
 PORTS = ["vdd", "vss", "inp", "inn", "out"]
+# Each pin's LEF direction and use, which the symbol's pins repeat
+PIN_KINDS = {"vdd": ("inout", "power"), "vss": ("inout", "ground"), "inp": ("input", "analog"),
+             "inn": ("input", "analog"), "out": ("output", "analog")}
 
 
 def subckt_ports(text):
@@ -366,7 +369,7 @@ def ota_block():
     route.rect("met1", 0.0, tie_row - WIRE / 2, x, tie_row + WIRE / 2)
 
     script.comment("pins")
-    script.pins(ports, PORTS)
+    script.pins(ports, PORTS, PIN_KINDS)
 
     return Cell(
         name=NAME,

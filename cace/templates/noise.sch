@@ -1,0 +1,17 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false
+value="* noise bench for the CACE datasheet, written by cace/templates/write_templates.py from cace/ota.yaml
+.include CACE\{root\}/build/cace/headers/noise_CACE\{corner\}.spice
+.include CACE\{DUT_path\}
+.include CACE\{root\}/build/cace/CACE\{netlist_source\}/cells.spice
+.include CACE\{root\}/build/cace/CACE\{netlist_source\}/bodies/noise.spice
+.control
+let datasheet_noise = en_1k_nv*1e-09
+let datasheet_noise_low = en_1k_nv*1e-09
+echo $&datasheet_noise $&datasheet_noise_low > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}

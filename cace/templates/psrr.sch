@@ -1,0 +1,16 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false
+value="* psrr bench for the CACE datasheet, written by cace/templates/write_templates.py from cace/ota.yaml
+.include CACE\{root\}/build/cace/headers/psrr_CACE\{corner\}.spice
+.include CACE\{DUT_path\}
+.include CACE\{root\}/build/cace/CACE\{netlist_source\}/cells.spice
+.include CACE\{root\}/build/cace/CACE\{netlist_source\}/bodies/psrr.spice
+.control
+let datasheet_psrr = psrr_1k_db
+echo $&datasheet_psrr > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}
