@@ -21,7 +21,7 @@ import threading
 import time
 import tomllib
 
-from . import bench, spice
+from . import bench, spice, views
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "cace" / "ota.yaml"
@@ -234,13 +234,9 @@ def compare_with_limits(sheet, corners, spec_rows):
 def symbol_pins(path=SYMBOL):
     """Each pin of an xschem symbol with its direction."""
     try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"can't read the symbol {path}: {error}") from None
-    pins = dict(re.findall(r"^B 5 .*\{name=(\S+) dir=(\w+)", text, re.M))
-    if not pins:
-        raise DatasheetError(f"{path} has no pins")
-    return pins
+        return dict(views.symbol_pins(path))
+    except views.ViewError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def compare_pins(sheet, path=SYMBOL):

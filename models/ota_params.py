@@ -27,6 +27,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from inclay import datasheet  # noqa: E402
 from inclay.checks import behavioural  # noqa: E402
 
 SWING = 0.1                   # vol and voh (V)
@@ -41,20 +42,11 @@ class ParamsError(RuntimeError):
 
 def columns(path):
     """A file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, by column name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ParamsError(f"no {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ParamsError(f"{path} holds fewer than two points")
-    names = lines[0]
     try:
-        values = numpy.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise ParamsError(f"{path}: a line is not numbers") from None
-    if values.shape[1] != len(names):
-        raise ParamsError(f"{path}: {values.shape[1]} columns under {len(names)} names")
-    return {name: values[:, index] for index, name in enumerate(names)}
+        found = datasheet.read_waveform(path)
+    except datasheet.DatasheetError as error:
+        raise ParamsError(str(error)) from None
+    return {name: numpy.array(values) for name, values in found.items()}
 
 
 def loop_model(x, frequency):
