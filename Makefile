@@ -11,7 +11,7 @@ BUILD := build
 CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_beta_core ota_second_stage \
 	ota_startup ota_r1_po ota_r1_nd ota_cc \
 	bandgap_pnp ring_ptap ring_nwell rings_wired
-BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew bias
+BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew settling bias
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
@@ -28,7 +28,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study crossings mc table pnp-error plan \
+.PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study study-settling crossings mc table pnp-error plan \
 	model-params behavioural datasheet datasheet-build clean FORCE
 
 all: layout netlists models
@@ -88,7 +88,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 # The amplifier's benches on its schematic, beside the configuration's own run on the extracted
 # block. signoff run fails every row of a design with no layout, so the schematic runs under signoff
 # sim, which is no sign-off and fails only where a binding row is missed.
-SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp,$(BENCHES)) --schematic \
+# The settling row is missed on the schematic too and stands in signoff/pending, and signoff sim
+# fails every missed binding row, so this leg leaves the settling bench out until the row is met;
+# make study-settling prints its schematic figures.
+SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp settling,$(BENCHES)) --schematic \
 	--out $(BUILD)/signoff/ota_schematic
 
 # The writer's cells have no rows of their own, so only their drawn checks run
@@ -107,6 +110,19 @@ study: all
 	$(PY) -m study.corners $(BUILD)/study/chosen > $(BUILD)/study/ota_corners_pair.rst
 	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > $(BUILD)/study/ota_corners_schematic.rst
 	cp $(BUILD)/study/ota_sizing.txt $(BUILD)/study/ota_corners_pair.rst $(BUILD)/study/ota_corners_schematic.rst doc/
+
+# The settling tail on the schematic: the bench at every corner (signoff sim exits 1 while the
+# row is missed, so the run is held to eight printed corners instead), the mechanism at tt and
+# ss_cold, the loop gain over the output's range, and the attempts at removing it. The same
+# studies read the extracted block from a sign-off run with RUN=build/signoff/ota.
+SETTLING_RUN ?= $(BUILD)/study/settling_schematic
+study-settling: all
+	@mkdir -p $(BUILD)/study
+	-signoff sim signoff/ota.toml settling --schematic --out $(SETTLING_RUN) > $(SETTLING_RUN).txt 2>&1
+	@test "$$(grep -c '^settling ' $(SETTLING_RUN).txt)" = 8 || { echo "study-settling: the settling bench did not print all eight corners, see $(SETTLING_RUN).txt"; exit 1; }
+	$(PY) -m study.settling mechanism $(SETTLING_RUN) > $(BUILD)/study/settling_mechanism.txt
+	$(PY) -m study.settling range $(SETTLING_RUN) > $(BUILD)/study/settling_range.txt
+	$(PY) -m study.settling_attempts > $(BUILD)/study/settling_attempts.txt
 
 # Binding rows at all sixteen crossings of the corner ranges, on the schematic and on the block's
 # extraction. The tables are written in build first, so that a failed run leaves the pages as they were.

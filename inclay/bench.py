@@ -65,13 +65,20 @@ def deck_body(path):
     return "\n".join(kept)
 
 
-def limits(path):
-    """For each figure of the specification, the bounds of its rows."""
+def limits(path, seen=()):
+    """For each figure of the specification, the bounds of its rows, with those of the file
+    that it includes (a path from the project's root, as signoff reads it)."""
+    path = pathlib.Path(path)
+    if path.resolve() in seen:
+        raise BenchError(f"{path} includes itself")
     try:
-        spec = tomllib.loads(pathlib.Path(path).read_text())
+        spec = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"can't read the specification {path}: {error}") from None
-    bounds = {}
+    included = spec.get("include")
+    if included is not None and not isinstance(included, str):
+        raise BenchError(f"{path}: include must name one file")
+    bounds = limits(ROOT / included, seen + (path.resolve(),)) if included else {}
     for row in spec.get("spec", []):
         figure, low_bound, high_bound = row.get("figure"), row.get("min", -math.inf), row.get("max", math.inf)
         if not isinstance(figure, str) or not all(isinstance(value, (int, float)) for value in (low_bound, high_bound)):
@@ -90,10 +97,11 @@ def margin(value, bounds):
     return min(margins)
 
 
-def worse(name, values, bounds):
-    """The case whose figure lies nearer its bound; a figure with no row keeps its value as simulated."""
+def worse(name, values, bounds, larger_worse=()):
+    """The case whose figure lies nearer its bound; a figure with no row keeps its value as simulated,
+    or takes the larger value where it is one of larger_worse (an error, a settling time)."""
     if name not in bounds:
-        return values["sim"]
+        return max(values.values()) if name in larger_worse else values["sim"]
     return min(values.values(), key=lambda value: margin(value, bounds[name]))
 
 
@@ -272,10 +280,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run an amplifier bench on the netlist as it is and with R1 at the card's coefficient")
     parser.add_argument("bench")
     parser.add_argument("--deck", help="bench deck (default build/benches/BENCH.spice)")
-    parser.add_argument("--spec", default=str(ROOT / "signoff" / "ota.limits.toml"))
+    parser.add_argument("--spec", default=str(ROOT / "signoff" / "ota.toml"),
+                        help="configuration whose rows, and those of the file it includes, bound the figures")
     parser.add_argument("--figures", required=True, help="figures the bench must print, comma-separated")
     parser.add_argument("--cases", default=",".join(CASES),
                         help="R1 cases to run: sim (as simulated), card (at the card's coefficient), or both")
+    parser.add_argument("--larger-worse", default="",
+                        help="figures with no row whose larger value is the worse case, comma-separated")
     parser.add_argument("--reference", help="the net of the reference's diode-connected pfet, which op, startup and bias read")
     parser.add_argument("--dummies", type=int, help="op: dummy devices in the design")
     parser.add_argument("--idle", type=int, help="op: idle devices in the design")
@@ -323,7 +334,7 @@ def main(argv=None):
         if len(cases) == 1:
             print(f"{name} = {values[cases[0]]:.6g}")
             continue
-        print(f"{name} = {worse(name, values, bounds):.6g}")
+        print(f"{name} = {worse(name, values, bounds, options.larger_worse.split(',')):.6g}")
         for case in cases:
             print(f"{name}_{case} = {values[case]:.6g}")
     return 0

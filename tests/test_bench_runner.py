@@ -42,6 +42,12 @@ def test_figure_without_a_row_keeps_sim(values):
     assert bench.worse("iref_na", values, MIN_ROW) == 101.0
 
 
+@pytest.mark.parametrize("values", [{"sim": 2e-5, "card": 3e-5}, {"sim": 3e-5, "card": 2e-5}])
+def test_figure_without_a_row_takes_the_larger_where_asked(values):
+    print(f"bench: err_10us has no row and is worse when larger, values {values}")
+    assert bench.worse("err_10us", values, MIN_ROW, ["err_10us", "settle_us"]) == 3e-5
+
+
 @pytest.mark.parametrize("value, expected", [
     (1.0, 0.05 / 1.05),
     (0.96, 0.01 / 0.95),
@@ -69,6 +75,20 @@ def test_limits_of_the_ota():
 
     # Take the stretch noise_low row, which is tighter than the binding 150
     assert bounds["en_1k_nv"] == (-math.inf, 100)
+
+
+def test_limits_of_the_configuration_add_its_own_rows():
+    print("bench: limits of signoff/ota.toml and the file it includes")
+    bounds = bench.limits(ROOT / "signoff" / "ota.toml")
+    assert bounds["err_5us"] == (-math.inf, 1e-4)
+    assert bounds["ugf_khz"] == (500, math.inf)
+
+
+@pytest.mark.parametrize("name", ["includes_absent.toml", "includes_a_list.toml", "includes_itself.toml"])
+def test_limits_refuses_a_bad_include(name):
+    print(f"bench: limits of {name}")
+    with pytest.raises(bench.BenchError):
+        bench.limits(CASES / name)
 
 
 @pytest.mark.parametrize("name", ["absent.limits.toml", "garbled.limits.toml"])

@@ -1,0 +1,2 @@
+# A configuration whose included specification does not exist
+include = "tests/cases/bench/absent.limits.toml"

@@ -1,0 +1,2 @@
+# A configuration that includes itself
+include = "tests/cases/bench/includes_itself.toml"
