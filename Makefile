@@ -8,21 +8,21 @@ PACKAGES := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 pytest-xdist==3.9.0 klayout
 # patched copy of the project builds its own sources.
 export PYTHONPATH := $(CURDIR)
 BUILD := build
-CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_beta_core ota_second_stage \
-	ota_startup ota_r1_po ota_r1_nd ota_cc \
+CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_cascode ota_beta_core ota_second_stage \
+	ota_startup ota_r1_po ota_r1_nd ota_rc ota_cc \
 	bandgap_pnp ring_ptap ring_nwell rings_wired
 BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew settling bias
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIGS := signoff/primitives.toml signoff/ota.toml
-# pytest workers, one for each of the CI machine's two cores
-TEST_WORKERS := 2
+# pytest workers, one for each of the machine's cores up to eight
+TEST_WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 
 # Blocks placed and routed from the signed-off cells
 BLOCKS := ota
-AMPLIFIER_CELLS := ota_input_pair ota_load_mirror ota_bias_mirror ota_second_stage ota_beta_core ota_startup \
-	ota_r1_po ota_r1_nd ota_cc
+AMPLIFIER_CELLS := ota_input_pair ota_load_mirror ota_bias_mirror ota_cascode ota_second_stage ota_beta_core \
+	ota_startup ota_r1_po ota_r1_nd ota_rc ota_cc
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
@@ -88,10 +88,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 # The amplifier's benches on its schematic, beside the configuration's own run on the extracted
 # block. signoff run fails every row of a design with no layout, so the schematic runs under signoff
 # sim, which is no sign-off and fails only where a binding row is missed.
-# The settling row is missed on the schematic too and stands in signoff/pending, and signoff sim
-# fails every missed binding row, so this leg leaves the settling bench out until the row is met;
-# make study-settling prints its schematic figures.
-SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp settling,$(BENCHES)) --schematic \
+SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp,$(BENCHES)) --schematic \
 	--out $(BUILD)/signoff/ota_schematic
 
 # The writer's cells have no rows of their own, so only their drawn checks run
@@ -111,10 +108,11 @@ study: all
 	$(PY) -m study.corners $(BUILD)/study/chosen_schematic > $(BUILD)/study/ota_corners_schematic.rst
 	cp $(BUILD)/study/ota_sizing.txt $(BUILD)/study/ota_corners_pair.rst $(BUILD)/study/ota_corners_schematic.rst doc/
 
-# The settling tail on the schematic: the bench at every corner (signoff sim exits 1 while the
-# row is missed, so the run is held to eight printed corners instead), the mechanism at tt and
-# ss_cold, the loop gain over the output's range, and the attempts at removing it. The same
-# studies read the extracted block from a sign-off run with RUN=build/signoff/ota.
+# The settling bench on the schematic at every corner (signoff sim exits 1 on a missed row, so
+# the run is held to eight printed corners instead), the tail's mechanism at tt and ss_cold and
+# the loop gain over the output's range. The attempts that removed the tail ran at commit 044b452
+# (git show 044b452:study/settling_attempts.py). The studies read the extracted block from a
+# sign-off run with SETTLING_RUN=build/signoff/ota.
 SETTLING_RUN ?= $(BUILD)/study/settling_schematic
 study-settling: all
 	@mkdir -p $(BUILD)/study
@@ -122,7 +120,6 @@ study-settling: all
 	@test "$$(grep -c '^settling ' $(SETTLING_RUN).txt)" = 8 || { echo "study-settling: the settling bench did not print all eight corners, see $(SETTLING_RUN).txt"; exit 1; }
 	$(PY) -m study.settling mechanism $(SETTLING_RUN) > $(BUILD)/study/settling_mechanism.txt
 	$(PY) -m study.settling range $(SETTLING_RUN) > $(BUILD)/study/settling_range.txt
-	$(PY) -m study.settling_attempts > $(BUILD)/study/settling_attempts.txt
 
 # Binding rows at all sixteen crossings of the corner ranges, on the schematic and on the block's
 # extraction. The tables are written in build first, so that a failed run leaves the pages as they were.

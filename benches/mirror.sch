@@ -7,8 +7,9 @@ E {}
 T {Each reference is fed from an ideal current source, and each output drain is held at its reference's drain voltage by a VCVS.
 ratio_err_pct is the magnitude of 100 (Iout / (N Iin / Nref) - 1), printed once for each output,
 and ratio_signed_pct_NAME is the same figure with its sign, positive when the output carries more than its share.
-The load mirror has 2 reference and 2 output units; the bias mirror 2 reference, 12 tail, 18 out, 2 n1 and 2 g9 units.
-The beta-multiplier core has 1 reference unit (M11) and 4 output units (M22), with the outputs' sources (nr) at ground.} -460 -520 0 0 0.3 0.3 {}
+The load mirror has 2 reference and 2 output units; the bias mirror 2 reference, 16 tail, 18 out, 2 n1 and 2 g9 units.
+The beta-multiplier core has 1 reference unit (M11), 4 output units (M22) with their sources (nr) at ground and 2 (M47) on pc.
+The cascode row has 4 reference units (M46), 16 tail and 18 out units, with every source (pr, tailc, outc) on vdd.} -460 -520 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -420 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -420 -230 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 -170 0 0 {name=p2 sig_type=std_logic lab=0}
@@ -80,22 +81,58 @@ C {devices/lab_pin.sym} 260 520 0 0 {name=p50 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 420 500 0 0 {name=Vcore_out value=0 savecurrent=false}
 C {devices/lab_pin.sym} 420 470 0 1 {name=p51 sig_type=std_logic lab=core_hold}
 C {devices/lab_pin.sym} 420 530 0 1 {name=p52 sig_type=std_logic lab=core_pb}
+C {devices/lab_pin.sym} -100 520 0 0 {name=p53 sig_type=std_logic lab=core_pc}
+C {devices/vsource.sym} 540 500 0 0 {name=Vcore_pc value=0 savecurrent=false}
+C {devices/lab_pin.sym} 540 470 0 1 {name=p54 sig_type=std_logic lab=core_hold}
+C {devices/lab_pin.sym} 540 530 0 1 {name=p55 sig_type=std_logic lab=core_pc}
+C {xschem/ota_cascode.sym} 800 500 0 0 {name=xcasc}
+C {devices/lab_pin.sym} 700 420 0 0 {name=p56 sig_type=std_logic lab=casc_pc}
+C {devices/lab_pin.sym} 700 460 0 0 {name=p57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 500 0 0 {name=p58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 540 0 0 {name=p59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 580 0 0 {name=p60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 480 0 1 {name=p61 sig_type=std_logic lab=casc_tail}
+C {devices/lab_pin.sym} 900 520 0 1 {name=p62 sig_type=std_logic lab=casc_out}
+C {devices/lab_pin.sym} 800 640 0 0 {name=p63 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 600 700 0 0 {name=Vcasc_in value=0 savecurrent=false}
+C {devices/lab_pin.sym} 600 670 0 0 {name=p64 sig_type=std_logic lab=casc_pc}
+C {devices/lab_pin.sym} 600 730 0 0 {name=p65 sig_type=std_logic lab=casc_feed}
+C {devices/isource.sym} 600 820 0 0 {name=Icasc value=374n}
+C {devices/lab_pin.sym} 600 790 0 0 {name=p66 sig_type=std_logic lab=casc_feed}
+C {devices/lab_pin.sym} 600 850 0 0 {name=p67 sig_type=std_logic lab=0}
+C {devices/vcvs.sym} 1100 500 0 0 {name=Ecasc value=1}
+C {devices/lab_pin.sym} 1100 470 0 1 {name=p68 sig_type=std_logic lab=casc_hold}
+C {devices/lab_pin.sym} 1100 530 0 1 {name=p69 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 1060 480 0 0 {name=p70 sig_type=std_logic lab=casc_pc}
+C {devices/lab_pin.sym} 1060 520 0 0 {name=p71 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 1220 400 0 0 {name=Vcasc_tail value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=p72 sig_type=std_logic lab=casc_tail}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=p73 sig_type=std_logic lab=casc_hold}
+C {devices/vsource.sym} 1340 400 0 0 {name=Vcasc_out value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1340 370 0 1 {name=p74 sig_type=std_logic lab=casc_out}
+C {devices/lab_pin.sym} 1340 430 0 1 {name=p75 sig_type=std_logic lab=casc_hold}
 C {devices/code_shown.sym} -460 640 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
 op
 let ratio_signed_pct_load = 100*(i(Vload_out)/(2*i(Vload_in)/2)-1)
-let ratio_signed_pct_tail = 100*(i(Vbias_tail)/(12*i(Vbias_in)/2)-1)
+let ratio_signed_pct_tail = 100*(i(Vbias_tail)/(16*i(Vbias_in)/2)-1)
 let ratio_signed_pct_out = 100*(i(Vbias_out)/(18*i(Vbias_in)/2)-1)
 let ratio_signed_pct_n1 = 100*(i(Vbias_n1)/(2*i(Vbias_in)/2)-1)
 let ratio_signed_pct_g9 = 100*(i(Vbias_g9)/(2*i(Vbias_in)/2)-1)
 let ratio_signed_pct_core = 100*(i(Vcore_out)/(4*i(Vcore_in)/1)-1)
+let ratio_signed_pct_pc = 100*(i(Vcore_pc)/(2*i(Vcore_in)/1)-1)
+let ratio_signed_pct_cascode_tail = 100*(i(Vcasc_tail)/(16*i(Vcasc_in)/4)-1)
+let ratio_signed_pct_cascode_out = 100*(i(Vcasc_out)/(18*i(Vcasc_in)/4)-1)
 print ratio_signed_pct_load
 print ratio_signed_pct_tail
 print ratio_signed_pct_out
 print ratio_signed_pct_n1
 print ratio_signed_pct_g9
 print ratio_signed_pct_core
+print ratio_signed_pct_pc
+print ratio_signed_pct_cascode_tail
+print ratio_signed_pct_cascode_out
 let ratio_err_pct = abs(ratio_signed_pct_load)
 print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_tail)
@@ -107,6 +144,12 @@ print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_g9)
 print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_core)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_pc)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_cascode_tail)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_cascode_out)
 print ratio_err_pct
 .endc
 "}

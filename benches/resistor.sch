@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each string carries 187 nA, Iref at tt, from an ideal source on vdd into a, with b at ground.
+T {Each string carries 187 nA, Iref at tt (Rc carries twice that in the amplifier), from an ideal source on vdd into a, with b at ground.
 A unit's voltage is read at its own taps, and unit_err_pct is the largest |V - mean| / mean in %.
 unit_dev_pct is that unit's signed deviation and worst_unit its place, 1 at a.} -560 -640 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -500 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
@@ -35,6 +35,18 @@ C {devices/lab_pin.sym} 600 -80 0 0 {name=p20 sig_type=std_logic lab=nd_t8}
 C {devices/lab_pin.sym} 600 -40 0 0 {name=p21 sig_type=std_logic lab=nd_t9}
 C {devices/lab_pin.sym} 600 0 0 0 {name=p22 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 700 60 0 0 {name=p23 sig_type=std_logic lab=0}
+C {devices/isource.sym} 1000 -200 0 0 {name=Irc value=187n}
+C {devices/lab_pin.sym} 1000 -230 0 0 {name=p24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 -170 0 0 {name=p25 sig_type=std_logic lab=rc_a}
+C {xschem/ota_rc.sym} 1300 -200 0 0 {name=xrc}
+C {devices/lab_pin.sym} 1200 -320 0 0 {name=p26 sig_type=std_logic lab=rc_a}
+C {devices/lab_pin.sym} 1200 -280 0 0 {name=p27 sig_type=std_logic lab=rc_t1}
+C {devices/lab_pin.sym} 1200 -240 0 0 {name=p28 sig_type=std_logic lab=rc_t2}
+C {devices/lab_pin.sym} 1200 -200 0 0 {name=p29 sig_type=std_logic lab=rc_t3}
+C {devices/lab_pin.sym} 1200 -160 0 0 {name=p30 sig_type=std_logic lab=rc_t4}
+C {devices/lab_pin.sym} 1200 -120 0 0 {name=p31 sig_type=std_logic lab=rc_t5}
+C {devices/lab_pin.sym} 1200 -80 0 0 {name=p32 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 1300 -20 0 0 {name=p33 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -560 200 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
@@ -72,6 +84,30 @@ let units[6] = v(nd_t6) - v(nd_t7)
 let units[7] = v(nd_t7) - v(nd_t8)
 let units[8] = v(nd_t8) - v(nd_t9)
 let units[9] = v(nd_t9)
+let average = mean(units)
+let deviation = 100 * (units - average) / average
+let unit_dev_pct = 0
+let worst_unit = 0
+let index = 0
+while index < length(units)
+  if abs(deviation[index]) > abs(unit_dev_pct)
+    let unit_dev_pct = deviation[index]
+    let worst_unit = index + 1
+  end
+  let index = index + 1
+end
+let unit_err_pct = abs(unit_dev_pct)
+print unit_err_pct
+print unit_dev_pct
+print worst_unit
+echo array ota_rc
+let units = vector(6)
+let units[0] = v(rc_a) - v(rc_t1)
+let units[1] = v(rc_t1) - v(rc_t2)
+let units[2] = v(rc_t2) - v(rc_t3)
+let units[3] = v(rc_t3) - v(rc_t4)
+let units[4] = v(rc_t4) - v(rc_t5)
+let units[5] = v(rc_t5)
 let average = mean(units)
 let deviation = 100 * (units - average) / average
 let unit_dev_pct = 0

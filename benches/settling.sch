@@ -30,8 +30,10 @@ C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
 * The transient's time step collapses under KLU, and on the extracted block a KLU operating
-* point at the step's final level did not end at five corners, so the whole bench runs on SPARSE.
-option sparse
+* point at the step's final level did not end at five corners and found a state with pb below
+* ground at tt, so the whole bench runs on SPARSE. Newton's first attempt fails there and only
+* gmin stepping converges, so both operating points start from it (noopiter), 20 s sooner each.
+option sparse noopiter
 save v(out)
 * the final value, from an operating point with the input at its final level
 alter @vstep[pulse] = [ 0.01 0.01 0.2u 1n 1n 1 2 ]

@@ -1,7 +1,7 @@
 CTIA amplifier
 ==============
 
-The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the nine cells that the layout will place, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/ota_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The block ``inclay/blocks/ota.py`` places and routes the same cells in one 34 um strip, and every row of the specification is judged on its extracted netlist (see *Layout*).
+The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the eleven cells that the layout places, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/ota_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The block ``inclay/blocks/ota.py`` places and routes the same cells in one 34 um strip, and every row of the specification is judged on its extracted netlist (see *Layout*).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -22,11 +22,13 @@ The cell has no bias pin. The CTIA's feedback capacitor and reset switch are you
 Circuit
 -------
 
-The beta multiplier sets Iref = n UT ln(K) / R1, about 187 nA at tt. M11 is a diode-connected nfet and M22 is four units of it with R1 in its source. M33 and M44 close the loop, and the gate line of M44 (``pb``) feeds every pfet current source of the amplifier. Each of them is a unit of M44 (200/1 in four fingers of 50 um, as ``ota_bias_mirror`` draws it), so the tail current I5 is six units (1.12 uA at tt), the second-stage current I7 nine units (1.73 uA), and the zero-nulling bias one unit.
+The beta multiplier sets Iref = n UT ln(K) / R1, about 187 nA at tt. M11 is a diode-connected nfet and M22 is four units of it with R1 in its source. M33 and M44 close the loop, and the gate line of M44 (``pb``) feeds every pfet current source of the amplifier. Each of them is a unit of M44 (200/1 in four fingers of 50 um, as ``ota_bias_mirror`` draws it), so the tail current I5 is eight units (1.44 uA at tt), the second-stage current I7 nine units (1.62 uA), and the zero-nulling bias one unit. The units of M5 and M7 run at a lower VDS than the diode M44, about 0.22 V at tt, and carry 3.4 % less than their drawn share.
+
+M5 and M7 reach ``tail`` and ``out`` through pfet cascodes (``ota_cascode``: 16 and 18 units of 50/0.5 in two fingers), so that their drains (``tailc`` and ``outc``) stay still when the inputs or the output move, and their gate-drain capacitance carries no charge onto ``pb`` (see *Settling*). The cascodes' gate ``pc`` is the diode M46, four more units of the same 50/0.5 in the cascodes' grid, whose source ``pr`` hangs from vdd by Rc (``ota_rc``, 165 um of res_xhigh_po in six units) and which M47 (two units of the core's 20/2, mirroring M11) feeds with about 2 Iref. Each cascode runs at M46's current density, so its source sits Rc times M46's current below vdd, and the mirror units keep that drop across them: 0.22 V at tt. Iref is n UT ln(K)/R1, so the drop follows UT times Rc/R1, and the least VDS/UT of any biased device in the sign-off run is 6.26 (ff_hot_low, R1 at the card's coefficient). The branch adds 0.41 uA at tt. *Output range* under *Settling* gives the loop gain as the output rises towards the supply.
 
 R1 is a res_xhigh_po strip in series with a res_generic_nd strip. The first has a negative temperature coefficient on the kit's card (-2.47e-3/K at 2000 ohm/sq) and the second a positive one (+1.42e-3/K), so Iref follows absolute temperature and the process more gently than with res_xhigh_po alone. This is what keeps the supply current at ff_hot and the unity-gain frequency at ss_cold inside the specification at the same time.
 
-The zero-nulling resistor is M9, an nfet in triode between the first-stage output ``v1`` and the Miller capacitor. Its gate is the top of a diode stack of M10 on M6R, where M6R is a replica of M6 at M6's current density fed by one unit of M44. M9's source sits at M6's gate voltage, so M9 sees the gate-source voltage of M10, and Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n, about 7 at tt. It does not depend on R1, temperature or supply, so the zero keeps its place against the output pole at every corner.
+The zero-nulling resistor is M9, an nfet in triode between the first-stage output ``v1`` and the Miller capacitor. Its gate is the top of a diode stack of M10 on M6R, where M6R is a replica of M6 at M6's current density fed by one unit of M44. M9's source sits at M6's gate voltage, so M9 sees the gate-source voltage of M10, and Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n, about 5 at tt with M9 at 12/1 (about 6.5 with the 10/1 drawn before the cascodes). It does not depend on R1, temperature or supply, so the zero keeps its place against the output pole at every corner.
 
 The start-up injects current from ``pb`` into ``n1`` through M24 while its gate ``su`` is high. C21 couples ``su`` to the supply as it ramps, and M21, an off pfet on vdd, pulls ``su`` up by its leakage while the reference is off, so that the zero-current state does not hold in DC either. Once the reference runs, M23 (a small mirror of M11) holds ``su`` at ground, M24 is off, and the start-up draws only M21's leakage. The ``op`` bench counts M21, M23 and M24 as idle (under 1 % of Iref) at every corner.
 
@@ -108,11 +110,11 @@ The plan asked the sizing code to screen the output pole, the mirror pole and th
 Benches
 -------
 
-The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The configuration sets ``[spice] options = "klu"``, because KLU solves the extracted block's operating points and AC sweeps about four times faster than SPARSE. ngspice 45 runs no ``.noise`` under KLU, and a transient's time step collapses under it, so the ``noise``, ``startup`` and ``slew`` benches switch to SPARSE (``option sparse``) before their analysis. The start-up bench's operating point still runs on KLU. KLU has no absolute pivot tolerance, and on the extracted block it fails at some corners where SPARSE converges: Newton throws a res_xhigh_po body's voltage-coefficient expression out of range (``Error: 2.3e+173, 2 out of range for ^``), or gmin and source stepping both fail and ngspice falls back on a transient operating point, which did not end in an hour under KLU. The runner therefore stops a KLU run at once when ngspice reports that source stepping failed, and runs any failed KLU case again with SPARSE, keeping the first log as ``run_klu.log``. A case that fails on SPARSE fails the bench. A ``.nodeset`` of the main nets at their tt values was tried first: it ended the overflow at ff_cold but not the stepping failures at ss_cold, even with the nets set to their schematic values at ss_cold, and at the default ``reltol`` it moved the unity-gain frequency at tt by 1.8 %, because Newton stopped within the tolerance of the nodeset's path. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
+The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The configuration sets ``[spice] options = "klu"``, because KLU solves the extracted block's operating points and AC sweeps about four times faster than SPARSE. ngspice 45 runs no ``.noise`` under KLU, and a transient's time step collapses under it, so the ``noise``, ``startup`` and ``slew`` benches switch to SPARSE (``option sparse``) before their analysis. The start-up bench's operating point still runs on KLU. KLU has no absolute pivot tolerance, and on the extracted block it fails at some corners where SPARSE converges: Newton throws a res_xhigh_po body's voltage-coefficient expression out of range (``Error: 2.3e+173, 2 out of range for ^``), or gmin and source stepping both fail and ngspice falls back on a transient operating point, which did not end in an hour under KLU. The runner therefore stops a KLU run at once when ngspice reports that source stepping failed, and runs any failed KLU case again with SPARSE, keeping the first log as ``run_klu.log``. A case that fails on SPARSE fails the bench, unless Newton's first attempt threw a res_xhigh_po body expression out of range: the case then runs once more from gmin stepping (``option noopiter``), keeping the failed log as ``run_overflow.log``, and fails the bench if that fails too. On the block with the cascodes the first mismatch sample of the ``offset`` bench overflowed under KLU and SPARSE alike; from gmin stepping it read 0.3008 mV under either solver. A ``.nodeset`` of the main nets at their tt values was tried first: it ended the overflow at ff_cold but not the stepping failures at ss_cold, even with the nets set to their schematic values at ss_cold, and at the default ``reltol`` it moved the unity-gain frequency at tt by 1.8 %, because Newton stopped within the tolerance of the nodeset's path. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
 
 The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 38 dummies (8 in the pair, 8 in the load mirror, 14 in the bias mirror, 6 in the second stage and 2 in the beta-multiplier core, as each cell reports them) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs. A terminal is on a net when its name is the net or a piece of it (``NET__...`` in an RC-extracted netlist), so the rules hold on extracted cells too.
 
-Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.6 degrees against 83.13 dB, 957 kHz and 91.3 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41401 against 3.41406 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25.
+Each kind of figure was checked once at tt against a second simulation (``tests/test_ota_crosscheck.py``): the probe's gain, unity-gain frequency and phase margin against an open-loop AC run broken by a 1 TOhm resistor and a 1 mF capacitor (83.14 dB, 930 kHz and 85.6 degrees against 83.13 dB, 957 kHz and 91.3 degrees; the open-loop run leaves out M1's gate load on ``out``), the noise against the drain noise of the pair's halves and of M3 and M4 biased alone at the amplifier's node voltages and referred by the pair's gm (98.2 against 98.4 nV/rtHz), and the supply current against the sum of the device currents from ``vdd`` (3.41401 against 3.41406 uA). The figures are as ``pytest -s tests/test_ota_crosscheck.py`` printed them on 2026-12-25. Since the cascodes, the supply current's sum also takes Rc's current, which M46 carries on from ``pr``.
 
 Results
 -------
@@ -132,7 +134,7 @@ The sixteen crossings of the specification's ranges are in *Crossings* below, an
 Hierarchy
 ---------
 
-The schematic places the layout's nine cells: the input pair, the load mirror, the bias mirror (every 200/1 pfet unit), the second stage with M6R, M10 and M9, the beta-multiplier core, the start-up, the two R1 sections and Cc. Every row was rerun at all eight corners in both R1 cases after the change, on the schematic (``signoff run signoff/ota.toml -v``) and with the pair's extracted netlist (``make study``), both on 2026-12-25. The worst figure of each row moved as follows (before, the flat schematic of commit 90db65f in its CI run; after, this tree).
+The schematic places the layout's cells, nine when this section's runs were made and eleven since the cascodes and Rc of *Settling*: the input pair, the load mirror, the bias mirror (every 200/1 pfet unit), the second stage with M6R, M10 and M9, the beta-multiplier core, the start-up, the two R1 sections and Cc. Every row was rerun at all eight corners in both R1 cases after the change, on the schematic (``signoff run signoff/ota.toml -v``) and with the pair's extracted netlist (``make study``), both on 2026-12-25. The worst figure of each row moved as follows (before, the flat schematic of commit 90db65f in its CI run; after, this tree).
 
 .. list-table:: Worst figure of each row before and after the hierarchy
    :header-rows: 1
@@ -214,30 +216,30 @@ Two rows moved by more than 1 %. The unity-gain frequency rose by 6.7 % at ss_co
 Layout
 ------
 
-``inclay/blocks/ota.py`` places the nine cells in one column of the 34 um strip, in the plan's order from the top edge down, and routes them. ``make`` writes ``build/gds/ota.gds`` and the block's LEF, ``build/lef/ota.lef`` (Magic's ``lef write``: every pin on its metal, obstructions over the rest). The block measures 34.00 x 769.85 um, 26,175 um2. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
+``inclay/blocks/ota.py`` places the eleven cells in one column of the 34 um strip, in the plan's order from the top edge down, and routes them. ``make`` writes ``build/gds/ota.gds`` and the block's LEF, ``build/lef/ota.lef`` (Magic's ``lef write``: every pin on its metal, obstructions over the rest). The block measures 34.00 x 941.67 um, 32,017 um2. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
 
 .. image:: ota_plan.png
    :alt: Plan view of the amplifier's block, the input pair at the top and R1 at the bottom
 
 The plan view is drawn from the GDS by ``study/plan_view.py`` (``make plan``).
 
-The pair sits at the top edge for the shortest ``inn`` and ``inp``, with the load mirror right under its drains, shifted so that its ``ref`` and ``out`` pins sit either side of the pair's tail strap. The second stage and Cc follow, with their pins facing each other across one channel, then the bias mirror with its pins up towards ``tail``, ``out`` and ``g9``, and the DC cells of the reference at the bottom, far from ``out``. ``d1`` and ``v1`` leave the pair's drains at equal length and run side by side down to the load mirror, and a vss track runs between ``tail`` and ``out`` from the top rail down to Cc, so that ``out`` never runs beside a net of the pair.
+The pair sits at the top edge for the shortest ``inn`` and ``inp``, with the load mirror right under its drains, shifted so that its ``ref`` and ``out`` pins sit either side of the pair's tail strap. The second stage and Cc follow, with their pins facing each other across one channel, then Rc, the cascodes with their pins up towards ``tail`` and ``out``, the bias mirror with its pins up towards ``g9`` and, over the cascodes on met4, towards ``tailc`` and ``outc``, and the DC cells of the reference at the bottom, far from ``out``. The cascodes' pins come in the other order from the bias mirror's, so ``outc`` stays on met4 into its pin and ``tailc`` drops on met3 from a row above it. ``pc`` runs down to M47 in the core on a met4 trunk right of the ``pb`` and ``n1`` trunks, because met4 over the start-up would reach its capacitor's top plate. ``d1`` and ``v1`` leave the pair's drains at equal length and run side by side down to the load mirror, and a vss track runs between ``tail`` and ``out`` from the top rail down to Cc, so that ``out`` never runs beside a net of the pair.
 
 .. include:: ota_cells.rst
 
 Parasitic budget
 ~~~~~~~~~~~~~~~~
 
-The table lists the capacitance that the block's routes add, as the block's extraction less the sum of its cells' own extractions with each cell's ports renamed to the block's nets (``python3 -m study.parasitics`` in ``make plan``, on ``signoff extract`` of the block and of its nine cells). A capacitor is counted on every net that it touches, except one between two pieces of the same net.
+The table lists the capacitance that the block's routes add, as the block's extraction less the sum of its cells' own extractions with each cell's ports renamed to the block's nets (``python3 -m study.parasitics`` in ``make plan``, on ``signoff extract`` of the block and of its eleven cells). A capacitor is counted on every net that it touches, except one between two pieces of the same net.
 
 .. include:: ota_parasitics.rst
 
-Every route is inside the plan's budget: 34.5 fF on ``v1`` and 31.2 fF on ``d1`` against 100 fF, and 2.8 fF on ``nc`` against 50 fF. Magic extracts no capacitance from ``out`` or ``nc`` to ``inn`` (its smallest printed term is 0.4 aF), against the budget of 5 fF, because the vss track and the pair's own gate tracks lie between them. No net is over its budget, so none costs phase margin or noise beyond the figures below. Of the 17.6 fF that the routes add between ``v1`` and ``d1``, the two met4 trunks side by side account for 11.9 fF by hand (148.25 um at 0.6 um spacing, Magic's 94.0 aF/um over the spacing plus 0.57 um), which Magic also gives for the two trunks drawn alone. ``tests/test_parasitics.py`` holds the routes' share between that figure and 1.6 times it. The other 5.7 fF was not traced to a shape.
+Every route is inside the plan's budget (``make plan`` on the block with the cascodes, 2026-12-26): 34.5 fF on ``v1`` and 31.2 fF on ``d1`` against 100 fF, and 2.9 fF on ``nc`` against 50 fF. The routes add 49.9 fF to ``out`` (41.7 fF before the cascodes, whose channel ``out`` now crosses) and 55.8 fF to ``tail``. Magic extracts no capacitance from ``out`` or ``nc`` to ``inn`` (its smallest printed term is 0.4 aF), against the budget of 5 fF, because the vss track and the pair's own gate tracks lie between them. No net is over its budget, so none costs phase margin or noise beyond the figures below. Of the 17.6 fF that the routes add between ``v1`` and ``d1``, the two met4 trunks side by side account for 11.9 fF by hand (148.25 um at 0.6 um spacing, Magic's 94.0 aF/um over the spacing plus 0.57 um), which Magic also gives for the two trunks drawn alone. ``tests/test_parasitics.py`` holds the routes' share between that figure and 1.6 times it. The other 5.7 fF was not traced to a shape.
 
 Sign-off on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (152 devices and 5 ports for the block, each cell on its own), extraction (3104 fF and 44,282 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 on the tree of commit ac193cf, which judges every cell on its own layout. It took 31.6 minutes on eight cores and 182 minutes of processor time: 20 minutes for the rows at every corner and 11.6 minutes for the four faults. The run of the commit that added the amplifier's views (*Views*), which also passed ``rebuilt``, printed the same worst figure for every row. At single corners a few figures moved in the fourth or fifth digit (cmrr at ss_hot from 80.293 to 80.279 dB), because KLU failed at other cases in that run and those ran on SPARSE.
+``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (210 devices and 5 ports for the block, each cell on its own), extraction (4331 fF and 55,634 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 from 09:00 on this tree before two last changes: the runner's retry from gmin stepping (see *Offset*) and the settling bench's ``noopiter``. Every check, row and fault passed in it but ``offset``, whose first sample threw a res_xhigh_po body expression out of range under KLU and SPARSE alike. The offset figure is therefore from ``signoff sim signoff/ota.toml offset`` on this tree (2026-12-26 10:05), in which that sample and samples 9 and 17 ran again from gmin stepping, and the settling figures from ``signoff sim signoff/ota.toml settling`` on this tree (10:13). The run took 49 minutes for its rows and 17.5 minutes for its faults, with other studies sharing the eight cores.
 
 .. list-table:: Worst figure of each row at the eight corners in both R1 cases
    :header-rows: 1
@@ -246,51 +248,54 @@ Sign-off on the extracted block
      - Extracted block
      - Schematic
    * - supply current (at most 6 uA)
-     - 4.339 uA at ff_hot, card
-     - 4.448 uA at ff_hot, card
+     - 5.134 uA at ff_hot, card
+     - 5.263 uA at ff_hot, card
    * - gain (at least 70 dB)
-     - 82.07 dB at ff_cold, card
-     - 82.09 dB at ff_cold, card
+     - 83.33 dB at ff_cold, card
+     - 83.35 dB at ff_cold, card
    * - unity-gain frequency (at least 500 kHz)
-     - 620.5 kHz at ss_cold, card
-     - 676.0 kHz at ss_cold, card
+     - 701.3 kHz at ss_cold, card
+     - 739.5 kHz at ss_cold, card
    * - phase margin (at least 55 degrees)
-     - 65.98 degrees at ff_hot_low, as simulated
-     - 80.51 degrees at ff_hot_low, as simulated
+     - 62.84 degrees at ff_hot_low, as simulated
+     - 74.85 degrees at ff_hot_low, card
    * - noise at 1 kHz (at most 150 nV/rtHz)
-     - 107.4 nV/rtHz at ss_cold, card
-     - 106.9 nV/rtHz at ss_cold, card
+     - 101.0 nV/rtHz at ss_cold, card
+     - 100.5 nV/rtHz at ss_cold, card
    * - offset, sigma of 30 samples at tt (at most 1 mV)
-     - 0.396 mV
-     - 0.389 mV
+     - 0.412 mV
+     - 0.437 mV
    * - least gm/ID at tt (at least 20 S/A)
-     - 21.77 S/A, card
-     - 21.73 S/A, card
+     - 21.22 S/A, card
+     - 21.16 S/A, card
    * - least VDS/UT (at least 3)
-     - 9.711 at ff_hot, card
-     - 9.715 at ff_hot, card
+     - 6.257 at ff_hot_low, card
+     - 6.402 at ff_hot_low, card
    * - start-up ratio (0.95 to 1.05)
-     - 0.99999 to 1.00013
-     - 0.99985 to 1.00005
+     - 0.999996 to 1.000000
+     - 0.999999 to 1.000000
+   * - settling, the project's own row (at most 1e-4 of the step at 5 us)
+     - SETTLING_RC
+     - 2.45e-5 at ss_cold, card
    * - noise, stretch (at most 100 nV/rtHz)
-     - missed at 5 of 8 corners, 107.4 at ss_cold
-     - missed at 5 of 8 corners, 106.9 at ss_cold
+     - missed at 1 of 8 corners, 101.0 at ss_cold
+     - missed at 1 of 8 corners, 100.5 at ss_cold
    * - CMRR, stretch (at least 80 dB)
-     - missed at ff_hot, ff_hot_low and ff_hot_highrc, 78.63 dB at ff_hot_low
-     - 78.58 dB at ff_hot_low
+     - missed at ss_hot, ff_hot, ff_hot_low and ff_hot_highrc, 75.39 dB at ff_hot
+     - 75.32 dB at ff_hot
    * - PSRR at 1 kHz, stretch (at least 60 dB)
-     - 92.89 dB at ss_cold_lowrc
-     - 92.64 dB at ss_cold_lowrc
+     - 97.87 dB at ss_cold_lowrc
+     - 97.85 dB at ss_cold_lowrc
    * - slew, stretch (at least 0.01 V/us)
-     - rise 0.189 and fall 0.331 V/us at ss_cold
-     - rise 0.235 and fall 0.236 V/us at ss_cold
+     - rise 0.198 and fall 0.342 V/us at ss_cold
+     - rise 0.203 and fall 0.266 V/us at ss_cold
    * - width, stretch (at most 34 um)
      - 34.00 um
-     -
+     - 
 
-The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row. The extraction takes 14.5 degrees of phase margin at ff_hot_low and 55 kHz at ss_cold, close to what design review finding 22 predicted from the cells alone (68.1 degrees, 588 kHz), so the block's own routes cost about 2 degrees and 32 kHz. The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
+The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row. The column above is from such a run on the design with the cascodes (2026-12-26 08:55). The extraction takes 12.0 degrees of phase margin at ff_hot_low and 38 kHz at ss_cold (14.5 degrees and 55 kHz before the cascodes). The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
 
-At the three hot corners ff_hot, ff_hot_low and ss_hot the extracted block's output falls from vref + 0.1 V to vref - 0.2 V much faster than the slew rate I5/Cc: at ff_hot it drops 0.24 V in 50 ns, undershoots to 0.155 V and rings back to 0.216 V, and settles near 2 us, so the ``slew`` bench reads 7.8 to 8.6 V/us where the schematic reads 0.34 to 0.49 V/us. With ``g9`` held by a 10 nF capacitor the fall reads 0.96 V/us, and with ``pb`` held it still reads 8.4 V/us, so the cause is ``out`` coupling into ``g9``, the gate line of the zero-nulling device M9, which runs beside ``out`` in the bias mirror's met3 straps (about 22 fF). A fast fall kicks M9's gate, Rz rises, and Cc lets go of ``v1`` while M6 sinks many times its bias current. The stretch rows are met, and the settling of the integrator's output, which this disturbs, is the subject of the ``settling`` bench that the plan adds.
+Before the cascodes, at the three hot corners ff_hot, ff_hot_low and ss_hot, the extracted block's output fell from vref + 0.1 V to vref - 0.2 V much faster than the slew rate I5/Cc, and the ``slew`` bench read 7.8 to 8.6 V/us there where the schematic read 0.34 to 0.49 V/us. With ``g9`` held by a 10 nF capacitor the fall read 0.96 V/us, so the cause was ``out`` coupling into ``g9`` through the bias mirror's met3 straps, where M7's drain strap ran beside M12's (about 22 fF): a fast fall kicked M9's gate, Rz rose, and Cc let go of ``v1``. Since the cascodes, that strap carries ``outc``, which barely moves, and the block's fall reads 0.34 to 0.81 V/us at every corner, beside the schematic's 0.27 to 0.54 V/us, so the three pending rows of the behavioural model's fall at the hot corners were removed.
 
 Bench cost on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,6 +329,10 @@ The block's extraction simulates 40 to 300 times slower than the schematic, most
      - SPARSE, 67 s
      - KLU, 13 s
      - 85.080 / 85.099 dB
+   * - ``settling`` (with the cascodes)
+     - both operating points from Newton's first attempt, 306 s
+     - both from gmin stepping (``noopiter``): 32 s against 52 s for the final level's operating point alone
+     - final value 0.3098255 V with either
 
 The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
 
@@ -339,9 +348,9 @@ Once the reference runs, the start-up draws almost nothing. The ``op`` bench pri
 Settling
 --------
 
-An integrator's output ramps, so the amplifier must settle to its final value within a few microseconds of every change, beyond what its rows of gain and margin show. The ``settling`` bench (``benches/settling.sch``) holds the amplifier in unity feedback with CL and steps ``inp`` by 10 mV at 0.2 us, from the operating point at its first level. The output has not settled by the end of an affordable record, so the final value comes from a second operating point with ``inp`` at its final level. ``err_Nus`` is the largest ``|v(out) - final|`` from N us after the step to the end of the record, over the output's step; a single sample at N us could fall on a zero crossing of a ringing tail. ``settle_us`` is the time from the step to the last sample outside 0.01 %; 10.1 means the output is still outside at the end of the 10.3 us record. The whole bench runs on SPARSE: the transient's step collapses under KLU, and on the extracted block a KLU operating point at the final level did not end at five corners. The step ceiling is 20 ns; 100 ns moved ``err_2us`` by 20 % at tt on the extracted block, while ``reltol=1e-5`` moved ``err_5us`` by under 0.04 %. The project's own row ``settling`` in ``signoff/ota.toml`` holds ``err_5us`` to 1e-4 at every corner in both R1 cases; the runner reports the larger of the two cases for every figure of this bench (``--larger-worse``).
+An integrator's output ramps, so the amplifier must settle to its final value within a few microseconds of every change, beyond what its rows of gain and margin show. The ``settling`` bench (``benches/settling.sch``) holds the amplifier in unity feedback with CL and steps ``inp`` by 10 mV at 0.2 us, from the operating point at its first level. The output has not settled by the end of an affordable record, so the final value comes from a second operating point with ``inp`` at its final level. ``err_Nus`` is the largest ``|v(out) - final|`` from N us after the step to the end of the record, over the output's step; a single sample at N us could fall on a zero crossing of a ringing tail. ``settle_us`` is the time from the step to the last sample outside 0.01 %; 10.1 means the output is still outside at the end of the 10.3 us record. The whole bench runs on SPARSE: the transient's step collapses under KLU, and on the extracted block a KLU operating point at the final level did not end at five corners before the cascodes and found a state with ``pb`` below ground at tt after them. Newton's first attempt fails on the extracted block and only gmin stepping converges, so both operating points start from it (``option noopiter``), which takes 32 s instead of 52 s for each at tt on one thread and finds the same output to seven digits. The step ceiling is 20 ns: on the extracted block at tt, 100 ns moved ``err_2us`` by 20 % before the cascodes and 50 ns doubled ``err_5us`` (9.5e-5 against 4.6e-5) after them, while ``reltol=1e-5`` moved ``err_5us`` by under 0.04 %. On the extracted block one run takes about 4.5 minutes on one thread, two at each corner, which makes the bench the costliest of the sign-off. The project's own row ``settling`` in ``signoff/ota.toml`` holds ``err_5us`` to 1e-4 at every corner in both R1 cases; the runner reports the larger of the two cases for every figure of this bench (``--larger-worse``).
 
-The bench was compared at tt with a second simulation (``tests/test_settling_crosscheck.py``): the same circuit's closed-loop AC response from 1 Hz to 500 MHz, turned into a step response by s(t) = H(0) + (2/pi) integral of Im H(w) cos(w t) / w dw, with Im H / w taken as linear between the points and each piece integrated in closed form. On the design of commit af98e2b, ``pytest -s`` printed on 2026-12-26: ``err_2us`` 2.568e-3 transient against 2.221e-3 from AC, ``err_5us`` 4.806e-4 against 4.782e-4, ``err_10us`` 1.306e-4 against 1.299e-4, ``settle_us`` 10.1 against 10.1. The tail agrees within 0.5 %; the step's fast part runs up to 10 % slower in the transient, since 10 mV is 0.15 of the pair's 2 n UT (a 1 mV step reads 2.44e-3 at 2 us). The fast part decays at the closed loop's main pole, so its error at N us moves by N us times any change of that pole, and a pole a few per cent apart moves the error at 2 us by a quarter. The test therefore holds each error within 35 % and the settling time within 0.2 us, which still tells a factor of 2 apart, and a 4 us tail from a 0.4 us one by orders of magnitude at 5 us. Its own integral is held within 2 % of the step of one pole at 100 kHz.
+The bench was compared at tt with a second simulation (``tests/test_settling_crosscheck.py``): the same circuit's closed-loop AC response from 1 Hz to 500 MHz, turned into a step response by s(t) = H(0) + (2/pi) integral of Im H(w) cos(w t) / w dw, with Im H / w taken as linear between the points and each piece integrated in closed form. On the design of commit af98e2b, ``pytest -s`` printed on 2026-12-26: ``err_2us`` 2.568e-3 transient against 2.221e-3 from AC, ``err_5us`` 4.806e-4 against 4.782e-4, ``err_10us`` 1.306e-4 against 1.299e-4, ``settle_us`` 10.1 against 10.1. The tail agrees within 0.5 %; the step's fast part runs up to 10 % slower in the transient, since 10 mV is 0.15 of the pair's 2 n UT (a 1 mV step reads 2.44e-3 at 2 us). On the design with the cascodes the same test printed ``err_2us`` 2.238e-4 against 2.906e-4, ``err_5us`` 4.57e-6 against 5.52e-6, ``err_10us`` 2.75e-6 against 3.50e-6 and ``settle_us`` 2.26 against 2.32 us (2026-12-26). The fast part decays at the closed loop's main pole, so its error at N us moves by N us times any change of that pole, and a pole a few per cent apart moves the error at 2 us by a quarter. The test therefore holds each error within 35 % and the settling time within 0.2 us, which still tells a factor of 2 apart, and a 4 us tail from a 0.4 us one by orders of magnitude at 5 us. Its own integral is held within 2 % of the step of one pole at 100 kHz.
 
 The design as drawn at commit af98e2b misses the row at every corner. On the schematic (``make study-settling``, ``signoff sim signoff/ota.toml settling --schematic``, 2026-12-26), R1 as simulated / at the card's coefficient:
 
@@ -448,7 +457,7 @@ On the block's extraction (``signoff sim signoff/ota.toml settling`` on commit a
 Mechanism
 ~~~~~~~~~
 
-With ``pb`` held by a 10 nF capacitor inside the amplifier the error at 5 us at tt falls from 4.81e-4 to 3.14e-6 on the schematic (``make study-settling``, 2026-12-26), and the issue that asked for this bench reported 9.1e-4 to 3.3e-6 on the extracted block from an earlier run, so the tail lives on the bias line. ``python3 -m study.settling mechanism`` (in ``make study-settling``) shows how. By hand it reads each device's overlap and intrinsic capacitances and its gm from an operating point of the settling bench, and sums the coupling from ``out`` and ``tail`` into ``pb`` (the gate-drain capacitance of M7's 18 units and of M5's 12), the capacitance on ``pb`` (every gate on it) and on ``n1``, and the reference loop: ``pb`` through M33 to ``n1``, through M22 with R1 in its source back to ``pb``, with its DC gain T = (gm33/gm44)(gm22/gm11)/(1 + (gm22 + gmb22) R1). The loop has one pole on each gate line, tau_pb = C_pb/gm44 and tau_n1 = C_n1/gm11, and the positive feedback slows its slower root, that of tau_pb tau_n1 s^2 + (tau_pb + tau_n1) s + 1 - T. By simulation it drives ``out``, or both inputs (which the tail follows), with a 0.3 V step of 10 ns from a source, with the inputs or the output held at vref, and reads the kick on ``pb`` 100 ns after the edge and the time in which ``pb`` comes back to 1/e of its largest deviation; it also runs the bench's own deck with ``pb`` held. The extracted rows below ran on commit af98e2b's block (``python3 -m study.settling mechanism`` on that run, 2026-12-26).
+With ``pb`` held by a 10 nF capacitor inside the amplifier the error at 5 us at tt falls from 4.81e-4 to 3.14e-6 on the schematic (``make study-settling``, 2026-12-26) and from 9.13e-4 to 3.04e-5 on commit af98e2b's extracted block (``python3 -m study.settling mechanism`` on that block's settling run), so the tail lives on the bias line. At ss_cold the same holds more weakly (7.23e-4 to 2.18e-4 on the schematic, 1.27e-3 to 3.59e-4 on the extracted block), for the reason below. ``python3 -m study.settling mechanism`` (in ``make study-settling``) shows how. By hand it reads each device's overlap and intrinsic capacitances and its gm from an operating point of the settling bench, and sums the coupling from ``out`` and ``tail`` into ``pb`` (the gate-drain capacitance of M7's 18 units and of M5's 12), the capacitance on ``pb`` (every gate on it) and on ``n1``, and the reference loop: ``pb`` through M33 to ``n1``, through M22 with R1 in its source back to ``pb``, with its DC gain T = (gm33/gm44)(gm22/gm11)/(1 + (gm22 + gmb22) R1). The loop has one pole on each gate line, tau_pb = C_pb/gm44 and tau_n1 = C_n1/gm11, and the positive feedback slows its slower root, that of tau_pb tau_n1 s^2 + (tau_pb + tau_n1) s + 1 - T. By simulation it drives ``out``, or both inputs (which the tail follows), with a 0.3 V step of 10 ns from a source, with the inputs or the output held at vref, and reads the kick on ``pb`` 100 ns after the edge and the time in which ``pb`` comes back to 1/e of its largest deviation; it also runs the bench's own deck with ``pb`` held. The extracted rows below ran on commit af98e2b's block (``python3 -m study.settling mechanism`` on that run, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +530,7 @@ At ss_cold a second, faster part remains with ``pb`` held (2.2e-4 at 5 us on the
 Output range
 ~~~~~~~~~~~~
 
-In the integrator the output ramps up from vref while both inputs stay at vref. ``python3 -m study.settling range`` runs the ``loop`` bench with its feedback source shifted so that ``out`` sits at a chosen level with the inputs at vref, from 0.1 to 1.5 V in steps of 0.1 V, on the schematic with R1 as simulated (``make study-settling``, 2026-12-26):
+In the integrator the output ramps up from vref while both inputs stay at vref. The figures in this subsection are of the design before the fix; those after it are in *The fix*. ``python3 -m study.settling range`` runs the ``loop`` bench with its feedback source shifted so that ``out`` sits at a chosen level with the inputs at vref, from 0.1 to 1.5 V in steps of 0.1 V, on the schematic with R1 as simulated (``make study-settling``, 2026-12-26):
 
 .. list-table::
    :header-rows: 1
@@ -567,7 +576,7 @@ The gain row (70 dB) holds from 0.1 to 1.5 V at ss_cold and from 0.2 to 1.5 V at
 Attempts
 ~~~~~~~~
 
-``python3 -m study.settling_attempts`` runs each attempt in its own copy of the project at all eight corners in both R1 cases on the schematic, and prints the worst figure of each row with its corner (2026-12-26, on commit af98e2b's design with the settling bench; the cascode attempts add their devices to the amplifier's netlist, since no cell draws them yet):
+``python3 -m study.settling_attempts`` ran each attempt in its own copy of the project at all eight corners in both R1 cases on the schematic, and printed the worst figure of each row with its corner (2026-12-26, on commit af98e2b's design with the settling bench; the cascode attempts add their devices to the amplifier's netlist). The attempts edit the library as it was drawn then, so the script runs only at commit 044b452 (``git show 044b452:study/settling_attempts.py``), before the fix below changed the library:
 
 .. list-table::
    :header-rows: 1
@@ -795,12 +804,208 @@ Attempts
 
 Units of 12.5/1 in the bias mirror cut the capacitance on ``pb`` eightfold and the line recovers eight times faster, but the mirror then runs at eight times the current density and its least gm/ID falls to 18.3 S/A, under the weak-inversion row. Widening M9 and adding tail current move the zero of Rz and Cc up and speed the closed loop at ss_cold, but they take away the lift that the zero gives the crossover: the unity-gain frequency at ss_cold falls to 501 kHz and the margin at ff_hot to 66 degrees with M9 at 20/1. Units of 25/0.5 keep the mirror's current density within a factor of two and cut the line's capacitance 6.6 times (1.38 pF), and a 10/1 core cuts ``n1``'s 3.6 times: the tail then recovers in 0.74 to 0.95 us at ss_cold, yet 1.35e-4 remains at 5 us there (4.3e-6 with ``pb`` held), and the short units' lower output resistance costs 4.7 dB of CMRR. None of these removes the coupling, so each leaves a tail that is smaller or faster but not gone.
 
-Cascodes between M5 and M7 and their nets remove the coupling itself: the mirror units' drains no longer move, so their gate-drain capacitance carries no charge onto ``pb``. Their gate ``pc`` sits one VSG and an IR drop below vdd, from a diode M46 at the cascodes' own density, with Rc in its source and M47, a copy of M11, drawing its current, so that the mirror units keep Rc times that current across them. The cascodes meet the row at every corner on the schematic, and with tail 16 units and M9 12/1 they keep every binding row with margin: 2.78e-5 at ss_cold, 735 kHz, 76.4 degrees. No cell draws them yet.
+Cascodes between M5 and M7 and their nets remove the coupling itself: the mirror units' drains no longer move, so their gate-drain capacitance carries no charge onto ``pb``. Their gate ``pc`` sits one VSG and an IR drop below vdd, from a diode M46 at the cascodes' own density, with Rc in its source and M47, a copy of M11, drawing its current, so that the mirror units keep Rc times that current across them. The cascodes meet the row at every corner on the schematic, and with tail 16 units and M9 12/1 they keep every binding row with margin: 2.78e-5 at ss_cold, 735 kHz, 76.4 degrees. That is the design now drawn (*The fix* below).
+
+The fix
+~~~~~~~
+
+The amplifier now draws the cascodes (see *Circuit*): the cell ``ota_cascode`` holds the 16 tail and 18 output cascodes and their bias diode M46 in one common-centroid grid of 50/0.5 units, ``ota_rc`` is Rc, and the core ``ota_beta_core`` gained M47, two more units of its 20/2 with their sources on vss. ``inclay/primitives/ratioed_mirror.py`` draws the cascode row as a mirror whose reference is the bias diode with its source on its own net and whose outputs each have their own source (``output_source`` as a dict, ``reference_source``); the beta core's new output uses the same. The tail grew from 12 to 16 units of 100/1 and M9 from 10/1 to 12/1, which moves the zero of Rz and Cc up towards the crossover, and the closed loop's dominant pole with it, while the larger tail current keeps the unity-gain frequency at ss_cold (the attempt ``cascode_units_tail16_m9_12``). Each changed cell is signed in ``signoff/primitives.toml`` (``signoff run signoff/primitives.toml -v``, 2026-12-26: SIGNOFF PASS, with ``mirror_ratio`` 0.025 % at the worst of 72 ratios, among them the cascode row's tail and output against M46 and M47 against M11, and ``resistor_units`` 0.083 % over Rc's six units and R1's), and the block was rebuilt (34.00 x 941.67 um, from 769.85 um).
+
+On the schematic (``make study-settling``, 2026-12-26 10:15), R1 as simulated / at the card's coefficient:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - err_2us
+     - err_5us
+     - err_10us
+     - settle_us
+   * - tt
+     - 0.000224 / 0.000221
+     - 4.57e-06 / 4.53e-06
+     - 2.75e-06 / 2.74e-06
+     - 2.26 / 2.26
+   * - ss_cold
+     - 0.00436 / 0.00619
+     - 1.17e-05 / 2.45e-05
+     - 2.5e-06 / 2.82e-06
+     - 3.8 / 4.12
+   * - ss_hot
+     - 0.00049 / 0.000267
+     - 5.78e-06 / 5.59e-06
+     - 4.45e-06 / 3.7e-06
+     - 2.52 / 2.26
+   * - ff_cold
+     - 0.000335 / 0.000455
+     - 4.55e-06 / 4.77e-06
+     - 2.71e-06 / 3.33e-06
+     - 2.26 / 2.34
+   * - ff_hot
+     - 6.68e-05 / 3.1e-05
+     - 7.54e-06 / 7.35e-06
+     - 3.78e-06 / 3.18e-06
+     - 1.94 / 1.88
+   * - ff_hot_low
+     - 0.000161 / 9.81e-05
+     - 7.05e-06 / 6.87e-06
+     - 3.97e-06 / 3.32e-06
+     - 2.06 / 1.98
+   * - ss_cold_lowrc
+     - 0.000197 / 0.000259
+     - 3.3e-06 / 3.49e-06
+     - 1.96e-06 / 2.49e-06
+     - 2.16 / 2.26
+   * - ff_hot_highrc
+     - 0.000147 / 6.19e-05
+     - 6.5e-06 / 6.28e-06
+     - 5.28e-06 / 4.42e-06
+     - 2.04 / 1.82
+
+On the block's extraction (``signoff sim signoff/ota.toml settling`` on this tree, 2026-12-26 10:13; the sign-off run in *Layout*, whose bench started its operating points with Newton's first attempt, read 9.15e-5 for the same worst case, ss_cold with R1 at the card's coefficient):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - err_2us
+     - err_5us
+     - err_10us
+     - settle_us
+   * - tt
+     - 0.000566 / 0.000549
+     - 4.56e-05 / 4.48e-05
+     - 9.88e-06 / 9.95e-06
+     - 3.88 / 3.84
+   * - ss_cold
+     - 0.00417 / 0.00682
+     - 8.42e-05 / 9.13e-05
+     - 5.2e-06 / 3.05e-06
+     - 4.48 / 4.9
+   * - ss_hot
+     - 0.00189 / 0.0014
+     - 5.67e-05 / 4.17e-05
+     - 1.59e-05 / 1.43e-05
+     - 4 / 3.64
+   * - ff_cold
+     - 0.000168 / 0.000261
+     - 3.75e-05 / 5.16e-05
+     - 9.25e-06 / 1.08e-05
+     - 3.66 / 4.02
+   * - ff_hot
+     - 0.000152 / 0.000151
+     - 2.74e-05 / 1.87e-05
+     - 1.54e-05 / 1.28e-05
+     - 3.5 / 3.26
+   * - ff_hot_low
+     - 0.0002 / 0.000165
+     - 3.25e-05 / 2.32e-05
+     - 1.56e-05 / 1.32e-05
+     - 3.6 / 3.36
+   * - ss_cold_lowrc
+     - 0.000554 / 0.000657
+     - 3.28e-05 / 4.56e-05
+     - 7.82e-06 / 9.02e-06
+     - 3.52 / 3.84
+   * - ff_hot_highrc
+     - 0.000791 / 0.00066
+     - 6.98e-05 / 5.34e-05
+     - 1.74e-05 / 1.6e-05
+     - 4.34 / 3.9
+
+The row holds at every corner in both R1 cases on both netlists, and ``ota:spec:settling`` left ``signoff/pending``. With the cascodes the mechanism study finds no device between ``out`` or ``tail`` and ``pb``, and the kick that remains comes through the cascodes' sources, which move by the step over the cascodes' gain (``python3 -m study.settling mechanism`` on the schematic run above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, corner
+     - Iref (nA)
+     - out to pb (fF)
+     - tail to pb (fF)
+     - C on pb (pF)
+     - C on n1 (pF)
+     - T
+     - tau_pb, tau_n1 (us)
+     - recovery by hand (us)
+     - kick of 0.3 V on out: sim / hand (mV)
+     - kick of 0.3 V on the inputs: sim / hand (mV)
+     - recovery simulated, out / inputs (us)
+   * - schematic, tt
+     - 186.8
+     - 0.0
+     - 0.0
+     - 10.134
+     - 1.099
+     - 0.413
+     - 2.410, 0.236
+     - 4.28
+     - 0.227 / 0.000
+     - 0.178 / 0.000
+     - 0.98 / 1.21
+   * - schematic, ss_cold
+     - 140.0
+     - 0.0
+     - 0.0
+     - 9.928
+     - 1.129
+     - 0.428
+     - 3.098, 0.258
+     - 5.62
+     - 0.215 / 0.000
+     - 0.495 / 0.000
+     - 1.26 / 4.91
+
+On the schematic the bias line no longer matters: holding ``pb`` moves the error at 5 us from 4.57e-6 to 4.21e-6 at tt and from 1.17e-5 to 6.82e-6 at ss_cold. On the extracted block (the same study on the sign-off run's netlists, 2026-12-26) the output's 0.3 V step kicks ``pb`` by 0.66 mV at tt and at ss_cold, against 7.6 and 7.9 mV before, and ``n1`` by 0.44 to 0.47 mV, with no device between them and ``out``, so the wiring carries it; the line comes back in 0.49 and 0.65 us. The extraction's tail stays larger than the schematic's, up to 9.13e-5 at ss_cold with R1 at the card's coefficient, 8.7 % inside the row, and the routes that carry it were not traced.
+
+The loop gain over the output's range after the fix (``python3 -m study.settling range``, schematic, R1 as simulated, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out (V)
+     - gain (dB)
+     - ugf (kHz)
+     - phase margin (deg)
+   * - ss_cold
+     - 0.3
+     - 83.41
+     - 779.9
+     - 86.04
+   * - ss_cold
+     - 0.8
+     - 86.43
+     - 656.1
+     - 83.98
+   * - ss_cold
+     - 1.2
+     - 87.37
+     - 601.3
+     - 81.19
+   * - ff_hot_low
+     - 0.3
+     - 83.91
+     - 1120.3
+     - 74.88
+   * - ff_hot_low
+     - 0.8
+     - 87.52
+     - 1004.5
+     - 72.96
+   * - ff_hot_low
+     - 1.2
+     - 88.45
+     - 945.6
+     - 70.81
+
+The gain row holds from 0.1 to 1.5 V at ss_cold and from 0.2 to 1.5 V at ff_hot_low, and the gain at 1.2 V rose by 3 dB, since M7's drain now sees its cascode. The unity-gain frequency at ss_cold with the output at 1.2 V is 601 kHz, where it was 494 kHz.
 
 Offset
 ------
 
 The ``offset`` bench is the ``op`` set-up in unity feedback at vref and prints the signed ``vos_mv``, v(out) - v(inp). It runs on the netlist as it is, without the card-coefficient copy, because the row is a sigma of a signed figure (design review finding 14). Sign-off runs it as the specification's 30 mismatch samples at tt with seeds 1 to 30. The kit draws one threshold shift for each transistor instance, with sigma A / sqrt(W L), where A is 5.86 mV um for pfet_01v8 and 3.36 mV um for nfet_01v8.
+
+With the cascodes, the 30 samples read 0.412 mV on the block's extraction (``signoff sim signoff/ota.toml offset``, 2026-12-26 10:05) and 0.437 mV on the schematic (``signoff sim signoff/ota.toml ... --schematic`` on the same design, 2026-12-26 08:55, which also gives the schematic column in *Layout*). The 300-sample runs and the hand calculation below are of the design before the cascodes and were not run again.
 
 ``make mc`` runs the same bench with 300 samples on the schematic and on the block's extraction (``signoff sim signoff/ota.toml offset --samples 300``, with ``--schematic`` for the first) and writes the two reports below with ``python3 -m study.offset_mc``. Each report also gives the hand calculation from the kit's coefficients, the drawn areas and the gm of the schematic's tt operating point: the pair alone gives 0.370 mV and the load referred to the input 0.187 mV, 0.415 mV together. The figures are from ``make mc`` on 2026-12-26, which took 19 minutes on eight cores.
 
@@ -867,7 +1072,7 @@ The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, whi
 Faults
 ------
 
-Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26, on the extracted block), with the schematic figure of the run before the block's sign-off for comparison.
+Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 09:00, on the extracted block with the cascodes).
 
 .. list-table::
    :header-rows: 1
@@ -876,23 +1081,23 @@ Four planted faults act on the block. Each is a patch under ``tests/faults/`` an
    * - Fault
      - Patch
      - Must fail
-     - Figure reached on the block (schematic)
+     - Figure reached on the block
    * - ``pair_length_cut``
      - The pair at 75/0.15 per side instead of 500/1 in ``inclay/library.py``, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7). The block places the pair cell so redrawn.
      - ``spec:noise``
-     - 208.2 nV/rtHz at ff_hot_highrc, all eight corners over 150 (207.5)
+     - 196.7 nV/rtHz at tt, all eight corners over 150
    * - ``miller_quarter``
      - Each of the four units of ``ota_cc`` cut from 18 x 18 to 9 x 9 um, a quarter of Cc (25.5 %), as design review finding 18 asks of the layout's version.
      - ``spec:phase_margin``
-     - 12.9 degrees at ff_hot_low, all eight corners under 55 (28.1)
+     - 5.6 degrees at ff_hot_low, all eight corners under 55
    * - ``startup_removed``
      - M24 left out of the start-up cell, from its layout (the device and its three stubs) and its netlist together.
      - ``spec:startup``
-     - 7.8e-14 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05 (4.3e-15)
+     - 1.5e-14 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
    * - ``miller_open``
      - The route from the ``out`` trunk into the bottom plates of Cc left out of the block script, with the schematic unchanged.
      - ``lvs``
-     - LVS: the layout has 17 nets against the schematic's 16, and ``out`` lacks Cc's bottom plate
+     - LVS: the layout has 21 nets against the schematic's 20, and ``out`` lacks Cc's bottom plate
 
 Crossings
 ---------
@@ -912,7 +1117,7 @@ On the block's extraction:
 Datasheet
 ---------
 
-Every row of the specification at every corner on the block's extraction, from ``signoff run signoff/ota.toml -v`` on 2026-12-26 on the commit that added the views (see *Layout*), read by ``make table``. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
+Every row of the specification at every corner on the block's extraction, from the sign-off run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 09:00, with the cascodes), read by ``make table``; the offset's figure is from that section's ``signoff sim`` run, written into the run's ``values.csv`` in place of the sample that failed. The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
 
 .. include:: ota_table.rst
 
@@ -943,7 +1148,7 @@ The amplifier is delivered with four views besides its layout, so that it can be
 LEF
 ~~~
 
-The block script gives each pin its direction and use before ``lef write``: vdd and vss are INOUT with USE POWER and GROUND, ``inp`` and ``inn`` are INPUT and ``out`` is OUTPUT, all three with USE ANALOG. The macro is a BLOCK of 34.00 by 769.85 um. Every metal that is not a pin lies under an obstruction on li1 and met1 to met4, and nothing is drawn on met5. The README gives the placement rules. After a change to the layout, ``make layout`` writes the new LEF, sign-off fails ``rebuilt`` until ``build/lef/ota.lef`` is copied to ``lef/ota.lef``, and the copy goes in with the change.
+The block script gives each pin its direction and use before ``lef write``: vdd and vss are INOUT with USE POWER and GROUND, ``inp`` and ``inn`` are INPUT and ``out`` is OUTPUT, all three with USE ANALOG. The macro is a BLOCK of 34.00 by 941.67 um. Every metal that is not a pin lies under an obstruction on li1 and met1 to met4, and nothing is drawn on met5. The README gives the placement rules. After a change to the layout, ``make layout`` writes the new LEF, sign-off fails ``rebuilt`` until ``build/lef/ota.lef`` is copied to ``lef/ota.lef``, and the copy goes in with the change.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~

@@ -126,25 +126,34 @@ A tap strip under every supply track, joined to the supply stubs' via pads, keep
    * - ``kit``
      - ``sky130A``
 
-The optional ``reference_net`` names the net of the gates and the reference drains (``ref`` by default), ``output_source`` puts every output's sources on a port of their own instead of the supply, and ``dummy_length`` draws the one-finger end dummies at another length than ``l``.
+The optional ``reference_net`` names the net of the gates and the reference drains (``ref`` by default), ``output_source`` puts every output's sources on a port of their own instead of the supply (one net for all, or a dict from output to net, where an output may keep the supply), ``reference_source`` puts the reference's sources on a port of their own, and ``dummy_length`` draws the one-finger end dummies at another length than ``l``.
 
-Three instances are signed off at the sizes of the amplifier, every one within the 34 um strip:
+Four instances are signed off at the sizes of the amplifier, every one within the 34 um strip:
 
 * ``ota_load_mirror`` is M3 (the diode on ``d1``) and M4 (``v1``), 37/16 each, drawn as 2 reference and 2 output units of 18.5/16 in one column of 4 rows, ``out``, ``ref``, ``ref``, ``out`` from the bottom, so the centroids coincide along the column. Each unit has an 18.5/2 dummy on each side, because full 18.5/16 end dummies would make the cell 52 um wide. All four units see the same dummies at the same spacing. It measures 24.30 x 86.83 um, against 69.19 x 44.23 um as the earlier 2 x 2 grid. Its ports are ``ref``, ``out`` and ``vss``. The fold cancels a gradient along the column only.
-* ``ota_bias_mirror`` is every 200/1 pfet of the amplifier: M44 (the diode on ``pb``), M5 (``tail``), M7 (``out``), M33 (``n1``) and M12 (``g9``). Each 200/1 device is 2 units of 100/1 in 2 fingers of 50 um, so the groups have 2, 12, 18, 2 and 2 units, all even. The 36 units take 5 rows of 8, the 4 spare positions at the corners hold dummies, and every row end has a one-finger dummy, 14 dummies in all. It measures 32.87 x 276.65 um with both rings. Its ports are ``ref``, ``tail``, ``out``, ``n1``, ``g9``, ``vdd`` and ``vss``.
-* ``ota_beta_core`` is the nfet pair of the beta multiplier (``inclay/primitives/beta_core.py``): M11, one 20/2 unit, the diode on ``n1`` with its source on ``vss``, at the centre of one row between two pairs of M22 units (20/2, drains on ``pb``, sources on ``nr``), with a full-size dummy at each end. It measures 21.86 x 25.03 um. Its ports are ``n1``, ``pb``, ``nr`` and ``vss``. The K = 4 ratio sets the reference's accuracy, so the mirror bench holds it to the ``mirror_ratio`` row.
+* ``ota_bias_mirror`` is every 200/1 pfet of the amplifier: M44 (the diode on ``pb``), M5 (``tail``, on the amplifier's ``tailc``), M7 (``out``, on ``outc``), M33 (``n1``) and M12 (``g9``). Each 200/1 device is 2 units of 100/1 in 2 fingers of 50 um, so the groups have 2, 16, 18, 2 and 2 units, all even. The 40 units fill 5 rows of 8, and every row end has a one-finger dummy, 10 dummies in all (12, 18, 2 and 2 outputs in 36 units and 14 dummies before the settling fix of the amplifier's page). It measures 32.87 x 276.65 um with both rings. Its ports are ``ref``, ``tail``, ``out``, ``n1``, ``g9``, ``vdd`` and ``vss``.
+* ``ota_beta_core`` is the nfet pair of the beta multiplier (``inclay/primitives/beta_core.py``): M11, one 20/2 unit, the diode on ``n1`` with its source on ``vss``, at the centre of one row between two pairs of M22 units (20/2, drains on ``pb``, sources on ``nr``) and one pair of M47 units (20/2, drains on ``pc``, sources on ``vss``, the cascodes' bias current), with a full-size dummy at each end, in the order b c b 1 b c b. It measures 27.64 x 25.63 um (21.86 x 25.03 before M47). Its ports are ``n1``, ``pb``, ``pc``, ``nr`` and ``vss``. The K = 4 ratio sets the reference's accuracy, so the mirror bench holds it to the ``mirror_ratio`` row.
+
+* ``ota_cascode`` is the cascode row of the amplifier's tail (16 units) and second stage (18 units) with their bias diode M46 (4 units on ``pc``, its sources on ``pr``), all 50/0.5 in 2 fingers. Each output has its own source net (``tailc``, ``outc``), so it is the mirror form with ``output_source`` as a dict and ``reference_source``. The 38 units take 4 rows of 10 with 2 spare positions, 12 dummy fingers with the row ends. It measures 28.23 x 124.45 um with both rings. Its ports are ``pc``, ``tail``, ``out``, ``pr``, ``tailc``, ``outc``, ``vdd`` and ``vss``. The mirror bench holds the tail and output cascodes against M46 with every source on vdd, where the row is a plain mirror. Its pattern, top row first, P the diode, T the tail, O the output::
+
+   . T T T O T O O O O
+   T T T T P P O O O O
+   O O O O P P T T T T
+   O O O O T O T T T .
+
+With the cascodes, ``signoff run signoff/primitives.toml -v`` (2026-12-26) passed with ``mirror_ratio`` at 0.025 % at the worst of its 72 ratios, among them the cascodes against M46 and M47 against M11, and ``resistor_units`` at 0.083 % over Rc's and R1's units.
 
 The bias mirror's pattern, top row first, with R the reference, T the tail, O the output, n ``n1``, g ``g9`` and a dot a dummy (each row also has a dummy at both ends):
 
 .. code-block:: text
 
-   . O O O T T T .
-   O O O O T g T T
-   O O n R R n O O
-   T T g T O O O O
-   . T T T O O O .
+   O T O O T T O T
+   O T O O T g O T
+   O T n R R n T O
+   T O g T O O T O
+   T O T T O O T O
 
-.. list-table:: Extracted capacitance of each net, summed over every capacitor that the net touches (``rc`` extraction, ``signoff run signoff/primitives.toml`` on 2026-12-25)
+.. list-table:: Extracted capacitance of each net, summed over every capacitor that the net touches (``rc`` extraction, ``signoff run signoff/primitives.toml`` on 2026-12-25, before the settling fix added the cascode row and four tail units)
    :header-rows: 1
 
    * - Cell
@@ -302,6 +311,7 @@ The signed-off instances are the two sections of the CTIA amplifier's R1, split 
 
 * ``ota_r1_po``, R1a, 3 units of res_xhigh_po_0p69 0.69 x 10 um in series. It measures 7.48 x 16.27 um with its ring.
 * ``ota_r1_nd``, R1b, 10 units of res_generic_nd 0.42 x 59 um in series. It measures 10.73 x 61.94 um with its ring.
+* ``ota_rc``, Rc of the amplifier's cascode bias, 6 units of res_xhigh_po 0.69 x 27.5 um in series, from vdd to M46's sources. It measures 10.99 x 33.77 um with its ring; the resistor bench reads its units with the two R1 strings.
 
 .. list-table:: ota_r1_po and ota_r1_nd on their extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
    :header-rows: 1

@@ -28,6 +28,12 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdg
 STUCK = re.compile(r"source stepping failed", re.I)
 KLU = re.compile(r"(?im)^\s*\.options?\b.*\bklu\b")
 SPARSE = ".control\n* KLU found no operating point, so this run solves with SPARSE\noption sparse\n.endc"
+# Newton's first attempt at an operating point can throw a res_xhigh_po body's voltage-coefficient
+# expression out of range on the extracted block under SPARSE too (a mismatch sample of the offset
+# bench did); starting from gmin stepping instead finds the same state
+OVERFLOW = re.compile(r"out of range for \^")
+NOOPITER = (".control\n* Newton's first attempt threw an expression out of range, so this run starts from\n"
+            "* gmin stepping\noption noopiter\n.endc")
 
 
 class BenchError(RuntimeError):
@@ -245,18 +251,33 @@ def run_case(name, case, netlist, header, body, folder, options):
     deck = folder / f"{name}.spice"
     deck.write_text("\n".join(parts) + "\n.end\n")
     klu = bool(KLU.search(pathlib.Path(header).read_text()))
+
+    def from_gmin_stepping(error):
+        """Run once more from gmin stepping where Newton's first attempt overflowed, else fail."""
+        if not OVERFLOW.search(str(error)):
+            raise error
+        progress(f"{case}: {error}; running again from gmin stepping")
+        (folder / "run.log").rename(folder / "run_overflow.log")
+        parts.insert(3, NOOPITER)
+        deck.write_text("\n".join(parts) + "\n.end\n")
+        return run_ngspice(deck, folder)
+
     try:
         output = run_ngspice(deck, folder, stop_when_stuck=klu)
     except BenchError as error:
         # KLU has no absolute pivot tolerance and fails at some corners of the extracted block
         # where SPARSE converges
         if not klu:
-            raise
-        progress(f"{case}: {error}; running again with SPARSE")
-        (folder / "run.log").rename(folder / "run_klu.log")
-        parts.insert(3, SPARSE)
-        deck.write_text("\n".join(parts) + "\n.end\n")
-        output = run_ngspice(deck, folder)
+            output = from_gmin_stepping(error)
+        else:
+            progress(f"{case}: {error}; running again with SPARSE")
+            (folder / "run.log").rename(folder / "run_klu.log")
+            parts.insert(3, SPARSE)
+            deck.write_text("\n".join(parts) + "\n.end\n")
+            try:
+                output = run_ngspice(deck, folder)
+            except BenchError as second:
+                output = from_gmin_stepping(second)
     figures = {key: float(value) for key, value in FIGURE.findall(output)}
     if name == "op":
         rows = device_table(output, devices)

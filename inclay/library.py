@@ -45,24 +45,40 @@ def ota_load_mirror():
 
 
 def ota_bias_mirror():
-    """M44 (the diode on pb), M5 (tail, 6 x 200/1), M7 (out, 9 x 200/1), M33 (n1) and
+    """M44 (the diode on pb), M5 (tailc, 8 x 200/1), M7 (outc, 9 x 200/1), M33 (n1) and
     M12 (g9) of the CTIA amplifier. Each 200/1 device is drawn as 2 units of 100/1, so
-    that every group has an even count and sits in point-symmetric pairs. The 36 units
-    take 5 rows of 8, and the 4 spare positions at the corners are dummies."""
+    that every group has an even count and sits in point-symmetric pairs. The 40 units
+    fill 5 rows of 8. M5 and M7 reach tail and out through ota_cascode."""
     return ratioed_mirror("ota_bias_mirror", "sky130_fd_pr__pfet_01v8", w=100, l=1, nf=2,
-                          reference=2, outputs=[("tail", 12), ("out", 18), ("n1", 2), ("g9", 2)], rows=5)
+                          reference=2, outputs=[("tail", 16), ("out", 18), ("n1", 2), ("g9", 2)], rows=5)
 
 
 def ota_beta_core():
     """M11 (the diode on n1) and M22 (pb, 4 units of 20/2 with their sources on nr) of the
-    CTIA amplifier's beta multiplier, in one row with M11 at the centre."""
-    return beta_core("ota_beta_core", w=20, l=2, units=4)
+    CTIA amplifier's beta multiplier, in one row with M11 at the centre, and M47 (pc, 2 units
+    with their sources on vss), which draws 2 Iref through the cascodes' bias."""
+    return beta_core("ota_beta_core", w=20, l=2, units=4, sink=("pc", 2))
+
+
+def ota_cascode():
+    """The cascodes of the CTIA amplifier's tail (16 units) and second-stage (18 units) current
+    sources, with their bias diode M46 (4 units on pc, its source on pr), pfet 50/0.5 units in
+    one common-centroid grid. M46 carries 2 Iref from M47 through Rc, so each cascode runs at
+    M46's density and holds its mirror unit's drain Rc 2 Iref below vdd."""
+    return ratioed_mirror("ota_cascode", "sky130_fd_pr__pfet_01v8", w=50, l=0.5, nf=2, reference=4,
+                          outputs=[("tail", 16), ("out", 18)], rows=4, reference_net="pc",
+                          output_source={"tail": "tailc", "out": "outc"}, reference_source="pr")
+
+
+def ota_rc():
+    """Rc of the CTIA amplifier's cascode bias, 0.69 x 165 um of res_xhigh_po in 6 units of 27.5 um in series."""
+    return resistor_array("ota_rc", "sky130_fd_pr__res_xhigh_po_0p69", l=27.5, units=6)
 
 
 def ota_second_stage():
     """M6 (34.2/1 as 9 fingers of 3.8/1) of the CTIA amplifier with its replica M6R (3.8/1) on
     the fingers' centroid, the diode M10 (9/1) and the zero-nulling device M9 (10/1)."""
-    return second_stage("ota_second_stage", finger=3.8, fingers=9, l=1, w10=9, l10=1, w9=10, l9=1)
+    return second_stage("ota_second_stage", finger=3.8, fingers=9, l=1, w10=9, l10=1, w9=12, l9=1)
 
 
 def ota_startup():
@@ -102,6 +118,8 @@ CELLS = {
     "ota_beta_core": ota_beta_core,
     "ota_second_stage": ota_second_stage,
     "ota_startup": ota_startup,
+    "ota_cascode": ota_cascode,
+    "ota_rc": ota_rc,
     "bandgap_pnp": bandgap_pnp,
     "ring_ptap": ring_ptap,
     "ring_nwell": ring_nwell,
@@ -113,11 +131,14 @@ CELLS = {
 # The schematic writer and the block both read this table.
 AMPLIFIER = [
     ("xstart", "ota_startup", {"n1": "n1", "pb": "pb", "vdd": "vdd", "vss": "vss"}),
-    ("xcore", "ota_beta_core", {"n1": "n1", "pb": "pb", "nr": "nr", "vss": "vss"}),
+    ("xcore", "ota_beta_core", {"n1": "n1", "pb": "pb", "pc": "pc", "nr": "nr", "vss": "vss"}),
+    ("xrc", "ota_rc", {"a": "vdd", **{f"t{index}": f"rc{index}" for index in range(1, 6)}, "b": "pr", "vss": "vss"}),
     ("xr1po", "ota_r1_po", {"a": "nr", "t1": "nr1", "t2": "nr2", "b": "nm", "vss": "vss"}),
     ("xr1nd", "ota_r1_nd", {"a": "nm", **{f"t{index}": f"nd{index}" for index in range(1, 10)}, "b": "vss", "vss": "vss"}),
-    ("xbias", "ota_bias_mirror", {"ref": "pb", "tail": "tail", "out": "out", "n1": "n1", "g9": "g9", "vdd": "vdd",
+    ("xbias", "ota_bias_mirror", {"ref": "pb", "tail": "tailc", "out": "outc", "n1": "n1", "g9": "g9", "vdd": "vdd",
                                   "vss": "vss"}),
+    ("xcasc", "ota_cascode", {"pc": "pc", "tail": "tail", "out": "out", "pr": "pr", "tailc": "tailc", "outc": "outc",
+                              "vdd": "vdd", "vss": "vss"}),
     ("xpair", "ota_input_pair", {"ga": "inn", "gb": "inp", "da": "d1", "db": "v1", "tail": "tail", "vss": "vss"}),
     ("xload", "ota_load_mirror", {"ref": "d1", "out": "v1", "vss": "vss"}),
     ("xstage", "ota_second_stage", {"out": "out", "v1": "v1", "nc": "nc", "g9": "g9", "vss": "vss"}),
@@ -125,5 +146,5 @@ AMPLIFIER = [
 ]
 
 # The cells that the CTIA amplifier places, in the order of its signoff configuration
-AMPLIFIER_CELLS = ("ota_input_pair", "ota_load_mirror", "ota_bias_mirror", "ota_second_stage", "ota_beta_core",
-                   "ota_startup", "ota_r1_po", "ota_r1_nd", "ota_cc")
+AMPLIFIER_CELLS = ("ota_input_pair", "ota_load_mirror", "ota_bias_mirror", "ota_cascode", "ota_second_stage",
+                   "ota_beta_core", "ota_startup", "ota_r1_po", "ota_r1_nd", "ota_rc", "ota_cc")

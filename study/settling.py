@@ -221,13 +221,15 @@ def mechanism(options):
             print(f"{corner}: {driven} stepped by {STEP} V: kick on pb {sim['kick_pb'] * 1e3:.3f} mV "
                   f"(by hand {hand_kick * 1e3:.3f} mV), on n1 {sim['kick_n1'] * 1e3:.3f} mV, "
                   f"pb recovers in {sim['tau_pb_sim'] * 1e6:.2f} us to 1/e")
-        errors = held(out / "held", options.run, corner)
-        print(f"{corner}: err_5us {errors['as_run']:.3g} as run, {errors['pb_held']:.3g} with pb held by 10 nF")
+        nets = options.hold.split(",")
+        errors = held(out / "held", options.run, corner, nets)
+        print(f"{corner}: err_5us {errors['as_run']:.3g} as run, "
+              + ", ".join(f"{errors[f'{net}_held']:.3g} with {net} held by 10 nF" for net in nets))
 
 
-def held(folder, run_folder, corner):
-    """The settling bench's own deck at a corner, R1 as simulated, as it ran and with pb held by a
-    10 nF capacitor inside the amplifier: err_5us of each."""
+def held(folder, run_folder, corner, nets=("pb",)):
+    """The settling bench's own deck at a corner, R1 as simulated, as it ran and with each of the
+    amplifier's inner nets in turn held by a 10 nF capacitor to vss: err_5us of each."""
     source = pathlib.Path(run_folder).resolve() / "spec" / "settling" / corner / "sim"
     deck, cells = source / "settling.spice", source / "cells.spice"
     for path in (deck, cells):
@@ -238,7 +240,8 @@ def held(folder, run_folder, corner):
     if len(header.findall(text)) != 1:
         raise StudyError(f"{cells} has no single '.subckt ota vdd vss inp inn out'")
     figures = {}
-    for case, netlist in (("as_run", text), ("pb_held", header.sub(r"\1\nchold pb vss 10n", text))):
+    cases = [("as_run", text)] + [(f"{net}_held", header.sub(rf"\1\nchold {net} vss 10n", text)) for net in nets]
+    for case, netlist in cases:
         out = folder / case
         out.mkdir(parents=True, exist_ok=True)
         (out / "cells.spice").write_text(netlist)
@@ -249,17 +252,27 @@ def held(folder, run_folder, corner):
     return figures
 
 
+def held_only(options):
+    """err_5us of the settling bench's deck as it ran and with each net held, at each corner."""
+    nets = options.hold.split(",")
+    for corner in options.corners.split(","):
+        errors = held(pathlib.Path(options.out) / corner, options.run, corner, nets)
+        print(f"{corner}: err_5us {errors['as_run']:.3g} as run, "
+              + ", ".join(f"{errors[f'{net}_held']:.3g} with {net} held by 10 nF" for net in nets))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The settling tail's mechanism, and the loop gain over the output's range")
-    parser.add_argument("study", choices=["mechanism", "range"])
+    parser.add_argument("study", choices=["mechanism", "range", "held"])
     parser.add_argument("run", help="a 'signoff sim signoff/ota.toml settling' output folder, whose headers and netlists are used")
     parser.add_argument("--corners", help="default: tt,ss_cold for mechanism, ss_cold,ff_hot_low for range")
     parser.add_argument("--out", help="default: build/study/settling_STUDY")
+    parser.add_argument("--hold", default="pb", help="mechanism and held: inner nets to hold in turn, comma-separated")
     options = parser.parse_args(argv)
-    options.corners = options.corners or ("tt,ss_cold" if options.study == "mechanism" else "ss_cold,ff_hot_low")
+    options.corners = options.corners or ("ss_cold,ff_hot_low" if options.study == "range" else "tt,ss_cold")
     options.out = options.out or str(ROOT / "build" / "study" / f"settling_{options.study}")
     try:
-        (mechanism if options.study == "mechanism" else output_range)(options)
+        {"mechanism": mechanism, "range": output_range, "held": held_only}[options.study](options)
     except (StudyError, bench.BenchError, spice.NetlistError, OSError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

@@ -305,19 +305,34 @@ def test_saved_reference_reaches_a_transient(tmp_path):
 # A stand-in for ngspice: it fails as KLU can, or prints a figure once the deck switches to SPARSE
 FAKE_NGSPICE = """#!/bin/sh
 deck="$2"
+if grep -q '^option noopiter' "$deck"; then
+    if [ "$FAKE_KLU" = overflow_always ]; then
+        echo "Error: 1.2e+190, 2 out of range for ^" >&2
+    else
+        echo "gain_db = 79"
+    fi
+    exit 0
+fi
 if grep -q '^option sparse' "$deck"; then
-    echo "gain_db = 80"
+    case "$FAKE_KLU" in
+    overflow_everywhere|overflow_always)
+        echo "Error: 1.1e+196, 2 out of range for ^" >&2;;
+    *)
+        echo "gain_db = 80";;
+    esac
     exit 0
 fi
 case "$FAKE_KLU" in
+overflow_everywhere|overflow_always|error)
+    echo "Error: 2.3e+173, 2 out of range for ^" >&2
+    echo "gain_db = 80";;
+singular)
+    echo "Error: singular matrix" >&2;;
 stuck)
     echo "Warning: Dynamic gmin stepping failed" >&2
     echo "Warning: source stepping failed" >&2
     echo "Note: Transient op started" >&2
     exec sleep 600;;
-error)
-    echo "Error: 2.3e+173, 2 out of range for ^" >&2
-    echo "gain_db = 80";;
 *)
     echo "gain_db = 81";;
 esac
@@ -354,6 +369,21 @@ def test_klu_run_that_passes_is_kept(tmp_path, monkeypatch):
 
 
 def test_sparse_failure_is_not_retried(tmp_path, monkeypatch):
-    print("bench: without KLU in the header an error fails the bench at once")
+    print("bench: without KLU in the header an error other than an overflow fails the bench at once")
+    with pytest.raises(bench.BenchError, match="singular"):
+        fake_case(tmp_path, monkeypatch, "singular", "")
+    assert not (tmp_path / "run" / "run_overflow.log").exists()
+
+
+@pytest.mark.parametrize("mode, header", [("error", ""), ("overflow_everywhere", "klu")])
+def test_overflow_runs_again_from_gmin_stepping(tmp_path, monkeypatch, mode, header):
+    print(f"bench: an overflow on SPARSE ({mode}, header options '{header}') runs once more with noopiter")
+    assert fake_case(tmp_path, monkeypatch, mode, header) == {"gain_db": 79.0}
+    assert (tmp_path / "run" / "run_overflow.log").is_file()
+    assert "option noopiter" in (tmp_path / "run" / "loop.spice").read_text()
+
+
+def test_overflow_from_gmin_stepping_fails(tmp_path, monkeypatch):
+    print("bench: an overflow that gmin stepping meets too fails the bench")
     with pytest.raises(bench.BenchError, match="out of range"):
-        fake_case(tmp_path, monkeypatch, "error", "")
+        fake_case(tmp_path, monkeypatch, "overflow_always", "klu")

@@ -139,10 +139,12 @@ def test_supply_current_against_branches(tmp_path):
     figures = amplifier.run_bench("op", tmp_path, ["idd_ua", "iref_na"],
                                   ["--reference", "xdut.pb", *amplifier.op_counts()])
     rows = operating_point.read_table(tmp_path / "sim" / "devices.tsv")
-    branches = [row for row in rows if row.source == "vdd"]
+    # every current from vdd: the MOSFETs with their sources on it, and Rc, whose current M46
+    # carries on from pr
+    branches = [row for row in rows if row.source in ("vdd", "xdut.pr")]
     total = sum(abs(row.id) for row in branches) * 1e6
     print(f"cross-check: {len(branches)} devices from vdd carry {total:.5f} uA, the bench reads {figures['idd_ua_sim']:.5f} uA")
     assert figures["idd_ua_sim"] == pytest.approx(total, rel=1e-3)
 
-    # M33, M44, M12 and the six M5 and nine M7 units are one unit each of Iref
-    assert total == pytest.approx(18 * figures["iref_na_sim"] * 1e-3, rel=0.05)
+    # M33, M44 and M12 carry one Iref each, M5 eight and M7 nine, and M46 two from M47
+    assert total == pytest.approx(22 * figures["iref_na_sim"] * 1e-3, rel=0.05)

@@ -18,6 +18,14 @@ def test_committed_schematic_is_the_writers():
     assert done.stdout == (ROOT / "xschem" / "ota.sch").read_text()
 
 
+def test_committed_cell_symbols_are_the_writers():
+    print("xschem/ota_cascode.sym and xschem/ota_rc.sym against what xschem/cell_symbols.py writes")
+    sys.path.insert(0, str(ROOT / "xschem"))
+    import cell_symbols
+    for name in cell_symbols.SIDES:
+        assert cell_symbols.symbol(name) == (ROOT / "xschem" / f"{name}.sym").read_text(), name
+
+
 def test_schematic_places_every_cell_once():
     print("the amplifier's netlist instantiates each of its cells once and no kit device")
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing; run make"

@@ -15,9 +15,9 @@ from inclay.primitives.ratioed_mirror import pattern, ratioed_mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "mirror.spice"
-NAMES = ("ota_load_mirror", "ota_bias_mirror", "ota_beta_core")
+NAMES = ("ota_load_mirror", "ota_bias_mirror", "ota_beta_core", "ota_cascode")
 CELLS = {name: ROOT / "build" / "netlist" / f"{name}.spice" for name in NAMES}
-FIGURES = ["load", "tail", "out", "n1", "g9", "core"]
+FIGURES = ["load", "tail", "out", "n1", "g9", "core", "pc", "cascode_tail", "cascode_out"]
 STRIP = 34.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -66,6 +66,10 @@ MIRROR_LIMITS = [
     ("output_source", dict(output_source="out"), dict(output_source="nr")),
     ("output_source", dict(output_source="ref"), dict(output_source="nr")),
     ("outputs", dict(output_source="nr", outputs=[("nr", 2)]), dict(output_source="nr", outputs=[("pb", 2)])),
+    ("output_source", dict(output_source={"nokit": "nr"}), dict(output_source={"out": "nr"})),
+    ("output_source", dict(output_source={"out": "out"}), dict(output_source={"out": "nr"})),
+    ("output_source", dict(reference_source="out"), dict(reference_source="pr")),
+    ("output_source", dict(reference_source="vdd"), dict(reference_source="pr")),
     ("dummy_length", dict(dummy_length=0.14), dict(dummy_length=0.15)),
     ("dummy_length", dict(dummy_length=0.155), dict(dummy_length=0.16)),
     ("dummy_length", dict(dummy_length="2"), dict(dummy_length=2)),
@@ -93,8 +97,9 @@ def grid_centroids(grid):
 
 @pytest.mark.parametrize("name, reference, outputs, names, rows", [
     ("ota_load_mirror", 2, [2], ["out"], 4),
-    ("ota_bias_mirror", 2, [12, 18, 2, 2], ["tail", "out", "n1", "g9"], 5),
-    ("ota_beta_core", 1, [4], ["pb"], 1),
+    ("ota_bias_mirror", 2, [16, 18, 2, 2], ["tail", "out", "n1", "g9"], 5),
+    ("ota_beta_core", 1, [4, 2], ["pb", "pc"], 1),
+    ("ota_cascode", 4, [16, 18], ["tail", "out"], 4),
 ])
 def test_signed_off_patterns(name, reference, outputs, names, rows):
     print(f"{name}: pattern centroids and unit counts")
@@ -115,17 +120,17 @@ def test_signed_off_patterns(name, reference, outputs, names, rows):
     spare = sum(line.count(None) for line in grid)
     assert len(lines) == sum(counts) + spare + 2 * rows
     assert cell.dummies == spare + 2 * rows
-    reference_net = "n1" if name == "ota_beta_core" else "ref"
+    reference_net = {"ota_beta_core": "n1", "ota_cascode": "pc"}.get(name, "ref")
     assert [(mirror.reference, mirror.outputs) for mirror in cell.mirrors] == [(reference_net, names)]
 
 
 def test_bias_mirror_pattern():
-    print("ota_bias_mirror: 5 rows of 8 with the spare positions at the four corners")
-    grid = pattern(5, 2, [12, 18, 2, 2])
+    print("ota_bias_mirror: its 40 units fill 5 rows of 8")
+    grid = pattern(5, 2, [16, 18, 2, 2])
     assert len(grid) == 5 and all(len(line) == 8 for line in grid)
     spare = [(row, column) for row, line in enumerate(grid) for column, group in enumerate(line) if group is None]
     print(f"ota_bias_mirror: dummies at {spare}")
-    assert spare == [(0, 0), (0, 7), (4, 0), (4, 7)]
+    assert spare == []
 
     # every group is point-symmetric about the centre
     for row, line in enumerate(grid):
@@ -134,13 +139,14 @@ def test_bias_mirror_pattern():
 
 
 def test_beta_core_pattern():
-    print("ota_beta_core: M11 at the centre of one row of M22 units")
-    grid = pattern(1, 1, [4])
+    print("ota_beta_core: M11 at the centre of one row of M22 and M47 units")
+    grid = pattern(1, 1, [4, 2])
     print(f"ota_beta_core: {grid}")
-    assert grid == [[1, 1, 0, 1, 1]]
+    assert grid == [[1, 2, 1, 0, 1, 2, 1]]
     cell = library.ota_beta_core()
     units = [line.split()[0] for line in cell.netlist.splitlines() if line.startswith("X")]
-    assert units == ["Xd_r0c0", "Xpb_r0c1", "Xpb_r0c2", "Xn1_r0c3", "Xpb_r0c4", "Xpb_r0c5", "Xd_r0c6"]
+    assert units == ["Xd_r0c0", "Xpb_r0c1", "Xpc_r0c2", "Xpb_r0c3", "Xn1_r0c4", "Xpb_r0c5", "Xpc_r0c6", "Xpb_r0c7",
+                     "Xd_r0c8"]
 
 
 def test_load_mirror_pattern():
@@ -154,9 +160,10 @@ def test_load_mirror_pattern():
 
 @pytest.mark.parametrize("name, widths, length, sources", [
     ("ota_load_mirror", {"ref": 37, "out": 37}, "16", {"ref": "vss", "out": "vss"}),
-    ("ota_bias_mirror", {"ref": 200, "tail": 1200, "out": 1800, "n1": 200, "g9": 200}, "1",
+    ("ota_bias_mirror", {"ref": 200, "tail": 1600, "out": 1800, "n1": 200, "g9": 200}, "1",
      {net: "vdd" for net in ("ref", "tail", "out", "n1", "g9")}),
-    ("ota_beta_core", {"n1": 20, "pb": 80}, "2", {"n1": "vss", "pb": "nr"}),
+    ("ota_beta_core", {"n1": 20, "pb": 80, "pc": 40}, "2", {"n1": "vss", "pb": "nr", "pc": "vss"}),
+    ("ota_cascode", {"pc": 200, "tail": 800, "out": 900}, "0.5", {"pc": "pr", "tail": "tailc", "out": "outc"}),
 ])
 def test_signed_off_sizes(name, widths, length, sources):
     print(f"{name}: total width, length and source of each group against xschem/ota.sch")
@@ -175,7 +182,8 @@ def test_signed_off_sizes(name, widths, length, sources):
 @pytest.mark.parametrize("name, ports, rings", [
     ("ota_load_mirror", ["ref", "out", "vss"], ["ptap_ring"]),
     ("ota_bias_mirror", ["ref", "tail", "out", "n1", "g9", "vdd", "vss"], ["nwell_ring", "ptap_ring"]),
-    ("ota_beta_core", ["n1", "pb", "nr", "vss"], ["ptap_ring"]),
+    ("ota_beta_core", ["n1", "pb", "pc", "nr", "vss"], ["ptap_ring"]),
+    ("ota_cascode", ["pc", "tail", "out", "pr", "tailc", "outc", "vdd", "vss"], ["nwell_ring", "ptap_ring"]),
 ])
 def test_cells_fit_the_strip(name, ports, rings):
     print(f"{name}: width with its rings and implant against the {STRIP:g} um strip, and its pins")
@@ -214,6 +222,11 @@ def test_beta_core_limits():
     assert beta_core("test_core", w=2, l=0.5, units=2).name == "test_core"
     with pytest.raises(ValueError, match="l:"):
         beta_core("test_core", w=2, l=0.14, units=2)
+    for count in (0, 1, 3, True):
+        with pytest.raises(ValueError, match="sink"):
+            beta_core("test_core", w=2, l=0.5, units=2, sink=("pc", count))
+    assert [port.name for port in beta_core("test_core", w=2, l=0.5, units=2, sink=("pc", 2)).ports] == \
+        ["n1", "pb", "pc", "nr", "vss"]
 
 
 SMALL = """\
@@ -294,6 +307,28 @@ def test_pfet_mirror_ports():
     assert [ring.kind for ring in cell.rings] == ["ntap", "ptap"]
 
 
+def test_cascode_row_sources():
+    print("mirror: a cascode row, its diode's source on pr and each output's source on its own net")
+    cell = ratioed_mirror("small_cascode", PFET, w=2, l=0.5, nf=1, reference=2, outputs=[("tail", 2), ("out", 2)],
+                          rows=2, reference_net="pc", output_source={"tail": "tailc", "out": "outc"},
+                          reference_source="pr")
+    assert cell.netlist.splitlines()[1] == ".subckt small_cascode pc tail out pr tailc outc vdd vss"
+    units = [line.split() for line in cell.netlist.splitlines() if line.startswith("X") and not line.startswith("Xd_")]
+    terminals = {(words[1], words[2], words[3], words[4]) for words in units}
+    assert terminals == {("pc", "pc", "pr", "vdd"), ("tail", "pc", "tailc", "vdd"), ("out", "pc", "outc", "vdd")}
+    assert [port.name for port in cell.ports][:-1] == ["pc", "tail", "out", "pr", "tailc", "outc", "vdd"]
+
+
+def test_mirror_with_one_output_on_the_supply():
+    print("mirror: an nfet mirror with one output's source on nr and another's on vss")
+    cell = ratioed_mirror("small_split", NFET, w=2, l=0.5, nf=1, reference=1, outputs=[("pb", 2), ("pc", 2)], rows=1,
+                          reference_net="n1", output_source={"pb": "nr", "pc": "vss"})
+    assert cell.netlist.splitlines()[1] == ".subckt small_split n1 pb pc nr vss"
+    sources = {words[1]: words[3] for words in (line.split() for line in cell.netlist.splitlines())
+               if words and words[0].startswith("X") and not words[0].startswith("Xd_")}
+    assert sources == {"n1": "vss", "pb": "nr", "pc": "vss"}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -349,12 +384,16 @@ def test_matched_mirrors_read_zero(schematic_cells, tmp_path):
 
 @pytest.mark.parametrize("cell, prefix, count, figure", [
     ("ota_load_mirror", "Xout_", 2, "load"),
-    ("ota_bias_mirror", "Xtail_", 12, "tail"),
+    ("ota_bias_mirror", "Xtail_", 16, "tail"),
     ("ota_bias_mirror", "Xn1_", 2, "n1"),
     ("ota_bias_mirror", "Xg9_", 2, "g9"),
     ("ota_bias_mirror", "Xref_", 2, None),
     ("ota_beta_core", "Xpb_", 4, "core"),
     ("ota_beta_core", "Xn1_", 1, None),
+    ("ota_beta_core", "Xpc_", 2, "pc"),
+    ("ota_cascode", "Xtail_", 16, "cascode_tail"),
+    ("ota_cascode", "Xout_", 18, "cascode_out"),
+    ("ota_cascode", "Xpc_", 4, None),
 ])
 def test_wider_units(schematic_cells, tmp_path, cell, prefix, count, figure):
     print(f"mirror bench: {cell} units {prefix}* {100 * (WIDTH_STEP - 1):g} % wider")
@@ -370,7 +409,8 @@ def test_wider_units(schematic_cells, tmp_path, cell, prefix, count, figure):
     if figure:
         expected[figure] = 100 * (WIDTH_STEP - 1)
     else:
-        followers = ["core"] if cell == "ota_beta_core" else ["tail", "out", "n1", "g9"]
+        followers = {"ota_beta_core": ["core", "pc"], "ota_cascode": ["cascode_tail", "cascode_out"]}.get(
+            cell, ["tail", "out", "n1", "g9"])
         expected.update({name: 100 * (1 / WIDTH_STEP - 1) for name in followers})
     print(f"mirror bench: expected {expected}")
     for name, value in expected.items():
@@ -405,8 +445,8 @@ def test_beta_core_at_the_limit(schematic_cells, tmp_path, factor, past):
 @pytest.mark.parametrize("damage, reason", [
     ("unknown cell", "ngspice exit"),
     ("cut short", "ngspice exit"),
-    ("figure renamed", "expected 6"),
-    ("core figure dropped", "expected 6"),
+    ("figure renamed", "expected 9"),
+    ("core figure dropped", "expected 9"),
     ("empty", "is empty"),
 ])
 def test_damaged_deck_raises(schematic_cells, tmp_path, damage, reason):
@@ -473,10 +513,11 @@ def test_built_centroids(tmp_path, name):
 
 @pytest.mark.parametrize("name, unit, dx, dy, failed", [
     ("ota_beta_core", "pb_r0c1", 0.1, 0.0, "pb differs from n1 in x"),
-    ("ota_beta_core", "n1_r0c3", 0.0, 0.05, "pb differs from n1 in y"),
+    ("ota_beta_core", "n1_r0c4", 0.0, 0.05, "pb differs from n1 in y"),
     ("ota_load_mirror", "out_r3c1", 0.0, 0.02, "out differs from ref in y"),
     ("ota_bias_mirror", "g9_r1c3", 0.02, 0.0, "g9 differs from ref in x"),
     ("ota_bias_mirror", "n1_r2c3", 0.0, -0.02, "n1 differs from ref in y"),
+    ("ota_cascode", "out_r0c1", 0.2, 0.0, "out differs from pc in x"),
 ])
 def test_moved_unit_fails(tmp_path, name, unit, dx, dy, failed):
     print(f"geometry: {name} with {unit} moved by ({dx}, {dy}) um")

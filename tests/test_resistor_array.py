@@ -14,14 +14,14 @@ from inclay.primitives.resistor_array import resistor_array
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build/benches/resistor.spice"
-NETLISTS = {name: ROOT / f"build/netlist/{name}.spice" for name in ("ota_r1_po", "ota_r1_nd")}
+NETLISTS = {name: ROOT / f"build/netlist/{name}.spice" for name in ("ota_r1_po", "ota_r1_nd", "ota_rc")}
 LIMITS = ROOT / "signoff/primitives.limits.toml"
 PO = "sky130_fd_pr__res_xhigh_po_0p69"
 ND = "sky130_fd_pr__res_generic_nd"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("unit_err_pct", "unit_dev_pct", "worst_unit")
 CURRENT = 187e-9
-UNITS = {"ota_r1_po": 3, "ota_r1_nd": 10}
+UNITS = {"ota_r1_po": 3, "ota_r1_nd": 10, "ota_rc": 6}
 
 
 def po(**changes):
@@ -98,12 +98,12 @@ def test_parallel_netlist_text():
 
 @pytest.mark.parametrize("name", sorted(UNITS))
 def test_signed_off_cells_match_the_schematic(name):
-    print(f"{name}: units, sizes and pins against R1 of xschem/ota.sch")
+    print(f"{name}: units, sizes and pins against R1 and Rc of xschem/ota.sch")
     cell = library.CELLS[name]()
     units = [line.split() for line in cell.netlist.splitlines() if line.startswith("Xu")]
     assert len(units) == UNITS[name]
     lengths = [float(re.search(r"\bl=(\S+)", " ".join(words))[1]) for words in units]
-    total = {"ota_r1_po": 30.0, "ota_r1_nd": 590.0}[name]
+    total = {"ota_r1_po": 30.0, "ota_r1_nd": 590.0, "ota_rc": 165.0}[name]
     assert sum(lengths) == pytest.approx(total)
 
     # check that the pins sit on the top or bottom edge, in port order
@@ -238,6 +238,7 @@ PLANTED = [
     ("ota_r1_nd", {10: 1.02}),
     ("ota_r1_nd", {4: 1.02, 7: 0.99}),
     ("ota_r1_nd", {4: 0.99, 7: 1.02}),
+    ("ota_rc", {6: 1.02}),
 ]
 
 
@@ -301,7 +302,8 @@ def test_string_resistance_by_hand(netlists, tmp_path):
     # weff = w + 0.017. ngspice reads no tref on a resistor card and holds
     # rsh at its own tnom of 27 C.
     nd_unit = 120 * 59 / (0.42 + 2 * 0.0085)
-    hand = {"ota_r1_po": 3 * po_unit, "ota_r1_nd": 10 * nd_unit}
+    rc_unit = 2000 * (27.5 - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
+    hand = {"ota_r1_po": 3 * po_unit, "ota_r1_nd": 10 * nd_unit, "ota_rc": 6 * rc_unit}
 
     for name, text in netlists.items():
         folder = tmp_path / name

@@ -79,7 +79,7 @@ def test_signed_off_sizes():
         ("out", "v1", "vss", "vss", 1.0): 34.2,
         ("s10", "s10", "vss", "vss", 1.0): 3.8,
         ("g9", "g9", "s10", "vss", 1.0): 9.0,
-        ("nc", "g9", "v1", "vss", 1.0): 10.0,
+        ("nc", "g9", "v1", "vss", 1.0): 12.0,
     })
     lines = [line for line in cell.netlist.splitlines() if line.startswith("X")]
     assert len(lines) == 9 + 1 + 1 + 1 + cell.dummies
@@ -91,7 +91,7 @@ def test_signed_off_size_and_pins():
     cell = library.CELLS[NAME]()
     print(f"ota_second_stage: {cell.width:.2f} x {cell.height:.2f} um")
     assert cell.width <= 34.0
-    assert (round(cell.width, 2), round(cell.height, 2)) == (28.09, 22.84)
+    assert (round(cell.width, 2), round(cell.height, 2)) == (28.09, 24.84)
     assert [port.name for port in cell.ports] == stage.PORTS
     ports = {port.name: port for port in cell.ports}
     assert ports["v1"].layer == "met3" and ports["v1"].rect[3] == pytest.approx(cell.bbox[3])

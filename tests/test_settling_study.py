@@ -1,10 +1,10 @@
-# The settling studies' own parts: the reference loop's slow root, the net matcher, the inputs
-# they read and the attempts' edits
+# The settling study's own parts: the reference loop's slow root, the net matcher and the
+# inputs it reads
 import math
 
 import pytest
 
-from study import settling, settling_attempts
+from study import settling
 
 
 def test_slow_root_of_one_pole():
@@ -80,25 +80,4 @@ def test_study_exits_non_zero_on_a_missing_run(tmp_path):
     print("settling: the study exits 1 when its run folder is empty")
     assert settling.main(["mechanism", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert settling.main(["range", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
-
-
-def test_attempts_refuse_an_unknown_name(tmp_path):
-    print("settling attempts: an unknown attempt is refused")
-    assert settling_attempts.main(["nokit_attempt", "--out", str(tmp_path)]) == 2
-
-
-def test_every_attempt_edits_the_library_as_drawn():
-    print("settling attempts: every edit's old text stands once in inclay/library.py")
-    text = (settling_attempts.ROOT / "inclay" / "library.py").read_text()
-    for name, (_, edits, _) in settling_attempts.ATTEMPTS.items():
-        for old, _ in edits:
-            assert text.count(old) == 1, f"{name}: {old!r}"
-
-
-def test_an_edit_that_misses_fails(tmp_path, monkeypatch):
-    print("settling attempts: an edit whose text is not in the library stops the attempt")
-    monkeypatch.setitem(settling_attempts.ATTEMPTS, "broken", ("broken", [("no such text", "x")], None))
-    monkeypatch.setattr(settling_attempts, "copy_project", lambda folder: (folder / "inclay").mkdir(parents=True)
-                        or (folder / "inclay" / "library.py").write_text("nothing here\n"))
-    with pytest.raises(settling_attempts.StudyError, match="no single"):
-        settling_attempts.attempt("broken", tmp_path / "broken")
+    assert settling.main(["held", str(tmp_path), "--out", str(tmp_path / "out")]) == 1

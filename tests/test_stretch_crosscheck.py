@@ -23,8 +23,9 @@ def test_slew_against_branch_currents(tmp_path):
     slew = amplifier.run_bench("slew", tmp_path / "slew", ["rise_vus", "fall_vus"], SIM)
     amplifier.run_bench("op", tmp_path / "op", ["idd_ua"], [*SIM, "--reference", "xdut.pb", *amplifier.op_counts()])
     rows = operating_point.read_table(tmp_path / "op" / "sim" / "devices.tsv")
-    tail = sum(abs(row.id) for row in rows if row.drain == "xdut.tail" and row.source == "vdd")
-    second = sum(abs(row.id) for row in rows if row.drain == "out" and row.source == "vdd")
+    # M5 and M7 reach tail and out through their cascodes, which carry the same currents
+    tail = sum(abs(row.id) for row in rows if row.drain == "xdut.tail" and row.source == "xdut.tailc")
+    second = sum(abs(row.id) for row in rows if row.drain == "out" and row.source == "xdut.outc")
     cc = ota.miller_capacitance()
     cl = 2e-12
 

@@ -17,7 +17,9 @@ PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), (
 PITCH = 500
 NOTES = """CTIA amplifier: two-stage Miller OTA in weak inversion with its K = 4 beta-multiplier bias.
 Each symbol is a cell of the library, whose netlist comes from inclay/library.py.
-Every pfet current source is a 200/1 unit of the bias mirror: M44 the diode on pb, M33, M12, M5 six, M7 nine.
+Every pfet current source is a 200/1 unit of the bias mirror: M44 the diode on pb, M33, M12, M5 eight, M7 nine.
+M5 and M7 reach tail and out through cascodes, whose gate pc lies Rc 2 Iref and M46's VSG below vdd,
+so that the output's and the inputs' swing no longer kicks pb.
 M9's gate comes from M10 on M6R, the replica of M6 at M6's current density, so Rz tracks 1/gm6.
 R1 is res_xhigh_po in series with res_generic_nd, whose positive coefficient flattens Iref over temperature.
 Written by xschem/ota_sch.py; edit that script, not this file."""

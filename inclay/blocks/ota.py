@@ -44,14 +44,17 @@ TRUNK_OUT = 29.0
 TRUNK_G9 = 30.4
 TRUNK_VDD = 32.8
 TRUNK_NC = 0.3               # left of Cc, over the vss spine
+TRUNK_PC = 20.5              # pc down past the start-up's capacitor, right of the pb and n1 trunks
 
 # Routing channel above each cell
 CHANNELS = {
     "xr1nd": 2.0,
     "xr1po": 2.5,
-    "xcore": 3.0,
+    "xcore": 4.5,
     "xstart": 4.0,
-    "xbias": 5.0,
+    "xbias": 6.0,
+    "xcasc": 6.0,
+    "xrc": 2.5,
     "xcc": 4.0,
     "xstage": 2.0,
     "xload": 1.5,
@@ -60,10 +63,15 @@ CHANNELS = {
 
 # Strip order from the bottom edge up. The pair sits at the top edge for the
 # shortest inn and inp, the load mirror right under its drains, then the second
-# stage and Cc, whose pins face each other across one channel. The bias mirror
-# follows with its pins up towards tail, out and g9, and the DC cells of the
-# reference take the bottom, far from out.
-ORDER = ["xr1nd", "xr1po", "xcore", "xstart", "xbias", "xcc", "xstage", "xload", "xpair"]
+# stage and Cc, whose pins face each other across one channel. Rc, the cascodes
+# and the bias mirror follow with their pins up towards tail, out and g9, and
+# the DC cells of the reference take the bottom, far from out.
+ORDER = ["xr1nd", "xr1po", "xcore", "xstart", "xbias", "xcasc", "xrc", "xcc", "xstage", "xload", "xpair"]
+
+# Rows of the channel above the cascodes, from the bottom up. A net's met3 drops into its pin
+# across the rows below its own, so every lower row's met3 keeps clear of the drops above it;
+# outc turns on met4.
+CASCODE_ROWS = {"outc": 1.0, "vdd": 2.0, "tailc": 3.0, "tail": 4.0, "out": 5.0}
 
 
 class RouteError(ValueError):
@@ -209,7 +217,7 @@ def schematic(cells):
 
 
 def ota_block():
-    """The CTIA amplifier as one 34 um strip of its nine cells, routed on met3 and met4."""
+    """The CTIA amplifier as one 34 um strip of its eleven cells, routed on met3 and met4."""
     cells = {name: library.CELLS[name]() for _, name, _ in INSTANCES}
     placed, top = place(cells)
     script = Script()
@@ -218,6 +226,7 @@ def ota_block():
     cell = {instance: placed[instance] for instance in placed}
     pair, load, stage, cc, bias = cell["xpair"], cell["xload"], cell["xstage"], cell["xcc"], cell["xbias"]
     start, core, r1po, r1nd = cell["xstart"], cell["xcore"], cell["xr1po"], cell["xr1nd"]
+    casc, rc = cell["xcasc"], cell["xrc"]
 
     script.comment("cells")
     for instance in ORDER:
@@ -283,15 +292,15 @@ def ota_block():
     route.vertical("met4", trunk_v1, load.bbox[3] - REACH, v1_row)
     route.branch("v1", stage, "v1", trunk_v1, v1_row)
 
-    script.comment("tail from the pair to the bias mirror")
+    script.comment("tail from the pair to its cascodes")
     tail_row = pair_top + 2.0
     x = route.drop("tail", pair, "tail", tail_row)
     script.via3(x, tail_row)
     route.horizontal("met4", x, TRUNK_TAIL, tail_row)
-    bias_top = bias.bbox[3]
-    tail_low = bias_top + 2.0
+    bias_top, casc_top = bias.bbox[3], casc.bbox[3]
+    tail_low = casc_top + CASCODE_ROWS["tail"]
     route.vertical("met4", TRUNK_TAIL, tail_row, tail_low)
-    route.branch("tail", bias, "tail", TRUNK_TAIL, tail_low)
+    route.branch("tail", casc, "tail", TRUNK_TAIL, tail_low)
 
     script.comment("vss shield between out and tail")
     route.supply_stack(TRUNK_SHIELD, middles["vss_top"])
@@ -302,14 +311,56 @@ def ota_block():
     route.vertical("met3", TRUNK_OUT, out_row, top - WIRE / 2)
     ports.append(Port("out", "met3", (TRUNK_OUT - WIRE / 2, top - 1.0, TRUNK_OUT + WIRE / 2, top)))
     script.via3(TRUNK_OUT, out_row)
-    out_low = bias_top + 3.0
+    out_low = casc_top + CASCODE_ROWS["out"]
     route.vertical("met4", TRUNK_OUT, out_row, out_low)
     cc_top = cc.bbox[3]
     stage_row = cc_top + 1.0
     route.branch("out", stage, "out", TRUNK_OUT, stage_row)
     y = route.side("out", cc, "bottom", TRUNK_OUT, "met3")
     script.via3(TRUNK_OUT, y)
-    route.branch("out", bias, "out", TRUNK_OUT, out_low)
+    route.branch("out", casc, "out", TRUNK_OUT, out_low)
+
+    # tailc and outc rise over the cascodes on met4 from the bias mirror's pins. Their pins
+    # come in the other order on the cascodes, so outc stays on met4 into its pin, below
+    # tailc's row, and only tailc drops on met3.
+    script.comment("tailc and outc from the bias mirror up to the cascodes")
+    trunk, _ = route.via_on_pin("tailc", bias, "tail")
+    row = casc_top + CASCODE_ROWS["tailc"]
+    route.vertical("met4", trunk, bias_top - REACH, row)
+    route.branch("tailc", casc, "tailc", trunk, row)
+    trunk, _ = route.via_on_pin("outc", bias, "out")
+    row = casc_top + CASCODE_ROWS["outc"]
+    route.vertical("met4", trunk, bias_top - REACH, row)
+    x, pin_y = route.via_on_pin("outc", casc, "outc")
+    route.horizontal("met4", trunk, x, row)
+    route.vertical("met4", x, pin_y, row)
+
+    # pc runs down on met4 from the cascodes, turns right on met3 under them, and runs down
+    # right of the pb and n1 trunks, clear of the start-up's capacitor, to M47 in the core
+    script.comment("pc from the cascodes to the core")
+    x, pin_y = route.via_on_pin("pc", casc, "pc")
+    jog_row = bias_top + 5.2
+    route.vertical("met4", x, pin_y, jog_row)
+    script.via3(x, jog_row)
+    route.horizontal("met3", x, TRUNK_PC, jog_row)
+    script.via3(TRUNK_PC, jog_row)
+    pc_row = core.bbox[3] + 3.0
+    route.vertical("met4", TRUNK_PC, jog_row, pc_row)
+    route.branch("pc", core, "pc", TRUNK_PC, pc_row)
+
+    script.comment("pr from the cascodes up to Rc, and Rc's other end to vdd")
+    rc_top = rc.bbox[3]
+    pr_row, rc_vdd_row = rc_top + 1.5, rc_top + 0.8
+    trunk, pin_y = route.via_on_pin("pr", casc, "pr")
+    route.vertical("met4", trunk, pin_y, pr_row)
+    script.via3(trunk, pr_row)
+    x = route.drop("pr", rc, "b", pr_row, layer="met2", width=MET2)
+    route.horizontal("met3", x, trunk, pr_row)
+    script.via2(x, pr_row)
+    script.via3(TRUNK_VDD, rc_vdd_row)
+    x = route.drop("vdd", rc, "a", rc_vdd_row, layer="met2", width=MET2)
+    route.horizontal("met3", x, TRUNK_VDD, rc_vdd_row)
+    script.via2(x, rc_vdd_row)
 
     # nc turns to met4 at once so that it crosses the stage's out drop
     script.comment("nc from the stage to the top plates of Cc")
@@ -331,8 +382,8 @@ def ota_block():
     x = route.drop("g9", bias, "g9", g9_low)
     route.horizontal("met3", x, TRUNK_G9, g9_low)
 
-    script.comment("vdd to the bias mirror and the start-up")
-    for placed_cell, row in ((bias, bias_top + 1.0), (start, start.bbox[3] + 1.0)):
+    script.comment("vdd to the bias mirror, the cascodes and the start-up")
+    for placed_cell, row in ((bias, bias_top + 1.0), (casc, casc_top + CASCODE_ROWS["vdd"]), (start, start.bbox[3] + 1.0)):
         script.via3(TRUNK_VDD, row)
         x = route.drop("vdd", placed_cell, "vdd", row)
         route.horizontal("met3", x, TRUNK_VDD, row)

@@ -179,7 +179,8 @@ def port_name(text):
     return isinstance(text, str) and text.isidentifier() and text.lower() == text
 
 
-def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", output_source=None, dummy_length=None):
+def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", output_source=None, dummy_length=None,
+          reference_source=None):
     tech.check_kit(kit)
     if device not in tech.MOSFETS:
         raise ValueError(f"device: {device!r} is not one of {', '.join(tech.MOSFETS)}")
@@ -223,13 +224,26 @@ def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", 
     if reference_net in names:
         raise ValueError(f"outputs: {reference_net!r} names an output and the reference_net as well")
     taken = {reference_net} | supplies
-    if output_source is not None:
-        if output_source in names:
-            raise ValueError(f"output_source: {output_source!r} names one of the outputs as well")
-        if not port_name(output_source) or output_source in taken:
-            raise ValueError(f"output_source: {output_source!r} is not a free lower-case port name "
+    supply = SUPPLY[device]
+    if isinstance(output_source, dict):
+        unknown = sorted(set(output_source) - set(names))
+        if unknown:
+            raise ValueError(f"output_source: {', '.join(map(repr, unknown))} is not an output")
+        sources = list(output_source.values())
+    else:
+        sources = [] if output_source is None else [output_source]
+    if reference_source is not None:
+        sources.append(reference_source)
+    for net in dict.fromkeys(sources):
+        # only a dict may put an output's source on the supply, beside others that are not
+        if net == supply and isinstance(output_source, dict) and net in output_source.values():
+            continue
+        if net in names:
+            raise ValueError(f"output_source: {net!r} names one of the outputs as well")
+        if not port_name(net) or net in taken:
+            raise ValueError(f"output_source: {net!r} is not a free lower-case port name "
                              f"({', '.join(sorted(taken | set(names)))} are taken)")
-        taken.add(output_source)
+        taken.add(net)
     for output, count in outputs:
         if not port_name(output) or output in taken:
             raise ValueError(f"outputs: {output!r} is not a free lower-case port name "
@@ -252,23 +266,31 @@ def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", 
 
 
 def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130A",
-                   reference_net="ref", output_source=None, dummy_length=None):
+                   reference_net="ref", output_source=None, dummy_length=None, reference_source=None):
     """Current mirror of w/l units (nf fingers each) in a common-centroid grid.
 
     outputs is a list of (port, units). Every gate is on reference_net, the
     reference's drain; each output has its own drain port. The outputs'
-    sources are on output_source where it is given, and on the supply
-    otherwise. The end dummies are one finger of dummy_length (by default l).
-    An nfet mirror sits in a p-tap ring on vss; a pfet mirror in an n-well
-    ring on vdd inside a p-tap ring on vss.
+    sources are on output_source where it is given, either one net for all or
+    a dict from output to net, and on the supply otherwise; the reference's
+    source is on reference_source, by default the supply. A cascode row is
+    such a mirror whose reference is its bias diode and whose outputs each have
+    their own source. The end dummies are one finger of dummy_length (by
+    default l). An nfet mirror sits in a p-tap ring on vss; a pfet mirror in
+    an n-well ring on vdd inside a p-tap ring on vss.
     """
-    finger, grid = check(device, w, l, nf, reference, outputs, rows, kit, reference_net, output_source, dummy_length)
+    finger, grid = check(device, w, l, nf, reference, outputs, rows, kit, reference_net, output_source, dummy_length,
+                         reference_source)
     pfet = tech.MOSFETS[device]["well"] == "nwell"
     supply = SUPPLY[device]
     gate = reference_net
-    source = output_source or supply
     groups = [gate] + [output for output, _ in outputs]
-    separate = [output_source] if output_source else []
+    if isinstance(output_source, dict):
+        sources = [output_source.get(output, supply) for output in groups[1:]]
+    else:
+        sources = [output_source or supply] * len(outputs)
+    sources = [reference_source or supply] + sources
+    separate = [net for net in dict.fromkeys(sources) if net != supply]
     ports_order = groups + separate + [supply] + (["vss"] if pfet else [])
     end_length = l if dummy_length is None else dummy_length
     script = Script()
@@ -368,7 +390,7 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
                 gate_net, drain_net, source_net = supply, supply, supply
             else:
                 gate_net, drain_net = gate, groups[group]
-                source_net = supply if group == 0 else source
+                source_net = sources[group]
             nets = [drain_net if role == "drain" else source_net for role in unit_roles]
 
             # Run the gate bar over the generator's whole pad, which sits 0.02 um

@@ -394,9 +394,12 @@ def predict(table, cc, cl=2e-12):
 
 
 # Devices of each role by their drain and gate nets, so that the roles hold in any hierarchy.
-# M9 conducts both ways at VDS = 0, so its drain may be written on either side.
-ROLES = {"M3": ("xdut.d1", "xdut.d1"), "M4": ("xdut.v1", "xdut.d1"), "M5": ("xdut.tail", "xdut.pb"),
-         "M6": ("out", "xdut.v1"), "M7": ("out", "xdut.pb"), "M9": ("xdut.nc", "xdut.g9")}
+# M9 conducts both ways at VDS = 0, so its drain may be written on either side. M5 and M7 reach
+# tail and out through cascodes, so the devices on those nets are the cascodes (gate pc), and M7's
+# own units (M7S) sit under the output's cascode on outc.
+ROLES = {"M3": ("xdut.d1", "xdut.d1"), "M4": ("xdut.v1", "xdut.d1"), "M5": ("xdut.tail", "xdut.pc"),
+         "M6": ("out", "xdut.v1"), "M7": ("out", "xdut.pc"), "M7S": ("xdut.outc", "xdut.pb"),
+         "M9": ("xdut.nc", "xdut.g9")}
 EITHER_WAY = ("M9",)
 
 
@@ -419,12 +422,20 @@ def _sum(table, names, quantity):
     return sum(abs(table[name][quantity]) for name in names)
 
 
+def cascoded(table, cascode, source):
+    """The output conductance of a current source under its cascode."""
+    gds, gm = _sum(table, cascode, "gds"), _sum(table, cascode, "gm") + _sum(table, cascode, "gmbs")
+    below = _sum(table, source, "gds")
+    return gds * below / (gm + gds + below)
+
+
 def model(table, cc, cl=2e-12):
     """The small-signal model from the operating point, by the roles of the schematic's devices."""
     pair_a, pair_b = [name for name in table if re.fullmatch(r"xdut\.xpair\.xa_\w+", name)], \
         [name for name in table if re.fullmatch(r"xdut\.xpair\.xb_\w+", name)]
-    m3, m4, m5, m6, m7, m9 = (role(table, name) for name in ("M3", "M4", "M5", "M6", "M7", "M9"))
-    for name, found in (("M1", pair_a), ("M2", pair_b), ("M3", m3), ("M4", m4), ("M5", m5), ("M6", m6), ("M7", m7), ("M9", m9)):
+    m3, m4, m5, m6, m7, m7s, m9 = (role(table, name) for name in ("M3", "M4", "M5", "M6", "M7", "M7S", "M9"))
+    for name, found in (("M1", pair_a), ("M2", pair_b), ("M3", m3), ("M4", m4), ("M5", m5), ("M6", m6), ("M7", m7),
+                        ("M7S", m7s), ("M9", m9)):
         if not found:
             raise SizingError(f"the schematic has no {name}")
     gate = lambda group: _sum(table, group, "cgg")
@@ -441,7 +452,7 @@ def model(table, cc, cl=2e-12):
     return Model(
         gm1=_sum(table, pair_a, "gm"), gm3=_sum(table, m3, "gm"), gm6=_sum(table, m6, "gm"),
         r1=1 / (_sum(table, pair_b, "gds") + _sum(table, m4, "gds")),
-        r2=1 / (_sum(table, m6, "gds") + _sum(table, m7, "gds")),
+        r2=1 / (_sum(table, m6, "gds") + cascoded(table, m7, m7s)),
         rz=rz, cc=cc, c1=c1, c2=c2, cm=cm, ct=ct, cin=cin)
 
 

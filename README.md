@@ -9,7 +9,7 @@ make        # builds every layout and netlist from source (creates .venv and ins
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
 
-`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` on the block's extracted netlist, which is the configuration's default, and then the same benches on the amplifier's schematic with `signoff sim ... --schematic` (`build/signoff/ota_schematic`), which is no sign-off and fails only on a missed binding row, because `signoff run` fails every row of a design with no layout. It then checks the amplifier's Verilog-A model against the extracted run (`make behavioural`) and writes the CACE datasheet on the schematic (`make datasheet-build SOURCE=schematic`). `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`, and `make study-settling` runs the settling bench on the schematic with the studies of its tail: the mechanism (`python3 -m study.settling mechanism`), the loop gain over the output's range (`python3 -m study.settling range`) and the attempts at removing it (`python3 -m study.settling_attempts`).
+`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` on the block's extracted netlist, which is the configuration's default, and then the same benches on the amplifier's schematic with `signoff sim ... --schematic` (`build/signoff/ota_schematic`), which is no sign-off and fails only on a missed binding row, because `signoff run` fails every row of a design with no layout. It then checks the amplifier's Verilog-A model against the extracted run (`make behavioural`) and writes the CACE datasheet on the schematic (`make datasheet-build SOURCE=schematic`). `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`, and `make study-settling` runs the settling bench on the schematic with the studies of its tail: the mechanism (`python3 -m study.settling mechanism`) and the loop gain over the output's range (`python3 -m study.settling range`).
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
@@ -45,7 +45,7 @@ The amplifier comes with four views, described in the Views section of `doc/ota.
 | behavioural model | `models/ota.va`, with its parameters at each corner in `models/ota_params.csv` | OpenVAF compiles it in `make`; `make model-params` fits the table to the last sign-off run |
 | datasheet | `doc/ota_datasheet.md` | `make datasheet` |
 
-Place the amplifier as a macro of class BLOCK, 34.00 um wide and 769.85 um tall, with its origin at the lower left corner. Its vdd and vss rails run on met1 across the full width at the top and bottom edges (vdd outermost, 1.5 um wide, 0.5 um apart), so strips placed side by side join their rails by abutment. `inp`, `inn` and `out` are met3 pins at the top edge. The LEF's obstructions cover the block's li1 and met1 to met4, and it draws nothing on met5, so route across the block on met5 only.
+Place the amplifier as a macro of class BLOCK, 34.00 um wide and 941.67 um tall, with its origin at the lower left corner. Its vdd and vss rails run on met1 across the full width at the top and bottom edges (vdd outermost, 1.5 um wide, 0.5 um apart), so strips placed side by side join their rails by abutment. `inp`, `inn` and `out` are met3 pins at the top edge. The LEF's obstructions cover the block's li1 and met1 to met4, and it draws nothing on met5, so route across the block on met5 only.
 
 ## Layout of the repository
 
