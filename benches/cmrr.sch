@@ -34,6 +34,10 @@ C {devices/lab_pin.sym} 640 -140 0 1 {name=l17 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
+* KLU found no operating point in 7 of the 16 cases on the block with the cascodes and took minutes
+* to give up, so both sweeps run on SPARSE from gmin stepping (noopiter), which Newton's first
+* attempt never reaches on the extracted block
+option sparse noopiter
 ac lin 1 1 1
 alter @vcm[acmag]=1
 ac lin 1 1 1

@@ -23,8 +23,9 @@ C {devices/lab_pin.sym} 240 -140 0 1 {name=l11 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
-* ngspice 45 runs no .noise under KLU
-option sparse
+* ngspice 45 runs no .noise under KLU; the operating point starts from gmin stepping (noopiter),
+* which Newton's first attempt never reaches on the extracted block
+option sparse noopiter
 noise v(out) vref dec 10 10 1meg
 setplot noise1
 * ten points a decade from 10 Hz put 1 kHz at index 20

@@ -30,7 +30,9 @@ value=".control
 set num_threads=1
 * ngspice's time step collapses under KLU, so the transients run on SPARSE. trtol=1 resolves
 * the edge under a 300 ns ceiling; the default trtol there reads the fall about 20 % fast.
-option sparse trtol=1
+* The operating points start from gmin stepping (noopiter), which Newton's first attempt never
+* reaches on the extracted block.
+option sparse trtol=1 noopiter
 save v(out)
 tran 20n 6u 0 300n
 alter @vstep[pulse] = [ 0.1 -0.2 0.2u 10n 10n 20u 50u ]

@@ -334,7 +334,7 @@ The block's extraction simulates 40 to 300 times slower than the schematic, most
      - both from gmin stepping (``noopiter``): 32 s against 52 s for the final level's operating point alone
      - final value 0.3098255 V with either
 
-The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
+The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench comes first in the configuration so that its long runs start first. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
 
 Start-up
 --------
@@ -1104,7 +1104,7 @@ Crossings
 
 ``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes and its ``[spice] options``. Seven of them are corners of the specification. It runs them on the schematic and then on the block's extraction (``signoff extract signoff/ota.toml ota``, then ``--extracted build/extracted/ota.spice``). The tables below are from ``make crossings`` on 2026-12-26, which took 4.7 minutes on eight cores.
 
-No crossing misses a binding row on either netlist. The supply current is highest at ss, 1.98 V, 85 C with low passives (5.09 uA on the schematic and 4.95 uA on the block, with R1 at the card's coefficient), which no corner of the specification covers, against 4.45 and 4.34 uA at ff_hot, the worst corner of the specification. gm/ID is judged at tt only, and falls to 18.4 to 18.8 S/A at every hot crossing. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 610 kHz on the schematic and 562 kHz on the block, 58 kHz under the least corner of the specification (620.5 kHz at ss_cold). The least phase margin on the block is 64.4 degrees at ss, 1.62 V, 85 C with low passives.
+With the cascodes (``make crossings``, 2026-12-26 10:25), one crossing misses a binding row on the schematic and none on the block: the supply current is highest at ss, 1.98 V, 85 C with low passives, 6.04 uA on the schematic with R1 at the card's coefficient, over the 6 uA row, and 5.87 uA on the block, against 5.26 and 5.13 uA at ff_hot, the worst corner of the specification. No corner of the specification covers that crossing, so the row holds as specified, but the supply current has lost most of its margin there: the four more tail units and the cascodes' 2 Iref cost about 0.8 uA at ff_hot. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 660 kHz on the schematic and 628 kHz on the block, and the least phase margin on the block 61.4 degrees at ss, 1.62 V, 85 C with low passives. Before the cascodes no crossing missed a row: the supply current read 5.09 and 4.95 uA at the same crossing, the unity-gain frequency 610 and 562 kHz, and the block's margin 64.4 degrees.
 
 On the schematic:
 

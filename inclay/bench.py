@@ -27,7 +27,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdg
 # did not end in an hour under KLU, so that warning stops the run at once
 STUCK = re.compile(r"source stepping failed", re.I)
 KLU = re.compile(r"(?im)^\s*\.options?\b.*\bklu\b")
-SPARSE = ".control\n* KLU found no operating point, so this run solves with SPARSE\noption sparse\n.endc"
+SPARSE = (".control\n* KLU found no operating point, so this run solves with SPARSE, from gmin stepping\n"
+          "option sparse noopiter\n.endc")
 # Newton's first attempt at an operating point can throw a res_xhigh_po body's voltage-coefficient
 # expression out of range on the extracted block under SPARSE too (a mismatch sample of the offset
 # bench did); starting from gmin stepping instead finds the same state
