@@ -334,7 +334,7 @@ The block's extraction simulates 40 to 300 times slower than the schematic, most
      - both from gmin stepping (``noopiter``): 32 s against 52 s for the final level's operating point alone
      - final value 0.3098255 V with either
 
-The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench comes first in the configuration so that its long runs start first. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
+The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench was moved first in the configuration so that its long runs would start first, but sign-off ran it last in the next CI run all the same, after the benches of the specification's rows. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
 
 Start-up
 --------
@@ -1207,6 +1207,8 @@ CACE datasheet
 ``cace/ota.yaml`` holds every row of the specification with its limits, each corner's conditions and the bench that measures it, and ``tests/test_cace_datasheet.py`` holds it to ``signoff/ota.limits.toml``. Its templates in ``cace/templates/`` are written by ``cace/templates/write_templates.py``, and each includes the corner's header, the block's netlist and the bench's body exactly as the bench runner assembles it. ``make datasheet`` takes the corner headers from the last ``signoff run signoff/ota.toml``, runs CACE 2.13 when it is installed (``make`` installs it) and the same decks in batch ngspice otherwise, and writes ``doc/ota_datasheet.md`` with plots of the loop gain, the input noise from 10 Hz to 1 MHz and the start-up, each at tt and at its worst corner. The page names the path that ran, the netlist, the date and the sign-off run. The figures at R1's card coefficient, the least gm/ID and |VDS|/UT and the width are not simulated again and come from the sign-off run. ``doc/ota_datasheet.md`` was written by ``make datasheet DATASHEET_JOBS=4`` on 2026-12-26, through CACE on the block's extraction, in 22 minutes (1319 s of them in CACE), from the sign-off run of the commit that added it. Its CACE figures equal that run's. ``make test`` runs the same on the schematic (``make datasheet-build SOURCE=schematic``) and requires its phase margin at ff_hot_low to equal the schematic run's within 0.1 %.
 
 Under CACE a KLU run that finds no operating point never ends, because CACE has no time-out, so each bench and corner that sign-off had to run again with SPARSE starts on SPARSE. KLU failed at different cases in two sign-off runs of the same netlist (6 cases, all in ``cmrr``, on one and 10 cases in seven benches on the next), so a case that the last run did not rerun can still stop CACE. ``python3 -m inclay.datasheet run --batch`` avoids that, because the batch path stops such a run and reruns it with SPARSE, as the bench runner does.
+
+The committed ``doc/ota_datasheet.md`` and its plots are of commit af98e2b's design, before the cascodes of *Settling* (CACE on 2026-12-26 05:12), and were not written again for this design, whose CACE run on the extracted block takes about 22 minutes on four cores; ``make datasheet`` after a sign-off run writes them again. CI writes the schematic's datasheet in ``make test``.
 
 Design attempts
 ---------------
