@@ -4,10 +4,10 @@ import argparse
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 from inclay import bench, spice
+from inclay.checks import operating_point
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NUMBER = bench.NUMBER
@@ -31,19 +31,13 @@ class StudyError(RuntimeError):
 
 
 def run(folder, name, text):
-    """Run one deck in its own folder and return the figures that it printed."""
+    """Run one deck in its own folder through the bench runner's ngspice call, which refuses a
+    failed run, and return the figures that it printed."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(bench.SPICEINIT)
     deck = folder / f"{name}.spice"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if bench.ERROR.search(line)]
-    if done.returncode or errors:
-        raise StudyError(f"ngspice exit {done.returncode} on {deck}: {errors[:3]}")
-    return {key.lower(): float(value) for key, value in re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})", done.stdout)}
+    output = bench.run_ngspice(deck, folder, log=f"{name}.log")
+    return {key.lower(): float(value) for key, value in re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})", output)}
 
 
 def inputs(run_folder, corner):
@@ -59,8 +53,7 @@ def inputs(run_folder, corner):
 def on(net, name):
     """A terminal on the amplifier's net, or on a piece of it in an extracted netlist. Inner nets
     are named as xdut.NET, the bench's own nets (out) as they are."""
-    full = net if net == "out" else f"xdut.{net}"
-    return name == full or name.startswith(f"{full}__")
+    return operating_point.on_net(name, net if net == "out" else f"xdut.{net}")
 
 
 def channel(device, net):
