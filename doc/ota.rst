@@ -348,7 +348,7 @@ Once the reference runs, the start-up draws almost nothing. The ``op`` bench pri
 Settling
 --------
 
-An integrator's output ramps, so the amplifier must settle to its final value within a few microseconds of every change, beyond what its rows of gain and margin show. The ``settling`` bench (``benches/settling.sch``) holds the amplifier in unity feedback with CL and steps ``inp`` by 10 mV at 0.2 us, from the operating point at its first level. The output has not settled by the end of an affordable record, so the final value comes from a second operating point with ``inp`` at its final level. ``err_Nus`` is the largest ``|v(out) - final|`` from N us after the step to the end of the record, over the output's step; a single sample at N us could fall on a zero crossing of a ringing tail. ``settle_us`` is the time from the step to the last sample outside 0.01 %; 10.1 means the output is still outside at the end of the 10.3 us record. The whole bench runs on SPARSE: the transient's step collapses under KLU, and on the extracted block a KLU operating point at the final level did not end at five corners before the cascodes and found a state with ``pb`` below ground at tt after them. Newton's first attempt fails on the extracted block and only gmin stepping converges, so both operating points start from it (``option noopiter``), which takes 32 s instead of 52 s for each at tt on one thread and finds the same output to seven digits. The step ceiling is 20 ns: on the extracted block at tt, 100 ns moved ``err_2us`` by 20 % before the cascodes and 50 ns doubled ``err_5us`` (9.5e-5 against 4.6e-5) after them, while ``reltol=1e-5`` moved ``err_5us`` by under 0.04 %. On the extracted block one run takes about 4.5 minutes on one thread, two at each corner, which makes the bench the costliest of the sign-off. The project's own row ``settling`` in ``signoff/ota.toml`` holds ``err_5us`` to 1e-4 at every corner in both R1 cases; the runner reports the larger of the two cases for every figure of this bench (``--larger-worse``).
+An integrator's output ramps, so the amplifier must settle to its final value within a few microseconds of every change, beyond what its rows of gain and margin show. The ``settling`` bench (``benches/settling.sch``) holds the amplifier in unity feedback with CL and steps ``inp`` by 10 mV at 0.2 us, from the operating point at its first level. The output has not settled by the end of an affordable record, so the final value comes from a second operating point with ``inp`` at its final level. ``err_Nus`` is the largest ``|v(out) - final|`` from N us after the step to the end of the record, over the output's step; a single sample at N us could fall on a zero crossing of a ringing tail. ``settle_us`` is the time from the step to the last sample outside 0.01 %; 10.1 means the output is still outside at the end of the 10.3 us record. The whole bench runs on SPARSE: the transient's step collapses under KLU, and on the extracted block a KLU operating point at the final level did not end at five corners before the cascodes and found a state with ``pb`` below ground at tt after them. Newton's first attempt fails on the extracted block and only gmin stepping converges, so both operating points start from it (``option noopiter``), which takes 32 s instead of 52 s for each at tt on one thread and finds the same output to seven digits. The step ceiling is 20 ns: on the extracted block at tt, 100 ns moved ``err_2us`` by 20 % before the cascodes and 50 ns doubled ``err_5us`` (9.5e-5 against 4.6e-5) after them, while ``reltol=1e-5`` moved ``err_5us`` by under 0.04 %. On the extracted block one run takes about 4.5 minutes on one thread, two at each corner, which makes the bench the costliest of the sign-off. The 20 ns ceiling overstates the tail on the extracted block: at tt with the cascodes, the bench's deck with a 5 ns ceiling reads ``err_5us`` 1.939e-5 under the trapezoidal rule and 1.940e-5 under gear, and gear at 20 or 50 ns reads 1.94e-5 too, where the trapezoidal rule at 20 ns reads 4.59e-5 and at 50 ns 9.54e-5 (``err_2us``: 5.23e-4 at 5 ns, 5.65e-4 trapezoidal and 6.29e-4 gear at 20 ns, 8.72e-4 gear at 50 ns; runs of the sign-off deck on one thread, 2026-12-26 12:50 to 13:17). The trapezoidal rule rings on the extraction's stiff RC nodes. The bench keeps the trapezoidal rule at 20 ns, whose figures lie above the converged ones, so the row is judged on the safe side; gear at 50 ns would give the converged ``err_5us`` and ``err_10us`` at about 40 % less time but reads ``err_2us`` 67 % high, and was not adopted here. The project's own row ``settling`` in ``signoff/ota.toml`` holds ``err_5us`` to 1e-4 at every corner in both R1 cases; the runner reports the larger of the two cases for every figure of this bench (``--larger-worse``).
 
 The bench was compared at tt with a second simulation (``tests/test_settling_crosscheck.py``): the same circuit's closed-loop AC response from 1 Hz to 500 MHz, turned into a step response by s(t) = H(0) + (2/pi) integral of Im H(w) cos(w t) / w dw, with Im H / w taken as linear between the points and each piece integrated in closed form. On the design of commit af98e2b, ``pytest -s`` printed on 2026-12-26: ``err_2us`` 2.568e-3 transient against 2.221e-3 from AC, ``err_5us`` 4.806e-4 against 4.782e-4, ``err_10us`` 1.306e-4 against 1.299e-4, ``settle_us`` 10.1 against 10.1. The tail agrees within 0.5 %; the step's fast part runs up to 10 % slower in the transient, since 10 mV is 0.15 of the pair's 2 n UT (a 1 mV step reads 2.44e-3 at 2 us). On the design with the cascodes the same test printed ``err_2us`` 2.238e-4 against 2.906e-4, ``err_5us`` 4.57e-6 against 5.52e-6, ``err_10us`` 2.75e-6 against 3.50e-6 and ``settle_us`` 2.26 against 2.32 us (2026-12-26). The fast part decays at the closed loop's main pole, so its error at N us moves by N us times any change of that pole, and a pole a few per cent apart moves the error at 2 us by a quarter. The test therefore holds each error within 35 % and the settling time within 0.2 us, which still tells a factor of 2 apart, and a 4 us tail from a 0.4 us one by orders of magnitude at 5 us. Its own integral is held within 2 % of the step of one pole at 100 kHz.
 
