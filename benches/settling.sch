@@ -33,15 +33,17 @@ set num_threads=1
 * point at the step's final level did not end at five corners and found a state with pb below
 * ground at tt, so the whole bench runs on SPARSE. Newton's first attempt fails there and only
 * gmin stepping converges, so both operating points start from it (noopiter), 20 s sooner each.
-option sparse noopiter
+* Gear integration at a 10 ns ceiling: against trapezoidal at 5 ns on the extracted block at tt
+* it read err_2us, err_5us and err_10us within 5.2, 0.8 and 1.2 %, where trapezoidal at 20 ns
+* read err_5us 2.7 times high and err_10us half (the amplifier's page, Settling).
+option sparse noopiter method=gear
 save v(out)
 * the final value, from an operating point with the input at its final level
 alter @vstep[pulse] = [ 0.01 0.01 0.2u 1n 1n 1 2 ]
 op
 let final = v(out)
 alter @vstep[pulse] = [ 0 0.01 0.2u 1n 1n 1 2 ]
-* a 20 ns ceiling resolves the first 2 us; 100 ns moved err_2us by 20 % at tt
-tran 5n 10.3u 0 20n
+tran 10n 10.3u 0 10n
 let initial = v(out)[0]
 let err = abs(v(out) - op1.final)/(op1.final - initial)
 * the largest error from each time on: its value there, or a later point's. meas max from=

@@ -544,7 +544,7 @@ Over the branch current the row holds from 0.1 to 2 uA at every corner, close to
 Guard rings
 -----------
 
-``nwell_ring(name, hole, width)`` and ``ptap_ring(name, hole, width)`` draw a closed tap ring around the rectangle ``hole``, with a continuous li and met1 ring over it and contact rows along each side. The n-well ring also draws its n-well, 0.18 um beyond the tap (difftap.10). The least width is 0.33 um, one tap contact with li enclosing it by li.5 on both sides. The contact rows stop 0.2 um short of the corners, which keeps the rows of two sides apart (licon.2) and lets the tap enclose each row's end (licon.7), so the hole must be at least 0.57 um across.
+``nwell_ring(name, hole, width)`` and ``ptap_ring(name, hole, width)`` draw a closed tap ring around the rectangle ``hole``, with a continuous li and met1 ring over it and a line of contacts along the middle of each side. The n-well ring also draws its n-well, 0.18 um beyond the tap (difftap.10). The least width is 0.33 um, one tap contact with li enclosing it by li.5 on both sides. Each side's contacts (licon and mcon, stacked) stand at most 2 um apart from one end of the line to the other, evenly spaced, and the line stops 0.2 um short of the corners, which keeps the contacts of two sides apart (licon.2) and lets the tap enclose the end ones (licon.7), so the hole must be at least 0.57 um across. The tap strips under the supply tracks of the ratioed mirror and the second stage take their contacts the same way. Until 2026-12-26 every side was a full row of contacts at the least pitch; a ring carries only its cell's leakage, and the full rows made most of the block's extracted resistors (see the amplifier's page, *Bench cost on the extracted block*). ``tests/test_primitives.py`` holds the spacing, the end contacts and the refusal of a band shorter than one contact.
 
 Ring cells and the second writer
 --------------------------------

@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from inclay import library
+from inclay.primitives import _ring
 from inclay.primitives.common_centroid_pair import common_centroid_pair
 from inclay.primitives.nwell_ring import nwell_ring
 from inclay.primitives.ptap_ring import ptap_ring
@@ -97,3 +98,60 @@ def test_built_extent_matches_the_library(name):
     cell = library.CELLS[name]()
     print(f"{name}: GDS {box.width():.3f} x {box.height():.3f} um, library {cell.width:.3f} x {cell.height:.3f} um")
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx(cell.bbox, abs=0.001)
+
+
+# A band just short of two pitches takes two contacts, one just past it three,
+# along either axis, and a band shorter than a contact is refused.
+CUT_CASES = [
+    ((0.0, 0.0, 2.17, 0.17), [0.0, 2.0]),
+    ((0.0, 0.0, 2.175, 0.17), [0.0, 1.0025, 2.005]),
+    ((0.0, 0.0, 0.17, 2.17), [0.0, 2.0]),
+    ((0.0, 0.0, 0.17, 2.175), [0.0, 1.0025, 2.005]),
+    ((0.0, 0.0, 0.17, 0.17), [0.0]),
+]
+
+
+@pytest.mark.parametrize("band, starts", CUT_CASES)
+def test_ring_contacts_along_a_band(band, starts):
+    print(f"ring contacts on {band}: expected starts {starts}")
+    along_x = band[2] - band[0] >= band[3] - band[1]
+    got = [square[0] if along_x else square[1] for square in _ring.cuts(band)]
+    print(f"ring contacts on {band}: got {got}")
+    assert got == pytest.approx(starts, abs=0.003)
+    for square in _ring.cuts(band):
+        size = (square[2] - square[0], square[3] - square[1])
+        assert size == pytest.approx((_ring.CONTACT, _ring.CONTACT))
+
+
+@pytest.mark.parametrize("band", [(0.0, 0.0, 0.165, 0.17), (0.0, 0.0, 0.17, 0.165), (0.0, 0.0, 2.0, 0.34),
+                                  (0.0, 0.0, 0.175, 2.0)])
+def test_ring_contacts_refuse_a_band_not_one_contact_wide(band):
+    print(f"ring contacts on {band}: refused")
+    with pytest.raises(ValueError, match="not one contact"):
+        _ring.cuts(band)
+
+
+def test_built_ring_contacts_stand_at_most_a_pitch_apart():
+    print("ring_ptap: licon cuts along each side of the built ring")
+    gds = pathlib.Path(__file__).parents[1] / "build/gds/ring_ptap.gds"
+    assert gds.is_file(), f"{gds} is missing; run make layout"
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("ring_ptap")
+    licon = layout.layer(66, 44)
+    boxes = [item.shape().dbbox().transformed(item.dtrans()) for item in cell.begin_shapes_rec(licon).each()]
+    assert boxes, "no licon in ring_ptap"
+    sides = {}
+    for box in boxes:
+        centre = box.center()
+        sides.setdefault(("x", round(centre.y, 3)), []).append(centre.x)
+        sides.setdefault(("y", round(centre.x, 3)), []).append(centre.y)
+    # the ring's four sides are the lines holding more than two cuts
+    lines = {key: sorted(values) for key, values in sides.items() if len(values) > 2}
+    print(f"ring_ptap: {len(boxes)} cuts on {len(lines)} lines")
+    assert len(lines) == 4
+    for key, values in lines.items():
+        gaps = [b - a for a, b in zip(values, values[1:])]
+        print(f"ring_ptap: line {key}: {len(values)} cuts, largest gap {max(gaps):.3f} um")
+        assert max(gaps) <= _ring.PITCH + 0.005
+        assert min(gaps) >= _ring.CONTACT + 0.17

@@ -1,4 +1,6 @@
 # Tap ring drawing shared by the n-well and p-tap rings
+import math
+
 from .. import netlist, tech
 from ..cell import Cell, Port
 from ..magic import Script
@@ -30,6 +32,31 @@ def bands(hole, width, inset=0.0, reach=None):
         (x0 - b, y0 - side, x0 - a, y1 + side),
         (x1 + a, y0 - side, x1 + b, y1 + side),
     ]
+
+
+# Contacts stand at most PITCH apart along a ring's or a tap strip's middle
+# instead of in a full row, under whole tap, li and met1 bands. A ring carries
+# only its cell's leakage, so a contact every 2 um holds it at its supply as a
+# full row does, and a block's RC extraction no longer meshes every contact of
+# every ring into the supplies (see the amplifier's page, Bench cost).
+PITCH = 2.0
+
+
+def cuts(band):
+    """Contact squares at most PITCH apart along a band one contact wide, from end to end."""
+    x0, y0, x1, y1 = band
+    along_x = (x1 - x0) >= (y1 - y0)
+    start, length = (x0, x1 - x0) if along_x else (y0, y1 - y0)
+    across = (y1 - y0) if along_x else (x1 - x0)
+    if abs(across - CONTACT) > 1e-9:
+        raise ValueError(f"band {band} is not one contact ({CONTACT} um) wide")
+    gaps = math.ceil((length - CONTACT) / PITCH - 1e-9)
+    step = (length - CONTACT) / gaps if gaps else 0.0
+    squares = []
+    for i in range(gaps + 1):
+        a = tech.snap(start + i * step) if i < gaps else tech.snap(start + length - CONTACT)
+        squares.append((a, y0, a + CONTACT, y1) if along_x else (x0, a, x1, a + CONTACT))
+    return squares
 
 
 def check(name, hole, width):
@@ -64,8 +91,9 @@ def draw(name, hole, width, tap, contact, well=None):
     # contact and mcon bands along the middle of the ring
     edge = (width - CONTACT) / 2
     for band in bands(hole, CONTACT, edge, reach=-CORNER_GAP):
-        script.paint(contact, band)
-        script.paint("mcon", band)
+        for cut in cuts(band):
+            script.paint(contact, cut)
+            script.paint("mcon", cut)
 
     top = bands(hole, width)[0]
     ports = [Port("ring", "met1", top)]

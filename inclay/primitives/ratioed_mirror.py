@@ -469,8 +469,9 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
         script.paint("met1", strip)
         cut = (strip[0] + _ring.CORNER_GAP, source_y - _ring.CONTACT / 2,
                strip[2] - _ring.CORNER_GAP, source_y + _ring.CONTACT / 2)
-        script.paint(contact, cut)
-        script.paint("mcon", cut)
+        for square in _ring.cuts(cut):
+            script.paint(contact, square)
+            script.paint("mcon", square)
 
     script.comment("met3 straps to the top edge")
     ports = []

@@ -216,8 +216,9 @@ def second_stage(name, finger, fingers, l, w10, l10, w9, l9, kit="sky130A"):
         script.paint("li", strip)
         script.paint("met1", strip)
         cut = (strip[0] + _ring.CORNER_GAP, y - _ring.CONTACT / 2, strip[2] - _ring.CORNER_GAP, y + _ring.CONTACT / 2)
-        script.paint("ptap_contact", cut)
-        script.paint("mcon", cut)
+        for square in _ring.cuts(cut):
+            script.paint("ptap_contact", square)
+            script.paint("mcon", square)
 
     script.comment("met3 straps to the pins")
     ports = []
