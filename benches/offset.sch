@@ -24,6 +24,9 @@ C {devices/lab_pin.sym} 240 -140 0 1 {name=l11 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
+* On the extracted block KLU found a false root for one sample (pb at -0.08 V, vos 62 mV)
+* where SPARSE from gmin stepping finds the amplifier running, so this bench runs on SPARSE
+option sparse noopiter
 op
 let vos_mv = (v(out)-v(inp))*1000
 print vos_mv

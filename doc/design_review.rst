@@ -187,7 +187,7 @@ Finding 23 was found when the drawn block was first extracted, findings 24 to 28
      - The whole block's extraction costs far more simulation than finding 22 predicted: 44,285 resistors, 42,541 of them on ``vss`` and ``vdd``, with values from 0.02 ohm to 1e15 ohm. As configured, ``op`` takes 56 s, ``loop`` 4.5 min, ``startup`` 8.4 min and ``slew`` 18 min at tt, about 700 core-minutes for the whole run. Under KLU every transient's step collapses and ``.noise`` does not run.
      - high
      - KLU for operating points and AC sweeps, SPARSE for ``.noise``, the DC sweep and every transient, a step ceiling that resolves each transient's fastest edge and a record no longer than its figure needs. No corner, case, sample or row is dropped.
-     - Built: the benches as the design page's *Bench cost on the extracted block* gives them, each compared once at tt with its previous setting on the extracted block. KLU also fails at some corners where SPARSE converges, so the runner runs a failed KLU case again with SPARSE (6 of the run's KLU cases on 2026-12-26, all in ``cmrr``, ``tests/test_bench_runner.py``). The whole ``signoff run signoff/ota.toml`` took 182 core-minutes and 31.6 minutes on eight cores.
+     - Built: the benches as the design page's *Bench cost on the extracted block* gives them, each compared once at tt with its previous setting on the extracted block. KLU also fails at some corners where SPARSE converges, so the runner runs a failed KLU case again with SPARSE (6 of the run's KLU cases on 2026-12-26, all in ``cmrr``, ``tests/test_bench_runner.py``). The whole ``signoff run signoff/ota.toml`` took 182 core-minutes and 31.6 minutes on eight cores. With the cascodes the same run needed about 470 core-minutes and 70 minutes. Since commit 09155ee the rings' and tap strips' contacts stand at most 2 um apart and the block extracts to 15,774 resistors instead of 55,634: the rows took 80 processor-minutes and the whole run 17.2 minutes on eight cores shared with three other jobs (the ring run of the design page's *Layout*).
    * - 24
      - The bandgap's sign-off cannot fit its CI budget with DC sweeps: on the extracted amplifier a temperature sweep of 26 points takes 13.6 min and a supply sweep of 19 points 13.8 min with SPARSE.
      - high

@@ -239,7 +239,7 @@ Every route is inside the plan's budget (``make plan`` on the block with the cas
 Sign-off on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (210 devices and 5 ports for the block, each cell on its own), extraction (4331 fF and 55,634 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 from 09:00 on this tree before two last changes: the runner's retry from gmin stepping (see *Offset*) and the settling bench's ``noopiter``. Every check, row and fault passed in it but ``offset``, whose first sample threw a res_xhigh_po body expression out of range under KLU and SPARSE alike. The offset figure is therefore from ``signoff sim signoff/ota.toml offset`` on this tree (2026-12-26 10:05), in which that sample and samples 9 and 17 ran again from gmin stepping, and the settling figures from ``signoff sim signoff/ota.toml settling`` on this tree (10:13). The run took 49 minutes for its rows and 17.5 minutes for its faults, with other studies sharing the eight cores.
+``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (210 devices and 5 ports for the block, each cell on its own), extraction (4331 fF and 15,774 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 from 15:18 on this tree (the "ring run"): every check, row and fault passed. Its rows took 11 minutes and its faults 6.2 minutes on the eight cores, 17.2 minutes in all, while three other jobs shared the cores. The run before it on the same block, from 14:51, differed only in the ``offset`` bench, which still ran on KLU there and met a false root (see *Bench cost on the extracted block*).
 
 .. list-table:: Worst figure of each row at the eight corners in both R1 cases
    :header-rows: 1
@@ -254,10 +254,10 @@ Sign-off on the extracted block
      - 83.33 dB at ff_cold, card
      - 83.35 dB at ff_cold, card
    * - unity-gain frequency (at least 500 kHz)
-     - 701.3 kHz at ss_cold, card
+     - 701.2 kHz at ss_cold, card
      - 739.5 kHz at ss_cold, card
    * - phase margin (at least 55 degrees)
-     - 62.84 degrees at ff_hot_low, as simulated
+     - 62.83 degrees at ff_hot_low, as simulated
      - 74.85 degrees at ff_hot_low, card
    * - noise at 1 kHz (at most 150 nV/rtHz)
      - 101.0 nV/rtHz at ss_cold, card
@@ -272,35 +272,37 @@ Sign-off on the extracted block
      - 6.257 at ff_hot_low, card
      - 6.402 at ff_hot_low, card
    * - start-up ratio (0.95 to 1.05)
-     - 0.999996 to 1.000000
+     - 0.999997 to 1.000000
      - 0.999999 to 1.000000
    * - settling, the project's own row (at most 1e-4 of the step at 5 us)
-     - SETTLING_RC
-     - 2.45e-5 at ss_cold, card
+     - 9.10e-5 at ss_cold, card
+     - 2.36e-5 at ss_cold, card
    * - noise, stretch (at most 100 nV/rtHz)
      - missed at 1 of 8 corners, 101.0 at ss_cold
      - missed at 1 of 8 corners, 100.5 at ss_cold
    * - CMRR, stretch (at least 80 dB)
-     - missed at ss_hot, ff_hot, ff_hot_low and ff_hot_highrc, 75.39 dB at ff_hot
+     - missed at ss_hot, ff_hot, ff_hot_low and ff_hot_highrc, 75.36 dB at ff_hot
      - 75.32 dB at ff_hot
    * - PSRR at 1 kHz, stretch (at least 60 dB)
-     - 97.87 dB at ss_cold_lowrc
+     - 97.88 dB at ss_cold_lowrc
      - 97.85 dB at ss_cold_lowrc
    * - slew, stretch (at least 0.01 V/us)
-     - rise 0.198 and fall 0.342 V/us at ss_cold
+     - rise 0.197 and fall 0.343 V/us at ss_cold
      - rise 0.203 and fall 0.266 V/us at ss_cold
    * - width, stretch (at most 34 um)
      - 34.00 um
      - 
 
-The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row. The column above is from such a run on the design with the cascodes (2026-12-26 08:55). The extraction takes 12.0 degrees of phase margin at ff_hot_low and 38 kHz at ss_cold (14.5 degrees and 55 kHz before the cascodes). The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
+The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row. The column above is from such a run on the design with the cascodes (2026-12-26 08:55), except the settling row, which is from the bench's gear integration (``signoff sim signoff/ota.toml settling --schematic``, 14:50). The extraction takes 12.0 degrees of phase margin at ff_hot_low and 38 kHz at ss_cold (14.5 degrees and 55 kHz before the cascodes). The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
 
 Before the cascodes, at the three hot corners ff_hot, ff_hot_low and ss_hot, the extracted block's output fell from vref + 0.1 V to vref - 0.2 V much faster than the slew rate I5/Cc, and the ``slew`` bench read 7.8 to 8.6 V/us there where the schematic read 0.34 to 0.49 V/us. With ``g9`` held by a 10 nF capacitor the fall read 0.96 V/us, so the cause was ``out`` coupling into ``g9`` through the bias mirror's met3 straps, where M7's drain strap ran beside M12's (about 22 fF): a fast fall kicked M9's gate, Rz rose, and Cc let go of ``v1``. Since the cascodes, that strap carries ``outc``, which barely moves, and the block's fall reads 0.34 to 0.81 V/us at every corner, beside the schematic's 0.27 to 0.54 V/us, so the three pending rows of the behavioural model's fall at the hot corners were removed.
 
 Bench cost on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The block's extraction simulates 40 to 300 times slower than the schematic, mostly because 42,541 of its 44,282 resistors sit on ``vss`` and ``vdd``, from the rings' and taps' contact rows. The benches were made cheaper without dropping a row, corner, case or sample. Each change was compared once at tt with R1 as simulated on the extracted block against the bench as it was (one ngspice thread each, run side by side on 2026-12-25 and 2026-12-26, so the times include the load of the other runs).
+Most of the block's extracted resistors once sat on ``vss`` and ``vdd`` between the contacts of the rings' and tap strips' full contact rows: 42,541 of 44,282 before the cascodes and 53,301 of 55,634 with them, with values from 0.02 ohm to 1e15 ohm. Since commit 09155ee every side of a ring and every tap strip has a contact at most every 2 um (see the primitives' page, *Guard rings*), and the block extracts to 15,774 resistors, 13,453 of them on the supplies, with the same devices, the same 4331 fF of wiring and the same LEF. The same deck then runs about four times faster: at tt on one thread an operating point under KLU took 6.2 s instead of 21.5 s, and the ``settling`` bench at tt 3.5 minutes instead of 13.2 (both netlists side by side on 2026-12-26 14:33 to 14:48). Every figure of the sign-off run in *Layout* agrees within 0.05 % with CI's run of commit f1ec280 before the change, except ``settling``, whose integration changed with it (see *Settling*).
+
+The benches themselves were made cheaper without dropping a row, corner, case or sample. Each change was compared once at tt with R1 as simulated on the extracted block against the bench as it was (one ngspice thread each, run side by side on 2026-12-25 and 2026-12-26, so the times include the load of the other runs).
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +335,16 @@ The block's extraction simulates 40 to 300 times slower than the schematic, most
      - both operating points from Newton's first attempt, 306 s
      - both from gmin stepping (``noopiter``): 32 s against 52 s for the final level's operating point alone
      - final value 0.3098255 V with either
+   * - ``settling`` (commit 09155ee's block)
+     - trapezoidal rule, 20 ns ceiling, 76 s
+     - gear, 10 ns ceiling, 105 s
+     - ``err_5us`` 5.25e-5 / 1.92e-5 (1.94e-5 at 5 ns)
+   * - ``offset`` (commit 09155ee's block)
+     - KLU
+     - SPARSE from gmin stepping, 18 s a sample
+     - sample 6: 62.4 mV with ``pb`` at -0.08 V / -0.80 mV
 
-The ``op``, ``offset`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench was moved first in the configuration so that its long runs would start first, but sign-off ran it last in the next CI run all the same, after the benches of the specification's rows. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
+The ``op`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. On the block with sparse ring contacts, KLU found a false root for one of the 30 ``offset`` samples, with ``pb`` 0.08 V below ground, the reference off and the output 62 mV from its input, and the row read a sigma of 11.4 mV in the first sign-off run of that block (2026-12-26 14:51). SPARSE from gmin stepping finds the running state for that sample (-0.80 mV), so the ``offset`` bench runs on SPARSE like ``settling``, which met the same false root under KLU earlier, and the 30 samples read 0.4116 mV as before (``signoff sim signoff/ota.toml offset``, 15:15). With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench was moved first in the configuration so that its long runs would start first, but sign-off ran it last in the next CI run all the same, after the benches of the specification's rows. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
 
 Start-up
 --------
@@ -348,9 +358,9 @@ Once the reference runs, the start-up draws almost nothing. The ``op`` bench pri
 Settling
 --------
 
-An integrator's output ramps, so the amplifier must settle to its final value within a few microseconds of every change, beyond what its rows of gain and margin show. The ``settling`` bench (``benches/settling.sch``) holds the amplifier in unity feedback with CL and steps ``inp`` by 10 mV at 0.2 us, from the operating point at its first level. The output has not settled by the end of an affordable record, so the final value comes from a second operating point with ``inp`` at its final level. ``err_Nus`` is the largest ``|v(out) - final|`` from N us after the step to the end of the record, over the output's step; a single sample at N us could fall on a zero crossing of a ringing tail. ``settle_us`` is the time from the step to the last sample outside 0.01 %; 10.1 means the output is still outside at the end of the 10.3 us record. The whole bench runs on SPARSE: the transient's step collapses under KLU, and on the extracted block a KLU operating point at the final level did not end at five corners before the cascodes and found a state with ``pb`` below ground at tt after them. Newton's first attempt fails on the extracted block and only gmin stepping converges, so both operating points start from it (``option noopiter``), which takes 32 s instead of 52 s for each at tt on one thread and finds the same output to seven digits. The step ceiling is 20 ns: on the extracted block at tt, 100 ns moved ``err_2us`` by 20 % before the cascodes and 50 ns doubled ``err_5us`` (9.5e-5 against 4.6e-5) after them, while ``reltol=1e-5`` moved ``err_5us`` by under 0.04 %. On the extracted block one run takes about 4.5 minutes on one thread, two at each corner, which makes the bench the costliest of the sign-off. The 20 ns ceiling overstates the tail on the extracted block: at tt with the cascodes, the bench's deck with a 5 ns ceiling reads ``err_5us`` 1.939e-5 under the trapezoidal rule and 1.940e-5 under gear, and gear at 20 or 50 ns reads 1.94e-5 too, where the trapezoidal rule at 20 ns reads 4.59e-5 and at 50 ns 9.54e-5 (``err_2us``: 5.23e-4 at 5 ns, 5.65e-4 trapezoidal and 6.29e-4 gear at 20 ns, 8.72e-4 gear at 50 ns; runs of the sign-off deck on one thread, 2026-12-26 12:50 to 13:17). The trapezoidal rule rings on the extraction's stiff RC nodes. The bench keeps the trapezoidal rule at 20 ns, whose figures lie above the converged ones, so the row is judged on the safe side; gear at 50 ns would give the converged ``err_5us`` and ``err_10us`` at about 40 % less time but reads ``err_2us`` 67 % high, and was not adopted here. The project's own row ``settling`` in ``signoff/ota.toml`` holds ``err_5us`` to 1e-4 at every corner in both R1 cases; the runner reports the larger of the two cases for every figure of this bench (``--larger-worse``).
+An integrator's output ramps, so the amplifier must settle to its final value within a few microseconds of every change, beyond what its rows of gain and margin show. The ``settling`` bench (``benches/settling.sch``) holds the amplifier in unity feedback with CL and steps ``inp`` by 10 mV at 0.2 us, from the operating point at its first level. The output has not settled by the end of an affordable record, so the final value comes from a second operating point with ``inp`` at its final level. ``err_Nus`` is the largest ``|v(out) - final|`` from N us after the step to the end of the record, over the output's step; a single sample at N us could fall on a zero crossing of a ringing tail. ``settle_us`` is the time from the step to the last sample outside 0.01 %; 10.1 means the output is still outside at the end of the 10.3 us record. The whole bench runs on SPARSE: the transient's step collapses under KLU, and on the extracted block a KLU operating point at the final level did not end at five corners before the cascodes and found a state with ``pb`` below ground at tt after them. Newton's first attempt fails on the extracted block and only gmin stepping converges, so both operating points start from it (``option noopiter``), which takes 32 s instead of 52 s for each at tt on one thread and finds the same output to seven digits. The transient runs under gear integration with a 10 ns step ceiling. On the extracted block at tt (commit 09155ee's block, the bench's deck on one thread, 2026-12-26 14:44 to 14:47), trapezoidal integration at 5 ns, the reference, read ``err_2us`` 5.213e-4, ``err_5us`` 1.936e-5, ``err_10us`` 1.430e-5 and ``settle_us`` 2.796 in 164 s. Gear at 10 ns read 5.485e-4, 1.920e-5, 1.447e-5 and 2.801 in 105 s, within 5.2, 0.8 and 1.2 % of the reference's errors and 5 ns of its settling time. Trapezoidal at 20 ns, the bench's setting until then, read ``err_5us`` 5.25e-5, 2.7 times the reference, and ``err_10us`` 7.2e-6, half of it, because the trapezoidal rule rings on the extraction's stiff RC nodes. Gear at 20 ns read ``err_5us`` within 0.3 % in 74 s but ``err_2us`` 20 % high, and trapezoidal at 10 ns ``err_5us`` 7.4 % high. Before the cascodes, a 100 ns ceiling moved ``err_2us`` by 20 %, and ``reltol=1e-5`` moved ``err_5us`` by under 0.04 %. The project's own row ``settling`` in ``signoff/ota.toml`` holds ``err_5us`` to 1e-4 at every corner in both R1 cases; the runner reports the larger of the two cases for every figure of this bench (``--larger-worse``).
 
-The bench was compared at tt with a second simulation (``tests/test_settling_crosscheck.py``): the same circuit's closed-loop AC response from 1 Hz to 500 MHz, turned into a step response by s(t) = H(0) + (2/pi) integral of Im H(w) cos(w t) / w dw, with Im H / w taken as linear between the points and each piece integrated in closed form. On the design of commit af98e2b, ``pytest -s`` printed on 2026-12-26: ``err_2us`` 2.568e-3 transient against 2.221e-3 from AC, ``err_5us`` 4.806e-4 against 4.782e-4, ``err_10us`` 1.306e-4 against 1.299e-4, ``settle_us`` 10.1 against 10.1. The tail agrees within 0.5 %; the step's fast part runs up to 10 % slower in the transient, since 10 mV is 0.15 of the pair's 2 n UT (a 1 mV step reads 2.44e-3 at 2 us). On the design with the cascodes the same test printed ``err_2us`` 2.238e-4 against 2.906e-4, ``err_5us`` 4.57e-6 against 5.52e-6, ``err_10us`` 2.75e-6 against 3.50e-6 and ``settle_us`` 2.26 against 2.32 us (2026-12-26). The fast part decays at the closed loop's main pole, so its error at N us moves by N us times any change of that pole, and a pole a few per cent apart moves the error at 2 us by a quarter. The test therefore holds each error within 35 % and the settling time within 0.2 us, which still tells a factor of 2 apart, and a 4 us tail from a 0.4 us one by orders of magnitude at 5 us. Its own integral is held within 2 % of the step of one pole at 100 kHz.
+The bench was compared at tt with a second simulation (``tests/test_settling_crosscheck.py``): the same circuit's closed-loop AC response from 1 Hz to 500 MHz, turned into a step response by s(t) = H(0) + (2/pi) integral of Im H(w) cos(w t) / w dw, with Im H / w taken as linear between the points and each piece integrated in closed form. On the design of commit af98e2b, ``pytest -s`` printed on 2026-12-26: ``err_2us`` 2.568e-3 transient against 2.221e-3 from AC, ``err_5us`` 4.806e-4 against 4.782e-4, ``err_10us`` 1.306e-4 against 1.299e-4, ``settle_us`` 10.1 against 10.1. The tail agrees within 0.5 %; the step's fast part runs up to 10 % slower in the transient, since 10 mV is 0.15 of the pair's 2 n UT (a 1 mV step reads 2.44e-3 at 2 us). On the design with the cascodes the same test printed ``err_2us`` 2.238e-4 against 2.906e-4, ``err_5us`` 4.57e-6 against 5.52e-6, ``err_10us`` 2.75e-6 against 3.50e-6 and ``settle_us`` 2.26 against 2.32 us with the bench's trapezoidal rule at 20 ns (2026-12-26), and 2.244e-4, 5.573e-6, 3.432e-6 and 2.271 us against the same AC figures under gear at 10 ns (2026-12-26 14:52): the tail now agrees within 2 %. The fast part decays at the closed loop's main pole, so its error at N us moves by N us times any change of that pole, and a pole a few per cent apart moves the error at 2 us by a quarter. The test therefore holds each error within 35 % and the settling time within 0.2 us, which still tells a factor of 2 apart, and a 4 us tail from a 0.4 us one by orders of magnitude at 5 us. Its own integral is held within 2 % of the step of one pole at 100 kHz.
 
 The design as drawn at commit af98e2b misses the row at every corner. On the schematic (``make study-settling``, ``signoff sim signoff/ota.toml settling --schematic``, 2026-12-26), R1 as simulated / at the card's coefficient:
 
@@ -811,7 +821,7 @@ The fix
 
 The amplifier now draws the cascodes (see *Circuit*): the cell ``ota_cascode`` holds the 16 tail and 18 output cascodes and their bias diode M46 in one common-centroid grid of 50/0.5 units, ``ota_rc`` is Rc, and the core ``ota_beta_core`` gained M47, two more units of its 20/2 with their sources on vss. ``inclay/primitives/ratioed_mirror.py`` draws the cascode row as a mirror whose reference is the bias diode with its source on its own net and whose outputs each have their own source (``output_source`` as a dict, ``reference_source``); the beta core's new output uses the same. The tail grew from 12 to 16 units of 100/1 and M9 from 10/1 to 12/1, which moves the zero of Rz and Cc up towards the crossover, and the closed loop's dominant pole with it, while the larger tail current keeps the unity-gain frequency at ss_cold (the attempt ``cascode_units_tail16_m9_12``). Each changed cell is signed in ``signoff/primitives.toml`` (``signoff run signoff/primitives.toml -v``, 2026-12-26: SIGNOFF PASS, with ``mirror_ratio`` 0.025 % at the worst of 72 ratios, among them the cascode row's tail and output against M46 and M47 against M11, and ``resistor_units`` 0.083 % over Rc's six units and R1's), and the block was rebuilt (34.00 x 941.67 um, from 769.85 um).
 
-On the schematic (``make study-settling``, 2026-12-26 10:15), R1 as simulated / at the card's coefficient:
+On the schematic (``signoff sim signoff/ota.toml settling --schematic``, 2026-12-26 14:50, with the bench's gear integration at 10 ns), R1 as simulated / at the card's coefficient. The same runs under the trapezoidal rule at 20 ns (``make study-settling``, 10:15) read a worst ``err_5us`` of 2.45e-5 at ss_cold, where gear reads 2.36e-5.
 
 .. list-table::
    :header-rows: 1
@@ -822,47 +832,47 @@ On the schematic (``make study-settling``, 2026-12-26 10:15), R1 as simulated / 
      - err_10us
      - settle_us
    * - tt
-     - 0.000224 / 0.000221
-     - 4.57e-06 / 4.53e-06
-     - 2.75e-06 / 2.74e-06
-     - 2.26 / 2.26
+     - 0.000224 / 0.000222
+     - 5.57e-06 / 5.54e-06
+     - 3.43e-06 / 3.36e-06
+     - 2.27 / 2.26
    * - ss_cold
      - 0.00436 / 0.00619
-     - 1.17e-05 / 2.45e-05
-     - 2.5e-06 / 2.82e-06
-     - 3.8 / 4.12
+     - 1.08e-05 / 2.36e-05
+     - 3.18e-06 / 3.63e-06
+     - 3.79 / 4.13
    * - ss_hot
-     - 0.00049 / 0.000267
-     - 5.78e-06 / 5.59e-06
-     - 4.45e-06 / 3.7e-06
-     - 2.52 / 2.26
+     - 0.000488 / 0.000266
+     - 4.67e-06 / 4.57e-06
+     - 3.41e-06 / 2.69e-06
+     - 2.53 / 2.27
    * - ff_cold
-     - 0.000335 / 0.000455
-     - 4.55e-06 / 4.77e-06
-     - 2.71e-06 / 3.33e-06
-     - 2.26 / 2.34
+     - 0.000336 / 0.000455
+     - 5.07e-06 / 5.32e-06
+     - 2.93e-06 / 3.67e-06
+     - 2.26 / 2.35
    * - ff_hot
-     - 6.68e-05 / 3.1e-05
-     - 7.54e-06 / 7.35e-06
-     - 3.78e-06 / 3.18e-06
-     - 1.94 / 1.88
+     - 6.72e-05 / 3.02e-05
+     - 6.48e-06 / 6.26e-06
+     - 2.67e-06 / 2.08e-06
+     - 1.95 / 1.88
    * - ff_hot_low
-     - 0.000161 / 9.81e-05
-     - 7.05e-06 / 6.87e-06
-     - 3.97e-06 / 3.32e-06
-     - 2.06 / 1.98
+     - 0.000161 / 9.85e-05
+     - 6.01e-06 / 5.8e-06
+     - 2.87e-06 / 2.28e-06
+     - 2.07 / 1.99
    * - ss_cold_lowrc
-     - 0.000197 / 0.000259
-     - 3.3e-06 / 3.49e-06
-     - 1.96e-06 / 2.49e-06
+     - 0.000198 / 0.00026
+     - 4.01e-06 / 4.22e-06
+     - 2.37e-06 / 2.99e-06
      - 2.16 / 2.26
    * - ff_hot_highrc
-     - 0.000147 / 6.19e-05
-     - 6.5e-06 / 6.28e-06
-     - 5.28e-06 / 4.42e-06
-     - 2.04 / 1.82
+     - 0.000146 / 6.09e-05
+     - 5.3e-06 / 5.13e-06
+     - 4.12e-06 / 3.3e-06
+     - 2.05 / 1.83
 
-On the block's extraction (``signoff sim signoff/ota.toml settling`` on this tree, 2026-12-26 10:13; the sign-off run in *Layout*, whose bench started its operating points with Newton's first attempt, read 9.15e-5 for the same worst case, ss_cold with R1 at the card's coefficient):
+On the block's extraction (the ring run in *Layout*, 2026-12-26 15:18, gear at 10 ns), R1 as simulated / at the card's coefficient. With the trapezoidal rule at 20 ns the block before the sparse ring contacts read a worst ``err_5us`` of 9.13e-5 at the same corner (``signoff sim signoff/ota.toml settling``, 10:13), and 9.134e-5 in CI's run of commit f1ec280.
 
 .. list-table::
    :header-rows: 1
@@ -873,45 +883,45 @@ On the block's extraction (``signoff sim signoff/ota.toml settling`` on this tre
      - err_10us
      - settle_us
    * - tt
-     - 0.000566 / 0.000549
-     - 4.56e-05 / 4.48e-05
-     - 9.88e-06 / 9.95e-06
-     - 3.88 / 3.84
+     - 0.000549 / 0.000533
+     - 1.92e-05 / 1.83e-05
+     - 1.45e-05 / 1.49e-05
+     - 2.8 / 2.79
    * - ss_cold
-     - 0.00417 / 0.00682
-     - 8.42e-05 / 9.13e-05
-     - 5.2e-06 / 3.05e-06
+     - 0.00414 / 0.00681
+     - 5.8e-05 / 9.1e-05
+     - 1.07e-05 / 9.41e-06
      - 4.48 / 4.9
    * - ss_hot
-     - 0.00189 / 0.0014
-     - 5.67e-05 / 4.17e-05
-     - 1.59e-05 / 1.43e-05
-     - 4 / 3.64
+     - 0.00187 / 0.00138
+     - 2.86e-05 / 1.52e-05
+     - 1.39e-05 / 1.25e-05
+     - 3.5 / 3.24
    * - ff_cold
-     - 0.000168 / 0.000261
-     - 3.75e-05 / 5.16e-05
-     - 9.25e-06 / 1.08e-05
-     - 3.66 / 4.02
+     - 0.000111 / 0.000275
+     - 1.47e-05 / 2.55e-05
+     - 1.27e-05 / 1.48e-05
+     - 3.02 / 3.44
    * - ff_hot
-     - 0.000152 / 0.000151
-     - 2.74e-05 / 1.87e-05
-     - 1.54e-05 / 1.28e-05
-     - 3.5 / 3.26
+     - 0.000154 / 0.000142
+     - 1.84e-05 / 1.78e-05
+     - 1.3e-05 / 1.04e-05
+     - 3.02 / 2.72
    * - ff_hot_low
-     - 0.0002 / 0.000165
-     - 3.25e-05 / 2.32e-05
-     - 1.56e-05 / 1.32e-05
-     - 3.6 / 3.36
+     - 0.000169 / 0.00015
+     - 1.71e-05 / 1.65e-05
+     - 1.32e-05 / 1.08e-05
+     - 3.13 / 2.66
    * - ss_cold_lowrc
-     - 0.000554 / 0.000657
-     - 3.28e-05 / 4.56e-05
-     - 7.82e-06 / 9.02e-06
-     - 3.52 / 3.84
+     - 0.000537 / 0.000642
+     - 1.24e-05 / 2.36e-05
+     - 1.09e-05 / 1.26e-05
+     - 2.79 / 2.97
    * - ff_hot_highrc
-     - 0.000791 / 0.00066
-     - 6.98e-05 / 5.34e-05
-     - 1.74e-05 / 1.6e-05
-     - 4.34 / 3.9
+     - 0.000775 / 0.000644
+     - 3.6e-05 / 2.12e-05
+     - 1.53e-05 / 1.37e-05
+     - 3.15 / 2.88
 
 The row holds at every corner in both R1 cases on both netlists, and ``ota:spec:settling`` left ``signoff/pending``. With the cascodes the mechanism study finds no device between ``out`` or ``tail`` and ``pb``, and the kick that remains comes through the cascodes' sources, which move by the step over the cascodes' gain (``python3 -m study.settling mechanism`` on the schematic run above):
 
@@ -955,7 +965,7 @@ The row holds at every corner in both R1 cases on both netlists, and ``ota:spec:
      - 0.495 / 0.000
      - 1.26 / 4.91
 
-On the schematic the bias line no longer matters: holding ``pb`` moves the error at 5 us from 4.57e-6 to 4.21e-6 at tt and from 1.17e-5 to 6.82e-6 at ss_cold. On the extracted block (the same study on the sign-off run's netlists, 2026-12-26) the output's 0.3 V step kicks ``pb`` by 0.66 mV at tt and at ss_cold, against 7.6 and 7.9 mV before, and ``n1`` by 0.44 to 0.47 mV, with no device between them and ``out``, so the wiring carries it; the line comes back in 0.49 and 0.65 us. The extraction's tail stays larger than the schematic's, up to 9.13e-5 at ss_cold with R1 at the card's coefficient, 8.7 % inside the row, and the routes that carry it were not traced.
+On the schematic the bias line no longer matters: holding ``pb`` moves the error at 5 us from 4.57e-6 to 4.21e-6 at tt and from 1.17e-5 to 6.82e-6 at ss_cold. On the extracted block (the same study on the sign-off run's netlists, 2026-12-26) the output's 0.3 V step kicks ``pb`` by 0.66 mV at tt and at ss_cold, against 7.6 and 7.9 mV before, and ``n1`` by 0.44 to 0.47 mV, with no device between them and ``out``, so the wiring carries it; the line comes back in 0.49 and 0.65 us. The extraction's tail stays three to four times the schematic's, 1.92e-5 against 5.57e-6 at tt and 9.10e-5 against 2.36e-5 at ss_cold with R1 at the card's coefficient, 9 % inside the row there, and the routes that carry it were not traced.
 
 The loop gain over the output's range after the fix (``python3 -m study.settling range``, schematic, R1 as simulated, 2026-12-26):
 
@@ -1072,7 +1082,7 @@ The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, whi
 Faults
 ------
 
-Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 09:00, on the extracted block with the cascodes).
+Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the ring run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 15:18, on the extracted block with the cascodes and sparse ring contacts).
 
 .. list-table::
    :header-rows: 1
@@ -1104,7 +1114,7 @@ Crossings
 
 ``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes and its ``[spice] options``. Seven of them are corners of the specification. It runs them on the schematic and then on the block's extraction (``signoff extract signoff/ota.toml ota``, then ``--extracted build/extracted/ota.spice``). The tables below are from ``make crossings`` on 2026-12-26, which took 4.7 minutes on eight cores.
 
-With the cascodes (``make crossings``, 2026-12-26 10:25), one crossing misses a binding row on the schematic and none on the block: the supply current is highest at ss, 1.98 V, 85 C with low passives, 6.04 uA on the schematic with R1 at the card's coefficient, over the 6 uA row, and 5.87 uA on the block, against 5.26 and 5.13 uA at ff_hot, the worst corner of the specification. No corner of the specification covers that crossing, so the row holds as specified, but the supply current has lost most of its margin there: the four more tail units and the cascodes' 2 Iref cost about 0.8 uA at ff_hot. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 660 kHz on the schematic and 628 kHz on the block, and the least phase margin on the block 61.4 degrees at ss, 1.62 V, 85 C with low passives. Before the cascodes no crossing missed a row: the supply current read 5.09 and 4.95 uA at the same crossing, the unity-gain frequency 610 and 562 kHz, and the block's margin 64.4 degrees.
+With the cascodes (``make crossings``, 2026-12-26 10:25, on the block before its rings' contacts were thinned, not run again since), one crossing misses a binding row on the schematic and none on the block: the supply current is highest at ss, 1.98 V, 85 C with low passives, 6.04 uA on the schematic with R1 at the card's coefficient, over the 6 uA row, and 5.87 uA on the block, against 5.26 and 5.13 uA at ff_hot, the worst corner of the specification. No corner of the specification covers that crossing, so the row holds as specified, but the supply current has lost most of its margin there: the four more tail units and the cascodes' 2 Iref cost about 0.8 uA at ff_hot. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 660 kHz on the schematic and 628 kHz on the block, and the least phase margin on the block 61.4 degrees at ss, 1.62 V, 85 C with low passives. Before the cascodes no crossing missed a row: the supply current read 5.09 and 4.95 uA at the same crossing, the unity-gain frequency 610 and 562 kHz, and the block's margin 64.4 degrees.
 
 On the schematic:
 
@@ -1117,7 +1127,7 @@ On the block's extraction:
 Datasheet
 ---------
 
-Every row of the specification at every corner on the block's extraction, from the sign-off run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 09:00, with the cascodes), read by ``make table``; the offset's figure is from that section's ``signoff sim`` run, written into the run's ``values.csv`` in place of the sample that failed. The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
+Every row of the specification at every corner on the block's extraction, from the ring run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 15:18), read by ``make table``. The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
 
 .. include:: ota_table.rst
 
