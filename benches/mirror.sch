@@ -9,7 +9,10 @@ ratio_err_pct is the magnitude of 100 (Iout / (N Iin / Nref) - 1), printed once 
 and ratio_signed_pct_NAME is the same figure with its sign, positive when the output carries more than its share.
 The load mirror has 2 reference and 2 output units; the bias mirror 2 reference, 16 tail, 18 out, 2 n1 and 2 g9 units.
 The beta-multiplier core has 1 reference unit (M11), 4 output units (M22) with their sources (nr) at ground and 2 (M47) on pc.
-The cascode row has 4 reference units (M46), 16 tail and 18 out units, with every source (pr, tailc, outc) on vdd.} -460 -520 0 0 0.3 0.3 {}
+The cascode row has 4 reference units (M46), 16 tail and 18 out units, with every source (pr, tailc, outc) on vdd.
+The bandgap's mirror row (MA, MB, MO of 4 units each, no diode) takes its gate from a kit pfet diode of the same 40/8
+at the bandgap's branch current of 0.33 uA, and its three drains are held at 1.2 V, the bandgap's output.
+Its three figures compare every pair of drains, B against A, O against A and O against B, each of drawn ratio 1.} -460 -520 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -420 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -420 -230 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 -170 0 0 {name=p2 sig_type=std_logic lab=0}
@@ -111,6 +114,46 @@ C {devices/lab_pin.sym} 1220 430 0 1 {name=p73 sig_type=std_logic lab=casc_hold}
 C {devices/vsource.sym} 1340 400 0 0 {name=Vcasc_out value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1340 370 0 1 {name=p74 sig_type=std_logic lab=casc_out}
 C {devices/lab_pin.sym} 1340 430 0 1 {name=p75 sig_type=std_logic lab=casc_hold}
+C {devices/isource.sym} -200 1000 0 0 {name=Ibg value=330n}
+C {devices/lab_pin.sym} -200 970 0 0 {name=p76 sig_type=std_logic lab=bg_g}
+C {devices/lab_pin.sym} -200 1030 0 0 {name=p77 sig_type=std_logic lab=0}
+C {sky130_fd_pr/pfet_01v8.sym} -60 800 0 0 {name=Mbg_ref
+W=40
+L=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 800 0 0 {name=p80 sig_type=std_logic lab=bg_g}
+C {devices/lab_pin.sym} -40 830 0 1 {name=p81 sig_type=std_logic lab=bg_g}
+C {devices/lab_pin.sym} -40 770 0 1 {name=p82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -40 800 0 1 {name=p83 sig_type=std_logic lab=vdd}
+C {xschem/bandgap_mirror.sym} 200 900 0 0 {name=xbg}
+C {devices/lab_pin.sym} 100 880 0 0 {name=p84 sig_type=std_logic lab=bg_g}
+C {devices/lab_pin.sym} 100 920 0 0 {name=p85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 860 0 1 {name=p86 sig_type=std_logic lab=bg_da}
+C {devices/lab_pin.sym} 300 900 0 1 {name=p87 sig_type=std_logic lab=bg_db}
+C {devices/lab_pin.sym} 300 940 0 1 {name=p88 sig_type=std_logic lab=bg_do}
+C {devices/lab_pin.sym} 200 1000 0 0 {name=p89 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 460 1100 0 0 {name=Vbg_hold value=1.2 savecurrent=false}
+C {devices/lab_pin.sym} 460 1070 0 1 {name=p90 sig_type=std_logic lab=bg_hold}
+C {devices/lab_pin.sym} 460 1130 0 1 {name=p91 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 460 900 0 0 {name=Vbg_a value=0 savecurrent=false}
+C {devices/lab_pin.sym} 460 870 0 1 {name=p92 sig_type=std_logic lab=bg_da}
+C {devices/lab_pin.sym} 460 930 0 1 {name=p93 sig_type=std_logic lab=bg_hold}
+C {devices/vsource.sym} 580 900 0 0 {name=Vbg_b value=0 savecurrent=false}
+C {devices/lab_pin.sym} 580 870 0 1 {name=p94 sig_type=std_logic lab=bg_db}
+C {devices/lab_pin.sym} 580 930 0 1 {name=p95 sig_type=std_logic lab=bg_hold}
+C {devices/vsource.sym} 700 900 0 0 {name=Vbg_o value=0 savecurrent=false}
+C {devices/lab_pin.sym} 700 870 0 1 {name=p96 sig_type=std_logic lab=bg_do}
+C {devices/lab_pin.sym} 700 930 0 1 {name=p97 sig_type=std_logic lab=bg_hold}
 C {devices/code_shown.sym} -460 640 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
@@ -124,6 +167,11 @@ let ratio_signed_pct_core = 100*(i(Vcore_out)/(4*i(Vcore_in)/1)-1)
 let ratio_signed_pct_pc = 100*(i(Vcore_pc)/(2*i(Vcore_in)/1)-1)
 let ratio_signed_pct_cascode_tail = 100*(i(Vcasc_tail)/(16*i(Vcasc_in)/4)-1)
 let ratio_signed_pct_cascode_out = 100*(i(Vcasc_out)/(18*i(Vcasc_in)/4)-1)
+let ratio_signed_pct_bandgap_ab = 100*(i(Vbg_b)/(4*i(Vbg_a)/4)-1)
+let ratio_signed_pct_bandgap_ao = 100*(i(Vbg_o)/(4*i(Vbg_a)/4)-1)
+let ratio_signed_pct_bandgap_bo = 100*(i(Vbg_o)/(4*i(Vbg_b)/4)-1)
+let bandgap_branch_ua = 1e6*i(Vbg_a)
+let bandgap_gate_v = v(bg_g)
 print ratio_signed_pct_load
 print ratio_signed_pct_tail
 print ratio_signed_pct_out
@@ -133,6 +181,11 @@ print ratio_signed_pct_core
 print ratio_signed_pct_pc
 print ratio_signed_pct_cascode_tail
 print ratio_signed_pct_cascode_out
+print ratio_signed_pct_bandgap_ab
+print ratio_signed_pct_bandgap_ao
+print ratio_signed_pct_bandgap_bo
+print bandgap_branch_ua
+print bandgap_gate_v
 let ratio_err_pct = abs(ratio_signed_pct_load)
 print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_tail)
@@ -150,6 +203,12 @@ print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_cascode_tail)
 print ratio_err_pct
 let ratio_err_pct = abs(ratio_signed_pct_cascode_out)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_bandgap_ab)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_bandgap_ao)
+print ratio_err_pct
+let ratio_err_pct = abs(ratio_signed_pct_bandgap_bo)
 print ratio_err_pct
 .endc
 "}

@@ -94,6 +94,9 @@ A tap strip under every supply track, joined to the supply stubs' via pads, keep
    * - ``ref``
      - met3
      - every gate and the reference drains
+   * - the reference's drain, where ``reference_drain`` names it
+     - met3
+     - the reference drains, and ``ref`` then carries the gates alone
    * - one for each output
      - met3
      - that output's drains
@@ -123,10 +126,14 @@ A tap strip under every supply track, joined to the supply stubs' via pads, keep
      - at least one, each of at least 1 unit, named in lower case other than ``ref``, ``vss`` and ``vdd``, and few enough that the met3 straps at a 1 um pitch fit the array's width
    * - ``rows``
      - from 1 to 16 and no more than the units, with a pattern of at most 16 columns (an odd reference needs odd rows)
+   * - ``reference_drain``
+     - a lower-case name other than ``vss``, ``vdd``, ``reference_net``, the outputs and their sources
+   * - ``order``
+     - ``rows`` rows of equal length, at most 16 positions each, holding exactly the units of every group, with every output's centroid on the reference's
    * - ``kit``
      - ``sky130A``
 
-The optional ``reference_net`` names the net of the gates and the reference drains (``ref`` by default), ``output_source`` puts every output's sources on a port of their own instead of the supply (one net for all, or a dict from output to net, where an output may keep the supply), ``reference_source`` puts the reference's sources on a port of their own, and ``dummy_length`` draws the one-finger end dummies at another length than ``l``.
+The optional ``reference_net`` names the net of the gates and the reference drains (``ref`` by default), ``output_source`` puts every output's sources on a port of their own instead of the supply (one net for all, or a dict from output to net, where an output may keep the supply), ``reference_source`` puts the reference's sources on a port of their own, and ``dummy_length`` draws the one-finger end dummies at another length than ``l``. ``reference_drain`` gives the reference units a drain port of their own, so that no unit is a diode and ``reference_net`` is a plain gate pin. The reference's drains then take a track and a met3 strap like an output's. ``order`` replaces the searched pattern by rows of drain names, bottom row first, with ``None`` for a spare position, and a row whose counts or centroids are wrong is refused.
 
 Four instances are signed off at the sizes of the amplifier, every one within the 34 um strip:
 
@@ -226,6 +233,105 @@ Most of the coupling between an output and ``ref`` lies along the fingers, where
 The outputs of the two pfet and nfet mirrors read a little high at every corner, and more at the cold corners. The reference current flows to the diode's drains through the gate track and the gate bar, so the output gates on the track sit above the reference's own gates by a few microvolts. The core's output reads low, because its reference is a single unit.
 
 The mirror bench (``benches/mirror.sch``) feeds the load mirror's reference with 560 nA, the pair's current per side at tt, and the bias mirror's and the core's with 187 nA, Iref at tt. A VCVS holds each output drain at its reference's drain voltage, and zero-volt sources measure every current. The core's ``nr`` is held at ground, so its outputs see the reference's source voltage. For each output it prints ``ratio_err_pct``, the magnitude of 100 (Iout / (N Iin / Nref) - 1) where N and Nref are the output's and the reference's unit counts, and ``ratio_signed_pct_NAME`` with the sign, positive when the output carries more than its share. The bench measures matching at equal sources, not the effect of R1's drop across ``nr``.
+
+Bandgap mirror row
+~~~~~~~~~~~~~~~~~~
+
+``bandgap_mirror`` holds MA, MB and MO, the three pfet_01v8 branches of the bandgap, 40/8 each. Every branch is four single-finger units of 10/8, and the twelve units stand in one row with a 10/8 dummy at each end, inside an n-well ring on ``vdd`` and a p-tap ring on ``vss``. All twelve gates are on ``g``, one met2 track along the row, and no unit is a diode, because the bandgap's amplifier drives the gate line. The three drains are outputs of equal ratio. The cell is the mirror primitive with ``reference_net="g"``, ``reference_drain="da"`` and the order below, so MA is the reference only in name.
+
+.. list-table:: Order of the units along the row, left to right (d a dummy), with each position's offset from the row's centre in column pitches of 8.89 um
+   :header-rows: 1
+
+   * - Unit
+     - d
+     - A
+     - B
+     - O
+     - O
+     - B
+     - A
+     - A
+     - B
+     - O
+     - O
+     - B
+     - A
+     - d
+   * - Offset
+     - -6.5
+     - -5.5
+     - -4.5
+     - -3.5
+     - -2.5
+     - -1.5
+     - -0.5
+     - 0.5
+     - 1.5
+     - 2.5
+     - 3.5
+     - 4.5
+     - 5.5
+     - 6.5
+
+Each branch takes two pairs of positions mirrored through the centre, so every centroid lies exactly on the row's centre and a linear gradient along the row cancels in each branch. A quadratic gradient does not cancel, since the sums of the squared offsets differ (61 pitches squared for A, 45 for B and 37 for O). The pattern search would have put A's four units together in the middle. The given order spreads all three branches over the row.
+
+.. list-table:: Pins, in port order
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``g``
+     - met3
+     - the twelve gates (the bandgap's gate line)
+   * - ``da``, ``db``, ``do``
+     - met3
+     - the drains of MA, MB and MO
+   * - ``vdd``
+     - met3
+     - sources, n-well, the n-well ring and the n-tap strip
+   * - ``vss``
+     - met1
+     - p-tap ring (substrate)
+
+The cell measures 128.11 x 17.65 um with both rings. The met3 pins are on the top edge, in the order ``db``, ``g``, ``da``, ``do``, ``vdd`` from the left, and ``vss`` is on the ring's top left corner.
+
+The mirror bench holds the row at the bandgap's operating point. A kit pfet_01v8 diode of 40/8 in four fingers, fed with 0.33 uA, sets ``g``, and a 1.2 V source, the bandgap's output, holds all three drains through zero-volt sources that measure their currents. The bench prints ``ratio_err_pct`` for each of the three pairs (B against A, O against A and O against B, each of drawn ratio 1), the same figures with their sign as ``ratio_signed_pct_bandgap_ab``, ``_ao`` and ``_bo``, and the branch current and gate voltage as ``bandgap_branch_ua`` and ``bandgap_gate_v``. The bench's diode sits at a larger source-drain voltage than the row, so each branch carries a little less than 0.33 uA.
+
+.. list-table:: bandgap_mirror on its extracted netlist, from ``signoff run signoff/primitives.toml -v`` on 2026-12-26 at 15:01 (SIGNOFF PASS)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ratio error, worst of 3 pairs at 8 corners (``mirror_ratio``)
+     - 0.00064 % (O against A, ff_cold)
+     - 1 %
+   * - B against A, over the 8 corners
+     - -0.00027 to -0.00039 %
+     -
+   * - O against A
+     - -0.00044 to -0.00064 %
+     -
+   * - O against B
+     - -0.00017 to -0.00025 %
+     -
+   * - branch current
+     - 0.308 uA (ss_cold) to 0.328 uA (ff_hot)
+     -
+   * - gate line
+     - 0.478 V (ss_cold) to 1.081 V (ff_hot)
+     -
+   * - area and wiring capacitance
+     - 2261.1 um2, 379.2 fF in 1036 wiring resistors
+     -
+   * - extracted capacitance of ``g``, ``da``, ``db`` and ``do``
+     - 67.8 fF (44.5 fF of it to ``vdd``), 28.7, 30.8 and 29.2 fF
+     -
+
+The row is drawn symmetric, so the figures are the wiring's alone, a few parts per million. The gate line of the same run spans the survey's 0.47 to 1.09 V. The bench has no mismatch, and the row's share of the bandgap's output spread under mismatch belongs to the bandgap's own ``output_spread`` row.
+
+The geometry check proves the row with MA's drain label ``da`` as its reference: the gates reached from ``db`` and from ``do`` each have their centroid less than one 5 nm step from those reached from ``da``. All three read (48.895, 0.000) um on the built cell. ``tests/test_ratioed_mirror.py`` moves one unit of B in x, one of O in y and one of A in x by 20 nm (a quarter of that at the centroid), and each copy fails. It also runs the mirror bench on the cell's schematic netlist with one branch's four units 2 % wider, which reads about 1.8 % on the two pairs that hold that branch and zero on the third, because the model's current follows about 0.9 of a change in width here. Units 1.25 % wider or narrower read 1.12 to 1.13 %, past the row, and 0.95 % reads 0.85 to 0.86 %, under it, for each branch and in both directions.
 
 Second stage
 ------------

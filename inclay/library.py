@@ -92,6 +92,15 @@ def bandgap_pnp():
     return pnp_array("bandgap_pnp", dummies=True)
 
 
+def bandgap_mirror():
+    """MA, MB and MO of the bandgap, pfet 40/8 each as 4 units of 10/8 in one row between end dummies,
+    their gates on g and their drains on da, db and do, every centroid on the row's centre."""
+    a, b, o = "da", "db", "do"
+    return ratioed_mirror("bandgap_mirror", "sky130_fd_pr__pfet_01v8", w=10, l=8, nf=1, reference=4,
+                          outputs=[(b, 4), (o, 4)], rows=1, reference_net="g", reference_drain=a,
+                          order=[[a, b, o, o, b, a, a, b, o, o, b, a]])
+
+
 def ring_ptap():
     """A p-tap ring around a 10 x 10 um hole."""
     return single_ring("ring_ptap", "ptap", (0, 0, 10, 10))
@@ -121,6 +130,7 @@ CELLS = {
     "ota_cascode": ota_cascode,
     "ota_rc": ota_rc,
     "bandgap_pnp": bandgap_pnp,
+    "bandgap_mirror": bandgap_mirror,
     "ring_ptap": ring_ptap,
     "ring_nwell": ring_nwell,
     "rings_wired": rings_wired,

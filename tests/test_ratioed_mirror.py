@@ -15,9 +15,10 @@ from inclay.primitives.ratioed_mirror import pattern, ratioed_mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "mirror.spice"
-NAMES = ("ota_load_mirror", "ota_bias_mirror", "ota_beta_core", "ota_cascode")
+NAMES = ("ota_load_mirror", "ota_bias_mirror", "ota_beta_core", "ota_cascode", "bandgap_mirror")
 CELLS = {name: ROOT / "build" / "netlist" / f"{name}.spice" for name in NAMES}
-FIGURES = ["load", "tail", "out", "n1", "g9", "core", "pc", "cascode_tail", "cascode_out"]
+FIGURES = ["load", "tail", "out", "n1", "g9", "core", "pc", "cascode_tail", "cascode_out", "bandgap_ab", "bandgap_ao",
+           "bandgap_bo"]
 STRIP = 34.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -73,6 +74,22 @@ MIRROR_LIMITS = [
     ("dummy_length", dict(dummy_length=0.14), dict(dummy_length=0.15)),
     ("dummy_length", dict(dummy_length=0.155), dict(dummy_length=0.16)),
     ("dummy_length", dict(dummy_length="2"), dict(dummy_length=2)),
+    ("reference_drain", dict(reference_drain="vdd"), dict(reference_drain="da")),
+    ("reference_drain", dict(reference_drain="ref"), dict(reference_drain="da")),
+    ("reference_drain", dict(reference_drain="out"), dict(reference_drain="da")),
+    ("reference_drain", dict(reference_drain="Da"), dict(reference_drain="da")),
+    ("output_source", dict(reference_drain="nr", output_source="nr"), dict(reference_drain="da", output_source="nr")),
+    ("order", dict(order=[["ref", "out", "ref", "out"]]), dict(order=[["out", "ref", "ref", "out"]])),
+    ("order", dict(order=[["out", "ref", "ref", "out", "out"]]), dict(order=[["out", "ref", None, "ref", "out"]])),
+    ("order", dict(order=[["out", "ref", "ref", "tail"]]), dict(order=[["out", "ref", "ref", "out"]])),
+    ("order", dict(order=[["out", "ref"], ["ref", "out"]]), dict(rows=2, order=[["out", "ref"], ["ref", "out"]])),
+    ("order", dict(rows=2, order=[["out", "ref"], ["ref", "out", None]]),
+     dict(rows=2, order=[["out", "ref", None], [None, "ref", "out"]])),
+    ("order", dict(order=[[None] * 7 + ["out", "ref", "ref", "out"] + [None] * 6]),
+     dict(order=[[None] * 6 + ["out", "ref", "ref", "out"] + [None] * 6])),
+    ("order", dict(order="out ref ref out"), dict(order=[("out", "ref", "ref", "out")])),
+    ("order", dict(reference_drain="da", order=[["out", "ref", "ref", "out"]]),
+     dict(reference_drain="da", order=[["out", "da", "da", "out"]])),
 ]
 
 
@@ -158,12 +175,85 @@ def test_load_mirror_pattern():
     assert all(" w=18.5 l=2 nf=1 " in line and line.split()[1:5] == ["vss"] * 4 for line in dummies)
 
 
+BANDGAP_ORDER = ["da", "db", "do", "do", "db", "da", "da", "db", "do", "do", "db", "da"]
+
+
+def test_bandgap_mirror_row():
+    print("bandgap_mirror: A B O O B A A B O O B A between two 10/8 end dummies, no diode")
+    cell = library.bandgap_mirror()
+    units = [line.split() for line in cell.netlist.splitlines() if line.startswith("X")]
+    names = [words[0] for words in units]
+    print(f"bandgap_mirror: {' '.join(names)}")
+    assert names == ["Xd_r0c0"] + [f"X{net}_r0c{column + 1}" for column, net in enumerate(BANDGAP_ORDER)] + ["Xd_r0c13"]
+    assert cell.dummies == 2
+    assert all(words[1:5] == ["vdd"] * 4 for words in units if words[0].startswith("Xd_"))
+    assert all(words[2:5] == ["g", "vdd", "vdd"] for words in units if not words[0].startswith("Xd_"))
+    assert all(" w=10 l=8 nf=1 " in line for line in cell.netlist.splitlines() if line.startswith("X"))
+    assert cell.netlist.splitlines()[1] == ".subckt bandgap_mirror g da db do vdd vss"
+    assert [port.name for port in cell.ports] == ["g", "da", "db", "do", "vdd", "vss"]
+    assert [port.layer for port in cell.ports] == ["met3"] * 5 + ["met1"]
+    assert [ring.name for ring in cell.rings] == ["nwell_ring", "ptap_ring"]
+    assert cell.declaration("x.gds")["mirrors"] == [
+        {"name": "bandgap_mirror", "device": PFET, "reference": "da", "outputs": ["db", "do"]}]
+
+    # every group's positions sum to zero about the row's centre
+    offsets = {}
+    for column, net in enumerate(BANDGAP_ORDER):
+        offsets.setdefault(net, []).append(2 * column - (len(BANDGAP_ORDER) - 1))
+    print(f"bandgap_mirror: doubled offsets {offsets}")
+    assert all(sum(values) == 0 and len(values) == 4 for values in offsets.values())
+
+
+SMALL_PLAIN = """\
+* small_plain: 2:2 mirror of 2/0.5 units, nf = 1
+.subckt small_plain g a b vss
+Xd_r0c0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa_r0c1 a g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb_r0c2 b g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb_r0c3 b g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa_r0c4 a g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd_r0c5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends small_plain
+"""
+
+
+def test_plain_gate_netlist_text():
+    print("mirror: a mirror with a plain gate pin and the reference drain a port of its own")
+    cell = ratioed_mirror("small_plain", NFET, w=2, l=0.5, nf=1, reference=2, outputs=[("b", 2)], rows=1,
+                          reference_net="g", reference_drain="a", order=[["a", "b", "b", "a"]])
+    assert cell.netlist == SMALL_PLAIN
+    assert [port.name for port in cell.ports] == ["g", "a", "b", "vss"]
+    assert cell.declaration("x.gds")["mirrors"] == [
+        {"name": "small_plain", "device": NFET, "reference": "a", "outputs": ["b"]}]
+
+    # the searched pattern serves the plain form too, the reference at the centre
+    searched = ratioed_mirror("small_plain", NFET, w=2, l=0.5, nf=1, reference=2, outputs=[("b", 2)], rows=1,
+                              reference_net="g", reference_drain="a")
+    units = [line.split()[0] for line in searched.netlist.splitlines() if line.startswith("X")]
+    assert units == ["Xd_r0c0", "Xb_r0c1", "Xa_r0c2", "Xa_r0c3", "Xb_r0c4", "Xd_r0c5"]
+
+
+def test_bandgap_gate_is_its_own_net():
+    print("geometry: in the built bandgap_mirror the g label and each drain label are on separate nets")
+    gds = ROOT / "build" / "gds" / "bandgap_mirror.gds"
+    assert gds.is_file(), f"{gds} is missing; run 'make layout'"
+    layout, top = geometry.load({"cell": "bandgap_mirror", "gds": str(gds)})
+    l2n, shapes, _, _ = geometry.connectivity(layout, top, PFET)
+    nets = {label: set(geometry.label_nets(layout, top, l2n, shapes, label)) for label in ("g", "da", "db", "do")}
+    print(f"bandgap_mirror: nets {nets}")
+    for first in nets:
+        for second in nets:
+            if first < second:
+                assert not nets[first] & nets[second], f"{first} and {second} share a net"
+
+
 @pytest.mark.parametrize("name, widths, length, sources", [
     ("ota_load_mirror", {"ref": 37, "out": 37}, "16", {"ref": "vss", "out": "vss"}),
     ("ota_bias_mirror", {"ref": 200, "tail": 1600, "out": 1800, "n1": 200, "g9": 200}, "1",
      {net: "vdd" for net in ("ref", "tail", "out", "n1", "g9")}),
     ("ota_beta_core", {"n1": 20, "pb": 80, "pc": 40}, "2", {"n1": "vss", "pb": "nr", "pc": "vss"}),
     ("ota_cascode", {"pc": 200, "tail": 800, "out": 900}, "0.5", {"pc": "pr", "tail": "tailc", "out": "outc"}),
+    ("bandgap_mirror", {"da": 40, "db": 40, "do": 40}, "8", {"da": "vdd", "db": "vdd", "do": "vdd"}),
 ])
 def test_signed_off_sizes(name, widths, length, sources):
     print(f"{name}: total width, length and source of each group against xschem/ota.sch")
@@ -418,6 +508,27 @@ def test_wider_units(schematic_cells, tmp_path, cell, prefix, count, figure):
     assert errors == pytest.approx([abs(signed[name]) for name in FIGURES], rel=1e-4, abs=1e-9)
 
 
+@pytest.mark.parametrize("prefix, expected", [
+    ("Xda_", {"bandgap_ab": 100 * (1 / WIDTH_STEP - 1), "bandgap_ao": 100 * (1 / WIDTH_STEP - 1), "bandgap_bo": 0.0}),
+    ("Xdb_", {"bandgap_ab": 100 * (WIDTH_STEP - 1), "bandgap_ao": 0.0, "bandgap_bo": 100 * (1 / WIDTH_STEP - 1)}),
+    ("Xdo_", {"bandgap_ab": 0.0, "bandgap_ao": 100 * (WIDTH_STEP - 1), "bandgap_bo": 100 * (WIDTH_STEP - 1)}),
+])
+def test_bandgap_wider_units(schematic_cells, tmp_path, prefix, expected):
+    print(f"mirror bench: bandgap_mirror units {prefix}* {100 * (WIDTH_STEP - 1):g} % wider")
+    text, changed = widen(schematic_cells["bandgap_mirror"], prefix, WIDTH_STEP)
+    assert changed == 4
+    (tmp_path / "bandgap_mirror.spice").write_text(text)
+    signed, errors = run_bench(tmp_path, {**CELLS, "bandgap_mirror": tmp_path / "bandgap_mirror.spice"})
+    print(f"mirror bench: signed {signed}")
+
+    # The gate comes from the bench's own diode, so only the widened group's pairs move. At 10/8 and
+    # 0.33 uA the model's current follows about 0.9 of a change in width, so 2 % wider reads about 1.8 %.
+    for name in FIGURES:
+        assert signed[name] == pytest.approx(expected.get(name, 0.0), abs=0.25)
+        assert abs(signed[name]) < 1e-3 or signed[name] * expected.get(name, 0.0) > 0
+    assert errors == pytest.approx([abs(signed[name]) for name in FIGURES], rel=1e-4, abs=1e-9)
+
+
 def mirror_limit():
     """The mirror_ratio row's limit in % from the locked primitives limits."""
     limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
@@ -442,11 +553,36 @@ def test_beta_core_at_the_limit(schematic_cells, tmp_path, factor, past):
     assert (max(errors) > limit) == past
 
 
+# A unit's current follows about 0.9 of a change in its width here, so the cases past the 1 % row
+# widen by 1.25 % and those under it by 0.95 %.
+@pytest.mark.parametrize("prefix, factor, past", [
+    ("Xda_", 1.0125, True), ("Xda_", 1 / 1.0125, True), ("Xda_", 1.0095, False), ("Xda_", 1 / 1.0095, False),
+    ("Xdb_", 1.0125, True), ("Xdo_", 1 / 1.0125, True), ("Xdb_", 1.0095, False), ("Xdo_", 1 / 1.0095, False),
+])
+def test_bandgap_at_the_limit(schematic_cells, tmp_path, prefix, factor, past):
+    limit = mirror_limit()
+    print(f"mirror bench: bandgap_mirror units {prefix}* {100 * (factor - 1):+.2f} % in width against the {limit:g} % row")
+    text, changed = widen(schematic_cells["bandgap_mirror"], prefix, factor)
+    assert changed == 4
+    (tmp_path / "bandgap_mirror.spice").write_text(text)
+    signed, errors = run_bench(tmp_path, {**CELLS, "bandgap_mirror": tmp_path / "bandgap_mirror.spice"})
+    pairs = {name: signed[name] for name in ("bandgap_ab", "bandgap_ao", "bandgap_bo")}
+    print(f"mirror bench: bandgap pairs {pairs}, worst ratio_err_pct {max(errors):.4f} %")
+
+    # two of the three pairs hold the changed group and read the change; the bandgap decides the row
+    moved = sorted(abs(value) for value in pairs.values())
+    assert moved[0] == pytest.approx(0, abs=0.02)
+    assert max(errors) == pytest.approx(moved[-1], rel=1e-4)
+    assert (max(errors) > limit) == past
+
+
 @pytest.mark.parametrize("damage, reason", [
     ("unknown cell", "ngspice exit"),
     ("cut short", "ngspice exit"),
-    ("figure renamed", "expected 9"),
-    ("core figure dropped", "expected 9"),
+    ("figure renamed", "expected 12"),
+    ("core figure dropped", "expected 12"),
+    ("bandgap figure dropped", "expected 12"),
+    ("bandgap figure renamed", "expected 12"),
     ("empty", "is empty"),
 ])
 def test_damaged_deck_raises(schematic_cells, tmp_path, damage, reason):
@@ -460,6 +596,10 @@ def test_damaged_deck_raises(schematic_cells, tmp_path, damage, reason):
         text = text.replace("print ratio_signed_pct_tail", "print ratio_signed_pct_missing")
     elif damage == "core figure dropped":
         text = text.replace("let ratio_err_pct = abs(ratio_signed_pct_core)\nprint ratio_err_pct\n", "")
+    elif damage == "bandgap figure dropped":
+        text = text.replace("let ratio_err_pct = abs(ratio_signed_pct_bandgap_bo)\nprint ratio_err_pct\n", "")
+    elif damage == "bandgap figure renamed":
+        text = text.replace("print ratio_signed_pct_bandgap_ao", "print ratio_signed_pct_bandgap_missing")
     else:
         text = ""
     deck = tmp_path / "damaged.spice"
@@ -518,6 +658,9 @@ def test_built_centroids(tmp_path, name):
     ("ota_bias_mirror", "g9_r1c3", 0.02, 0.0, "g9 differs from ref in x"),
     ("ota_bias_mirror", "n1_r2c3", 0.0, -0.02, "n1 differs from ref in y"),
     ("ota_cascode", "out_r0c1", 0.2, 0.0, "out differs from pc in x"),
+    ("bandgap_mirror", "db_r0c2", 0.02, 0.0, "db differs from da in x"),
+    ("bandgap_mirror", "do_r0c9", 0.0, -0.02, "do differs from da in y"),
+    ("bandgap_mirror", "da_r0c12", -0.02, 0.0, "db differs from da in x, do differs from da in x"),
 ])
 def test_moved_unit_fails(tmp_path, name, unit, dx, dy, failed):
     print(f"geometry: {name} with {unit} moved by ({dx}, {dy}) um")

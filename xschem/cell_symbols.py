@@ -1,6 +1,6 @@
-# Symbol writer for the cells that the cascode fix added
-"""Types out xschem/ota_cascode.sym and xschem/ota_rc.sym: a box with the cell's pins in its
-port order, signal pins on the sides and vss at the bottom.
+# Symbol writer for typed-out cell symbols
+"""Types out xschem/NAME.sym for every cell in SIDES (ota_cascode, ota_rc and bandgap_mirror): a box
+with the cell's pins in its port order, signal pins on the sides and vss at the bottom.
 
 Run from the project's root: python3 xschem/cell_symbols.py
 """
@@ -16,6 +16,7 @@ from inclay.library import CELLS  # noqa: E402
 SIDES = {
     "ota_cascode": (["pc", "pr", "tailc", "outc", "vdd"], ["tail", "out"]),
     "ota_rc": (["a", "t1", "t2", "t3", "t4", "t5", "b"], []),
+    "bandgap_mirror": (["g", "vdd"], ["da", "db", "do"]),
 }
 
 

@@ -175,12 +175,37 @@ def centroids(grid):
     return {group: (x / count, y / count) for group, (x, y, count) in sums.items()}
 
 
+def given_pattern(order, rows, names, counts):
+    """Grid of group numbers from rows of drain names (None a dummy), refused
+    unless it holds every group's units with every centroid on the reference's."""
+    if not isinstance(order, (list, tuple)) or len(order) != rows:
+        raise ValueError(f"order: {order!r} is not a list of {rows} rows")
+    widths = {len(line) if isinstance(line, (list, tuple)) else None for line in order}
+    if None in widths or len(widths) != 1 or not 0 < widths.pop() <= MAX_COLUMNS:
+        raise ValueError(f"order: rows must be lists of equal length from 1 to {MAX_COLUMNS} positions")
+    grid = []
+    for line in order:
+        unknown = [entry for entry in line if entry is not None and entry not in names]
+        if unknown:
+            raise ValueError(f"order: {unknown[0]!r} is not one of {', '.join(names)} or None")
+        grid.append([None if entry is None else names.index(entry) for entry in line])
+    found = [sum(line.count(group) for line in grid) for group in range(len(names))]
+    if found != list(counts):
+        raise ValueError(f"order: holds {', '.join(f'{n} {c}' for n, c in zip(names, found))} units, "
+                         f"not {', '.join(f'{n} {c}' for n, c in zip(names, counts))}")
+    middle = centroids(grid)
+    for group in range(1, len(names)):
+        if any(abs(middle[group][axis] - middle[0][axis]) > 1e-9 for axis in (0, 1)):
+            raise ValueError(f"order: the centroid of {names[group]} is not on the centroid of {names[0]}")
+    return grid
+
+
 def port_name(text):
     return isinstance(text, str) and text.isidentifier() and text.lower() == text
 
 
 def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", output_source=None, dummy_length=None,
-          reference_source=None):
+          reference_source=None, reference_drain=None, order=None):
     tech.check_kit(kit)
     if device not in tech.MOSFETS:
         raise ValueError(f"device: {device!r} is not one of {', '.join(tech.MOSFETS)}")
@@ -224,6 +249,11 @@ def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", 
     if reference_net in names:
         raise ValueError(f"outputs: {reference_net!r} names an output and the reference_net as well")
     taken = {reference_net} | supplies
+    if reference_drain is not None:
+        if not port_name(reference_drain) or reference_drain in taken or reference_drain in names:
+            raise ValueError(f"reference_drain: {reference_drain!r} is not a free lower-case port name "
+                             f"({', '.join(sorted(taken | set(names)))} are taken)")
+        taken.add(reference_drain)
     supply = SUPPLY[device]
     if isinstance(output_source, dict):
         unknown = sorted(set(output_source) - set(names))
@@ -257,6 +287,9 @@ def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", 
         raise ValueError(f"rows: {rows} must be from 1 to {MAX_ROWS}")
     if rows > total:
         raise ValueError(f"rows: {rows} rows for {total} units would leave a row without a unit")
+    if order is not None:
+        return tech.snap(finger), given_pattern(order, rows, [reference_drain or reference_net] + names,
+                                                 [reference] + [count for _, count in outputs])
     grid = pattern(rows, reference, [count for _, count in outputs])
     if grid is None:
         raise ValueError(f"rows: no pattern of {rows} rows and at most {MAX_COLUMNS} columns puts every output's "
@@ -266,7 +299,8 @@ def check(device, w, l, nf, reference, outputs, rows, kit, reference_net="ref", 
 
 
 def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130A",
-                   reference_net="ref", output_source=None, dummy_length=None, reference_source=None):
+                   reference_net="ref", output_source=None, dummy_length=None, reference_source=None,
+                   reference_drain=None, order=None):
     """Current mirror of w/l units (nf fingers each) in a common-centroid grid.
 
     outputs is a list of (port, units). Every gate is on reference_net, the
@@ -278,20 +312,26 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
     their own source. The end dummies are one finger of dummy_length (by
     default l). An nfet mirror sits in a p-tap ring on vss; a pfet mirror in
     an n-well ring on vdd inside a p-tap ring on vss.
+
+    reference_drain gives the reference units a drain port of their own, so
+    that no unit is a diode and reference_net is a plain gate pin. order
+    replaces the searched pattern by rows of drain names, bottom row first,
+    with None for a dummy.
     """
     finger, grid = check(device, w, l, nf, reference, outputs, rows, kit, reference_net, output_source, dummy_length,
-                         reference_source)
+                         reference_source, reference_drain, order)
     pfet = tech.MOSFETS[device]["well"] == "nwell"
     supply = SUPPLY[device]
     gate = reference_net
-    groups = [gate] + [output for output, _ in outputs]
+    groups = [reference_drain or gate] + [output for output, _ in outputs]
+    drains = [net for net in groups if net != gate]
     if isinstance(output_source, dict):
         sources = [output_source.get(output, supply) for output in groups[1:]]
     else:
         sources = [output_source or supply] * len(outputs)
     sources = [reference_source or supply] + sources
     separate = [net for net in dict.fromkeys(sources) if net != supply]
-    ports_order = groups + separate + [supply] + (["vss"] if pfet else [])
+    ports_order = [gate] + drains + separate + [supply] + (["vss"] if pfet else [])
     end_length = l if dummy_length is None else dummy_length
     script = Script()
 
@@ -312,7 +352,7 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
 
     # rows of tracks: the gate above, drains, the outputs' sources and the supply below
     half_w = finger / 2
-    below = groups[1:] + separate + [supply]
+    below = drains + separate + [supply]
     track_y = {gate: half_w + GATE_TRACK}
     for index, net in enumerate(below):
         track_y[net] = -half_w - TRACK_PITCH * (index + 1)
@@ -350,9 +390,9 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
         rings = [Ring("ptap_ring", "ptap", "nfet_gates")]
     bbox = outer.bbox
 
-    # met3 straps over the array: the reference in the middle, outputs to either side
+    # met3 straps over the array: the gate in the middle, the drains to either side
     straps = [gate]
-    for index, net in enumerate(groups[1:]):
+    for index, net in enumerate(drains):
         straps = straps + [net] if index % 2 == 0 else [net] + straps
     straps += separate
     if pfet:
@@ -500,6 +540,6 @@ def ratioed_mirror(name, device, w, l, nf, reference, outputs, rows, kit="sky130
         bbox=bbox,
         subcells=subcells,
         rings=rings,
-        mirrors=[Mirror(name, device, gate, groups[1:])],
+        mirrors=[Mirror(name, device, groups[0], groups[1:])],
         dummies=dummies,
     )
