@@ -294,11 +294,11 @@ Each branch takes two pairs of positions mirrored through the centre, so every c
      - met1
      - p-tap ring (substrate)
 
-The cell measures 128.11 x 17.65 um with both rings. The met3 pins are on the top edge, in the order ``db``, ``g``, ``da``, ``do``, ``vdd`` from the left, and ``vss`` is on the ring's top left corner.
+The cell measures 128.11 x 17.65 um with both rings, so it takes a strip 17.65 um wide when it is turned by 90 degrees. The met3 pins are on the top edge, in the order ``db``, ``g``, ``da``, ``do``, ``vdd`` from the left, and ``vss`` is on the ring's top left corner.
 
 The mirror bench holds the row at the bandgap's operating point. A kit pfet_01v8 diode of 40/8 in four fingers, fed with 0.33 uA, sets ``g``, and a 1.2 V source, the bandgap's output, holds all three drains through zero-volt sources that measure their currents. The bench prints ``ratio_err_pct`` for each of the three pairs (B against A, O against A and O against B, each of drawn ratio 1), the same figures with their sign as ``ratio_signed_pct_bandgap_ab``, ``_ao`` and ``_bo``, and the branch current and gate voltage as ``bandgap_branch_ua`` and ``bandgap_gate_v``. The bench's diode sits at a larger source-drain voltage than the row, so each branch carries a little less than 0.33 uA.
 
-.. list-table:: bandgap_mirror on its extracted netlist, from ``signoff run signoff/primitives.toml -v`` on 2026-12-26 at 15:01 (SIGNOFF PASS)
+.. list-table:: bandgap_mirror on its extracted netlist, from ``signoff run signoff/primitives.toml -v`` on 2026-12-26 at 15:11 (SIGNOFF PASS)
    :header-rows: 1
 
    * - Figure
@@ -329,9 +329,9 @@ The mirror bench holds the row at the bandgap's operating point. A kit pfet_01v8
      - 67.8 fF (44.5 fF of it to ``vdd``), 28.7, 30.8 and 29.2 fF
      -
 
-The row is drawn symmetric, so the figures are the wiring's alone, a few parts per million. The gate line of the same run spans the survey's 0.47 to 1.09 V. The bench has no mismatch, and the row's share of the bandgap's output spread under mismatch belongs to the bandgap's own ``output_spread`` row.
+The row is drawn symmetric, so the figures are the wiring's alone, a few parts per million. The gate line of the same run lies within the survey's 0.47 to 1.09 V. The bench has no mismatch, and the row's share of the bandgap's output spread under mismatch belongs to the bandgap's own ``output_spread`` row.
 
-The geometry check proves the row with MA's drain label ``da`` as its reference: the gates reached from ``db`` and from ``do`` each have their centroid less than one 5 nm step from those reached from ``da``. All three read (48.895, 0.000) um on the built cell. ``tests/test_ratioed_mirror.py`` moves one unit of B in x, one of O in y and one of A in x by 20 nm (a quarter of that at the centroid), and each copy fails. It also runs the mirror bench on the cell's schematic netlist with one branch's four units 2 % wider, which reads about 1.8 % on the two pairs that hold that branch and zero on the third, because the model's current follows about 0.9 of a change in width here. Units 1.25 % wider or narrower read 1.12 to 1.13 %, past the row, and 0.95 % reads 0.85 to 0.86 %, under it, for each branch and in both directions.
+The geometry check proves the row with MA's drain label ``da`` as its reference: the gates reached from ``db`` and from ``do`` each have their centroid less than one 5 nm step from those reached from ``da``. B against O then holds within two steps, and all three read (48.895, 0.000) um on the built cell. ``tests/test_ratioed_mirror.py`` moves one unit of B in x, one of O in y and one of A in x by 20 nm (a quarter of that at the centroid), and each copy fails. It also runs the mirror bench on the cell's schematic netlist with one branch's four units 2 % wider, which reads about 1.8 % on the two pairs that hold that branch and zero on the third, because the model's current follows about 0.9 of a change in width here. A change of 1.25 % in width (A wider and narrower, B wider, O narrower) reads 1.12 to 1.13 %, past the row, and the same cases at 0.95 % read 0.85 to 0.86 %, under it.
 
 Second stage
 ------------
