@@ -12,6 +12,9 @@ CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota
 	ota_startup ota_r1_po ota_r1_nd ota_rc ota_cc \
 	bandgap_pnp ring_ptap ring_nwell rings_wired
 BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew settling bias
+# the bandgap's capacitors and start-up, and the start-up's bench
+CELLS += bandgap_ca bandgap_ct bandgap_startup
+BENCHES += pulldown
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
@@ -88,7 +91,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 # The amplifier's benches on its schematic, beside the configuration's own run on the extracted
 # block. signoff run fails every row of a design with no layout, so the schematic runs under signoff
 # sim, which is no sign-off and fails only where a binding row is missed.
-SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp,$(BENCHES)) --schematic \
+SCHEMATIC_RUN := signoff sim signoff/ota.toml $(filter-out pair mirror resistor pnp pulldown,$(BENCHES)) --schematic \
 	--out $(BUILD)/signoff/ota_schematic
 
 # The writer's cells have no rows of their own, so only their drawn checks run

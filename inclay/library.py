@@ -1,6 +1,7 @@
 # Cells that the library builds and signs off
 from .primitives.beta_core import beta_core
 from .primitives.common_centroid_pair import common_centroid_pair
+from .primitives.inverter_startup import inverter_startup
 from .primitives.mim_array import mim_array
 from .primitives.pnp_array import pnp_array
 from .primitives.ratioed_mirror import ratioed_mirror
@@ -92,6 +93,24 @@ def bandgap_pnp():
     return pnp_array("bandgap_pnp", dummies=True)
 
 
+def bandgap_ca():
+    """CA of the bandgap, from node A to vss: 30 x 30 um of MiM as a column of 4 units of 15 x 15 um,
+    which fits the 34 um strip where a 2 x 2 grid of the same units is 35.6 um wide."""
+    return mim_array("bandgap_ca", w=15, l=15, columns=1, rows=4)
+
+
+def bandgap_ct():
+    """CTA and CTB of the bandgap, each across the upper part of one R2 string: 18 x 18 um of MiM
+    as 2 x 2 units of 9 x 9 um. The two are the same capacitor, so the bandgap places this cell twice."""
+    return mim_array("bandgap_ct", w=9, l=9, columns=2, rows=2)
+
+
+def bandgap_startup():
+    """The bandgap's start-up: MSU (pfet 0.42/20) and MSD (nfet 1/1), the inverter on vref, and MSP
+    (nfet 0.42/4), which pulls the mirror's gate line low while vref is low."""
+    return inverter_startup("bandgap_startup", wp=0.42, lp=20, wn=1, ln=1, wd=0.42, ld=4)
+
+
 def ring_ptap():
     """A p-tap ring around a 10 x 10 um hole."""
     return single_ring("ring_ptap", "ptap", (0, 0, 10, 10))
@@ -121,6 +140,9 @@ CELLS = {
     "ota_cascode": ota_cascode,
     "ota_rc": ota_rc,
     "bandgap_pnp": bandgap_pnp,
+    "bandgap_ca": bandgap_ca,
+    "bandgap_ct": bandgap_ct,
+    "bandgap_startup": bandgap_startup,
     "ring_ptap": ring_ptap,
     "ring_nwell": ring_nwell,
     "rings_wired": rings_wired,

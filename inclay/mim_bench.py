@@ -187,13 +187,13 @@ def measure(netlist, header, folder, cell, top, bottom):
     for (name, *_), value, deviation in zip(signal, values, spread):
         progress(f"{name} {value * 1e15:.3f} fF, {deviation:+.4f} %")
     figures = {"unit_err_pct": worst(values), "unit_pf": sum(values) / len(values) * 1e12,
-               "total_pf": found["ctotal"] * 1e12}
+               "drawn_pf": sum(values) * 1e12, "total_pf": found["ctotal"] * 1e12}
     return figures, [(unit[0], value, deviation) for unit, value, deviation in zip(signal, values, spread)]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Unit spread and plate-to-plate capacitance of an extracted MiM array")
-    parser.add_argument("--cell", default="ota_cc")
+    parser = argparse.ArgumentParser(description="Unit spread and plate-to-plate capacitance of extracted MiM arrays")
+    parser.add_argument("--cell", action="append", help="a cell to measure, once for each cell (default: ota_cc)")
     parser.add_argument("--top", default="top", help="the cell's top-plate port")
     parser.add_argument("--bottom", default="bottom", help="the cell's bottom-plate port")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -203,13 +203,25 @@ def main(argv=None):
     if not args.netlist or not args.header:
         print("mim_bench: give --netlist and --header, or run under signoff", file=sys.stderr)
         return 2
-    try:
-        figures, _ = measure(args.netlist, args.header, args.dir, args.cell, args.top, args.bottom)
-    except BenchError as failure:
-        print(f"mim_bench: {failure}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    cells = args.cell or ["ota_cc"]
+    if len(set(cells)) != len(cells):
+        print(f"mim_bench: a cell is named twice in {' '.join(cells)}", file=sys.stderr)
+        return 2
+
+    # measure every cell before printing, so that a failure prints no figure
+    results = []
+    for cell in cells:
+        folder = pathlib.Path(args.dir) / cell if len(cells) > 1 else args.dir
+        try:
+            figures, _ = measure(args.netlist, args.header, folder, cell, args.top, args.bottom)
+        except BenchError as failure:
+            print(f"mim_bench: {cell}: {failure}", file=sys.stderr)
+            return 1
+        results.append((cell, figures))
+    for cell, figures in results:
+        print(f"mim {cell}", flush=True)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
     return 0
 
 

@@ -1,8 +1,11 @@
 # MiM array and its bench
+import pathlib
+import re
+
 import pytest
 
 import ngspice
-from inclay import library, mim_bench
+from inclay import library, mim_bench, views
 from inclay.primitives import mim_array as mim
 
 ARRAY = dict(w=18, l=18, columns=2, rows=2)
@@ -126,6 +129,29 @@ def test_signed_instance_pins():
     assert cell.width <= 34
 
 
+@pytest.mark.parametrize("name, side, columns, rows", [("bandgap_ca", 15, 1, 4), ("bandgap_ct", 9, 2, 2)])
+def test_bandgap_capacitors(name, side, columns, rows):
+    print(f"{name}: {columns} x {rows} units of {side} x {side} um, the drawn area of one square, within the strip")
+    cell = library.CELLS[name]()
+    assert [port.name for port in cell.ports] == mim.PORTS
+    units = [line for line in cell.netlist.splitlines() if line.startswith("X")]
+    assert units == [f"Xc_r{row}c{column} top bottom sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
+                     for row in range(rows) for column in range(columns)]
+    square = {"bandgap_ca": 30, "bandgap_ct": 18}[name]
+    assert len(units) * side * side == square * square
+    print(f"{name}: {cell.width:.2f} x {cell.height:.2f} um")
+    assert cell.width <= 34 and cell.dummies == 0
+
+
+@pytest.mark.parametrize("name", ["bandgap_ca", "bandgap_ct"])
+def test_symbol_and_configuration_follow_the_ports(name):
+    print(f"{name}: its symbol and signoff/primitives.toml list the cell's ports in order")
+    root = pathlib.Path(__file__).resolve().parent.parent
+    ports = [port.name for port in library.CELLS[name]().ports]
+    assert [pin for pin, _ in views.symbol_pins(root / "xschem" / f"{name}.sym")] == ports
+    assert views.config_ports(root / "signoff" / "primitives.toml", name) == ports
+
+
 def test_reading_refuses_a_garbled_line():
     print("mim_bench: a line that is no unit, resistor or capacitor stops the reading")
     garbled = EXTRACTED.replace("Rw5 top__label0xt0 top__label0xt2 0.114341", "Rw5 top__label0xt0 0.114341 ohm extra")
@@ -190,6 +216,7 @@ def test_total_against_the_model(tmp_path):
     assert unit * 1e15 == pytest.approx(2 * 18 * 18, rel=0.02)
     assert [value for _, value, _ in units] == pytest.approx([unit] * 4, rel=1e-4)
     assert figures["total_pf"] == pytest.approx(hand * 1e12, rel=0.002)
+    assert figures["drawn_pf"] == pytest.approx(4 * unit * 1e12, rel=1e-4)
     assert figures["unit_err_pct"] == pytest.approx(0, abs=1e-6)
 
 
@@ -223,3 +250,43 @@ def test_failed_simulation_exits_non_zero(tmp_path):
     with pytest.raises(mim_bench.BenchError, match="ngspice"):
         mim_bench.measure(netlist, header, tmp_path / "run", "ota_cc", "top", "bottom")
     assert mim_bench.main(["--netlist", str(netlist), "--header", str(header), "--dir", str(tmp_path / "main")]) == 1
+
+
+# A second cell beside ota_cc: its units at 9 x 9 um and its name changed
+SMALL = EXTRACTED.replace("ota_cc", "small_cc").replace("l=18 w=18", "l=9 w=9")
+
+
+def run_main(tmp_path, cells, text=EXTRACTED + SMALL):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {ngspice.kit_library()} tt\n")
+    words = [word for cell in cells for word in ("--cell", cell)]
+    return mim_bench.main(["--netlist", str(netlist), "--header", str(header), "--dir", str(tmp_path / "run"), *words])
+
+
+def test_several_cells_print_in_turn(tmp_path, capsys):
+    print("mim_bench: two cells in one netlist, each under its own line, in the order asked")
+    assert run_main(tmp_path, ["small_cc", "ota_cc"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line for line in printed if line.startswith("mim ")] == ["mim small_cc", "mim ota_cc"]
+    figures = [dict(re.findall(r"^(\w+) = (\S+)$", block, re.M)) for block in "\n".join(printed).split("mim ")[1:]]
+    small, large = (float(found["drawn_pf"]) for found in figures)
+    print(f"mim_bench: drawn {small:.4f} pF and {large:.4f} pF")
+    assert small == pytest.approx(4 * unit_capacitance(9, 9) * 1e12, rel=1e-3)
+    assert large == pytest.approx(4 * unit_capacitance(18, 18) * 1e12, rel=1e-3)
+    assert all(float(found["unit_err_pct"]) == 0 for found in figures)
+
+
+def test_a_missing_cell_among_several_prints_nothing(tmp_path, capsys):
+    print("mim_bench: a cell that is not in the netlist fails the command, and no figure is printed")
+    assert run_main(tmp_path, ["ota_cc", "bandgap_ct"]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "bandgap_ct: no subcircuit" in captured.err
+
+
+def test_a_cell_named_twice_is_refused(tmp_path, capsys):
+    print("mim_bench: the same cell twice is refused before any simulation")
+    assert run_main(tmp_path, ["ota_cc", "ota_cc"]) == 2
+    assert not (tmp_path / "run").exists()
