@@ -257,7 +257,85 @@ The single fingers move the amplifier's figures at the process corners. On the f
 Start-up
 --------
 
-``startup(name, w21, l21, w23, l23, w24, l24, cap_w, cap_l)`` (``inclay/primitives/startup.py``) draws the reference's start-up: M23 and M24 (nfets) and M21 (a pfet in its own n-well ring on ``vdd``) in one row, and C21, a MiM capacitor, below it, with its top plate on the internal net ``su``. Everything is in a p-tap ring on ``vss``. The signed-off ``ota_startup`` has M21 1/0.5, M23 0.42/8, M24 1/1 and C21 10 x 10 um, and measures 15.99 x 19.49 um. Its ports are ``n1``, ``pb`` and ``vdd`` on met3 at the top edge and ``vss`` on the ring's corner. Its extracted wiring is 28.7 fF, 10.3 fF of it from ``su`` to ``vdd`` beside C21.
+``startup(name, w21, l21, w23, l23, w24, l24, cap_w, cap_l)`` (``inclay/primitives/startup.py``) draws the reference's start-up: M23 and M24 (nfets) and M21 (a pfet in its own n-well ring on ``vdd``) in one row, and C21, a MiM capacitor, below it, with its top plate on the internal net ``su``. Everything is in a p-tap ring on ``vss``. The signed-off ``ota_startup`` has M21 1/0.5, M23 0.42/8, M24 1/1 and C21 10 x 10 um, and measures 15.99 x 19.49 um. Its ports are ``n1``, ``pb`` and ``vdd`` on met3 at the top edge and ``vss`` on the ring's corner. Its extracted wiring is 28.7 fF, 10.3 fF of it from ``su`` to ``vdd`` beside C21. The bandgap's start-up is another circuit, drawn by the inverter start-up below.
+
+Inverter start-up
+-----------------
+
+``inverter_startup(name, wp, lp, wn, ln, wd, ld)`` (``inclay/primitives/inverter_startup.py``) draws the start-up of a reference with a pfet mirror, such as the bandgap. MSU (pfet ``wp``/``lp``) and MSD (nfet ``wn``/``ln``) form an inverter on ``vref`` whose output is ``pull``, and MSP (nfet ``wd``/``ld``, gate on ``pull``) pulls the mirror's gate line ``gate`` to vss while ``vref`` is low. Once the reference runs, ``vref`` holds ``pull`` at vss and MSP is off.
+
+MSD and MSP stand in one row, each a single finger with its gate contact on top, their gates on two met2 tracks above the row and their drains and sources on three met2 tracks below it. MSU lies above them in its own n-well ring on ``vdd``, with its source run down to the ring on met1 and its gate and drain on met2 tracks inside the ring. Three met3 straps left of the nfets (``vref``, ``pull``, ``gate``) join the tracks of each net and carry the pins to the top edge, and a fourth drops ``vdd`` onto the right side of the n-well ring. The whole cell is in a p-tap ring on ``vss``, which the sources' track reaches on its left side. The ring is at least as wide as the straps, so a short MSU still takes ``vdd`` right of them.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``vref``
+     - met3, top edge
+     - gates of MSU and MSD
+   * - ``gate``
+     - met3, top edge
+     - drain of MSP, the mirror's gate line
+   * - ``pull``
+     - met3, top edge
+     - the inverter's output and MSP's gate, for testbenches
+   * - ``vdd``
+     - met3, top edge
+     - source of MSU and the n-well ring
+   * - ``vss``
+     - met1, top left corner of the ring
+     - sources of MSD and MSP and the p-tap ring
+
+Each width must be from 0.42 to 100 um and each length at least 0.15 um, both multiples of 0.01 um. Besides the signed instance, five other sets of sizes were drawn on 2026-12-26 and passed DRC (the KLayout deck and Magic), LVS and extraction under ``signoff run --only drc,lvs,pex`` in a configuration of their own, which is not committed: all devices at 0.42/0.15, wide (5/1, 5/0.5 and 10/0.5), long (1/40, 2/2 and 1/8), a wide MSD (20/1) and a short MSU (2/0.5).
+
+The signed-off instance is ``bandgap_startup``, the survey's start-up: MSU 0.42/20, MSD 1/1 and MSP 0.42/4, in the survey's netlist ``XMSU``, ``XMSD`` and ``XMSP`` with ``st`` named ``pull`` and ``pg`` named ``gate``. It measures 24.54 x 11.49 um (281.96 um2), with MSU's 20 um gate setting the width. Its extracted wiring is 32.1 fF, of which 16.3 fF is between ``vdd`` and ``vss`` and 7.3 fF between ``vdd`` and ``vref``, MSU's gate track over its n-well. Its symbol is ``xschem/bandgap_startup.sym``. The cell's sizes may change with the bandgap's schematic, and ``bandgap_startup`` in ``inclay/library.py`` is where they are set.
+
+The pulldown bench (``benches/pulldown.sch``) holds ``gate`` at vdd, where the mirror's gates sit before the reference runs. A DC sweep of ``vref`` from 0 to 1.62 V gives ``trip_v``, the ``vref`` at which ``pull`` falls through vdd / 2. With ``vref`` at 0 it prints ``ikick_ua``, the current that MSP draws from the gate line, and with ``vref`` at 1.2 V, the running reference, ``ileak_pa`` (what MSP still draws), ``pull_mv`` and ``idd_na``, the inverter's supply current. No row of the specification reads these figures, so ``signoff run`` does not run the bench. Run it with ``signoff sim signoff/primitives.toml pulldown``. A sweep without a falling crossing makes ngspice report a failed measure, which fails the run.
+
+.. list-table:: bandgap_startup on its extracted netlist, from ``signoff sim signoff/primitives.toml pulldown -j 2`` on 2026-12-26 at 15:03, with ``gate`` at vdd
+   :header-rows: 1
+
+   * - Corner
+     - trip point
+     - pull-down, vref at 0
+     - pull-down, vref at 1.2 V
+     - inverter supply, vref at 1.2 V
+   * - tt
+     - 0.537 V
+     - 13.84 uA
+     - 1.84 pA
+     - 14.7 pA
+   * - ss_cold, ss_cold_lowrc
+     - 0.550 V
+     - 11.25 uA
+     - 1.62 pA
+     - 1.6 pA
+   * - ss_hot
+     - 0.481 V
+     - 7.67 uA
+     - 2.42 pA
+     - 2.7 pA
+   * - ff_cold
+     - 0.596 V
+     - 26.41 uA
+     - 1.98 pA
+     - 29.8 pA
+   * - ff_hot, ff_hot_highrc
+     - 0.522 V
+     - 16.59 uA
+     - 3.73 pA
+     - 2.05 nA
+   * - ff_hot_low
+     - 0.461 V
+     - 10.29 uA
+     - 3.29 pA
+     - 5.9 pA
+
+The trip point lies 0.60 V or more below the running ``vref`` at every corner, and ``pull`` stays within 17 uV of vss once the reference runs. The inverter's supply current reaches 2.05 nA only at 1.98 V and 85 C, where MSU's gate sits 0.78 V below its source. The leakage is read with the gate line at vdd, so it bounds what MSP draws from the running gate line (0.47 to 1.09 V in the survey). The same bench on the cell's schematic (``--schematic``, the same time) reads the same trip points within 0.03 mV and the same leakage and supply current, and a pull-down current 0.4 to 1.1 % higher, since only the extracted netlist has wiring resistance in series with MSP.
+
+``tests/test_inverter_startup.py`` holds the bench to a stand-in cell whose output falls through vdd / 2 at a known ``vref`` and whose gate line draws a known current: it reads the trip point within 0.2 mV, also at 0.05 and 1.57 V, the two currents by hand and the supply current. A stand-in whose trip lies past the sweep (1.75 V) or whose output rises, a deck without its print of ``ileak_pa``, a deck whose sweep is garbled and a run without the cell each fail. On the schematic at tt the bench's trip point and pull-down current agree with the inverter alone and MSP alone in plain decks. The tests also hold the netlist, the size and pins, the parameter limits, and the geometry check on the built cell, which fails without either ring, with MSU moved out of its ring, or with the via2 of the ``vdd`` drop cut.
 
 Resistor array
 --------------
@@ -446,7 +524,72 @@ The signed-off instance is ``ota_cc``, the CTIA amplifier's Miller capacitor Cc:
 
 Note that 29.2 fF of the 30.75 fF between the plates of each unit is already extracted from a bare generator unit, where Magic counts the met4 over the capacitor as met4 over met3. The capacitance between the plates in the amplifier is therefore 4.7 % above the model's 2.635 pF at tt.
 
-The mim bench (``python3 -m inclay.mim_bench``) is a command bench. It reads every cap_mim_m3_1 unit of the cell's extracted netlist, leaves out the dummies (both plates on one net), and simulates each unit alone with the corner's models: a 1 V AC source at 1 MHz on its top plate gives C = abs(I) / (2 pi f V). ``unit_err_pct`` is the largest abs(C - mean) / mean of all units, in percent. ``total_pf`` is the capacitance between the plates of the whole extracted cell, from the current into ``bottom`` with 1 V AC on ``top`` and ``vss`` grounded. The bench fails on an ngspice failure, on a netlist line that is not a unit, a wire resistor or a wire capacitor, and on fewer than two units. Because the units are identical in extraction, ``unit_err_pct`` reads only differences of drawn size, not of wiring.
+The mim bench (``python3 -m inclay.mim_bench``) is a command bench. It measures each cell named by a ``--cell`` option in turn (``ota_cc``, ``bandgap_ca`` and ``bandgap_ct`` in ``signoff/primitives.toml``), and prints a line ``mim CELL`` before that cell's figures. It reads every cap_mim_m3_1 unit of the cell's extracted netlist, leaves out the dummies (both plates on one net), and simulates each unit alone with the corner's models: a 1 V AC source at 1 MHz on its top plate gives C = abs(I) / (2 pi f V). ``unit_err_pct`` is the largest abs(C - mean) / mean of the cell's units, in percent, and the ``mim_units`` row judges it for every cell. ``drawn_pf`` is the sum of the units alone, the capacitance that the cell's schematic has at the corner. ``total_pf`` is the capacitance between the plates of the whole extracted cell, from the current into ``bottom`` with 1 V AC on ``top`` and ``vss`` grounded. The bench fails on an ngspice failure, on a netlist line that is not a unit, a wire resistor or a wire capacitor, on fewer than two units and on a cell that the netlist does not hold. It measures every cell before it prints anything, so a failure in one cell prints no figure for any. Because the units are identical in extraction, ``unit_err_pct`` reads only differences of drawn size, not of wiring.
+
+The bandgap's capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bandgap's three MiM capacitors are two cells of the MiM array. ``bandgap_ca`` is CA, from node A to vss, and ``bandgap_ct`` is CTA and CTB, each across the upper part of one R2 string. CTA and CTB are the same capacitor on different nets, so the bandgap places ``bandgap_ct`` twice instead of drawing two identical cells. Each keeps the drawn area of the survey's single square (30 x 30 um and 18 x 18 um) in four equal square units, because the array takes at least two units and square units add the least perimeter. CA is a column of four 15 x 15 um units, which fits the 34 um strip, where a 2 x 2 grid of the same units is 35.63 um wide. The cells have no dummy ring.
+
+Connect the top plate to the node that must carry the least capacitance to the substrate. For CA that is node A, with ``bottom`` and ``vss`` both on vss. For CTA and CTB it is the string's tap, the amplifier's input, with ``bottom`` on the node at the upper end of the string.
+
+.. list-table:: The bandgap's capacitor cells
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Size with ring and implant
+     - Ports
+   * - ``bandgap_ca``
+     - 1 x 4 of 15 x 15 um
+     - 20.27 x 68.55 um
+     - ``top`` (met4), ``bottom`` (met3), ``vss`` (met1)
+   * - ``bandgap_ct``
+     - 2 x 2 of 9 x 9 um
+     - 23.63 x 22.39 um
+     - ``top`` (met4), ``bottom`` (met3), ``vss`` (met1)
+
+.. list-table:: Capacitance between the plates, drawn (the units alone) and on the extracted cell, from ``signoff run signoff/primitives.toml -v -j 2`` on 2026-12-26 at 15:01 (SIGNOFF PASS), in which DRC, LVS and PEX pass for both cells and ``mim_units`` reads 0 % for every cell at every corner
+   :header-rows: 1
+
+   * - Corners
+     - CA drawn
+     - CA extracted
+     - CT drawn
+     - CT extracted
+   * - tt
+     - 1.836 pF
+     - 1.921 pF
+     - 0.670 pF
+     - 0.704 pF
+   * - cap high (ss_cold, ss_hot, ff_hot_highrc)
+     - 2.073 pF
+     - 2.158 pF
+     - 0.762 pF
+     - 0.797 pF
+   * - cap low (ff_cold, ff_hot, ff_hot_low, ss_cold_lowrc)
+     - 1.614 pF
+     - 1.698 pF
+     - 0.584 pF
+     - 0.618 pF
+
+The extracted cell reads 84.7 fF (CA) and 34.6 fF (CT) above its drawn value at every corner, the met4 over each capacitor that Magic extracts as met4 over met3, as in ``ota_cc``. The four units add perimeter to the single square of the survey. In an ngspice AC run at tt, one 30 x 30 um unit is 1.818 pF and one 18 x 18 um unit 0.659 pF, against 1.836 and 0.670 pF for four units of the same area.
+
+.. list-table:: Extracted wiring capacitance by net pair, from the same run
+   :header-rows: 1
+
+   * - Nets
+     - ``bandgap_ca``
+     - ``bandgap_ct``
+   * - ``top`` to ``bottom``
+     - 84.7 fF
+     - 34.6 fF
+   * - ``bottom`` to ``vss``
+     - 27.3 fF
+     - 12.7 fF
+   * - ``top`` to ``vss``
+     - 5.2 fF
+     - 2.5 fF
 
 1:8 pnp array
 -------------
