@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 BUILD := build
 CELLS := ota_input_pair ota_input_pair_short ota_load_mirror ota_bias_mirror ota_cascode ota_beta_core ota_second_stage \
 	ota_startup ota_r1_po ota_r1_nd ota_rc ota_cc \
-	bandgap_pnp ring_ptap ring_nwell rings_wired
+	bandgap_pnp bandgap_resistors ring_ptap ring_nwell rings_wired
 BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew settling bias
 SCHEMATICS := ota
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

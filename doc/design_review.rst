@@ -212,7 +212,7 @@ Finding 23 was found when the drawn block was first extracted, findings 24 to 28
      - A one-row resistor array cannot centre R1 (5 units) or R3 (55 units), because an odd number of half-integer positions never sums to zero.
      - low
      - Every dimension of the array has an odd number of positions, a dummy filling the spare one.
-     - Not yet built: the bandgap's resistor array.
+     - Built: ``bandgap_resistors`` in 11 rows of 21 positions, each resistor declared to the geometry check, which finds every centroid on the centre; the planted fault ``resistor_unit_swapped`` (one unit swapped between R1 and R3) fails it.
    * - 29
      - The amplifier settles with a slow tail that no row sees: after a 10 mV step the error at 5 us is 4.8e-4 on the schematic and 9.1e-4 on the extracted block, and it vanishes with ``pb`` held, so the output disturbs the bias line.
      - high

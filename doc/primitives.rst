@@ -364,6 +364,163 @@ Each end of an nd strip adds about 300 ohm in the extracted netlist, mostly the 
 
 ``tests/test_resistor_array.py`` holds the bench to its figures on the schematic netlists. A copy of a string with one unit 2 % longer reads that unit, with the right sign, within 0.03 points of 2 (N - 1) / (N + 0.02) %, also with a second unit 1 % shorter in either order. A unit 0.78 % longer in the string of three reads just over the 0.5 % limit and one 0.72 % longer just under it. The total resistance of each string at 27 C agrees within 0.2 % with the card's sheet resistance times L / W plus its heads by hand (2000 ohm/sq with weff = w - 0.056 um, leff = l - 0.0592 um and 188.2 / (weff + 1.41) ohm per head for xhigh_po; 120 ohm/sq with weff = w + 0.017 um for nd): 94.63 and 162.01 kOhm.
 
+Matched resistor array
+----------------------
+
+``matched_resistor_array(name, device, l, members, pattern, w=None)`` (``inclay/primitives/resistor_array.py``) draws several resistors of one unit in one array, interleaved so that their ratios hold over a gradient. ``members`` lists the resistors as ``Member(name, letter, units, taps=())``, and ``pattern`` gives the rows from the top, one character for each position: a member's letter, or ``.`` for a spare dummy. A dummy unit closes every row at both ends. The units are those of ``resistor_array``, drawn by the same generator at the same pitch (1.17 um for xhigh_po), so every unit has the same neighbours whichever resistor it belongs to.
+
+A resistor is centred when the row offsets and the column offsets of its units from the middle position each sum to zero. With an even count of positions along one axis, every position lies half a step off the centre, and an odd number of half steps never sums to zero, so no pattern could centre a resistor of 5 or 55 units (design review, finding 28). The function therefore refuses an even count of rows or of positions in a row. It does not judge the centroids itself, because the geometry check does that on the GDS.
+
+Each member's units are joined in series from ``a`` to ``b``. The chain starts at the left end of the member's first run of units in its top row and takes the rows from the top. Within a row, it continues with the run that has an end nearest to where it left the last one. Neighbours in a run are joined on met1 at alternate ends, as in ``resistor_array``. Between runs, a met1 jog from each pad reaches a met2 track in the routing channel above or below its row, and met3 verticals over the rows join two channels or carry a pin up to the top edge. The router gives each vertical a column of its own, preferably the column of its lowest pad, and stacks the tracks of a channel so that a jog from the row above never crosses a jog from the row below. Two pads facing each other in one column are joined by a straight met1 bar. Each channel is as tall as its tracks need and at least 1.5 um, which keeps the xhigh_po markers of two rows 0.84 um apart (urpm.2). Each channel also takes the height of its partner on the other side of the middle row, so the rows stay symmetric about the centre.
+
+A tap is the node ``taps`` units above ``b``, brought out as ``NAME_t`` (``NAME_t1``, ``NAME_t2`` ... for several taps). Spare dummies beside an end dummy are tied to it in both pad bands. Other spare dummies reach the nearer end dummy through the channels. Both ends of every dummy are on ``vss``, and the array sits in a p-tap ring on ``vss``.
+
+.. list-table:: Parameter limits of the matched form, besides those of ``device``, ``w``, ``l`` and ``kit`` above
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+   * - ``pattern``
+     - rows of one length, an odd number of rows and an odd number of positions in a row, only members' letters and ``.``, and as many positions of each letter as its member has units
+   * - ``members``
+     - at least one; unique names and letters, one character each and not ``.``; at least 1 unit; taps between 1 and units - 1, none twice
+
+bandgap_resistors
+~~~~~~~~~~~~~~~~~
+
+``bandgap_resistors`` holds the bandgap's resistors in units of res_xhigh_po_0p69, 0.69 x 21 um (66.2 kOhm at tt): R1 (5 units), R2a and R2b (58 units each, tapped 28 units above ``b``), R3 (55 units), and R4a and R4b (24 units each), 224 units in 11 rows of 21 positions. The 7 spare positions and the 22 end dummies make 253 units in all. The rows below the middle row are the rows above it turned through 180 degrees, so every resistor's units outside the middle row are point-symmetric about the centre. In the middle row, R1's five units sit on the centre, R3's thirteen units lie at column offsets -9 to -3, +4 to +6 and +8 to +10, which sum to zero, and the three spares lie at -10, +3 and +7, which also sum to zero. Because the grid has an odd number of positions (231) and the units are even (224), the middle row always holds an odd number of spares.
+
+The pattern below lists the rows from the top (row offsets +5 to -5), with the end dummies (d), the spares (.) and the letters of the table that follows it::
+
+    +5  d . A A A A A A A B B B B B B B 3 3 3 3 3 . d
+    +4  d A A A A A B B B B B 3 3 3 3 3 X X X Y Y Y d
+    +3  d A A A A A B B B B B 3 3 3 3 3 X X X Y Y Y d
+    +2  d A A A A A A A B B B B B 3 3 3 X X X Y Y Y d
+    +1  d A A A A A B B B B B B B 3 3 3 X X X Y Y Y d
+     0  d . 3 3 3 3 3 3 3 1 1 1 1 1 . 3 3 3 . 3 3 3 d
+    -1  d Y Y Y X X X 3 3 3 B B B B B B B A A A A A d
+    -2  d Y Y Y X X X 3 3 3 B B B B B A A A A A A A d
+    -3  d Y Y Y X X X 3 3 3 3 3 B B B B B A A A A A d
+    -4  d Y Y Y X X X 3 3 3 3 3 B B B B B A A A A A d
+    -5  d . 3 3 3 3 3 B B B B B B B A A A A A A A . d
+
+.. list-table:: Resistors
+   :header-rows: 1
+
+   * - Resistor
+     - Letter
+     - Units
+     - Rows
+     - Tap
+   * - R1
+     - 1
+     - 5
+     - 0
+     -
+   * - R2a
+     - A
+     - 58
+     - +5 to +1 and -1 to -5
+     - 28 units above ``r2a_b``, in row -1
+   * - R2b
+     - B
+     - 58
+     - +5 to +1 and -1 to -5
+     - 28 units above ``r2b_b``, in row -1
+   * - R3
+     - 3
+     - 55
+     - all
+     -
+   * - R4a
+     - X
+     - 24
+     - +4 to +1 and -1 to -4
+     -
+   * - R4b
+     - Y
+     - 24
+     - +4 to +1 and -1 to -4
+     -
+
+Every pin is on the top edge, the signal pins on met3 0.3 um wide at the column of their vertical, and ``vss`` on met1 at the ring's top left corner. The port order is that of the table.
+
+.. list-table:: Pins of bandgap_resistors
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - x (um)
+     - Net
+   * - ``r1_a``, ``r1_b``
+     - met3
+     - -2.34, +2.34
+     - R1's ends
+   * - ``r2a_a``, ``r2a_t``, ``r2a_b``
+     - met3
+     - -11.70, +7.02, +10.53
+     - R2a's high end, tap and low end
+   * - ``r2b_a``, ``r2b_t``, ``r2b_b``
+     - met3
+     - -3.51, -1.17, -4.68
+     - R2b's high end, tap and low end
+   * - ``r3_a``, ``r3_b``
+     - met3
+     - +4.68, -10.53
+     - R3's ends
+   * - ``r4a_a``, ``r4a_b``
+     - met3
+     - +5.85, -5.85
+     - R4a's ends
+   * - ``r4b_a``, ``r4b_b``
+     - met3
+     - +9.36, -9.36
+     - R4b's ends
+   * - ``vss``
+     - met1
+     - -13.65
+     - p-tap ring (substrate), dummies and resistor bodies
+
+The cell measures 28.54 x 297.52 um with its ring, so it fits a strip beside the amplifier's 34 um strip. The rows are 26.61 um apart, and 27.81 um on either side of the middle row, whose channels hold the links of the four resistors that cross it. The grid's centre, at the cell's origin, is the centre of the box around every resistor body.
+
+The resistor testbench reads the cell as a ninth array after a line ``array bandgap_resistors``. Each resistor carries its current in the bandgap at tt (165 nA in R1, R2a and R2b, 330 nA in R3, R4a and R4b) from an ideal source on ``vdd`` into ``a``, with ``b`` at ground. Its units are joined inside the cell, so the bench reads segments: each resistor, and each R2 above and below its tap. A segment's value per unit is V / (I n), ``unit_err_pct`` is the largest deviation of a segment's value per unit from the mean over all 224 units in %, ``unit_dev_pct`` its sign, and ``worst_unit`` the segment (1 R1, 2 and 3 R2a above and below its tap, 4 and 5 R2b, 6 R3, 7 R4a, 8 R4b). Note that one unit off by x % in a segment of n units moves the figure by only about x / n %. ``unit_kohm`` is the mean unit in kOhm. The bench also prints R2a/R2b, R3/R2a and R2a/R1 (``r2a_r2b``, ``r3_r2a``, ``r2a_r1``), each beside its drawn value (``_drawn``), its deviation from it in % (``_dev_pct``), and the same figures of kit units strung in the bench in the cell's order and orientation (``_sch``). ``r2a_tap`` and ``r2b_tap`` are each tap's fraction of its resistor's voltage, against 28/58 (``tap_drawn``).
+
+The card's unit is not quite linear in its potential. Raised 1 V above ``vss``, it reads 0.053 % lower at the same current, so R1, whose units all sit within 55 mV of ground, reads 0.018 % above the mean of all units on the schematic, and R2a/R1 and R3/R2a read 0.013 to 0.018 % under their drawn values. The card is also not symmetric in its two terminals, which moves a unit by about 1e-5, so the bench's kit strings keep the cell's orientation.
+
+.. list-table:: bandgap_resistors at every corner, extracted, from ``signoff run signoff/primitives.toml -v`` on 2026-12-26 from 15:10 (SIGNOFF PASS); the schematic figures are those of the bench's kit strings in the same runs
+   :header-rows: 1
+
+   * - Corner
+     - unit_err_pct (segment)
+     - R2a/R2b (drawn 1)
+     - R3/R2a extracted, schematic (drawn 0.948276)
+     - R2a/R1 extracted, schematic (drawn 11.6)
+     - taps R2a, R2b (drawn 0.482759)
+   * - tt
+     - 0.0355 % (R1)
+     - 0.999998
+     - 0.948132, 0.948136
+     - 11.5961, 11.5982
+     - 0.482803, 0.482805
+   * - ss_cold, ss_hot, ff_hot_highrc
+     - 0.0359 % (R1)
+     - 0.999999
+     - 0.948111, 0.948115
+     - 11.5961, 11.5980
+     - 0.482809, 0.482810
+   * - ff_cold, ff_hot, ff_hot_low, ss_cold_lowrc
+     - 0.0359 % (R1)
+     - 0.999998
+     - 0.948153, 0.948157
+     - 11.5960, 11.5985
+     - 0.482798, 0.482799
+
+The figures follow the resistor corner alone, because ngspice applies no temperature coefficient to the card's body. Against the schematic, the extraction moves R2a/R2b by -0.0002 %, R3/R2a by -0.0004 % and R2a/R1 by -0.016 to -0.022 %. The last is mostly the wiring of R1's two pins, met3 verticals of about 300 um in all from the middle row's channels to the top edge, about 60 ohm against R1's 331 kOhm. Wider verticals for R1 would halve it, but the figure is far inside the row. The row's limit is 0.5 %, and the worst corner reads 0.036 %. The cell's DRC (the KLayout deck and Magic) is clean, LVS matches 253 devices and 15 ports, and the extraction holds 389.6 fF and 1438 resistors of wiring. The area figure is 8491.2 um2.
+
+LVS merges each resistor's units in series, so it sees every tap and every unit count but not which position a unit takes. A copy of the cell with R1's first unit and the R3 unit beside it swapped passes DRC and LVS, and only the geometry check catches it. That copy is the planted fault ``resistor_unit_swapped`` (``tests/faults/resistor_unit_swapped.patch``), which sign-off builds with ``make layout`` and must see ``make check-geometry`` fail with ``FAIL bandgap_resistors: r1: centroid off the centre in x``. In the run above it did. R1's centroid moves 0.234 um left and R3's 21 nm right, and the other four stay on the centre.
+
+``tests/test_matched_resistors.py`` refuses each parameter just past its limit and accepts it just inside, compares a 3 x 5 array with a tapped string against the netlist in ``tests/cases/netlist/small_matched.spice``, checks that each bandgap resistor's chain visits every one of its positions once with alternating straps, and sums the pattern's offsets. It holds the router's track order in both orders of two nets' names, refuses crossed jogs and a vertical with no free column, and builds the swapped copy and requires the geometry check to fail on R1 and R3 alone. ``tests/test_resistor_array.py`` reads the bench on the schematic netlist: as drawn, R1 is the worst segment at 0.018 % and the kit strings read the cell's ratios to 1e-6. One R1 unit 2 % longer reads segment 1 at +0.41 %, also with an R4b unit 2 % shorter, and an R4b unit 10 % shorter with an R1 unit 0.2 % longer reads segment 8 at -0.37 %. A unit 2 % longer in R2a reads segment 2 or 3 by the side of its tap. An R1 unit 2.55 % longer reads 0.517 %, just over the limit, and one 2.35 % longer 0.477 %, just under it. A tap moved one unit up reads 29/58.
+
 MiM capacitor array
 -------------------
 
@@ -565,6 +722,7 @@ Geometry check
 * each declared ring is closed: its tap, merged, is one polygon with exactly one hole, and the guarded group (the pfet or nfet gates, the n-well, the resistor bodies, the MiM top plates or, for a ring cell with nothing inside, its declared hole) lies inside the hole. Where several tap polygons span the group, the outermost is the ring, and the others, such as the pnp devices' own collector taps, are part of what it guards. A ring that declares a label must be reached from it, and no other ring's label may share that net;
 * each declared pair is common-centroid: the area-weighted centroids of the A and B gates, found by connectivity from the ``ga`` and ``gb`` labels, lie less than one 5 nm grid step apart in x and in y.
 * each declared mirror is common-centroid: the gates of the reference and of each output are found by connectivity from their drain labels (a gate belongs to a group when a source or drain diffusion next to it reaches the label's net), and every output's area-weighted centroid lies less than one 5 nm grid step from the reference's in x and in y. A missing label, a label on no metal, a group with no gates or two labels on one net fails.
+* each declared resistor of a matched array is centred: the resistor bodies (poly and diffusion under their markers) reached from the resistor's label, with every body a conductor between its heads so that a string in series is one net, have an area-weighted centroid less than one 5 nm grid step from the centre of the box around every resistor body of the cell, dummies included, in x and in y. A missing label, two labels on one net, a label that reaches no body or a cell with no resistor bodies fails. ``tests/test_geometry.py`` holds it on a drawn row of three resistors: a swapped unit fails both resistors, a unit moved to put a centroid 5 nm off fails in either direction along either axis while 3.3 nm passes, and a moved end dummy moves the centre.
 * each declared pnp group is centred on its single device: the emitters (p+ diffusion in an n-well base) reached from the ``e1`` and ``e8`` labels have area-weighted centroids less than one 5 nm grid step apart in x and in y. ``tests/test_pnp_array.py`` moves the eight devices of the built ``bandgap_pnp`` by one step in each direction, and the single device by one step, and each copy fails.
 
 A missing or unreadable GDS, a missing layer, a cell with no declared rings or a crash fails the check, and every failure line names the cell and the ring or pair.

@@ -58,6 +58,15 @@ class Emitters:
 
 
 @dataclass
+class Centred:
+    """A resistor of an array, found from a label on one of its pins, whose
+    body-area centroid must lie on the centre of every resistor body in the
+    cell, dummies included."""
+    name: str
+    label: str
+
+
+@dataclass
 class Cell:
     name: str
     tcl: Script
@@ -69,6 +78,7 @@ class Cell:
     pairs: list = field(default_factory=list)
     mirrors: list = field(default_factory=list)
     emitters: list = field(default_factory=list)
+    centred: list = field(default_factory=list)
     dummies: int = 0
 
     def children(self):
@@ -99,4 +109,5 @@ class Cell:
             "pairs": [vars(pair) for pair in self.pairs],
             "mirrors": [vars(mirror) for mirror in self.mirrors],
             "emitters": [vars(emitters) for emitters in self.emitters],
+            "centred": [vars(resistor) for resistor in self.centred],
         }

@@ -4,7 +4,7 @@ from .primitives.common_centroid_pair import common_centroid_pair
 from .primitives.mim_array import mim_array
 from .primitives.pnp_array import pnp_array
 from .primitives.ratioed_mirror import ratioed_mirror
-from .primitives.resistor_array import resistor_array
+from .primitives.resistor_array import Member, matched_resistor_array, resistor_array
 from .primitives.ring_cells import single_ring, wired_rings
 from .primitives.second_stage import second_stage
 from .primitives.startup import startup
@@ -92,6 +92,37 @@ def bandgap_pnp():
     return pnp_array("bandgap_pnp", dummies=True)
 
 
+# The bandgap's resistors, one letter a unit from the top row down: R1 (1), R2a (A), R2b (B), R3 (3),
+# R4a (X), R4b (Y) and spare dummies (.). The lower five rows are the upper five turned through
+# 180 degrees, which centres every resistor's units outside the middle row. In the middle row R1
+# sits on the centre, and R3's thirteen units and the three spares each sum to zero offset there,
+# which the odd row length allows.
+BANDGAP_UPPER = (
+    ".AAAAAAABBBBBBB33333.",
+    "AAAAABBBBB33333XXXYYY",
+    "AAAAABBBBB33333XXXYYY",
+    "AAAAAAABBBBB333XXXYYY",
+    "AAAAABBBBBBB333XXXYYY",
+)
+BANDGAP_MIDDLE = ".333333311111.333.333"
+BANDGAP_PATTERN = (*BANDGAP_UPPER, BANDGAP_MIDDLE, *(row[::-1] for row in reversed(BANDGAP_UPPER)))
+BANDGAP_MEMBERS = (
+    Member("r1", "1", 5),
+    Member("r2a", "A", 58, taps=(28,)),
+    Member("r2b", "B", 58, taps=(28,)),
+    Member("r3", "3", 55),
+    Member("r4a", "X", 24),
+    Member("r4b", "Y", 24),
+)
+
+
+def bandgap_resistors():
+    """R1 (5 units), R2a and R2b (58 each, tapped 28 units above b), R3 (55), R4a and R4b (24 each)
+    of the bandgap, 0.69 x 21 um units of res_xhigh_po interleaved in 11 rows of 21."""
+    return matched_resistor_array("bandgap_resistors", "sky130_fd_pr__res_xhigh_po_0p69", l=21,
+                                  members=BANDGAP_MEMBERS, pattern=BANDGAP_PATTERN)
+
+
 def ring_ptap():
     """A p-tap ring around a 10 x 10 um hole."""
     return single_ring("ring_ptap", "ptap", (0, 0, 10, 10))
@@ -121,6 +152,7 @@ CELLS = {
     "ota_cascode": ota_cascode,
     "ota_rc": ota_rc,
     "bandgap_pnp": bandgap_pnp,
+    "bandgap_resistors": bandgap_resistors,
     "ring_ptap": ring_ptap,
     "ring_nwell": ring_nwell,
     "rings_wired": rings_wired,

@@ -560,3 +560,140 @@ def test_wired_ring_label_faults(tmp_path, case, change, ring, words):
     print("\n".join(message for _, message in results))
     ok, message = results[ring]
     assert not ok and words in message
+
+
+# Resistor rows: each unit a 0.4 x 4 um poly strip with a 3 um body marker (3.1 um
+# on the end dummies) and a contact at each end. The top contact of every unit of one letter reaches
+# that letter's met2 line, whose label names it, so the letter's units are one
+# net through their bodies.
+RESISTOR_PITCH = 1.0
+RESISTOR_RING = [{"name": "ptap_ring", "kind": "ptap", "group": "resistor_bodies"}]
+CENTRED = [{"name": name, "label": name.lower()} for name in ("A", "B", "C")]
+# A at -4, 0 and 4, B at -3, -1, 1 and 3, C at -2 and 2, inside a dummy at each end
+RESISTOR_ROW = "dABCBABCBAd"
+
+
+def resistor_row(tmp_path, letters=RESISTOR_ROW, moves=None, shorted=False, markers=True):
+    """A row of poly resistors written to GDS; moves shifts units {index: (dx, dy)} in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    moves = moves or {}
+    names = sorted(set(letters))
+    levels = {letter: 2.8 + 0.6 * index for index, letter in enumerate(names)}
+    middle = (len(letters) - 1) / 2
+    for index, letter in enumerate(letters):
+        dx, dy = moves.get(index, (0.0, 0.0))
+        x, y = (index - middle) * RESISTOR_PITCH + dx, dy
+        paint(top, "poly", (x - 0.2, y - 2.0, x + 0.2, y + 2.0))
+        # the end dummies' longer bodies set the box, so that a unit moved along its length leaves the centre
+        if markers:
+            half = 1.55 if letter == "d" else 1.5
+            paint(top, "poly_res", (x - 0.2, y - half, x + 0.2, y + half))
+        contact(top, x, y + 1.75)
+        contact(top, x, y - 1.75)
+        paint(top, "met1", (x - 0.15, y + 1.75, x + 0.15, levels[letter] + 0.15))
+        for name, half in (("via1", 0.075), ("met2", 0.15)):
+            paint(top, name, (x - half, levels[letter] - half, x + half, levels[letter] + half))
+
+    # join each letter's units on its met2 line and label it
+    left, right = -middle - 1.0, middle + 1.0
+    for letter, level in levels.items():
+        paint(top, "met2", (left, level - 0.1, right, level + 0.1))
+        top.shapes(layout.layer(*tech.GDS["met2_label"])).insert(db.DText(letter.lower(), left + 0.2, level))
+    if shorted:
+        paint(top, "met2", (left, levels["A"], left + 0.3, levels["B"]))
+    ring(top, "top_ptap_ring", (left - 1.0, -3.0, right + 1.0, max(levels.values()) + 1.0))
+    path = tmp_path / "resistors.gds"
+    layout.write(str(path))
+    return path
+
+
+def centred_declaration(gds, centred=CENTRED):
+    return {"cell": "top", "gds": str(gds), "rings": RESISTOR_RING, "centred": centred}
+
+
+def test_centred_resistors_pass(tmp_path):
+    print("geometry: three resistors interleaved about the row's centre")
+    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path)))
+    print("\n".join(message for _, message in results))
+    assert len(results) == 4 and all(ok for ok, _ in results)
+    assert "a 3 bodies (0.0000, 0.0000) um, centre of 11 bodies (0.0000, 0.0000) um" in outcome(results, "A")[1]
+
+
+def test_swapped_unit_fails(tmp_path):
+    print("geometry: one A unit swapped with the B unit beside it")
+    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path, "dBACBABCBAd")))
+    print("\n".join(message for _, message in results))
+    for name, passes in (("A", False), ("B", False), ("C", True)):
+        ok, message = outcome(results, name)
+        assert ok == passes
+    # A moves one pitch in three units, B one in four
+    assert "difference (0.3333, 0.0000)" in outcome(results, "A")[1]
+    assert "difference (-0.2500, 0.0000)" in outcome(results, "B")[1]
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_centred_limit(tmp_path, axis, sign):
+    print(f"geometry: A's middle unit moved so that A's centroid lies 3.3 and 5 nm off in {axis}, sign {sign}")
+    for step, passes in ((0.010, True), (0.015, False)):
+        # one of A's three equal bodies, so A's centroid moves a third as far
+        shift = (sign * step, 0.0) if axis == "x" else (0.0, sign * step)
+        results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path, moves={5: shift})))
+        ok, message = outcome(results, "A")
+        print(message)
+        assert ok == passes
+        assert outcome(results, "B")[0] and outcome(results, "C")[0]
+        if not passes:
+            assert f"off the centre in {axis} by" in message
+
+
+def test_centre_is_the_box_of_every_body(tmp_path):
+    print("geometry: the right end dummy moved 30 nm right moves the centre 15 nm")
+    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path, moves={10: (0.030, 0.0)})))
+    print("\n".join(message for _, message in results))
+    for name in ("A", "B", "C"):
+        ok, message = outcome(results, name)
+        assert not ok and "centre of 11 bodies (0.0150, 0.0000) um" in message
+
+
+CENTRED_FAULTS = [
+    ("label missing", dict(centred=[{"name": "A", "label": "x"}]), {}, "no label x"),
+    ("labels on one net", dict(centred=CENTRED), dict(shorted=True), "on one net"),
+    ("no label given", dict(centred=[{"name": "A"}]), {}, "not a name"),
+    ("no name given", dict(centred=[{"label": "a"}]), {}, "not a name"),
+    ("entry not an object", dict(centred=["a"]), {}, "not a JSON object"),
+    ("no body markers", dict(centred=CENTRED[:1]), dict(markers=False), "no resistor bodies"),
+]
+
+
+@pytest.mark.parametrize("case, declared, drawn, words", CENTRED_FAULTS, ids=[case[0] for case in CENTRED_FAULTS])
+def test_centred_faults(tmp_path, case, declared, drawn, words):
+    print(f"geometry: {case}")
+    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path, **drawn), **declared))
+    print("\n".join(message for _, message in results))
+    failed = [message for ok, message in results if not ok and words in message]
+    assert failed, results
+
+
+def test_label_on_no_body_fails(tmp_path):
+    print("geometry: a label on a met2 line that no unit reaches")
+    gds = resistor_row(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("top")
+    paint(top, "met2", (-6.0, 6.0, 6.0, 6.2))
+    top.shapes(layout.layer(*tech.GDS["met2_label"])).insert(db.DText("stray", 0.0, 6.1))
+    layout.write(str(gds))
+    results = geometry.check_declaration(centred_declaration(gds, [{"name": "S", "label": "stray"}]))
+    ok, message = outcome(results, "S")
+    print(message)
+    assert not ok and "reaches no resistor body" in message
+
+
+def test_centred_not_a_list_fails(tmp_path):
+    print("geometry: a centred entry that is not a list")
+    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path), centred={"name": "A"}))
+    print(results)
+    assert results == [(False, "top: centred {'name': 'A'} is not a list")]

@@ -14,7 +14,8 @@ from inclay.primitives.resistor_array import resistor_array
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build/benches/resistor.spice"
-NETLISTS = {name: ROOT / f"build/netlist/{name}.spice" for name in ("ota_r1_po", "ota_r1_nd", "ota_rc")}
+NETLISTS = {name: ROOT / f"build/netlist/{name}.spice"
+            for name in ("ota_r1_po", "ota_r1_nd", "ota_rc", "bandgap_resistors")}
 LIMITS = ROOT / "signoff/primitives.limits.toml"
 PO = "sky130_fd_pr__res_xhigh_po_0p69"
 ND = "sky130_fd_pr__res_generic_nd"
@@ -22,6 +23,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("unit_err_pct", "unit_dev_pct", "worst_unit")
 CURRENT = 187e-9
 UNITS = {"ota_r1_po": 3, "ota_r1_nd": 10, "ota_rc": 6}
+ARRAYS = (*UNITS, "bandgap_resistors")
 
 
 def po(**changes):
@@ -182,9 +184,9 @@ def run_bench(folder, deck_text=None, cells=None):
     arrays = {}
     sections = re.split(r"(?m)^array (\w+)\s*$", output)
     for name, text in zip(sections[1::2], sections[2::2]):
-        values = dict(re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", text))
-        arrays[name] = {figure: float(values.get(figure, "nan")) for figure in FIGURES}
-    for name in UNITS:
+        values = {figure: float(value) for figure, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", text)}
+        arrays[name] = {**values, **{figure: values.get(figure, math.nan) for figure in FIGURES}}
+    for name in ARRAYS:
         if name not in arrays or not all(math.isfinite(value) for value in arrays[name].values()):
             raise BenchError(f"no finite figures printed for {name}")
     return arrays
@@ -222,11 +224,11 @@ def netlists():
 
 
 def test_matched_strings_read_zero(netlists, tmp_path):
-    print("resistor bench: both strings as drawn, schematic netlists at tt")
+    print("resistor bench: the amplifier's strings as drawn, schematic netlists at tt")
     arrays = run_bench(tmp_path)
-    for name, figures in arrays.items():
-        print(f"resistor bench: {name} {figures}")
-        assert figures["unit_err_pct"] < 0.01
+    for name in UNITS:
+        print(f"resistor bench: {name} {arrays[name]}")
+        assert arrays[name]["unit_err_pct"] < 0.01
 
 
 # A unit 2 % longer, and a second one 1 % shorter, placed in both orders
@@ -305,7 +307,8 @@ def test_string_resistance_by_hand(netlists, tmp_path):
     rc_unit = 2000 * (27.5 - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
     hand = {"ota_r1_po": 3 * po_unit, "ota_r1_nd": 10 * nd_unit, "ota_rc": 6 * rc_unit}
 
-    for name, text in netlists.items():
+    for name in UNITS:
+        text = netlists[name]
         folder = tmp_path / name
         folder.mkdir()
         simulated = string_resistance(folder, name, text, 27)
@@ -338,3 +341,115 @@ def test_missing_netlist_fails(netlists, tmp_path):
     print("resistor bench: the nd string left out of the run")
     with pytest.raises(BenchError, match="ngspice exit"):
         run_bench(tmp_path, cells={"ota_r1_po": netlists["ota_r1_po"]})
+
+
+# The bandgap's resistors: segments of a resistor or one side of a tap, 1 R1, 2 and 3 R2a above and
+# below its tap, 4 and 5 R2b, 6 R3, 7 R4a, 8 R4b
+SEGMENTS = {"r1": (1, 5), "r2a_hi": (2, 30), "r2a_lo": (3, 28), "r3": (6, 55), "r4b": (8, 24)}
+RATIOS = ("r2a_r2b", "r3_r2a", "r2a_r1")
+
+
+def scale_unit(text, factors):
+    """The bandgap cell's netlist with named units' lengths multiplied, as {"r1_3": 1.02}."""
+    changed = []
+
+    def scale(match):
+        if match[1] not in factors:
+            return match[0]
+        changed.append(match[1])
+        return f"X{match[1]}{match[2]}l={float(match[3]) * factors[match[1]]:.6g}"
+
+    text = re.sub(rf"(?m)^X(\w+)( .*)l=({NUMBER})$", scale, text)
+    assert sorted(changed) == sorted(factors), f"changed units {changed}, asked for {sorted(factors)}"
+    return text
+
+
+@pytest.fixture(scope="module")
+def bandgap_drawn(netlists, tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("drawn"))["bandgap_resistors"]
+
+
+def test_bandgap_strings_as_drawn(bandgap_drawn):
+    print(f"resistor bench: bandgap_resistors as drawn on its schematic at tt, {bandgap_drawn}")
+    figures = bandgap_drawn
+
+    # The card's unit falls by 0.053 % a volt of its potential above vss, and every b is at
+    # ground, so R1's units, all within 55 mV of it, read above the mean of all units.
+    assert figures["unit_err_pct"] < 0.03 and figures["worst_unit"] == 1
+    assert figures["unit_kohm"] == pytest.approx(66.2, rel=0.002)
+
+    # the bench's own kit-unit strings read as the cell's schematic
+    for ratio in RATIOS:
+        assert figures[ratio] == pytest.approx(figures[f"{ratio}_sch"], rel=1e-6)
+        assert abs(figures[f"{ratio}_dev_pct"]) < 0.03
+    assert figures["r2a_r2b_drawn"] == 1 and figures["r3_r2a_drawn"] == pytest.approx(55 / 58)
+    assert figures["r2a_r1_drawn"] == pytest.approx(11.6) and figures["tap_drawn"] == pytest.approx(28 / 58)
+    assert figures["r2a_tap"] == pytest.approx(figures["tap_drawn"], rel=3e-4)
+
+
+def expected_step(segment, factor):
+    """Deviation in % that one unit of a segment scaled by factor adds to that segment, near enough
+    for units whose body is all but the whole resistance."""
+    _, count = SEGMENTS[segment]
+    per_unit = (factor - 1) / count
+    return 100 * ((1 + per_unit) / (1 + per_unit * count / 224) - 1)
+
+
+# One unit 2 % longer and another shorter, the larger in both orders
+BANDGAP_PLANTED = [
+    ({"r1_3": 1.02}, "r1", 1),
+    ({"r1_3": 1.02, "r4b_7": 0.98}, "r1", 1),
+    ({"r1_3": 1.002, "r4b_7": 0.90}, "r4b", 8),
+    ({"r2a_40": 1.02}, "r2a_lo", 3),
+    ({"r2a_10": 1.02}, "r2a_hi", 2),
+]
+
+
+@pytest.mark.parametrize("factors, segment, worst", BANDGAP_PLANTED)
+def test_bandgap_planted_unit_reads_its_step(netlists, bandgap_drawn, tmp_path, factors, segment, worst):
+    print(f"resistor bench: bandgap_resistors with unit lengths scaled by {factors}")
+    cells = dict(netlists)
+    cells["bandgap_resistors"] = scale_unit(netlists["bandgap_resistors"], factors)
+    figures = run_bench(tmp_path, cells=cells)["bandgap_resistors"]
+    factor = next(value for name, value in factors.items() if name.startswith(segment.split("_")[0]))
+    step = expected_step(segment, factor)
+    print(f"resistor bench: reads {figures['unit_dev_pct']:+.4f} % at segment {figures['worst_unit']:.0f}, "
+          f"expected about {step:+.4f} % on the drawn {bandgap_drawn['unit_dev_pct']:+.4f} %")
+    assert int(figures["worst_unit"]) == worst
+    assert figures["unit_dev_pct"] == pytest.approx(step, abs=0.03)
+
+
+def test_bandgap_ratio_follows_a_planted_unit(netlists, bandgap_drawn, tmp_path):
+    print("resistor bench: R2a/R1 with one R1 unit 2 % longer")
+    cells = dict(netlists)
+    cells["bandgap_resistors"] = scale_unit(netlists["bandgap_resistors"], {"r1_3": 1.02})
+    figures = run_bench(tmp_path, cells=cells)["bandgap_resistors"]
+    shift = figures["r2a_r1_dev_pct"] - bandgap_drawn["r2a_r1_dev_pct"]
+    print(f"resistor bench: r2a_r1 {figures['r2a_r1']:.6f}, {shift:+.4f} % from as drawn")
+    assert shift == pytest.approx(100 * (1 / 1.004 - 1), abs=0.01)
+    assert figures["r2a_r1_sch"] == pytest.approx(bandgap_drawn["r2a_r1_sch"], rel=1e-9)
+    assert figures["r2a_r2b"] == pytest.approx(bandgap_drawn["r2a_r2b"], rel=1e-9)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0255, False), (1.0235, True)])
+def test_bandgap_reading_either_side_of_the_limit(netlists, tmp_path, factor, passes):
+    limit = next(row["max"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "resistor_units")
+    print(f"resistor bench: bandgap_resistors R1 unit 3 scaled by {factor}, row limit {limit} %")
+    cells = dict(netlists)
+    cells["bandgap_resistors"] = scale_unit(netlists["bandgap_resistors"], {"r1_3": factor})
+    figures = run_bench(tmp_path, cells=cells)["bandgap_resistors"]
+    print(f"resistor bench: unit_err_pct = {figures['unit_err_pct']:.4f} %")
+    assert (figures["unit_err_pct"] <= limit) == passes
+
+
+def test_bandgap_tap_read_from_its_pin(netlists, tmp_path):
+    print("resistor bench: R2a's tap moved one unit up in the schematic netlist")
+    text = netlists["bandgap_resistors"]
+    text = text.replace("Xr2a_30 r2a_29 r2a_t ", "Xr2a_30 r2a_29 r2a_30 ").replace("Xr2a_31 r2a_t ", "Xr2a_31 r2a_30 ")
+    text = text.replace("Xr2a_29 r2a_28 r2a_29 ", "Xr2a_29 r2a_28 r2a_t ").replace("Xr2a_30 r2a_29 ", "Xr2a_30 r2a_t ")
+    cells = {**netlists, "bandgap_resistors": text}
+    figures = run_bench(tmp_path, cells=cells)["bandgap_resistors"]
+    print(f"resistor bench: r2a_tap {figures['r2a_tap']:.6f} against {figures['tap_drawn']:.6f}")
+    assert figures["r2a_tap"] == pytest.approx(29 / 58, rel=3e-4)
+    assert figures["r2b_tap"] == pytest.approx(28 / 58, rel=3e-4)
+    assert int(figures["worst_unit"]) in (2, 3)

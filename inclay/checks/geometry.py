@@ -389,6 +389,66 @@ def check_emitters(layout, top, emitters):
                              (emitters.get("group"), group, "emitters"), layout.dbu)
 
 
+def body_connectivity(layout, top):
+    """Nets from poly and diffusion up to met4, each resistor body a conductor
+    between its heads, so that a string of units in series is one net."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    shapes = {name: l2n.make_layer(layout.layer(*tech.GDS[name]), name)
+              for name in ["diff"] + [layer for pairing in STACK for layer in pairing if layer]}
+    l2n.connect(shapes["diff"])
+    l2n.connect(shapes["diff"], shapes["licon"])
+    connect_stack(l2n, shapes, STACK)
+    l2n.extract_netlist()
+    return l2n, shapes
+
+
+def resistor_bodies(layout, top):
+    """Every resistor body of the cell, poly and diffusion, as one region."""
+    bodies = region(layout, top, "poly_res") + region(layout, top, "diff_res")
+    if bodies.is_empty():
+        raise CheckError("no resistor bodies (poly_res or diff_res) in the layout")
+    return bodies.merged()
+
+
+def check_centred(layout, top, resistor, resistors=()):
+    """The bodies on the net of the resistor's label have their area centroid
+    on the centre of the box around every resistor body of the cell."""
+    name, label = resistor.get("name"), resistor.get("label")
+    if not isinstance(name, str) or not name:
+        raise CheckError(f"name {name!r} is not a name")
+    everything = resistor_bodies(layout, top)
+    l2n, shapes = body_connectivity(layout, top)
+    conductors = {"poly": ("poly", "poly_res"), "diff": ("diff", "diff_res")}
+    nets = label_nets(layout, top, l2n, shapes, label)
+    for other in resistors:
+        other_label = other.get("label") if isinstance(other, dict) else None
+        if other_label in (None, label):
+            continue
+        if set(nets) & set(label_nets(layout, top, l2n, shapes, other_label)):
+            raise CheckError(f"labels {label} and {other_label} are on one net")
+    bodies = db.Region()
+    for conductor, marker in conductors.values():
+        reached = db.Region()
+        for net in nets.values():
+            reached += l2n.shapes_of_net(net, shapes[conductor], True)
+        bodies += region(layout, top, marker) & reached
+    if bodies.is_empty():
+        raise CheckError(f"label {label} reaches no resistor body")
+
+    # judge against the centre of the array's box
+    box = everything.bbox()
+    centre = ((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
+    found = centroid(bodies, layout.dbu)
+    difference = (found[0] - centre[0], found[1] - centre[1])
+    text = (f"{label} {bodies.count()} bodies ({found[0]:.4f}, {found[1]:.4f}) um, centre of "
+            f"{everything.count()} bodies ({centre[0]:.4f}, {centre[1]:.4f}) um, "
+            f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um")
+    axes = [axis for axis, ok in zip("xy", coincide(found, centre)) if not ok]
+    if axes:
+        raise CheckError(f"centroid off the centre in {' and '.join(axes)} by {tech.GRID} um or more, {text}")
+    return f"{name} on the centre, {text}"
+
+
 def check_pair(layout, top, pair):
     gates_a, gates_b = gate_sets(layout, top, pair)
     return compare_centroids(pair.get("name"), ("A", gates_a, "gates"), ("B", gates_b, "gates"), layout.dbu)
@@ -404,6 +464,9 @@ def results(decl):
         pairs = decl.get("pairs") or []
         mirrors = decl.get("mirrors") or []
         emitters = decl.get("emitters") or []
+        centred = decl.get("centred") or []
+        if not isinstance(centred, list):
+            raise CheckError(f"centred {centred!r} is not a list")
         if not rings:
             raise CheckError("no rings declared")
         layout, top = load(decl)
@@ -414,8 +477,12 @@ def results(decl):
     def ring_check(layout, top, ring):
         return check_ring(layout, top, ring, rings)
 
+    def centred_check(layout, top, resistor):
+        return check_centred(layout, top, resistor, centred)
+
     checks = ([(ring, ring_check) for ring in rings] + [(pair, check_pair) for pair in pairs]
-              + [(mirror, check_mirror) for mirror in mirrors] + [(item, check_emitters) for item in emitters])
+              + [(mirror, check_mirror) for mirror in mirrors] + [(item, check_emitters) for item in emitters]
+              + [(item, centred_check) for item in centred])
     for item, check in checks:
         name = item.get("name", "?") if isinstance(item, dict) else "?"
         try:
