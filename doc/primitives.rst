@@ -388,7 +388,7 @@ A tap is the node ``taps`` units above ``b``, brought out as ``NAME_t`` (``NAME_
 bandgap_resistors
 ~~~~~~~~~~~~~~~~~
 
-``bandgap_resistors`` holds the bandgap's resistors in units of res_xhigh_po_0p69, 0.69 x 21 um (66.2 kOhm at tt): R1 (5 units), R2a and R2b (58 units each, tapped 28 units above ``b``), R3 (55 units), and R4a and R4b (24 units each), 224 units in 11 rows of 21 positions. The 7 spare positions and the 22 end dummies make 253 units in all. The rows below the middle row are the rows above it turned through 180 degrees, so every resistor's units outside the middle row are point-symmetric about the centre. In the middle row, R1's five units sit on the centre, R3's thirteen units lie at column offsets -9 to -3, +4 to +6 and +8 to +10, which sum to zero, and the three spares lie at -10, +3 and +7, which also sum to zero. Because the grid has an odd number of positions (231) and the units are even (224), the middle row always holds an odd number of spares.
+``bandgap_resistors`` holds the bandgap's resistors in units of res_xhigh_po_0p69, 0.69 x 21 um (66.2 kOhm at tt): R1 (5 units), R2a and R2b (58 units each, tapped 28 units above ``b``), R3 (55 units), and R4a and R4b (24 units each), 224 units in 11 rows of 21 positions. The 7 spare positions and the 22 end dummies make 253 units in all. The rows below the middle row are the rows above it turned through 180 degrees, so every resistor's units outside the middle row are point-symmetric about the centre. In the middle row, R1's five units sit on the centre, R3's thirteen units lie at column offsets -9 to -3, +4 to +6 and +8 to +10, which sum to zero, and the three spares lie at -10, +3 and +7, which also sum to zero. The rows outside the middle come in pairs with equal numbers of spares, and the grid has 7 positions more than units, so the middle row must hold an odd number of spares, and they too must sum to zero there.
 
 The pattern below lists the rows from the top (row offsets +5 to -5), with the end dummies (d), the spares (.) and the letters of the table that follows it::
 
@@ -483,11 +483,11 @@ Every pin is on the top edge, the signal pins on met3 0.3 um wide at the column 
 
 The cell measures 28.54 x 297.52 um with its ring, so it fits a strip beside the amplifier's 34 um strip. The rows are 26.61 um apart, and 27.81 um on either side of the middle row, whose channels hold the links of the four resistors that cross it. The grid's centre, at the cell's origin, is the centre of the box around every resistor body.
 
-The resistor testbench reads the cell as a ninth array after a line ``array bandgap_resistors``. Each resistor carries its current in the bandgap at tt (165 nA in R1, R2a and R2b, 330 nA in R3, R4a and R4b) from an ideal source on ``vdd`` into ``a``, with ``b`` at ground. Its units are joined inside the cell, so the bench reads segments: each resistor, and each R2 above and below its tap. A segment's value per unit is V / (I n), ``unit_err_pct`` is the largest deviation of a segment's value per unit from the mean over all 224 units in %, ``unit_dev_pct`` its sign, and ``worst_unit`` the segment (1 R1, 2 and 3 R2a above and below its tap, 4 and 5 R2b, 6 R3, 7 R4a, 8 R4b). Note that one unit off by x % in a segment of n units moves the figure by only about x / n %. ``unit_kohm`` is the mean unit in kOhm. The bench also prints R2a/R2b, R3/R2a and R2a/R1 (``r2a_r2b``, ``r3_r2a``, ``r2a_r1``), each beside its drawn value (``_drawn``), its deviation from it in % (``_dev_pct``), and the same figures of kit units strung in the bench in the cell's order and orientation (``_sch``). ``r2a_tap`` and ``r2b_tap`` are each tap's fraction of its resistor's voltage, against 28/58 (``tap_drawn``).
+The resistor testbench reads the cell as a fourth array, after a line ``array bandgap_resistors``. Each resistor carries its current in the bandgap at tt (165 nA in R1, R2a and R2b, 330 nA in R3, R4a and R4b) from an ideal source on ``vdd`` into ``a``, with ``b`` at ground. Its units are joined inside the cell, so the bench reads segments: each resistor, and each R2 above and below its tap. A segment's value per unit is V / (I n), ``unit_err_pct`` is the largest deviation of a segment's value per unit from the mean over all 224 units in %, ``unit_dev_pct`` its sign, and ``worst_unit`` the segment (1 R1, 2 and 3 R2a above and below its tap, 4 and 5 R2b, 6 R3, 7 R4a, 8 R4b). Note that one unit off by x % in a segment of n units moves the figure by only about x / n %. ``unit_kohm`` is the mean unit in kOhm. The bench also prints R2a/R2b, R3/R2a and R2a/R1 (``r2a_r2b``, ``r3_r2a``, ``r2a_r1``), each beside its drawn value (``_drawn``), its deviation from it in % (``_dev_pct``), and the same figures of kit units strung in the bench in the cell's order and orientation (``_sch``). ``r2a_tap`` and ``r2b_tap`` are each tap's fraction of its resistor's voltage, against 28/58 (``tap_drawn``).
 
 The card's unit is not quite linear in its potential. Raised 1 V above ``vss``, it reads 0.053 % lower at the same current, so R1, whose units all sit within 55 mV of ground, reads 0.018 % above the mean of all units on the schematic, and R2a/R1 and R3/R2a read 0.013 to 0.018 % under their drawn values. The card is also not symmetric in its two terminals, which moves a unit by about 1e-5, so the bench's kit strings keep the cell's orientation.
 
-.. list-table:: bandgap_resistors at every corner, extracted, from ``signoff run signoff/primitives.toml -v`` on 2026-12-26 from 15:10 (SIGNOFF PASS); the schematic figures are those of the bench's kit strings in the same runs
+.. list-table:: bandgap_resistors at every corner, extracted, from ``signoff run signoff/primitives.toml -v`` on 2026-12-26 from 15:24 (SIGNOFF PASS, 1 min 23 s); the schematic figures are those of the bench's kit strings in the same runs
    :header-rows: 1
 
    * - Corner
@@ -516,6 +516,8 @@ The card's unit is not quite linear in its potential. Raised 1 V above ``vss``, 
      - 0.482798, 0.482799
 
 The figures follow the resistor corner alone, because ngspice applies no temperature coefficient to the card's body. Against the schematic, the extraction moves R2a/R2b by -0.0002 %, R3/R2a by -0.0004 % and R2a/R1 by -0.016 to -0.022 %. The last is mostly the wiring of R1's two pins, met3 verticals of about 300 um in all from the middle row's channels to the top edge, about 60 ohm against R1's 331 kOhm. Wider verticals for R1 would halve it, but the figure is far inside the row. The row's limit is 0.5 %, and the worst corner reads 0.036 %. The cell's DRC (the KLayout deck and Magic) is clean, LVS matches 253 devices and 15 ports, and the extraction holds 389.6 fF and 1438 resistors of wiring. The area figure is 8491.2 um2.
+
+``make check-geometry`` (2026-12-26 at 15:25) finds the p-tap ring closed around the resistor bodies on ``vss``, and each of the six resistors' body centroids at (0.0000, 0.0000) um, the centre of the box around the 253 bodies, within the 5 nm it allows.
 
 LVS merges each resistor's units in series, so it sees every tap and every unit count but not which position a unit takes. A copy of the cell with R1's first unit and the R3 unit beside it swapped passes DRC and LVS, and only the geometry check catches it. That copy is the planted fault ``resistor_unit_swapped`` (``tests/faults/resistor_unit_swapped.patch``), which sign-off builds with ``make layout`` and must see ``make check-geometry`` fail with ``FAIL bandgap_resistors: r1: centroid off the centre in x``. In the run above it did. R1's centroid moves 0.234 um left and R3's 21 nm right, and the other four stay on the centre.
 
@@ -722,7 +724,7 @@ Geometry check
 * each declared ring is closed: its tap, merged, is one polygon with exactly one hole, and the guarded group (the pfet or nfet gates, the n-well, the resistor bodies, the MiM top plates or, for a ring cell with nothing inside, its declared hole) lies inside the hole. Where several tap polygons span the group, the outermost is the ring, and the others, such as the pnp devices' own collector taps, are part of what it guards. A ring that declares a label must be reached from it, and no other ring's label may share that net;
 * each declared pair is common-centroid: the area-weighted centroids of the A and B gates, found by connectivity from the ``ga`` and ``gb`` labels, lie less than one 5 nm grid step apart in x and in y.
 * each declared mirror is common-centroid: the gates of the reference and of each output are found by connectivity from their drain labels (a gate belongs to a group when a source or drain diffusion next to it reaches the label's net), and every output's area-weighted centroid lies less than one 5 nm grid step from the reference's in x and in y. A missing label, a label on no metal, a group with no gates or two labels on one net fails.
-* each declared resistor of a matched array is centred: the resistor bodies (poly and diffusion under their markers) reached from the resistor's label, with every body a conductor between its heads so that a string in series is one net, have an area-weighted centroid less than one 5 nm grid step from the centre of the box around every resistor body of the cell, dummies included, in x and in y. A missing label, two labels on one net, a label that reaches no body or a cell with no resistor bodies fails. ``tests/test_geometry.py`` holds it on a drawn row of three resistors: a swapped unit fails both resistors, a unit moved to put a centroid 5 nm off fails in either direction along either axis while 3.3 nm passes, and a moved end dummy moves the centre.
+* each declared resistor of a matched array is centred: the resistor bodies (poly and diffusion under their markers) reached from the resistor's label, with every body a conductor between its heads so that a string in series is one net, have an area-weighted centroid less than one 5 nm grid step from the centre of the box around every resistor body of the cell, dummies included, in x and in y. A missing label, two labels on one net, a label that reaches no body or a cell with no resistor bodies fails. ``tests/test_geometry.py`` holds it on a drawn row of three poly or diffusion resistors: a swapped unit fails both resistors, a unit moved to put a centroid 5 nm off fails in either direction along either axis while 3.3 nm passes, and a moved end dummy moves the centre.
 * each declared pnp group is centred on its single device: the emitters (p+ diffusion in an n-well base) reached from the ``e1`` and ``e8`` labels have area-weighted centroids less than one 5 nm grid step apart in x and in y. ``tests/test_pnp_array.py`` moves the eight devices of the built ``bandgap_pnp`` by one step in each direction, and the single device by one step, and each copy fails.
 
 A missing or unreadable GDS, a missing layer, a cell with no declared rings or a crash fails the check, and every failure line names the cell and the ring or pair.

@@ -573,8 +573,8 @@ CENTRED = [{"name": name, "label": name.lower()} for name in ("A", "B", "C")]
 RESISTOR_ROW = "dABCBABCBAd"
 
 
-def resistor_row(tmp_path, letters=RESISTOR_ROW, moves=None, shorted=False, markers=True):
-    """A row of poly resistors written to GDS; moves shifts units {index: (dx, dy)} in um."""
+def resistor_row(tmp_path, letters=RESISTOR_ROW, moves=None, shorted=False, markers=True, body="poly"):
+    """A row of poly (or diffusion) resistors written to GDS; moves shifts units {index: (dx, dy)} in um."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
@@ -585,11 +585,11 @@ def resistor_row(tmp_path, letters=RESISTOR_ROW, moves=None, shorted=False, mark
     for index, letter in enumerate(letters):
         dx, dy = moves.get(index, (0.0, 0.0))
         x, y = (index - middle) * RESISTOR_PITCH + dx, dy
-        paint(top, "poly", (x - 0.2, y - 2.0, x + 0.2, y + 2.0))
+        paint(top, body, (x - 0.2, y - 2.0, x + 0.2, y + 2.0))
         # the end dummies' longer bodies set the box, so that a unit moved along its length leaves the centre
         if markers:
             half = 1.55 if letter == "d" else 1.5
-            paint(top, "poly_res", (x - 0.2, y - half, x + 0.2, y + half))
+            paint(top, f"{body}_res", (x - 0.2, y - half, x + 0.2, y + half))
         contact(top, x, y + 1.75)
         contact(top, x, y - 1.75)
         paint(top, "met1", (x - 0.15, y + 1.75, x + 0.15, levels[letter] + 0.15))
@@ -613,9 +613,10 @@ def centred_declaration(gds, centred=CENTRED):
     return {"cell": "top", "gds": str(gds), "rings": RESISTOR_RING, "centred": centred}
 
 
-def test_centred_resistors_pass(tmp_path):
-    print("geometry: three resistors interleaved about the row's centre")
-    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path)))
+@pytest.mark.parametrize("body", ["poly", "diff"])
+def test_centred_resistors_pass(tmp_path, body):
+    print(f"geometry: three {body} resistors interleaved about the row's centre")
+    results = geometry.check_declaration(centred_declaration(resistor_row(tmp_path, body=body)))
     print("\n".join(message for _, message in results))
     assert len(results) == 4 and all(ok for ok, _ in results)
     assert "a 3 bodies (0.0000, 0.0000) um, centre of 11 bodies (0.0000, 0.0000) um" in outcome(results, "A")[1]

@@ -391,10 +391,14 @@ def check_emitters(layout, top, emitters):
 
 def body_connectivity(layout, top):
     """Nets from poly and diffusion up to met4, each resistor body a conductor
-    between its heads, so that a string of units in series is one net."""
+    between its heads, so that a string of units in series is one net.
+    Diffusion under poly is left out, so that no transistor's channel joins
+    its source to its drain."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     shapes = {name: l2n.make_layer(layout.layer(*tech.GDS[name]), name)
               for name in ["diff"] + [layer for pairing in STACK for layer in pairing if layer]}
+    shapes["diff"] = shapes["diff"] - shapes["poly"]
+    l2n.register(shapes["diff"], "open_diff")
     l2n.connect(shapes["diff"])
     l2n.connect(shapes["diff"], shapes["licon"])
     connect_stack(l2n, shapes, STACK)
