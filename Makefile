@@ -15,7 +15,7 @@ BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew 
 # the bandgap's capacitors and start-up, and the start-up's bench
 CELLS += bandgap_ca bandgap_ct bandgap_startup
 BENCHES += pulldown
-SCHEMATICS := ota
+SCHEMATICS := ota bandgap
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIGS := signoff/primitives.toml signoff/ota.toml

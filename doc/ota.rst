@@ -1,7 +1,7 @@
 CTIA amplifier
 ==============
 
-The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the eleven cells that the layout places, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/ota_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The block ``inclay/blocks/ota.py`` places and routes the same cells in one 34 um strip, and every row of the specification is judged on its extracted netlist (see *Layout*).
+The amplifier of each column's capacitive transimpedance integrator is a two-stage Miller OTA with a pfet input pair, an nfet mirror load and an nfet common-source second stage, biased from its own K = 4 beta-multiplier reference. Every biased transistor runs in weak inversion at tt, at 1.8 V and 27 C. The schematic is ``xschem/ota.sch`` with the symbol ``xschem/ota.sym``, and ``make`` netlists it to ``build/xschem/ota.spice``. It has the hierarchy of the layout: it places the eleven cells that the layout places, each through its symbol, and every cell's netlist comes from ``inclay/library.py``, so a size is changed in one place. The script ``xschem/block_sch.py`` types the schematic out from a table of the cells and their nets, and a test holds the committed schematic to its output. The block ``inclay/blocks/ota.py`` places and routes the same cells in one 34 um strip, and every row of the specification is judged on its extracted netlist (see *Layout*).
 
 .. list-table:: Ports
    :header-rows: 1

@@ -212,3 +212,23 @@ AMPLIFIER = [
 # The cells that the CTIA amplifier places, in the order of its signoff configuration
 AMPLIFIER_CELLS = ("ota_input_pair", "ota_load_mirror", "ota_bias_mirror", "ota_cascode", "ota_second_stage",
                    "ota_beta_core", "ota_startup", "ota_r1_po", "ota_r1_nd", "ota_rc", "ota_cc")
+
+
+# The 1.2 V bandgap's instances in the order of its schematic: instance, cell and the net on each pin.
+# QA is the single pnp on node A and QB the eight on ne, below R1. The amplifier holds the taps ta and
+# tb equal and drives the mirror's gate line pg, and its + input is on the eight-pnp side.
+BANDGAP = [
+    ("xq", "bandgap_pnp", {"e1": "na", "e8": "ne", "b": "vss", "sub": "vss"}),
+    ("xr", "bandgap_resistors", {"r1_a": "nb", "r1_b": "ne", "r2a_a": "na", "r2a_t": "ta", "r2a_b": "vss",
+                                 "r2b_a": "nb", "r2b_t": "tb", "r2b_b": "vss", "r3_a": "vref", "r3_b": "vss",
+                                 "r4a_a": "da", "r4a_b": "na", "r4b_a": "db", "r4b_b": "nb", "vss": "vss"}),
+    ("xm", "bandgap_mirror", {"g": "pg", "da": "da", "db": "db", "do": "vref", "vdd": "vdd", "vss": "vss"}),
+    ("xca", "bandgap_ca", {"top": "na", "bottom": "vss", "vss": "vss"}),
+    ("xcta", "bandgap_ct", {"top": "ta", "bottom": "na", "vss": "vss"}),
+    ("xctb", "bandgap_ct", {"top": "tb", "bottom": "nb", "vss": "vss"}),
+    ("xsu", "bandgap_startup", {"vref": "vref", "gate": "pg", "pull": "st", "vdd": "vdd", "vss": "vss"}),
+    ("xota", "ota", {"vdd": "vdd", "vss": "vss", "inp": "tb", "inn": "ta", "out": "pg"}),
+]
+
+# The cells that the bandgap places besides the amplifier
+BANDGAP_CELLS = ("bandgap_pnp", "bandgap_resistors", "bandgap_mirror", "bandgap_ca", "bandgap_ct", "bandgap_startup")

@@ -5,17 +5,25 @@ import subprocess
 import sys
 import tomllib
 
+import pytest
+
 from inclay import library, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "xschem" / "ota.spice"
 
 
-def test_committed_schematic_is_the_writers():
-    print("xschem/ota.sch against what xschem/ota_sch.py writes")
-    done = subprocess.run([sys.executable, "xschem/ota_sch.py"], cwd=ROOT, capture_output=True, text=True)
+@pytest.mark.parametrize("block", ["ota", "bandgap"])
+def test_committed_schematic_is_the_writers(block):
+    print(f"xschem/{block}.sch against what xschem/block_sch.py writes")
+    done = subprocess.run([sys.executable, "xschem/block_sch.py", block], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout == (ROOT / "xschem" / "ota.sch").read_text()
+    assert done.stdout == (ROOT / "xschem" / f"{block}.sch").read_text()
+
+
+def test_schematic_writer_refuses_an_unknown_block():
+    done = subprocess.run([sys.executable, "xschem/block_sch.py", "unknown"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "usage" in done.stderr
 
 
 def test_committed_cell_symbols_are_the_writers():

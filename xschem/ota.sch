@@ -11,7 +11,7 @@ M5 and M7 reach tail and out through cascodes, whose gate pc lies Rc 2 Iref and 
 so that the output's and the inputs' swing no longer kicks pb.
 M9's gate comes from M10 on M6R, the replica of M6 at M6's current density, so Rz tracks 1/gm6.
 R1 is res_xhigh_po in series with res_generic_nd, whose positive coefficient flattens Iref over temperature.
-Written by xschem/ota_sch.py; edit that script, not this file.} -400 -700 0 0 0.3 0.3 {}
+Written by xschem/block_sch.py; edit that script, not this file.} -400 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
