@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier is laid out whole as one 34 um column strip (`inclay/blocks/ota.py`, `build/gds/ota.gds`, with its LEF committed as `lef/ota.lef`), placed and routed from nine signed-off cells: the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor. `signoff run signoff/ota.toml` judges it on the block's extracted netlist at every corner, with its four planted faults. Its schematic (`xschem/ota.sch`) places the same cells through their symbols, and `make test` judges it as well. The cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier is laid out whole as one 34 um column strip (`inclay/blocks/ota.py`, `build/gds/ota.gds`, with its LEF committed as `lef/ota.lef`), placed and routed from eleven signed-off cells: the input pair, the load and bias mirrors, the cascodes and their resistor Rc, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor. `signoff run signoff/ota.toml` judges it on the block's extracted netlist at every corner, with its four planted faults. Its schematic (`xschem/ota.sch`) places the same cells through their symbols, and `make test` judges it as well. The cells and the bandgap's own cells (the 1:8 pnp array, the matched resistor array, the mirror row, the two capacitor cells and the start-up) are signed off on their extracted layouts.
 
 On a fresh machine, two commands do all the set-up:
 
