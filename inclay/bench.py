@@ -33,6 +33,11 @@ SPARSE = (".control\n* KLU found no operating point, so this run solves with SPA
 # expression out of range on the extracted block under SPARSE too (a mismatch sample of the offset
 # bench did); starting from gmin stepping instead finds the same state
 OVERFLOW = re.compile(r"out of range for \^")
+# From the all-zero start, KLU can land on a false root of the extracted amplifier's reference
+# (pb below ground, n1 near vdd, milliamps drawn), which depends on the extraction's node order.
+# A nodeset near the running state avoids it; ngspice releases it before the final solution.
+AMPLIFIER_DUT = re.compile(r"(?im)^xdut\s.*\sota\s*$")
+NODESET = ".nodeset v(xdut.pb)={vdd-0.8} v(xdut.n1)=0.5"
 NOOPITER = (".control\n* Newton's first attempt threw an expression out of range, so this run starts from\n"
             "* gmin stepping\noption noopiter\n.endc")
 
@@ -242,6 +247,8 @@ def run_case(name, case, netlist, header, body, folder, options):
     (folder / "cells.spice").write_text(netlist)
     parts = [f"* {name} bench, R1 {'at the card coefficient' if case == 'card' else 'as simulated'}",
              f'.include "{header}"', '.include "cells.spice"']
+    if AMPLIFIER_DUT.search(body):
+        parts.append(NODESET)
     text = netlist + "\n" + body
     devices = root_pieces(spice.devices(text), text) if name == "op" or options.reference else []
     if options.reference:

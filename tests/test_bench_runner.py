@@ -387,3 +387,23 @@ def test_overflow_from_gmin_stepping_fails(tmp_path, monkeypatch):
     print("bench: an overflow that gmin stepping meets too fails the bench")
     with pytest.raises(bench.BenchError, match="out of range"):
         fake_case(tmp_path, monkeypatch, "overflow_always", "klu")
+
+
+@pytest.mark.parametrize("dut, held", [("xdut vdd 0 inp inn out ota", True), ("XDUT vdd 0 inp inn out OTA  ", True),
+                                       ("xdut e1 e8 0 0 bandgap_pnp", False), ("xdut vdd 0 inp inn out ota_rc", False)])
+def test_nodeset_holds_the_amplifiers_reference(tmp_path, monkeypatch, dut, held):
+    print(f"bench: '{dut}' gets the reference's nodeset: {held}")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_KLU", "pass")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1 klu\n.temp 27\n")
+    options = argparse.Namespace(reference=None)
+    body = f"{dut}\n.control\nop\n.endc"
+    bench.run_case("loop", "sim", "* no cells\n", header, body, tmp_path / "run", options)
+    deck = (tmp_path / "run" / "loop.spice").read_text()
+    assert (bench.NODESET in deck) == held
