@@ -23,15 +23,16 @@ CONFIGS := signoff/primitives.toml signoff/ota.toml
 TEST_WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 
 # Blocks placed and routed from the signed-off cells
-BLOCKS := ota
+BLOCKS := ota bandgap
 AMPLIFIER_CELLS := ota_input_pair ota_load_mirror ota_bias_mirror ota_cascode ota_second_stage ota_beta_core \
 	ota_startup ota_r1_po ota_r1_nd ota_rc ota_cc
+BANDGAP_CELLS := bandgap_pnp bandgap_resistors bandgap_mirror bandgap_ca bandgap_ct bandgap_startup
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study study-settling crossings mc table pnp-error plan \
+.PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study study-settling crossings mc table pnp-error plan plan-bandgap \
 	model-params behavioural datasheet datasheet-build clean FORCE
 
 all: layout netlists models
@@ -198,6 +199,25 @@ plan: layout
 	cp $(BUILD)/ota_plan.png doc/ota_plan.png
 	cp $(BUILD)/ota_cells.rst doc/ota_cells.rst
 	cp $(BUILD)/ota_parasitics.rst doc/ota_parasitics.rst
+
+# The same for the bandgap: the whole block and its top edge, where the taps run, its cells'
+# positions, and the capacitance that its routes add on the taps, nodes A and B and the gate line.
+# The block is extracted under BANDGAP_CONFIG, the amplifier and the reference's cells under their own.
+BANDGAP_CONFIG ?= signoff/bandgap.toml
+
+plan-bandgap: layout
+	$(PY) -m study.plan_view $(BUILD)/gds/bandgap.gds $(BUILD)/bandgap_plan.png --width 200 --height 1200
+	$(PY) -m study.plan_view $(BUILD)/gds/bandgap.gds $(BUILD)/bandgap_plan_top.png --width 1400 --height 940 --top 71
+	$(PY) -m study.block_cells --design bandgap > $(BUILD)/bandgap_cells.rst
+	signoff extract $(BANDGAP_CONFIG) bandgap
+	signoff extract signoff/ota.toml ota
+	signoff extract signoff/primitives.toml $(BANDGAP_CELLS)
+	$(PY) -m study.parasitics --design bandgap --block $(BUILD)/extracted/bandgap.spice --cells $(BUILD)/extracted \
+		--digits 3 > $(BUILD)/bandgap_parasitics.rst
+	cp $(BUILD)/bandgap_plan.png doc/bandgap_plan.png
+	cp $(BUILD)/bandgap_plan_top.png doc/bandgap_plan_top.png
+	cp $(BUILD)/bandgap_cells.rst doc/bandgap_cells.rst
+	cp $(BUILD)/bandgap_parasitics.rst doc/bandgap_parasitics.rst
 
 # The amplifier's CACE datasheet on the block's extraction, or on its schematic with SOURCE=schematic,
 # beside the last sign-off run of the same netlist, which gives the corner headers and the figures

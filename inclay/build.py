@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from . import klayout_writer, magic
-from .blocks.ota import CELLS
+from .blocks.bandgap import CELLS
 
 ERROR_WORDS = ("Error", "error:", "couldn't", "invalid command", "No such")
 WRITERS = ("magic", "klayout")

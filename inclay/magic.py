@@ -6,6 +6,16 @@ from . import tech
 PORT_CLASSES = ("input", "output", "inout", "tristate", "feedthrough")
 PORT_USES = ("signal", "analog", "power", "ground", "clock")
 
+# Cell orientations, as a point (x, y) of the child lands in the parent about the child's origin
+ORIENTATIONS = {
+    "0": lambda x, y: (x, y),
+    "90": lambda x, y: (y, -x),
+    "180": lambda x, y: (-x, -y),
+    "270": lambda x, y: (-y, x),
+    "h": lambda x, y: (-x, y),
+    "v": lambda x, y: (x, -y),
+}
+
 
 def um(value):
     return f"{tech.snap(value):.3f}um"
@@ -17,7 +27,8 @@ class Script:
     ops holds one tuple for each shape, label, placement or device call, in
     drawing order, so that a second writer can draw the same cell:
     ("paint", layer, rect), ("label", name, layer, rect, port),
-    ("place_cell", cell, instance, x, y), ("device", variable, device, params),
+    ("place_cell", cell, instance, x, y), ("place_turned", cell, instance, x,
+    y, orientation), ("device", variable, device, params),
     ("place_device", variable, instance, x, y) and ("fixed_device", device,
     instance, x, y).
     """
@@ -121,6 +132,15 @@ class Script:
         self.lines.append(f"getcell {cell_name} child 0 0 parent {um(x)} {um(y)}")
         self.lines.append(f"identify {instance}")
         self.ops.append(("place_cell", cell_name, instance, x, y))
+
+    def place_turned(self, cell_name, instance, x, y, orientation):
+        """Place a saved cell turned or flipped about its origin, the origin at (x, y).
+        orientation is Magic's: "90" turns clockwise, "270" anticlockwise, "h" flips left to right."""
+        if orientation not in ORIENTATIONS:
+            raise ValueError(f"{instance}: no orientation {orientation!r}; Magic's are {', '.join(ORIENTATIONS)}")
+        self.lines.append(f"getcell {cell_name} {orientation} child 0 0 parent {um(x)} {um(y)}")
+        self.lines.append(f"identify {instance}")
+        self.ops.append(("place_turned", cell_name, instance, x, y, orientation))
 
 
 def cell_script(cell, gds_path, lef_path=None):

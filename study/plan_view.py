@@ -11,8 +11,20 @@ COLOURS = {(64, 20): 0x9fd69f, (65, 20): 0xc08040, (65, 44): 0x6060ff, (66, 20):
            (68, 20): 0x3030ff, (69, 20): 0xd040d0, (70, 20): 0x20b0b0, (71, 20): 0xe0a000, (89, 44): 0x705030}
 
 
-def render(gds, png, width, height):
-    """Write a PNG of the GDS's top cell, every level shown, at width by height pixels."""
+def depth(text):
+    """A height in um above zero."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"height {text!r} is not a number of um") from None
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"height {text!r} is not above zero")
+    return value
+
+
+def render(gds, png, width, height, top=None):
+    """Write a PNG of the GDS's top cell, every level shown, at width by height pixels, of the
+    whole cell or of its top edge, top um deep and as wide as the cell."""
     if not pathlib.Path(gds).is_file():
         raise SystemExit(f"plan_view: no GDS at {gds}")
     view = lay.LayoutView()
@@ -31,7 +43,11 @@ def render(gds, png, width, height):
         layer.next()
     if not shown:
         raise SystemExit(f"plan_view: {gds} holds none of the drawing layers")
-    view.zoom_fit()
+    if top is None:
+        view.zoom_fit()
+    else:
+        box = view.active_cellview().cell.dbbox()
+        view.zoom_box(db.DBox(box.left, box.top - top, box.right, box.top))
     view.save_image(str(png), width, height)
 
 
@@ -41,9 +57,10 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=240)
     parser.add_argument("--height", type=int, default=1200)
+    parser.add_argument("--top", type=depth, help="draw only the top edge, this many um deep (default: the whole cell)")
     args = parser.parse_args(argv)
     print(f"plan_view: {args.gds} -> {args.png}", file=sys.stderr)
-    render(args.gds, args.png, args.width, args.height)
+    render(args.gds, args.png, args.width, args.height, args.top)
     return 0
 
 

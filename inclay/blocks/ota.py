@@ -102,8 +102,9 @@ class Placed:
 
 
 class Router:
-    def __init__(self, script):
+    def __init__(self, script, block=NAME):
         self.script = script
+        self.block = block
 
     def rect(self, layer, x0, y0, x1, y1):
         self.script.paint(layer, tuple(tech.snap(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
@@ -119,12 +120,12 @@ class Router:
     def land(self, net, placed, port, layer, end):
         """Stop the build when a route end is not inside the pin box it was meant for."""
         if placed.nets.get(port) != net:
-            raise RouteError(f"{NAME}: net {net} is routed to {placed.instance}.{port}, which is on {placed.nets.get(port)}")
+            raise RouteError(f"{self.block}: net {net} is routed to {placed.instance}.{port}, which is on {placed.nets.get(port)}")
         pin = placed.pin(port)
         x0, y0, x1, y1 = pin.rect
         inside = (end[0] >= x0 - 1e-6 and end[1] >= y0 - 1e-6 and end[2] <= x1 + 1e-6 and end[3] <= y1 + 1e-6)
         if pin.layer != layer or not inside:
-            raise RouteError(f"{NAME}: net {net} misses pin {placed.instance}.{port} "
+            raise RouteError(f"{self.block}: net {net} misses pin {placed.instance}.{port} "
                              f"({layer} {tuple(round(v, 3) for v in end)} against {pin.layer} {tuple(round(v, 3) for v in pin.rect)})")
 
     def drop(self, net, placed, port, y, layer="met3", width=WIRE):
