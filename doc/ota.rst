@@ -344,7 +344,7 @@ The benches themselves were made cheaper without dropping a row, corner, case or
      - SPARSE from gmin stepping, 18 s a sample
      - sample 6: 62.4 mV with ``pb`` at -0.08 V / -0.80 mV
 
-The ``op`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. On the block with sparse ring contacts, KLU found a false root for one of the 30 ``offset`` samples, with ``pb`` 0.08 V below ground, the reference off and the output 62 mV from its input, and the row read a sigma of 11.4 mV in the first sign-off run of that block (2026-12-26 14:51). SPARSE from gmin stepping finds the running state for that sample (-0.80 mV), so the ``offset`` bench runs on SPARSE like ``settling``, which met the same false root under KLU earlier, and the 30 samples read 0.4116 mV as before (``signoff sim signoff/ota.toml offset``, 15:15). Magic's resistance extraction names the pieces of a net in an order that changes from one extraction of the same layout to the next, and KLU's path from the all-zero start changes with it. In CI's run of commit d09fc43 (2026-12-26 16:05, the same block), the ``op`` bench at ff_cold with R1 as simulated landed on a false root with ``pb`` at -0.04 V, ``n1`` at 1.62 V and 4.96 mA drawn, and stopped on 172 idle devices, and the ``startup`` bench's own operating point there read an Iref of 3.28 mA, so its ratio read 5.0e-5 although the transient had started the reference (``n1`` 0.504 V and ``pb`` 0.89 V below vdd at 2 ms). Every amplifier bench that the runner writes therefore carries ``.nodeset v(xdut.pb)={vdd-0.8} v(xdut.n1)=0.5``, near the running state at every corner, which ngspice releases before its final solution. On that run's netlist the ``op`` deck under KLU with the nodeset reads 3.5256 uA, as SPARSE from gmin stepping does, and the runner's ``op`` and ``startup`` benches read 0.0042 nA idle and a ratio of 0.999996 (runs of the runner on that run's netlists, 16:43). The start-up's own proof is untouched, since the transient starts from zero with ``uic`` and no nodeset acts on it. With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench was moved first in the configuration so that its long runs would start first, but sign-off ran it last in the next CI run all the same, after the benches of the specification's rows. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
+The ``op`` and ``psrr`` benches run on KLU as they were written, and ``noise`` stays on SPARSE. On the block with sparse ring contacts, KLU found a false root for one of the 30 ``offset`` samples, with ``pb`` 0.08 V below ground, the reference off and the output 62 mV from its input, and the row read a sigma of 11.4 mV in the first sign-off run of that block (2026-12-26 14:51). SPARSE from gmin stepping finds the running state for that sample (-0.80 mV), so the ``offset`` bench runs on SPARSE like ``settling``, which met the same false root under KLU earlier, and the 30 samples read 0.4116 mV as before (``signoff sim signoff/ota.toml offset``, 15:15). Magic's resistance extraction names the pieces of a net in an order that changes from one extraction of the same layout to the next, and KLU's path from the all-zero start changes with it. In CI's run of commit d09fc43 (2026-12-26 16:05, the same block), the ``op`` bench at ff_cold with R1 as simulated landed on a false root with ``pb`` at -0.04 V, ``n1`` at 1.62 V and 4.96 mA drawn, and stopped on 172 idle devices, and the ``startup`` bench's own operating point there read an Iref of 3.28 mA, so its ratio read 5.0e-5 although the transient had started the reference (``n1`` 0.504 V and ``pb`` 0.89 V below vdd at 2 ms). Every amplifier bench that the runner writes on a netlist whose amplifier has the nets ``pb`` and ``n1`` (the schematic and the extraction, not the behavioural model) therefore carries ``.nodeset v(xdut.pb)={vdd-0.8} v(xdut.n1)=0.5``, near the running state at every corner, which ngspice releases before its final solution. On that run's netlist the ``op`` deck under KLU with the nodeset reads 3.5256 uA, as SPARSE from gmin stepping does, and the runner's ``op`` and ``startup`` benches read 0.0042 nA idle and a ratio of 0.999996 (runs of the runner on that run's netlists, 16:43). The start-up's own proof is untouched, since the transient starts from zero with ``uic`` and no nodeset acts on it. With the cascodes, KLU found no operating point in 7 of the 16 ``cmrr`` cases and took minutes to give up each time, so that the bench cost 58 processor-minutes in a CI run of commit 40ea6ff (2026-12-26) against 85 for ``settling``, 57 for ``slew`` and under 32 for each of the others; ``cmrr`` now runs on SPARSE, and every SPARSE operating point, in the benches and in the runner's rerun, starts from gmin stepping (``noopiter``), since Newton's first attempt never converges on the extracted block. The ``settling`` bench was moved first in the configuration so that its long runs would start first, but sign-off ran it last in the next CI run all the same, after the benches of the specification's rows. On the schematic the ``cmrr``, ``slew`` and ``noise`` figures are unchanged to the printed digit at every corner. In the run above 6 of the KLU cases failed and ran again with SPARSE, all in the ``cmrr`` bench and all where every stepping method failed. An earlier run on the same block, with the cells still judged on their schematics, had 22 such cases and took 173 minutes of processor time.
 
 Start-up
 --------

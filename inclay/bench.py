@@ -37,7 +37,17 @@ OVERFLOW = re.compile(r"out of range for \^")
 # (pb below ground, n1 near vdd, milliamps drawn), which depends on the extraction's node order.
 # A nodeset near the running state avoids it; ngspice releases it before the final solution.
 AMPLIFIER_DUT = re.compile(r"(?im)^xdut\s.*\sota\s*$")
+AMPLIFIER_CELL = re.compile(r"(?ims)^\.subckt\s+ota\s(.*?)^\.ends")
 NODESET = ".nodeset v(xdut.pb)={vdd-0.8} v(xdut.n1)=0.5"
+
+
+def holds_reference(body, netlist):
+    """Whether the bench's dut is the amplifier and its netlist has the reference's nets pb and n1."""
+    cell = AMPLIFIER_CELL.search(netlist)
+    if not AMPLIFIER_DUT.search(body) or not cell:
+        return False
+    nets = set(re.findall(r"[^\s=()]+", cell.group(1).lower()))
+    return {"pb", "n1"} <= nets
 NOOPITER = (".control\n* Newton's first attempt threw an expression out of range, so this run starts from\n"
             "* gmin stepping\noption noopiter\n.endc")
 
@@ -247,7 +257,7 @@ def run_case(name, case, netlist, header, body, folder, options):
     (folder / "cells.spice").write_text(netlist)
     parts = [f"* {name} bench, R1 {'at the card coefficient' if case == 'card' else 'as simulated'}",
              f'.include "{header}"', '.include "cells.spice"']
-    if AMPLIFIER_DUT.search(body):
+    if holds_reference(body, netlist):
         parts.append(NODESET)
     text = netlist + "\n" + body
     devices = root_pieces(spice.devices(text), text) if name == "op" or options.reference else []

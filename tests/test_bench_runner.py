@@ -389,10 +389,16 @@ def test_overflow_from_gmin_stepping_fails(tmp_path, monkeypatch):
         fake_case(tmp_path, monkeypatch, "overflow_always", "klu")
 
 
-@pytest.mark.parametrize("dut, held", [("xdut vdd 0 inp inn out ota", True), ("XDUT vdd 0 inp inn out OTA  ", True),
-                                       ("xdut e1 e8 0 0 bandgap_pnp", False), ("xdut vdd 0 inp inn out ota_rc", False)])
-def test_nodeset_holds_the_amplifiers_reference(tmp_path, monkeypatch, dut, held):
-    print(f"bench: '{dut}' gets the reference's nodeset: {held}")
+AMPLIFIER = ".subckt ota vdd vss inp inn out\nx1 n1 pb pc nr vss ota_beta_core\n.ends\n"
+MODEL = ".subckt ota vdd vss inp inn out\nnamp vdd vss inp inn out ota_model\n.ends\n"
+
+
+@pytest.mark.parametrize("dut, cells, held", [
+    ("xdut vdd 0 inp inn out ota", AMPLIFIER, True), ("XDUT vdd 0 inp inn out OTA  ", AMPLIFIER.upper(), True),
+    ("xdut vdd 0 inp inn out ota", MODEL, False), ("xdut vdd 0 inp inn out ota", "* no cells\n", False),
+    ("xdut e1 e8 0 0 bandgap_pnp", AMPLIFIER, False), ("xdut vdd 0 inp inn out ota_rc", AMPLIFIER, False)])
+def test_nodeset_holds_the_amplifiers_reference(tmp_path, monkeypatch, dut, cells, held):
+    print(f"bench: '{dut}' on {cells.splitlines()[-1]!r} gets the reference's nodeset: {held}")
     folder = tmp_path / "bin"
     folder.mkdir()
     program = folder / "ngspice"
@@ -404,6 +410,6 @@ def test_nodeset_holds_the_amplifiers_reference(tmp_path, monkeypatch, dut, held
     header.write_text("* tt\n.option seed=1 klu\n.temp 27\n")
     options = argparse.Namespace(reference=None)
     body = f"{dut}\n.control\nop\n.endc"
-    bench.run_case("loop", "sim", "* no cells\n", header, body, tmp_path / "run", options)
+    bench.run_case("loop", "sim", cells, header, body, tmp_path / "run", options)
     deck = (tmp_path / "run" / "loop.spice").read_text()
     assert (bench.NODESET in deck) == held
