@@ -15,6 +15,8 @@ BENCHES := pair mirror resistor pnp op loop noise startup offset cmrr psrr slew 
 # the bandgap's capacitors and start-up, and the start-up's bench
 CELLS += bandgap_ca bandgap_ct bandgap_startup
 BENCHES += pulldown
+# the bandgap's decks, which its own runner reads point by point
+BANDGAP_BENCHES := bandgap_op bandgap_noise bandgap_startup
 SCHEMATICS := ota bandgap
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
@@ -28,7 +30,7 @@ AMPLIFIER_CELLS := ota_input_pair ota_load_mirror ota_bias_mirror ota_cascode ot
 	ota_startup ota_r1_po ota_r1_nd ota_rc ota_cc
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(BLOCKS:%=$(BUILD)/gds/%.gds)
-DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
+DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice) $(BANDGAP_BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study study-settling crossings mc table pnp-error plan \

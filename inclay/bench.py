@@ -298,6 +298,42 @@ def run_case(name, case, netlist, header, body, folder, options):
     return figures
 
 
+def signoff_environment():
+    """The netlist, header, folder, temperature and resistor corner that signoff gives a command bench."""
+    try:
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("netlist", "header", "dir", "temp", "res")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; signoff sets it for a command bench") from None
+
+
+def parse_cases(text):
+    """The R1 cases named in a comma-separated list."""
+    cases = [case for case in text.split(",") if case]
+    if not cases or any(case not in CASES for case in cases) or len(set(cases)) != len(cases):
+        raise BenchError(f"--cases must name sim, card or both, not {text!r}")
+    return cases
+
+
+def report(bench, wanted, results, bounds, larger_worse=()):
+    """Print the worse case under each figure's name and each case under its own, and return the exit code.
+
+    results holds each case's figures; a figure missing or not finite in any case fails the bench.
+    """
+    cases = list(results)
+    for name in wanted:
+        values = {case: results[case].get(name, math.nan) for case in cases}
+        if not all(math.isfinite(value) for value in values.values()):
+            print(f"bench: {bench} printed no finite {name} in every case: {values}", file=sys.stderr)
+            return 1
+        if len(cases) == 1:
+            print(f"{name} = {values[cases[0]]:.6g}")
+            continue
+        print(f"{name} = {worse(name, values, bounds, larger_worse):.6g}")
+        for case in cases:
+            print(f"{name}_{case} = {values[case]:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run an amplifier bench on the netlist as it is and with R1 at the card's coefficient")
     parser.add_argument("bench")
@@ -315,17 +351,18 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        environment = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("netlist", "header", "dir", "temp", "res")}
-    except KeyError as missing:
-        print(f"bench: {missing.args[0]} is not set; signoff sets it for a command bench", file=sys.stderr)
+        environment = signoff_environment()
+    except BenchError as error:
+        print(f"bench: {error}", file=sys.stderr)
         return 2
     if options.bench == "op" and None in (options.reference, options.dummies, options.idle):
         print("bench: op needs --reference, --dummies and --idle", file=sys.stderr)
         return 2
     wanted = [name for name in options.figures.split(",") if name]
-    cases = [case for case in options.cases.split(",") if case]
-    if not cases or any(case not in CASES for case in cases) or len(set(cases)) != len(cases):
-        print(f"bench: --cases must name sim, card or both, not {options.cases!r}", file=sys.stderr)
+    try:
+        cases = parse_cases(options.cases)
+    except BenchError as error:
+        print(f"bench: {error}", file=sys.stderr)
         return 2
 
     try:
@@ -347,19 +384,7 @@ def main(argv=None):
         print(f"bench: {options.bench}: {error}", file=sys.stderr)
         return 1
 
-    # Report the worse case under each figure's name and each case under its own
-    for name in wanted:
-        values = {case: results[case].get(name, math.nan) for case in cases}
-        if not all(math.isfinite(value) for value in values.values()):
-            print(f"bench: {options.bench} printed no finite {name} in every case: {values}", file=sys.stderr)
-            return 1
-        if len(cases) == 1:
-            print(f"{name} = {values[cases[0]]:.6g}")
-            continue
-        print(f"{name} = {worse(name, values, bounds, options.larger_worse.split(',')):.6g}")
-        for case in cases:
-            print(f"{name}_{case} = {values[case]:.6g}")
-    return 0
+    return report(options.bench, wanted, results, bounds, options.larger_worse.split(","))
 
 
 if __name__ == "__main__":
