@@ -21,6 +21,8 @@ SCHEMATICS := ota bandgap
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIGS := signoff/primitives.toml signoff/ota.toml
+# the bandgap on its schematic until its block is drawn
+CONFIGS += signoff/bandgap.toml
 # pytest workers, one for each of the machine's cores up to eight
 TEST_WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 8 ] && n=8; echo $$n)
 
@@ -34,7 +36,7 @@ DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice) $(BANDGAP_BENCHES:%=$(BUILD)/benc
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study study-settling crossings mc table pnp-error plan \
-	model-params behavioural datasheet datasheet-build clean FORCE
+	model-params behavioural datasheet datasheet-build bandgap-table clean FORCE
 
 all: layout netlists models
 
@@ -101,6 +103,7 @@ WRITER_RUN := signoff run signoff/writer.toml --only drc,lvs,pex -v
 
 sizing: all
 	$(PY) -m inclay.sizing.ota
+	$(PY) -m inclay.sizing.bandgap
 
 # The sizing report and corner tables for the amplifier's design page, written in build first
 # so that a failed run leaves the pages as they were
@@ -153,6 +156,15 @@ table:
 	@test -f $(BUILD)/signoff/ota/spec/values.csv || { echo "table: run 'signoff run signoff/ota.toml' first"; exit 1; }
 	$(PY) -m study.datasheet $(BUILD)/signoff/ota > $(BUILD)/ota_table.rst
 	cp $(BUILD)/ota_table.rst doc/ota_table.rst
+
+# The bandgap's sizing report and every row at every corner in both R1 cases, from the last run of
+# signoff/bandgap.toml. They are written in build first, so that a failed run leaves the pages as they were.
+bandgap-table: all
+	@test -f $(BUILD)/signoff/bandgap/spec/values.csv || { echo "bandgap-table: run 'signoff run signoff/bandgap.toml' first"; exit 1; }
+	$(PY) -m inclay.sizing.bandgap > $(BUILD)/bandgap_sizing.txt
+	$(PY) -m study.bandgap_table $(BUILD)/signoff/bandgap > $(BUILD)/bandgap_table.rst
+	cp $(BUILD)/bandgap_sizing.txt doc/bandgap_sizing.txt
+	cp $(BUILD)/bandgap_table.rst doc/bandgap_table.rst
 
 # Offset over mismatch samples at tt, on the schematic and on the block's extraction, beside its
 # hand calculation from the schematic. The reports are written in build first, so that a failed run

@@ -8,7 +8,7 @@ import sys
 import tempfile
 from dataclasses import dataclass
 
-from ..bench import BenchError, run_ngspice
+from ..bench import NUMBER, BenchError, run_ngspice
 from ..library import BANDGAP_MEMBERS
 from .beta_multiplier import BOLTZMANN_OVER_Q, thermal_voltage
 
@@ -106,7 +106,7 @@ def simulate_device(process, res, temperatures, current, folder=None):
     unit, vbe = {}, {}
     for index, temp in enumerate(temperatures):
         for name, table in (("unit", unit), ("vbe", vbe)):
-            match = re.search(rf"(?m)^{name}_{index}\s*=\s*(\S+)\s*$", output)
+            match = re.search(rf"(?m)^{name}_{index}\s*=\s*({NUMBER})\s*$", output)
             if not match:
                 raise SizingError(f"ngspice printed no {name} at {temp:g} C")
             table[temp] = float(match.group(1))
