@@ -192,22 +192,22 @@ Finding 23 was found when the drawn block was first extracted, findings 24 to 28
      - The bandgap's sign-off cannot fit its CI budget with DC sweeps: on the extracted amplifier a temperature sweep of 26 points takes 13.6 min and a supply sweep of 19 points 13.8 min with SPARSE.
      - high
      - ``line`` from two operating points and ``tempco`` from six, each under KLU with a nodeset.
-     - Not yet built: the bandgap's benches.
+     - Built: ``signoff/bandgap.toml`` runs ``line`` as two operating points and ``tempco`` as six, each under KLU with a nodeset, through the bandgap's runner (``inclay/bandgap_bench.py``). On the schematic the whole ``signoff run signoff/bandgap.toml -v -j 2`` took 7.5 minutes on two processes (about 14 processor-minutes) on 2026-12-26, and the bandgap's design page gives each bench's time. Its cost on the extracted block waits for the block (issue 21).
    * - 25
      - A nodeset holds only at a DC sweep's first point, and the resistor model's voltage coefficient lets Newton land on false roots (vref at -1504 V at one point of a supply sweep, or vref at 8 uV with the amplifier's R1 node at 148 V).
      - high
      - No DC sweep in the bandgap's benches. Each point is an operating point with a nodeset and ``reltol=1e-5``, and the runner fails a run in which any main node lies outside the rails.
-     - Not yet built: the bandgap's runner.
+     - Built: no bench of ``signoff/bandgap.toml`` sweeps. The runner solves every operating point under KLU from a nodeset on the bandgap's and the amplifier's main nodes, first at the default tolerance and then at ``reltol=1e-5`` from the first run's state, and fails a point where any main node of either run lies more than 50 mV outside the rails. ``tests/test_bandgap_bench.py`` runs it on stand-ins with vref at 2.5 V, with only ``na`` at -0.2 V and with only the amplifier's ``nr`` at 148 V, and each fails naming that node. The check caught a real false root while the runner was built: from the fixed nodeset at ``reltol=1e-5`` KLU's gmin stepping reached vref = 2.99 V with ``na`` at -4545 V at ff_cold, which is why each point now runs twice (see *Benches* of the bandgap's design page).
    * - 26
      - The card case cannot be applied to a temperature sweep: scaled once at the corner's temperature, ``tempco`` reads 58.8 ppm/C at ss_cold where the true figure is 12.0.
      - medium
      - In the card case each temperature point's resistor bodies are scaled at that point's own temperature.
-     - Not yet built: the ``tempco`` bench.
+     - Built: the runner scales the resistor bodies of the card case at each point's own temperature. ``tests/test_bandgap_crosscheck.py`` holds ``tc_ppm`` at ss_cold and ss_hot within 1 ppm/C in both R1 cases (39.968 and 13.939 ppm/C at both), and the bench at tt to separate decks at -40 and 85 C, each scaled at its own temperature (28.77 against 28.78 ppm/C as simulated, 20.36 against 20.36 with the card's coefficient). The sign-off run reads 13.9 ppm/C at ss_cold with the card's coefficient, against 58.8 with a factor fixed at the corner's temperature on the survey's design.
    * - 27
      - The 2 % output row over mismatch fails by design: 30 samples on the survey's schematic give a vref sigma of 23.4 and 23.7 mV, with 8 to 10 samples outside 24 mV.
      - medium
      - The design page budgets every contributor and sizes the dominant ones, and ``output_spread`` stays listed as missed until it holds.
-     - Not yet built: the bandgap's design page.
+     - Built: the row ``output_spread`` of ``signoff/bandgap.toml`` runs the ``vref`` bench over 30 fixed-seed samples at tt on the schematic. In the run of 2026-12-26 it misses, with a sigma of 25.3 mV, 11 samples outside and the worst at 1.1432 V (sample 8), and ``signoff/pending`` lists it with that figure. Every sample stays inside the binding 10 % window. The budget of its contributors, the mismatch study of issue 20, is not yet built on this branch.
    * - 28
      - A one-row resistor array cannot centre R1 (5 units) or R3 (55 units), because an odd number of half-integer positions never sums to zero.
      - low

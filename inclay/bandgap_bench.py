@@ -17,7 +17,7 @@ TEMPERATURES = (-40.0, -15.0, 10.0, 27.0, 50.0, 85.0)
 SUPPLIES = (1.62, 1.98)
 
 # Starting values near the running state at tt for the bandgap's nodes and the amplifier's. The
-# resistor model's voltage coefficient gives Newton false roots at hundreds of volts, and with the
+# resistor model's voltage coefficient gives Newton false roots kilovolts away, and with the
 # amplifier's nodes set as well Newton converges without gmin stepping at tt.
 NODESET = {
     "vref": 1.2, "xdut.pg": 0.8, "xdut.na": 0.65, "xdut.nb": 0.65, "xdut.ne": 0.6, "xdut.ta": 0.32, "xdut.tb": 0.32,
@@ -46,7 +46,7 @@ NODE_VALUE = re.compile(rf"^v\(([\w.]+)\)\s*=\s*({bench.NUMBER})\s*$", re.M | re
 
 @dataclass
 class Point:
-    """One ngspice run of a bench: its deck, temperature and supply, and whether it is an operating point."""
+    """One point of a bench: its deck, temperature and supply, and whether it is an operating point."""
     label: str
     deck: str
     temp: float

@@ -1,6 +1,6 @@
 # Inclay
 
-Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier is laid out whole as one 34 um column strip (`inclay/blocks/ota.py`, `build/gds/ota.gds`, with its LEF committed as `lef/ota.lef`), placed and routed from nine signed-off cells: the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor. `signoff run signoff/ota.toml` judges it on the block's extracted netlist at every corner, with its four planted faults. Its schematic (`xschem/ota.sch`) places the same cells through their symbols, and `make test` judges it as well. The cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts.
+Inclay (INtegrator Column LAYout) is a Python library of SKY130 layout primitives and the analog blocks built from them for the column readout of an uncooled microbolometer array. Each cell is described once in Python, drawn by Magic's sky130 device generators, and signed off over corners and mismatch after extraction. The CTIA amplifier is laid out whole as one 34 um column strip (`inclay/blocks/ota.py`, `build/gds/ota.gds`, with its LEF committed as `lef/ota.lef`), placed and routed from nine signed-off cells: the input pair, the load and bias mirrors, the second stage, the beta-multiplier core, the start-up, the two sections of R1 and the Miller capacitor. `signoff run signoff/ota.toml` judges it on the block's extracted netlist at every corner, with its four planted faults. Its schematic (`xschem/ota.sch`) places the same cells through their symbols, and `make test` judges it as well. The cells and the bandgap's 1:8 pnp array are signed off on their extracted layouts. The 1.2 V bandgap (`xschem/bandgap.sch`, `doc/bandgap.rst`) places its own signed cells and the amplifier, and `signoff run signoff/bandgap.toml` judges its schematic at every corner in both R1 cases until its block is drawn.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -9,7 +9,7 @@ make        # builds every layout and netlist from source (creates .venv and ins
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
 
-`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` on the block's extracted netlist, which is the configuration's default, and then the same benches on the amplifier's schematic with `signoff sim ... --schematic` (`build/signoff/ota_schematic`), which is no sign-off and fails only on a missed binding row, because `signoff run` fails every row of a design with no layout. It then checks the amplifier's Verilog-A model against the extracted run (`make behavioural`) and writes the CACE datasheet on the schematic (`make datasheet-build SOURCE=schematic`). `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`, and `make study-settling` runs the settling bench on the schematic with the studies of its tail: the mechanism (`python3 -m study.settling mechanism`) and the loop gain over the output's range (`python3 -m study.settling range`).
+`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` on the block's extracted netlist, which is the configuration's default, and then the same benches on the amplifier's schematic with `signoff sim ... --schematic` (`build/signoff/ota_schematic`), which is no sign-off and fails only on a missed binding row, because `signoff run` fails every row of a design with no layout. It then checks the amplifier's Verilog-A model against the extracted run (`make behavioural`) and writes the CACE datasheet on the schematic (`make datasheet-build SOURCE=schematic`). `make test` also runs `signoff run signoff/bandgap.toml` on the bandgap's schematic, which ends `SIGNOFF OPEN` while the bandgap has no layout. `make sizing` prints the amplifier's and the bandgap's sizing reports, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`, `make bandgap-table` writes the bandgap's sizing report and its rows at every corner from the last `signoff run signoff/bandgap.toml` (`doc/bandgap_sizing.txt`, `doc/bandgap_table.rst`), and `make study-settling` runs the settling bench on the schematic with the studies of its tail: the mechanism (`python3 -m study.settling mechanism`) and the loop gain over the output's range (`python3 -m study.settling range`).
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
@@ -54,11 +54,11 @@ Place the amplifier as a macro of class BLOCK, 34.00 um wide and 941.67 um tall,
 | `inclay/` | technology values, the Magic Tcl writer, the klayout.db writer and the GDS comparison that holds the two together, the netlist writer and the build |
 | `inclay/primitives/` | one file per primitive cell |
 | `inclay/checks/` | the geometry check (ring closure, ring labels and common centroid) and the operating-point check |
-| `inclay/sizing/` | the amplifier's design steps, its operating-point prediction and the beta-multiplier formulas |
-| `inclay/bench.py`, `inclay/card.py`, `inclay/spice.py`, `inclay/mim_bench.py` | the amplifier's bench runner, the resistor card coefficients, the netlist reader and the MiM array's unit bench |
+| `inclay/sizing/` | the amplifier's design steps, its operating-point prediction, the beta-multiplier formulas and the bandgap's resistor sizing |
+| `inclay/bench.py`, `inclay/bandgap_bench.py`, `inclay/card.py`, `inclay/spice.py`, `inclay/mim_bench.py` | the amplifier's and the bandgap's bench runners, the resistor card coefficients, the netlist reader and the MiM array's unit bench |
 | `benches/`, `xschem/` | bench schematics, the amplifier's schematic and the cell symbols |
 | `models/`, `lef/`, `cace/` | the amplifier's Verilog-A model and its parameter table, its committed LEF, and its CACE datasheet with the bench templates |
-| `study/` | the amplifier's design attempts, corner and crossing tables, offset report and datasheet table for its design page, and the pnp array's error terms |
+| `study/` | the amplifier's design attempts, corner and crossing tables, offset report and datasheet table for its design page, the pnp array's error terms, and the bandgap's table of rows |
 | `signoff/` | one configuration per design, the locked specification and the open list `signoff/pending` |
 | `tests/` | pytest, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the user guide |
