@@ -297,9 +297,11 @@ def extracted(cell, folder):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds} is missing; run 'make'")
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    # Extract into the test's own folders, since another test may extract the same cell at once
+    netlist = folder / "extracted" / f"{cell}.spice"
     started = time.time()
-    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT,
+    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell, "--out", str(folder / "signoff"),
+                           "--to", str(folder / "extracted")], cwd=ROOT,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = (done.stdout + done.stderr).strip()
     if done.returncode or not netlist.is_file() or netlist.stat().st_mtime < started - 1:

@@ -104,11 +104,14 @@ def test_trunks_against_hand_calculation(tmp_path):
     hand = length * 94.0 / (spacing + 0.57) / 1000
     print(f"  trunks {length:.2f} um long, {spacing:.2f} um apart: {hand:.2f} fF by hand")
 
-    # Extract the block and its cells as signoff does
+    # Extract the block and its cells as signoff does, into the test's own folders, since another
+    # test may extract the same cells at once
+    extracted = tmp_path / "extracted"
     for config, names in (("signoff/ota.toml", ["ota"]), ("signoff/primitives.toml", list(library.AMPLIFIER_CELLS))):
-        done = subprocess.run(["signoff", "extract", config, *names], cwd=ROOT, capture_output=True, text=True)
+        out = tmp_path / pathlib.Path(config).stem
+        done = subprocess.run(["signoff", "extract", config, *names, "--out", str(out), "--to", str(extracted)],
+                              cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
-    extracted = ROOT / "build" / "extracted"
     _, couplings = parasitics.study((extracted / "ota.spice").read_text(), extracted)
     routes = next(row[3] for row in couplings if row[0] == ("v1", "d1"))
     print(f"  extracted: the routes add {routes:.2f} fF between v1 and d1")
