@@ -32,7 +32,7 @@ DECKS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 CELL_NETLISTS := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all layout netlists models venv writer-cells check-geometry test signoff sizing study study-settling crossings mc table pnp-error plan \
-	model-params behavioural datasheet datasheet-build clean FORCE
+	model-params behavioural datasheet datasheet-build clean FORCE study-bandgap crossings-bandgap
 
 all: layout netlists models
 
@@ -134,6 +134,25 @@ crossings: all
 		> $(BUILD)/study/crossings_layout.rst
 	cp $(BUILD)/study/crossings.rst doc/ota_crossings.rst
 	cp $(BUILD)/study/crossings_layout.rst doc/ota_crossings_layout.rst
+
+# The bandgap's loop at every corner with its second method at tt, its mismatch spread with each
+# contributor's share and the sizing attempts, and the shares of its line regulation and noise, on its
+# schematic. Each table is written in build first, so that a failed run leaves the pages as they were.
+BANDGAP_STUDIES := loop check mismatch attempts stretch
+
+study-bandgap: all
+	@mkdir -p $(BUILD)/study
+	@for name in $(BANDGAP_STUDIES); do \
+		echo "study-bandgap: $$name at $$(date +%T)"; \
+		$(PY) -m study.bandgap $$name > $(BUILD)/study/bandgap_$$name.rst || exit 1; \
+	done
+	for name in $(BANDGAP_STUDIES); do cp $(BUILD)/study/bandgap_$$name.rst doc/; done
+
+# The bandgap at the sixteen crossings of the specification's ranges, on its schematic
+crossings-bandgap: all
+	@mkdir -p $(BUILD)/study
+	$(PY) -m study.bandgap crossings > $(BUILD)/study/bandgap_crossings.rst
+	cp $(BUILD)/study/bandgap_crossings.rst doc/bandgap_crossings.rst
 
 # The model's parameters at each corner, fitted to the last run of signoff/ota.toml, and the
 # model against that run's transistor figures. The table is written in build first, so that a

@@ -9,7 +9,7 @@ make        # builds every layout and netlist from source (creates .venv and ins
 make test   # runs pytest, the ring and centroid check, and signoff run on every configuration
 ```
 
-`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` on the block's extracted netlist, which is the configuration's default, and then the same benches on the amplifier's schematic with `signoff sim ... --schematic` (`build/signoff/ota_schematic`), which is no sign-off and fails only on a missed binding row, because `signoff run` fails every row of a design with no layout. It then checks the amplifier's Verilog-A model against the extracted run (`make behavioural`) and writes the CACE datasheet on the schematic (`make datasheet-build SOURCE=schematic`). `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`, and `make study-settling` runs the settling bench on the schematic with the studies of its tail: the mechanism (`python3 -m study.settling mechanism`) and the loop gain over the output's range (`python3 -m study.settling range`).
+`make test` also draws the guard-ring cells with the second writer, `inclay/klayout_writer.py`, and reads them back through Magic with `signoff run signoff/writer.toml --only drc,lvs,pex`. `make layout WRITER=klayout` draws those cells with it in the main build. `make test` runs `signoff run signoff/ota.toml` on the block's extracted netlist, which is the configuration's default, and then the same benches on the amplifier's schematic with `signoff sim ... --schematic` (`build/signoff/ota_schematic`), which is no sign-off and fails only on a missed binding row, because `signoff run` fails every row of a design with no layout. It then checks the amplifier's Verilog-A model against the extracted run (`make behavioural`) and writes the CACE datasheet on the schematic (`make datasheet-build SOURCE=schematic`). `make sizing` prints the amplifier's sizing report, and `make study` reruns the design attempts and the corner tables of `doc/ota.rst`. These targets also run outside CI: `make crossings` runs the amplifier at the sixteen crossings of the specification's ranges on the schematic and on the block's extraction, `make mc` runs its offset bench with 300 mismatch samples on both and writes `doc/ota_offset_mc.txt` and `doc/ota_offset_mc_layout.txt`, `make plan` draws the block's plan view and lists its cells and the wiring capacitance of its routes, `make pnp-error` splits the pnp array's dVBE error into its terms and runs it over the branch current (`doc/bandgap_pnp_error.txt`), `make table` writes the datasheet table of the last `signoff run signoff/ota.toml`, `make study-settling` runs the settling bench on the schematic with the studies of its tail: the mechanism (`python3 -m study.settling mechanism`) and the loop gain over the output's range (`python3 -m study.settling range`), `make study-bandgap` runs the bandgap's studies on its schematic (`python3 -m study.bandgap loop`, `check`, `mismatch`, `attempts` and `stretch`: the loop at every corner, the mismatch spread with each contributor's share and the sizing attempts, and the shares of the line regulation and the noise) and writes the tables of `doc/bandgap.rst`, and `make crossings-bandgap` runs the bandgap at the sixteen crossings of the specification's ranges (`doc/bandgap_crossings.rst`).
 
 The sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
