@@ -171,7 +171,9 @@ def extend(text, new_ports=(), new_lines=(), parent="bandgap"):
 
 def with_probe(text):
     """The amplifier's output oa parted from the gate line pg, both brought out as ports."""
-    if "oa" in ports(text, "bandgap") or re.search(r"(?m)^\S+.*\soa\s", text.split(".subckt bandgap ", 1)[-1]):
+    lines = text.splitlines()
+    start, end = _block(lines, "bandgap")
+    if any("oa" in line.split() for line in lines[start:end]):
         raise StudyError("the bandgap already has a net oa")
     return extend(rewire(text, "xota", {"out": "oa"}), ["pg", "oa"])
 
@@ -221,9 +223,9 @@ def with_instance_mismatch(text, cell, names):
 
 
 def with_split_units(text, cell, names, size=2):
-    """The netlist with each chosen two-pin resistor unit of a cell drawn as size strings of size units in parallel.
+    """The netlist with each chosen resistor unit of a cell drawn as size strings of size units in parallel.
 
-    The resistance stays and the area is size squared times, so its mismatch falls by size.
+    The resistance stays and the area grows by size squared, so the mismatch falls by size.
     """
     if size < 2:
         raise StudyError(f"a unit split {size} by {size} is no split")
@@ -248,12 +250,12 @@ def with_mirror_units(text, width, length):
     """The netlist with every unit of the bandgap's mirror, dummies too, at another width and length."""
     lines = text.splitlines()
     start, end = _block(lines, "bandgap_mirror")
+    size = {"w": width, "l": length, "ad": 0.29 * width, "as": 0.29 * width, "pd": 2 * (width + 0.29),
+            "ps": 2 * (width + 0.29)}
     count = 0
     for index in range(start + 1, end):
         if "pfet_01v8" not in lines[index]:
             continue
-        size = {"w": width, "l": length, "ad": 0.29 * width, "as": 0.29 * width, "pd": 2 * (width + 0.29),
-                "ps": 2 * (width + 0.29)}
         words = lines[index].split()
         if sorted(word.split("=", 1)[0] for word in words if "=" in word) != sorted([*size, "nf"]):
             raise StudyError(f"bandgap_mirror: {words[0]} does not give exactly w, l, nf, ad, as, pd and ps")
@@ -274,6 +276,24 @@ def with_pnp_units(text, copies):
     for index in reversed(_instances(lines, start, end, ["Xq_"])):
         name, *rest = lines[index].split()
         lines[index:index + 1] = [" ".join([f"{name}_{copy}", *rest]) for copy in range(copies)]
+    return "\n".join(lines) + "\n"
+
+
+def with_drain_units(text, extra):
+    """The netlist with R4a and R4b each longer by a number of units, which lifts da and db towards vref."""
+    if extra < 1:
+        raise StudyError(f"{extra} more units of R4 is no change")
+    lines = text.splitlines()
+    start, end = _block(lines, "bandgap_resistors")
+    for string in ("r4a", "r4b"):
+        chosen = _instances(lines, start, end, [f"X{string}_"])
+        last = [index for index in chosen if lines[index].split()[2] == f"{string}_b"]
+        if len(last) != 1:
+            raise StudyError(f"{string} has {len(last)} units on its end {string}_b, not one")
+        name, first, _, body, *rest = lines[last[0]].split()
+        nets = [first, *(f"{string}_extra{unit}" for unit in range(extra)), f"{string}_b"]
+        lines[last[0]:last[0] + 1] = [" ".join([f"{name}_{unit}", nets[unit], nets[unit + 1], body, *rest])
+                                      for unit in range(extra + 1)]
     return "\n".join(lines) + "\n"
 
 def with_tap(text, below):
@@ -348,26 +368,46 @@ def check_rails(values, vdd, where=""):
 
 
 def run(folder, point, text, top, control, nets=(), options=OPTIONS, mismatch=False, seed=None, inner=False,
-        supply=None):
+        supply=None, where=""):
     """Write and run one deck on the bandgap in its own folder and return what it printed under a name.
 
-    nets are the bandgap's inner nets that the deck brings out to its top level.
+    nets are the bandgap's inner nets that the deck brings out to its top level. The deck's first
+    operating point must hold every main node within the rails. Where KLU finds no operating point
+    or a false one, the deck runs once more on SPARSE (the first log is kept as run_klu.log), and
+    the values then carry sparse_rerun = 1.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Clear the tables of an earlier run, so that a run that writes none can't pass on old ones
+    for table in folder.glob("*.txt"):
+        table.unlink()
     (folder / "header.spice").write_text(header(point, mismatch, seed))
     (folder / "cells.spice").write_text(text)
-    lines = [f"* bandgap study at {point.name}", '.include "header.spice"', '.include "cells.spice"',
-             f".option {options}", f".temp {point.temp:g}", supply or f"vdd vdd 0 {point.vdd:g}",
-             *top, nodeset(nets, inner),
-             ".control", *control, ".endc", ".end"]
-    deck = folder / "deck.spice"
-    deck.write_text("\n".join(lines) + "\n")
+    where = where or f"{point.name}: "
+
+    def once(chosen):
+        lines = [f"* bandgap study at {point.name}", '.include "header.spice"', '.include "cells.spice"',
+                 f".option {chosen}", f".temp {point.temp:g}", supply or f"vdd vdd 0 {point.vdd:g}",
+                 *top, nodeset(nets, inner), ".control", *control, ".endc", ".end"]
+        deck = folder / "deck.spice"
+        deck.write_text("\n".join(lines) + "\n")
+        try:
+            output = bench.run_ngspice(deck, folder, stop_when_stuck="klu" in chosen.split())
+        except bench.BenchError as error:
+            raise StudyError(f"{where}{error}") from None
+        return check_rails({key: float(value) for key, value in bench.FIGURE.findall(output)}, point.vdd, where)
+
     try:
-        output = bench.run_ngspice(deck, folder, stop_when_stuck="klu" in options)
-    except bench.BenchError as error:
-        raise StudyError(str(error)) from None
-    return {key: float(value) for key, value in bench.FIGURE.findall(output)}
+        return once(options)
+    except StudyError as error:
+        if "klu" not in options.split():
+            raise
+        progress(f"{error}; running again on SPARSE")
+        (folder / "run.log").replace(folder / "run_klu.log")
+    values = once(" ".join(word for word in options.split() if word != "klu"))
+    values["sparse_rerun"] = 1.0
+    return values
 
 
 def pool(function, jobs, workers):
@@ -503,8 +543,7 @@ def loop_run(folder, point, case, text=None):
     """The operating point and the loop figures of one point and R1 case."""
     text = with_probe(text if text is not None else netlist())
     values = run(folder, point, scale_for(text, point, case), PROBE, [*op_lines(("pg", "oa")), *probe_lines()],
-                 nets=("pg", "oa"))
-    check_rails(values, point.vdd, f"{point.name} {case}: ")
+                 nets=("pg", "oa"), where=f"{point.name} {case}: ")
     return values, loop_figures(*probe_gain(folder))
 
 
@@ -525,11 +564,10 @@ def replica_run(folder, point, case, values, text=None):
     control = [*op_lines(("pg", "oa")), "set wr_singlescale", "set wr_vecnames", f"ac {SWEEP}",
                "let oa_re = real(v(oa))", "let oa_im = imag(v(oa))", "let pg_re = real(v(pg))", "let pg_im = imag(v(pg))",
                f"wrdata voltage.txt {' '.join(VOLTAGE)}"]
-    found = run(folder, point, scale_for(text, point, case), top, control, nets=("pg", "oa"))
-    check_rails(found, point.vdd, f"{point.name} {case} replica: ")
+    found = run(folder, point, scale_for(text, point, case), top, control, nets=("pg", "oa"),
+                where=f"{point.name} {case} replica: ")
     data = read_table(pathlib.Path(folder) / "voltage.txt", VOLTAGE)
     return found, loop_figures(data[:, 0], -(data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4]))
-
 
 
 # Mismatch
@@ -565,9 +603,8 @@ def sample_run(folder, point, case, text, seed, group):
         text = with_mismatch(text, GROUPS[group])
     elif group in PARTS:
         text = with_instance_mismatch(text, *PARTS[group])
-    values = run(folder, point, scale_for(text, point, case), ["xdut vdd 0 vref bandgap"], op_lines(),
-                 mismatch=group == "all", seed=seed, inner=True)
-    return check_rails(values, point.vdd, f"seed {seed} {group} {case}: ")
+    return run(folder, point, scale_for(text, point, case), ["xdut vdd 0 vref bandgap"], op_lines(),
+               mismatch=group == "all", seed=seed, inner=True, where=f"seed {seed} {group} {case}: ")
 
 
 def offset_gain(folder, point, case, text):
@@ -576,8 +613,8 @@ def offset_gain(folder, point, case, text):
     top = ["xdut vdd 0 vref tb tbo bandgap", "vos tbo tb dc 0"]
     control = [*op_lines(("tb",)), f"alter @vos[dc]={-OFFSET_STEP:g}", "op", "let vref_low = v(vref)", "print vref_low",
                f"alter @vos[dc]={OFFSET_STEP:g}", "op", "let vref_high = v(vref)", "print vref_high"]
-    values = run(folder, point, scale_for(text, point, case), top, control, nets=("tb",), inner=True)
-    check_rails(values, point.vdd, f"offset gain {case}: ")
+    values = run(folder, point, scale_for(text, point, case), top, control, nets=("tb",), inner=True,
+                 where=f"offset gain {case}: ")
     for key in ("vref_low", "vref_high"):
         if key not in values or not 0 < values[key] < point.vdd:
             raise StudyError(f"offset gain {case}: {key} is missing or outside the rails")
@@ -621,11 +658,22 @@ def study_mismatch(args):
     point, text, bounds = corner("tt"), netlist(), window()
     groups = ["all", *GROUPS]
     gains = {case: offset_gain(args.out / "mismatch" / case / "offset_gain", point, case, text) for case in CASES}
+
+    # Compare the nodeset of the samples with the main nodes' alone, without mismatch
+    timed = {}
+    for inner in (False, True):
+        begin = time.monotonic()
+        values = run(args.out / "mismatch" / f"nodeset_{'inner' if inner else 'main'}", point, text,
+                     ["xdut vdd 0 vref bandgap"], op_lines(), inner=inner)
+        timed[inner] = (values["vref_v"], time.monotonic() - begin)
     found = mismatch_samples(args.out / "mismatch", point, text,
                              [*((case, group) for case in CASES for group in groups), *(("sim", part) for part in PARTS)],
                              args.workers)
     seeds = range(1, SAMPLES + 1)
-    lines = [f"{SAMPLES} samples at tt, seeds 1 to {SAMPLES}, each an operating point with the kit's mismatch on "
+    lines = [f"Without mismatch at tt the nodeset on the main nodes alone gives vref = {timed[False][0]:.10f} V in "
+             f"{timed[False][1]:.1f} s, and with the amplifier's inner nodes as well {timed[True][0]:.10f} V in "
+             f"{timed[True][1]:.1f} s.", "",
+             f"{SAMPLES} samples at tt, seeds 1 to {SAMPLES}, each an operating point with the kit's mismatch on "
              f"(vref in V, the window {bounds[0]:g} to {bounds[1]:g} V).", ""]
     rows = []
     for case in CASES:
@@ -669,13 +717,14 @@ def study_mismatch(args):
         rows.append([part, f"{statistics.stdev(shifts) * 1e3:.2f}", f"{100 * statistics.pvariance(shifts) / total:.0f}"])
     lines += [f"The resistors and the mirror by element, with {CASES['sim']}:", ""]
     lines += rst_table(["element", "sigma of its shift (mV)", "share of the variance (%)"], rows)
-    return lines
+    return lines + rerun_note(f"{group} seed {seed} {case}" for (case, group, seed), values in found.items()
+                              if values.get("sparse_rerun"))
 
 
 def op_run(folder, point, case, text):
     """One operating point of the bandgap with its main nodes checked."""
-    values = run(folder, point, scale_for(text, point, case), ["xdut vdd 0 vref bandgap"], op_lines())
-    return check_rails(values, point.vdd, f"{point.name} {case}: ")
+    return run(folder, point, scale_for(text, point, case), ["xdut vdd 0 vref bandgap"], op_lines(),
+               where=f"{point.name} {case}: ")
 
 
 def edited(text, edits):
@@ -685,16 +734,16 @@ def edited(text, edits):
 
 
 # Sizing attempts against the spread, each a list of netlist edits
+COMBINED = [lambda text: with_tap(text, 30), lambda text: with_split_units(text, "bandgap_resistors", ["Xr2a_", "Xr2b_"]),
+            lambda text: with_mirror_units(text, 2, 20)]
 ATTEMPTS = {
     "as drawn": [],
     "R2a and R2b of 2 x 2 units": [lambda text: with_split_units(text, "bandgap_resistors", ["Xr2a_", "Xr2b_"])],
     "R2a and R2b of 3 x 3 units": [lambda text: with_split_units(text, "bandgap_resistors", ["Xr2a_", "Xr2b_"], 3)],
     "taps 30 units above vss": [lambda text: with_tap(text, 30)],
-    "mirror units 4/20": [lambda text: with_mirror_units(text, 4, 20)],
+    "mirror units 2/20": [lambda text: with_mirror_units(text, 2, 20)],
     "mirror units 20/16": [lambda text: with_mirror_units(text, 20, 16)],
-    "R2 of 3 x 3 units, taps at 30 and mirror units 4/20": [
-        lambda text: with_tap(text, 30), lambda text: with_split_units(text, "bandgap_resistors", ["Xr2a_", "Xr2b_"], 3),
-        lambda text: with_mirror_units(text, 4, 20)],
+    "R2 of 2 x 2 units, taps at 30, mirror units 2/20": COMBINED,
 }
 
 
@@ -703,6 +752,9 @@ ATTEMPTS = {
 
 
 LINE_SUPPLIES = (1.62, 1.98)
+# The design as drawn is split at five supplies, since the slope changes along the range
+LINE_POINTS = (1.62, 1.71, 1.8, 1.89, 1.98)
+SIMPSON = (1, 4, 2, 4, 1)
 # The cells on the supply, each fed from its own source in the line decks
 SUPPLY_PARTS = {"amplifier": ("xota", "va"), "mirror": ("xm", "vm"), "start-up": ("xsu", "vs")}
 NOISE_BAND = (10.0, 10e3)
@@ -724,8 +776,7 @@ def line_run(folder, point, case, text, vdd):
     control += [*(f"alter @{source}[acmag]=1" for _, source in SUPPLY_PARTS.values()), "ac lin 1 1 1",
                 "let part_total = real(v(vref))*1e3", "print part_total"]
     found = run(folder, dataclasses.replace(point, vdd=vdd), scale_for(text, point, case), top, control,
-                supply=f"vdd vdd 0 {vdd:g}")
-    check_rails(found, vdd, f"{point.name} {case} at {vdd:g} V: ")
+                supply=f"vdd vdd 0 {vdd:g}", where=f"{point.name} {case} at {vdd:g} V: ")
     missing = [key for key in (*(f"part_{source}" for _, source in SUPPLY_PARTS.values()), "part_total") if key not in found]
     if missing:
         raise StudyError(f"{point.name} {case} at {vdd:g} V printed no {', '.join(missing)}")
@@ -790,9 +841,8 @@ def noise_run(folder, point, case, text):
     control = [*op_lines(), f"noise v(vref) vdd dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1000", "setplot noise2",
                "print all"]
     folder = pathlib.Path(folder)
-    found = run(folder, point, scale_for(text, point, case), ["xdut vdd 0 vref bandgap"], control,
-                options="reltol=1e-5", supply=f"vdd vdd 0 dc {point.vdd:g} ac 1")
-    check_rails(found, point.vdd, f"{point.name} {case}: ")
+    run(folder, point, scale_for(text, point, case), ["xdut vdd 0 vref bandgap"], control, options="reltol=1e-5",
+        supply=f"vdd vdd 0 dc {point.vdd:g} ac 1", where=f"{point.name} {case}: ")
     return noise_groups((folder / "run.log").read_text())
 
 
@@ -817,12 +867,22 @@ def least(entries, key):
     return entries[values.index(min(values))]
 
 
+def rerun_note(labels):
+    """A sentence naming the runs that KLU could not solve and SPARSE did, if any."""
+    labels = sorted(labels)
+    if not labels:
+        return []
+    return [f"KLU found no operating point or a false one in {len(labels)} run{'s' * (len(labels) > 1)} "
+            f"({', '.join(labels)}), which ran again on SPARSE.", ""]
+
+
 def generated(command):
     return [f".. Generated by '{command}'; edit study/bandgap.py, not this file.", ""]
 
 
 # Changes tried against the loop's margin, each a list of netlist edits
-LOOP_ATTEMPTS = {"mirror units 2/20": [lambda text: with_mirror_units(text, 2, 20)]}
+LOOP_ATTEMPTS = {"mirror units 2/20": [lambda text: with_mirror_units(text, 2, 20)],
+                 "R2 of 2 x 2 units, taps at 30, mirror units 2/20": COMBINED}
 
 
 def study_loop(args):
@@ -867,7 +927,8 @@ def study_loop(args):
                      f"{supply[2][0]['idd_ua']:.2f} ({supply[0]}, {supply[1]})"])
     lines += rst_table(["variant", "least phase margin (deg)", "least crossover (kHz)", "vref (V)",
                         "greatest supply (uA)"], rows)
-    return lines
+    return lines + rerun_note(f"{variant} {name} {case}" for (variant, name, case), (values, _) in found.items()
+                              if values.get("sparse_rerun"))
 
 
 def study_check(args):
@@ -917,21 +978,29 @@ def study_attempts(args):
     lines += [f"Each attempt over the same {SAMPLES} seeds; each cell gives R1 as simulated / at the card coefficient.", ""]
     lines += rst_table(["attempt", "sigma (mV)", "outside the window", "vref without mismatch (V)", "supply at tt (uA)",
                         "phase margin at tt (deg)", "highest tap at ss_cold (V)"], rows)
-    return lines
+    return lines + rerun_note(" ".join(str(part) for part in key) for key, result in found.items()
+                              if (result[0] if key[0] == "loop" else result).get("sparse_rerun"))
 
 
-def stretch_runs(out, text, points, workers, label):
-    """Both line points and the noise run at each point in both R1 cases."""
-    jobs, keys = [], []
+def stretch_jobs(out, text, points, name, supplies=LINE_SUPPLIES):
+    """The line points and the noise run at each point in both R1 cases, with their keys."""
+    keys, jobs = [], []
     for point in points:
         for case in CASES:
-            for vdd in LINE_SUPPLIES:
-                keys.append(("line", point.name, case, vdd))
+            for vdd in supplies:
+                keys.append((name, "line", point.name, case, vdd))
                 jobs.append((line_run, out / f"{point.name}_{case}_line_{vdd:g}", point, case, text, vdd))
-            keys.append(("noise", point.name, case))
+            keys.append((name, "noise", point.name, case))
             jobs.append((noise_run, out / f"{point.name}_{case}_noise", point, case, text))
-    progress(f"stretch: {label}: {len(jobs)} runs, {workers} at a time")
-    return dict(zip(keys, pool(None, jobs, workers)))
+    return keys, jobs
+
+
+def simpson(values):
+    """The mean over the supply range of a slope given at LINE_POINTS, by Simpson's rule."""
+    values = list(values)
+    if len(values) != len(SIMPSON):
+        raise StudyError(f"a slope at {len(values)} supplies, not {len(SIMPSON)}")
+    return sum(weight * value for weight, value in zip(SIMPSON, values)) / sum(SIMPSON)
 
 
 def line_figure(found, name, case):
@@ -943,7 +1012,7 @@ def line_figure(found, name, case):
 # Changes tried against the line and noise rows, each a list of netlist edits
 STRETCH_ATTEMPTS = {
     "as drawn": [],
-    "mirror units 4/20": [lambda text: with_mirror_units(text, 4, 20)],
+    "R4a and R4b of 26 units": [lambda text: with_drain_units(text, 2)],
     "mirror units 2/20": [lambda text: with_mirror_units(text, 2, 20)],
     "taps 30 units above vss": [lambda text: with_tap(text, 30)],
     "pnps four times (4 and 32)": [lambda text: with_pnp_units(text, 4)],
@@ -953,21 +1022,34 @@ STRETCH_ATTEMPTS = {
 def study_stretch(args):
     """Each source's share of the line regulation and of the output noise at tt and ss_cold, and the changes tried."""
     points, text = [corner("tt"), corner("ss_cold")], netlist()
-    found = {name: stretch_runs(args.out / "stretch" / f"attempt{number}", edited(text, edits), points, args.workers, name)
-             for number, (name, edits) in enumerate(STRETCH_ATTEMPTS.items())}
+    keys, jobs = [], []
+    for number, (name, edits) in enumerate(STRETCH_ATTEMPTS.items()):
+        more = stretch_jobs(args.out / "stretch" / f"attempt{number}", edited(text, edits), points, name,
+                            LINE_POINTS if name == "as drawn" else LINE_SUPPLIES)
+        keys += more[0]
+        jobs += more[1]
+    progress(f"stretch: {len(jobs)} runs, {args.workers} at a time")
+    found = {name: {} for name in STRETCH_ATTEMPTS}
+    for key, result in zip(keys, pool(None, jobs, args.workers)):
+        found[key[0]][key[1:]] = result
     drawn = found["as drawn"]
     rows = []
     for point in points:
         for case in CASES:
-            parts = {name: statistics.fmean(drawn[("line", point.name, case, vdd)][f"part_{source}"] for vdd in LINE_SUPPLIES)
+            parts = {name: simpson(drawn[("line", point.name, case, vdd)][f"part_{source}"] for vdd in LINE_POINTS)
                      for name, (_, source) in SUPPLY_PARTS.items()}
-            total = statistics.fmean(drawn[("line", point.name, case, vdd)]["part_total"] for vdd in LINE_SUPPLIES)
+            total = simpson(drawn[("line", point.name, case, vdd)]["part_total"] for vdd in LINE_POINTS)
             rows.append([f"{point.name}, {CASES[case]}", f"{line_figure(drawn, point.name, case):+.3f}",
                          *(f"{value:+.3f}" for value in parts.values()), f"{total:+.3f}"])
     lines = [f"Line regulation in mV/V: vref's change from {LINE_SUPPLIES[0]:g} to {LINE_SUPPLIES[1]:g} V between two "
-             "operating points, and each cell's supply alone at 1 Hz, the mean of its values at both ends.", ""]
+             "operating points, and each cell's supply alone at 1 Hz, its mean over the range by Simpson's rule from "
+             f"{', '.join(f'{vdd:g}' for vdd in LINE_POINTS)} V.", ""]
     lines += rst_table(["corner and R1 case", "operating points", *(f"{name}'s supply" for name in SUPPLY_PARTS),
                         "all at 1 Hz"], rows)
+    rows = [[f"{point.name}, {CASES[case]}", *(f"{drawn[('line', point.name, case, vdd)]['part_total']:+.3f}"
+                                               for vdd in LINE_POINTS)] for point in points for case in CASES]
+    lines += ["The slope of vref with all three supplies at 1 Hz, in mV/V, at each supply:", ""]
+    lines += rst_table(["corner and R1 case", *(f"{vdd:g} V" for vdd in LINE_POINTS)], rows)
 
     rows = []
     for point in points:
@@ -986,14 +1068,36 @@ def study_stretch(args):
             cells.append(" / ".join(f"{line_figure(results, point.name, case):+.3f}" for case in CASES))
         for point in points:
             cells.append(" / ".join(f"{results[('noise', point.name, case)][0] * 1e6:.0f}" for case in CASES))
+        low = results[("line", points[0].name, "sim", LINE_SUPPLIES[0])]
+        cells.append(f"{(low['vref_v'] - low['da_v']) * 1e3:.1f} / {(low['vref_v'] - low['db_v']) * 1e3:.1f}")
         rows.append(cells)
-    lines += ["The changes tried; each cell gives R1 as simulated / at the card coefficient.", ""]
+    lines += ["The changes tried; each cell gives R1 as simulated / at the card coefficient, but the last, which gives "
+              f"vref less da / vref less db at {points[0].name}, {LINE_SUPPLIES[0]:g} V, with {CASES['sim']}.", ""]
     lines += rst_table(["change", *(f"line at {point.name} (mV/V)" for point in points),
-                        *(f"noise at {point.name} (uV rms)" for point in points)], rows)
-    return lines
+                        *(f"noise at {point.name} (uV rms)" for point in points), "MO's drain over MA's and MB's (mV)"],
+                       rows)
+    return lines + rerun_note(f"{name} {key[1]} {key[2]} at {key[3]:g} V" for name, results in found.items()
+                              for key, values in results.items() if key[0] == "line" and values.get("sparse_rerun"))
 
 
 # Crossings of the specification's ranges
+
+
+def vref_rows(spec):
+    """The rows of the specification on the vref bench's figures, as the amplifier's crossings study judges rows."""
+    from study import crossings as ranges
+    rows = []
+    for row in spec.get("spec", []):
+        if row.get("figure") not in ("vref.vref_v", "vref.idd_ua"):
+            continue
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        if not all(isinstance(bound, (int, float)) for bound in (low, high)):
+            raise StudyError(f"the row {row.get('name', '?')} needs numeric bounds")
+        rows.append(ranges.Row(row["name"], "vref", row["figure"].split(".", 1)[1], float(low), float(high),
+                               row.get("unit", "")))
+    if not rows:
+        raise StudyError("the specification has no row on vref.vref_v or vref.idd_ua")
+    return rows
 
 
 def study_crossings(args):
@@ -1004,9 +1108,7 @@ def study_crossings(args):
         found = ranges.crossings(spec)
     except ranges.CrossingError as error:
         raise StudyError(str(error)) from None
-    rows = [ranges.Row(row["name"], "vref", row["figure"].split(".", 1)[1], float(row.get("min", -math.inf)),
-                       float(row.get("max", math.inf)), row.get("unit", ""))
-            for row in spec.get("spec", []) if row.get("figure") in ("vref.vref_v", "vref.idd_ua")]
+    rows = vref_rows(spec)
     text = netlist()
     points = [Point(crossing.name, crossing.process, float(crossing.vdd), float(crossing.temp), crossing.passives)
               for crossing in found]
@@ -1031,14 +1133,15 @@ def study_crossings(args):
     lines += ["The worst crossing of each row of the vref bench:", ""]
     for row in rows:
         name, case, value = worst[row.name]
-        lines.append(f"- {row.name} ({ranges.bound_text(row)}): {value:.4g} at {name}, {CASES[case]}")
-    lines += [""] + (["Crossings that miss a row:", ""] + [f"- {name}: {row} is {value:.4g}, {CASES[case]}"
+        lines.append(f"- {row.name} ({ranges.bound_text(row)}): {value:.5g} at {name}, {CASES[case]}")
+    lines += [""] + (["Crossings that miss a row:", ""] + [f"- {name}: {row} is {value:.5g}, {CASES[case]}"
                                                           for row, name, case, value in misses]
                      if misses else ["No crossing misses a row."])
     name, case = least(results, lambda key: results[key][1].margin_deg)
     lines += ["", f"The least phase margin is {results[(name, case)][1].margin_deg:.1f} degrees, at {name} with "
               f"{CASES[case]}.", ""]
-    return lines
+    return lines + rerun_note(f"{name} {case}" for (name, case), (values, _) in results.items()
+                              if values.get("sparse_rerun"))
 
 
 COLUMNS = [("{:.4f}", lambda result: result[0]["vref_v"]), ("{:.2f}", lambda result: result[0]["idd_ua"]),

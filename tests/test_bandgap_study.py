@@ -354,6 +354,27 @@ def test_mirror_units_refuse_a_unit_without_its_areas(schematic):
         bandgap.with_mirror_units(text, 4, 20)
 
 
+def test_drain_units(schematic):
+    lines = block(bandgap.with_drain_units(schematic, 2), "bandgap_resistors")
+    for string in ("r4a", "r4b"):
+        units = [line.split() for line in lines if line.startswith(f"X{string}_")]
+        print(f"bandgap study: {string} of {len(units)} units")
+        assert len(units) == 26
+        ends = [words[1] for words in units] + [words[2] for words in units]
+        assert ends.count(f"{string}_a") == 1 and ends.count(f"{string}_b") == 1
+        assert all(ends.count(net) == 2 for net in set(ends) - {f"{string}_a", f"{string}_b"})
+    with pytest.raises(bandgap.StudyError, match="no change"):
+        bandgap.with_drain_units(schematic, 0)
+
+
+def test_simpson():
+    print("bandgap study: the mean of a slope 1 + 2 v over 0 to 1 from five points")
+    assert bandgap.simpson([1.0, 1.5, 2.0, 2.5, 3.0]) == pytest.approx(2.0)
+    assert bandgap.simpson([1.0, 1.0625, 1.25, 1.5625, 2.0]) == pytest.approx(4 / 3)
+    with pytest.raises(bandgap.StudyError, match="not 5"):
+        bandgap.simpson([1.0, 2.0])
+
+
 def test_pnp_units(schematic):
     lines = block(bandgap.with_pnp_units(schematic, 4), "bandgap_pnp")
     working = [line.split() for line in lines if line.startswith("Xq_")]
@@ -405,3 +426,87 @@ def test_mismatch_groups_add_up(tmp_path):
     print("bandgap study: " + ", ".join(f"{group} {shift * 1e3:+.2f} mV" for group, shift in shifts.items()))
     assert sum(shift for group, shift in shifts.items() if group != "all") == pytest.approx(shifts["all"], abs=0.5e-3)
     assert all(abs(shifts[group]) > 0.5e-3 for group in ("amplifier", "mirror pfets", "pnps", "resistors"))
+
+
+# KLU's false roots
+
+
+def printed(**changed):
+    return "".join(f"{key} = {value}\n" for key, value in main_nodes(**changed).items())
+
+
+@pytest.mark.parametrize("options, outputs, result", [
+    ("klu reltol=1e-5", [printed(), printed(vref=2.9)], "kept"),
+    ("klu reltol=1e-5", [printed(ne=-5267.8), printed()], "rerun"),
+    ("klu reltol=1e-5", [printed(vref=2.9), printed(vref=2.9)], "fails"),
+    ("reltol=1e-5", [printed(pg=-0.1), printed()], "fails"),
+])
+def test_false_root_runs_again_on_sparse(tmp_path, monkeypatch, options, outputs, result):
+    print(f"bandgap study: {options} with {result}")
+    calls = []
+
+    def fake(deck, folder, **_):
+        calls.append(deck.read_text())
+        (folder / "run.log").write_text(outputs[len(calls) - 1])
+        return outputs[len(calls) - 1]
+
+    monkeypatch.setattr(bench, "run_ngspice", fake)
+    point = bandgap.corner("tt")
+    if result == "fails":
+        with pytest.raises(bandgap.StudyError, match="outside the rails"):
+            bandgap.run(tmp_path, point, "", [], [], options=options)
+        assert len(calls) == (2 if "klu" in options else 1)
+        return
+    values = bandgap.run(tmp_path, point, "", [], [], options=options)
+    assert values.get("sparse_rerun") == (1.0 if result == "rerun" else None)
+    assert len(calls) == (2 if result == "rerun" else 1)
+    if result == "rerun":
+        assert ".option klu reltol=1e-5" in calls[0] and ".option reltol=1e-5" in calls[1]
+        assert (tmp_path / "run_klu.log").is_file()
+
+
+# Crossings
+
+
+def test_vref_rows():
+    import tomllib
+    rows = bandgap.vref_rows(tomllib.loads(bandgap.SPEC.read_text()))
+    print(f"bandgap study: rows {[row.name for row in rows]}")
+    assert [(row.name, row.figure, row.low, row.high) for row in rows] == [
+        ("works", "vref_v", 1.08, 1.32), ("output", "vref_v", 1.176, 1.224), ("supply_current", "idd_ua", -math.inf, 6)]
+
+
+@pytest.mark.parametrize("name, message", [("text_bound.limits.toml", "numeric bounds"), ("empty.limits.toml", "no row")])
+def test_vref_rows_of_a_garbled_specification_fail(name, message):
+    import tomllib
+    print(f"bandgap study: rows of {name}")
+    with pytest.raises(bandgap.StudyError, match=message):
+        bandgap.vref_rows(tomllib.loads((CASES / name).read_text()))
+
+
+# Stretch tables
+
+
+def test_stretch_tables_from_made_up_runs(tmp_path, monkeypatch):
+    print("bandgap study: the line and noise tables from made-up runs, a line of 1 mV/V split 0.25, 0.5 and 0.25")
+
+    def fake(function, jobs, workers):
+        results = []
+        for job in jobs:
+            if job[0] is bandgap.line_run:
+                vdd = job[5]
+                results.append({"vref_v": 1.2 + (vdd - 1.62) * 1e-3, "da_v": 1.16, "db_v": 1.15, "part_va": 0.25,
+                                "part_vm": 0.5, "part_vs": 0.25, "part_total": 1.0})
+            else:
+                results.append((400e-6, 300e-6, {name: 400e-6 / math.sqrt(8) for name, _ in bandgap.NOISE_GROUPS}))
+        return results
+
+    monkeypatch.setattr(bandgap, "pool", fake)
+    monkeypatch.setattr(bandgap, "netlist", lambda: "")
+    monkeypatch.setattr(bandgap, "STRETCH_ATTEMPTS", {"as drawn": [], "none": []})
+    text = "\n".join(bandgap.study_stretch(type("Args", (), {"out": tmp_path, "workers": 2})))
+    # Both line columns of 4 rows, 5 supplies of 4 rows, and 2 changes at 2 corners in 2 cases
+    assert text.count("+1.000") == 4 + 4 + 20 + 8
+    assert text.count("+0.250") == 8 and text.count("+0.500") == 4
+    assert text.count("- 400\n") == 4 and text.count("- 400 / 400") == 4
+    assert text.count("- 40.0 / 50.0") == 2
