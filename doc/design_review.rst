@@ -207,7 +207,7 @@ Finding 23 was found when the drawn block was first extracted, findings 24 to 28
      - The 2 % output row over mismatch fails by design: 30 samples on the survey's schematic give a vref sigma of 23.4 and 23.7 mV, with 8 to 10 samples outside 24 mV.
      - medium
      - The design page budgets every contributor and sizes the dominant ones, and ``output_spread`` stays listed as missed until it holds.
-     - Built: the row ``output_spread`` of ``signoff/bandgap.toml`` runs the ``vref`` bench over 30 fixed-seed samples at tt on the schematic. In the run of 2026-12-26 it misses, with a sigma of 25.3 mV, 11 samples outside and the worst at 1.1432 V (sample 8), and ``signoff/pending`` lists it with that figure. Every sample stays inside the binding 10 % window. The budget of its contributors, the mismatch study of issue 20, is not yet built on this branch.
+     - Built: the row ``output_spread`` of ``signoff/bandgap.toml`` runs the ``vref`` bench over 30 fixed-seed samples at tt on the schematic. In the run of 2026-12-26 it misses, with a sigma of 25.3 mV, 11 samples outside and the worst at 1.1432 V (sample 8), and ``signoff/pending`` lists it with that figure. Every sample stays inside the binding 10 % window. The design page's *Mismatch* section budgets the contributors (``python3 -m study.bandgap mismatch``, 2026-12-26): the resistors 19.2 mV, most of it the R2 taps, the mirror 10.6 mV, the amplifier 9.3 mV (its 0.363 mV offset times a gain of 25.7 to vref) and the pnps 1.0 mV. The best sizing attempt within the signed cells' kind (R2 of 2 x 2 units, taps at 30 units, mirror units of 2/20) reached 16.9 mV with 4 samples outside, so the row stays missed; the amplifier's share alone uses the window's whole budget while the taps' gain stands.
    * - 28
      - A one-row resistor array cannot centre R1 (5 units) or R3 (55 units), because an odd number of half-integer positions never sums to zero.
      - low
