@@ -44,7 +44,7 @@ Every route end is taken from the pin boxes of the placed cell, turned or flippe
 Checks on the layout
 ~~~~~~~~~~~~~~~~~~~~
 
-The block passes the drawn checks under a configuration that names the bandgap with its layout, its ports ``vdd vss vref`` and ``parasitics = "rc"``, and the library of its cells, with the amplifier as cell ``ota`` on its schematic from xschem. The run below is ``signoff run CONFIG --only drc,lvs,pex,lef -j 2`` on 2026-12-26 from 16:27 UTC (1 min 53 s on two workers, each check over all 19 cells).
+This page is a draft of the bandgap's Layout section, which joins the design page once the block is signed. The committed ``signoff/bandgap.toml`` still judges the schematic, so the block is not signed, and ``signoff/pending`` keeps ``inclay:cell:bandgap``. The block passes the drawn checks under a configuration outside the project, not committed, that names the bandgap with its layout, its ports ``vdd vss vref`` and ``parasitics = "rc"``, and the library of its cells, with the amplifier as cell ``ota`` on its schematic from xschem. The run below is ``signoff run CONFIG --only drc,lvs,pex,lef -j 2`` on 2026-12-26 from 16:27 UTC (1 min 53 s on two workers, each check over all 19 cells).
 
 .. list-table::
    :header-rows: 1
