@@ -14,6 +14,7 @@ import tomllib
 import numpy
 
 from inclay import bench, card
+from study import crossings
 from inclay.library import AMPLIFIER_CELLS, BANDGAP_CELLS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -24,7 +25,6 @@ RUNS = ROOT / "build" / "study" / "bandgap"
 WORKERS = 2
 CASES = {"sim": "R1 as simulated", "card": "R1 at the card coefficient"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
 RESCAP = {"typ": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
           "low": ("low", "res_low__cap_low")}
 
@@ -86,21 +86,14 @@ def corner(name, path=SPEC):
 
 def header(point, mismatch=False, seed=None):
     """The kit's models at a point's process and passives, as signoff includes them."""
-    root = os.environ.get("PDK_ROOT", "")
-    kit = pathlib.Path(root, "sky130A", "libs.tech", "combined")
-    if not root or not kit.is_dir():
-        raise StudyError(f"no sky130 combined models under PDK_ROOT '{root}'")
     sheet, rescap = RESCAP[point.res]
-    files = [f"continuous/parameters_fet_{point.process}.spice", f"continuous/parameters_res_{sheet}.spice",
-             f"continuous/parameters_cap_{sheet}.spice", *(f"continuous/{model}.spice" for model in MODELS),
-             f"corners/{point.process}.spice", f"corners/{point.process}/specialized_cells.spice",
-             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    missing = [file for file in files if not (kit / file).is_file()]
-    if missing:
-        raise StudyError(f"the kit under {kit} has no {', '.join(missing)}")
+    try:
+        files = crossings.model_files(point.process, sheet, rescap)
+    except LookupError as error:
+        raise StudyError(str(error)) from None
     lines = [f"* {point.name}", f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {kit / file}" for file in files]
+    lines += [f".include {file}" for file in files]
     if seed is not None:
         lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"

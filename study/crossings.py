@@ -136,24 +136,33 @@ def spice_options(config=CONFIG):
     return options
 
 
-def header(crossing, params, options=""):
-    """The deck header that signoff writes for a corner of this process, supply, temperature and passives."""
+def model_files(process, sheet, rescap):
+    """The kit's model files for a process and a passives corner, in signoff's order, each checked present."""
     root = os.environ.get("PDK_ROOT", "")
     kit = pathlib.Path(root, "sky130A", "libs.tech", "combined")
     if not root or not kit.is_dir():
-        raise CrossingError(f"no sky130 combined models under PDK_ROOT '{root}'")
-    process, passive = crossing.process, crossing.passives
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passive}.spice",
-             f"continuous/parameters_cap_{passive}.spice", *(f"continuous/{model}.spice" for model in MODELS),
+        raise LookupError(f"no sky130 combined models under PDK_ROOT '{root}'")
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{sheet}.spice",
+             f"continuous/parameters_cap_{sheet}.spice", *(f"continuous/{model}.spice" for model in MODELS),
              f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-             f"rescap/res_{passive}__cap_{passive}.spice", f"rescap/res_{passive}__cap_{passive}__lin.spice"]
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
     missing = [file for file in files if not (kit / file).is_file()]
     if missing:
-        raise CrossingError(f"the kit under {kit} has no {', '.join(missing)}")
+        raise LookupError(f"the kit under {kit} has no {', '.join(missing)}")
+    return [kit / file for file in files]
+
+
+def header(crossing, params, options=""):
+    """The deck header that signoff writes for a corner of this process, supply, temperature and passives."""
+    passive = crossing.passives
+    try:
+        files = model_files(crossing.process, passive, f"res_{passive}__cap_{passive}")
+    except LookupError as error:
+        raise CrossingError(str(error)) from None
     lines = [f"* {crossing.name}"]
     lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                                                          ("process_mc_factor", 1), ("mismatch_factor", 1))]
-    lines += [f".include {kit / file}" for file in files]
+    lines += [f".include {file}" for file in files]
     lines += [" ".join([".option seed=1", options]).rstrip(), f".temp {crossing.temp:g}", f".param vdd={crossing.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
