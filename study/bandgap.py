@@ -3,7 +3,6 @@ import argparse
 import concurrent.futures
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import statistics
