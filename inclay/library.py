@@ -33,8 +33,11 @@ def ota_r1_po():
 
 
 def ota_r1_nd():
-    """R1b of the CTIA amplifier, 0.42 x 590 um of res_generic_nd split into 10 units of 59 um in series."""
-    return resistor_array("ota_r1_nd", "sky130_fd_pr__res_generic_nd", w=0.42, l=59, units=10)
+    """R1b of the CTIA amplifier, 1.0 x 1373 um of res_generic_nd split into 20 units of 68.65 um in series.
+    The kit widens or narrows a diffusion strip by the transistors' active-area bias (sw_activecd, 22.5 nm
+    a side at ss and ff), so a strip of the least width (0.42 um) reads 9 % low at ss and 11 % high at ff
+    against tt; at 1 um it reads 4 % low and 5 % high."""
+    return resistor_array("ota_r1_nd", "sky130_fd_pr__res_generic_nd", w=1.0, l=68.65, units=20)
 
 
 def ota_load_mirror():
@@ -198,7 +201,7 @@ AMPLIFIER = [
     ("xcore", "ota_beta_core", {"n1": "n1", "pb": "pb", "pc": "pc", "nr": "nr", "vss": "vss"}),
     ("xrc", "ota_rc", {"a": "vdd", **{f"t{index}": f"rc{index}" for index in range(1, 6)}, "b": "pr", "vss": "vss"}),
     ("xr1po", "ota_r1_po", {"a": "nr", "t1": "nr1", "t2": "nr2", "b": "nm", "vss": "vss"}),
-    ("xr1nd", "ota_r1_nd", {"a": "nm", **{f"t{index}": f"nd{index}" for index in range(1, 10)}, "b": "vss", "vss": "vss"}),
+    ("xr1nd", "ota_r1_nd", {"a": "nm", **{f"t{index}": f"nd{index}" for index in range(1, 20)}, "b": "vss", "vss": "vss"}),
     ("xbias", "ota_bias_mirror", {"ref": "pb", "tail": "tailc", "out": "outc", "n1": "n1", "g9": "g9", "vdd": "vdd",
                                   "vss": "vss"}),
     ("xcasc", "ota_cascode", {"pc": "pc", "tail": "tail", "out": "out", "pr": "pr", "tailc": "tailc", "outc": "outc",

@@ -27,7 +27,7 @@ def test_schematic_writer_refuses_an_unknown_block():
 
 
 def test_committed_cell_symbols_are_the_writers():
-    print("xschem/ota_cascode.sym and xschem/ota_rc.sym against what xschem/cell_symbols.py writes")
+    print("each symbol that xschem/cell_symbols.py types out against what it writes")
     sys.path.insert(0, str(ROOT / "xschem"))
     import cell_symbols
     for name in cell_symbols.SIDES:

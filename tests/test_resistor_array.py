@@ -22,7 +22,7 @@ ND = "sky130_fd_pr__res_generic_nd"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("unit_err_pct", "unit_dev_pct", "worst_unit")
 CURRENT = 187e-9
-UNITS = {"ota_r1_po": 3, "ota_r1_nd": 10, "ota_rc": 6}
+UNITS = {"ota_r1_po": 3, "ota_r1_nd": 20, "ota_rc": 6}
 ARRAYS = (*UNITS, "bandgap_resistors")
 
 
@@ -105,7 +105,7 @@ def test_signed_off_cells_match_the_schematic(name):
     units = [line.split() for line in cell.netlist.splitlines() if line.startswith("Xu")]
     assert len(units) == UNITS[name]
     lengths = [float(re.search(r"\bl=(\S+)", " ".join(words))[1]) for words in units]
-    total = {"ota_r1_po": 30.0, "ota_r1_nd": 590.0, "ota_rc": 165.0}[name]
+    total = {"ota_r1_po": 30.0, "ota_r1_nd": 1373.0, "ota_rc": 165.0}[name]
     assert sum(lengths) == pytest.approx(total)
 
     # check that the pins sit on the top or bottom edge, in port order
@@ -237,7 +237,7 @@ PLANTED = [
     ("ota_r1_po", {3: 0.98}),
     ("ota_r1_po", {1: 1.02, 3: 0.99}),
     ("ota_r1_po", {1: 0.99, 3: 1.02}),
-    ("ota_r1_nd", {10: 1.02}),
+    ("ota_r1_nd", {20: 1.02}),
     ("ota_r1_nd", {4: 1.02, 7: 0.99}),
     ("ota_r1_nd", {4: 0.99, 7: 1.02}),
     ("ota_rc", {6: 1.02}),
@@ -303,9 +303,9 @@ def test_string_resistance_by_hand(netlists, tmp_path):
     # res_generic_nd card: rndiff, rsh = 120 ohm/sq, dw = -0.0085 um, so
     # weff = w + 0.017. ngspice reads no tref on a resistor card and holds
     # rsh at its own tnom of 27 C.
-    nd_unit = 120 * 59 / (0.42 + 2 * 0.0085)
+    nd_unit = 120 * 68.65 / (1.0 + 2 * 0.0085)
     rc_unit = 2000 * (27.5 - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
-    hand = {"ota_r1_po": 3 * po_unit, "ota_r1_nd": 10 * nd_unit, "ota_rc": 6 * rc_unit}
+    hand = {"ota_r1_po": 3 * po_unit, "ota_r1_nd": 20 * nd_unit, "ota_rc": 6 * rc_unit}
 
     for name in UNITS:
         text = netlists[name]

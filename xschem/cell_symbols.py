@@ -1,6 +1,6 @@
 # Symbol writer for typed-out cell symbols
-"""Types out xschem/NAME.sym for every cell in SIDES (ota_cascode, ota_rc, bandgap_mirror and
-bandgap_resistors): a box with the cell's pins in its port order, signal pins on the sides and vss at the bottom.
+"""Types out xschem/NAME.sym for every cell in SIDES (ota_cascode, ota_rc, ota_r1_nd, bandgap_mirror
+and bandgap_resistors): a box with the cell's pins in its port order, signal pins on the sides and vss at the bottom.
 
 Run from the project's root: python3 xschem/cell_symbols.py
 """
@@ -16,6 +16,7 @@ from inclay.library import CELLS  # noqa: E402
 SIDES = {
     "ota_cascode": (["pc", "pr", "tailc", "outc", "vdd"], ["tail", "out"]),
     "ota_rc": (["a", "t1", "t2", "t3", "t4", "t5", "b"], []),
+    "ota_r1_nd": (["a", *(f"t{index}" for index in range(1, 11))], [*(f"t{index}" for index in range(11, 20)), "b"]),
     "bandgap_mirror": (["g", "vdd"], ["da", "db", "do"]),
     "bandgap_resistors": (["r1_a", "r1_b", "r2a_a", "r2a_t", "r2a_b", "r2b_a", "r2b_t", "r2b_b"],
                           ["r3_a", "r3_b", "r4a_a", "r4a_b", "r4b_a", "r4b_b"]),

@@ -54,43 +54,53 @@ C {devices/lab_pin.sym} 1900 40 0 0 {name=l29 sig_type=std_logic lab=nd6}
 C {devices/lab_pin.sym} 1900 80 0 0 {name=l30 sig_type=std_logic lab=nd7}
 C {devices/lab_pin.sym} 1900 120 0 0 {name=l31 sig_type=std_logic lab=nd8}
 C {devices/lab_pin.sym} 1900 160 0 0 {name=l32 sig_type=std_logic lab=nd9}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2000 260 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l33 sig_type=std_logic lab=nd10}
+C {devices/lab_pin.sym} 2100 -180 0 1 {name=l34 sig_type=std_logic lab=nd11}
+C {devices/lab_pin.sym} 2100 -140 0 1 {name=l35 sig_type=std_logic lab=nd12}
+C {devices/lab_pin.sym} 2100 -100 0 1 {name=l36 sig_type=std_logic lab=nd13}
+C {devices/lab_pin.sym} 2100 -60 0 1 {name=l37 sig_type=std_logic lab=nd14}
+C {devices/lab_pin.sym} 2100 -20 0 1 {name=l38 sig_type=std_logic lab=nd15}
+C {devices/lab_pin.sym} 2100 20 0 1 {name=l39 sig_type=std_logic lab=nd16}
+C {devices/lab_pin.sym} 2100 60 0 1 {name=l40 sig_type=std_logic lab=nd17}
+C {devices/lab_pin.sym} 2100 100 0 1 {name=l41 sig_type=std_logic lab=nd18}
+C {devices/lab_pin.sym} 2100 140 0 1 {name=l42 sig_type=std_logic lab=nd19}
+C {devices/lab_pin.sym} 2100 180 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 260 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {xschem/ota_bias_mirror.sym} 2500 0 0 0 {name=xbias}
-C {devices/lab_pin.sym} 2400 0 0 0 {name=l35 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2600 -60 0 1 {name=l36 sig_type=std_logic lab=tailc}
-C {devices/lab_pin.sym} 2600 -20 0 1 {name=l37 sig_type=std_logic lab=outc}
-C {devices/lab_pin.sym} 2600 20 0 1 {name=l38 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2600 60 0 1 {name=l39 sig_type=std_logic lab=g9}
-C {devices/lab_pin.sym} 2500 -120 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2500 120 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 0 0 0 {name=l45 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2600 -60 0 1 {name=l46 sig_type=std_logic lab=tailc}
+C {devices/lab_pin.sym} 2600 -20 0 1 {name=l47 sig_type=std_logic lab=outc}
+C {devices/lab_pin.sym} 2600 20 0 1 {name=l48 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2600 60 0 1 {name=l49 sig_type=std_logic lab=g9}
+C {devices/lab_pin.sym} 2500 -120 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2500 120 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {xschem/ota_cascode.sym} 3000 0 0 0 {name=xcasc}
-C {devices/lab_pin.sym} 2900 -80 0 0 {name=l42 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 3100 -20 0 1 {name=l43 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 3100 20 0 1 {name=l44 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2900 -40 0 0 {name=l45 sig_type=std_logic lab=pr}
-C {devices/lab_pin.sym} 2900 0 0 0 {name=l46 sig_type=std_logic lab=tailc}
-C {devices/lab_pin.sym} 2900 40 0 0 {name=l47 sig_type=std_logic lab=outc}
-C {devices/lab_pin.sym} 2900 80 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3000 140 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2900 -80 0 0 {name=l52 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 3100 -20 0 1 {name=l53 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3100 20 0 1 {name=l54 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2900 -40 0 0 {name=l55 sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 2900 0 0 0 {name=l56 sig_type=std_logic lab=tailc}
+C {devices/lab_pin.sym} 2900 40 0 0 {name=l57 sig_type=std_logic lab=outc}
+C {devices/lab_pin.sym} 2900 80 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3000 140 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {xschem/ota_input_pair.sym} 3500 0 0 0 {name=xpair}
-C {devices/lab_pin.sym} 3400 -40 0 0 {name=l50 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 3400 40 0 0 {name=l51 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 3600 -40 0 1 {name=l52 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 3600 40 0 1 {name=l53 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 3500 -120 0 0 {name=l54 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 3500 120 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3400 -40 0 0 {name=l60 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 3400 40 0 0 {name=l61 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 3600 -40 0 1 {name=l62 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 3600 40 0 1 {name=l63 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 3500 -120 0 0 {name=l64 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3500 120 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {xschem/ota_load_mirror.sym} 4000 0 0 0 {name=xload}
-C {devices/lab_pin.sym} 3900 -20 0 0 {name=l56 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 4100 -20 0 1 {name=l57 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 4000 80 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3900 -20 0 0 {name=l66 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 4100 -20 0 1 {name=l67 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 4000 80 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {xschem/ota_second_stage.sym} 4500 0 0 0 {name=xstage}
-C {devices/lab_pin.sym} 4600 -40 0 1 {name=l59 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 4400 -40 0 0 {name=l60 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 4600 40 0 1 {name=l61 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 4400 40 0 0 {name=l62 sig_type=std_logic lab=g9}
-C {devices/lab_pin.sym} 4500 100 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4600 -40 0 1 {name=l69 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 4400 -40 0 0 {name=l70 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 4600 40 0 1 {name=l71 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 4400 40 0 0 {name=l72 sig_type=std_logic lab=g9}
+C {devices/lab_pin.sym} 4500 100 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {xschem/ota_cc.sym} 5000 0 0 0 {name=xcc}
-C {devices/lab_pin.sym} 5000 -80 0 0 {name=l64 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 5000 80 0 0 {name=l65 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 5080 0 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5000 -80 0 0 {name=l74 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 5000 80 0 0 {name=l75 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 5080 0 0 1 {name=l76 sig_type=std_logic lab=vss}
