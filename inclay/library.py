@@ -28,16 +28,18 @@ def ota_cc():
 
 
 def ota_r1_po():
-    """R1a of the CTIA amplifier, 0.69 x 30 um of res_xhigh_po split into 3 units of 10 um in series."""
-    return resistor_array("ota_r1_po", "sky130_fd_pr__res_xhigh_po_0p69", l=10, units=3)
+    """R1a of the CTIA amplifier, 0.69 x 16.26 um of res_xhigh_po split into 3 units of 5.42 um in series,
+    a fifth of R1 at tt."""
+    return resistor_array("ota_r1_po", "sky130_fd_pr__res_xhigh_po_0p69", l=5.42, units=3)
 
 
 def ota_r1_nd():
-    """R1b of the CTIA amplifier, 1.0 x 1373 um of res_generic_nd split into 20 units of 68.65 um in series.
+    """R1b of the CTIA amplifier, 1.0 x 1740 um of res_generic_nd split into 20 units of 87 um in series,
+    four fifths of R1 at tt.
     The kit widens or narrows a diffusion strip by the transistors' active-area bias (sw_activecd, 22.5 nm
     a side at ss and ff), so a strip of the least width (0.42 um) reads 9 % low at ss and 11 % high at ff
     against tt; at 1 um it reads 4 % low and 5 % high."""
-    return resistor_array("ota_r1_nd", "sky130_fd_pr__res_generic_nd", w=1.0, l=68.65, units=20)
+    return resistor_array("ota_r1_nd", "sky130_fd_pr__res_generic_nd", w=1.0, l=87, units=20)
 
 
 def ota_load_mirror():

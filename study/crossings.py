@@ -71,11 +71,17 @@ def progress(text):
     print(f"crossings: {text}", file=sys.stderr, flush=True)
 
 
-def specification(path=SPEC):
-    try:
-        return tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingError(f"can't read the specification {path}: {error}") from None
+def specification(path=SPEC, config=CONFIG):
+    """The specification, with the corners that the project's configuration adds beside its own."""
+    tables = []
+    for name, source in (("specification", path), ("configuration", config)):
+        try:
+            tables.append(tomllib.loads(pathlib.Path(source).read_text()))
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingError(f"can't read the {name} {source}: {error}") from None
+    spec, own = tables
+    spec["corner"] = [*spec.get("corner", []), *own.get("corner", [])]
+    return spec
 
 
 def crossings(spec):

@@ -54,7 +54,7 @@ def test_amplifier_placed_as_signed(placement):
     assert amplifier.orientation == "0" and amplifier.y == 0.0
     assert amplifier.cell.tcl.text() == ota.ota_block().tcl.text()
     assert amplifier.bbox[2] == pytest.approx(outline["width"])
-    assert amplifier.bbox[3] == pytest.approx(951.32)
+    assert amplifier.bbox[3] == pytest.approx(965.09)
 
 
 def test_block_nets_are_the_schematics(placement):

@@ -8,7 +8,7 @@ ROWS = {row.name: row for row in crossings.binding_rows(SPEC)}
 SIGNED = [("ss_cold", ("ss", 1.62, -40, "high")), ("ss_hot", ("ss", 1.62, 85, "high")),
           ("ff_cold", ("ff", 1.98, -40, "low")), ("ff_hot", ("ff", 1.98, 85, "low")),
           ("ff_hot_low", ("ff", 1.62, 85, "low")), ("ss_cold_lowrc", ("ss", 1.62, -40, "low")),
-          ("ff_hot_highrc", ("ff", 1.98, 85, "high"))]
+          ("ff_hot_highrc", ("ff", 1.98, 85, "high")), ("ss_1v98_85_low", ("ss", 1.98, 85, "low"))]
 OUTPUT = "idd_ua = 2.5\nidd_ua_sim = 2.5\nidd_ua_card = 2.3\nvds_ut_min = 9.7\nvds_ut_min_sim = 9.7\nvds_ut_min_card = 9.8\n"
 
 
@@ -31,6 +31,15 @@ def test_signed_corner_is_a_crossing(corner, point):
     matches = [crossing for crossing in crossings.crossings(SPEC)
                if (crossing.process, crossing.vdd, crossing.temp, crossing.passives) == point]
     assert len(matches) == 1 and matches[0].corner == corner
+
+
+def test_unreadable_configuration_fails(tmp_path):
+    print("crossings: a configuration that is missing or not TOML fails")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = ")
+    for config in (tmp_path / "missing.toml", garbled):
+        with pytest.raises(crossings.CrossingError, match="can't read the configuration"):
+            crossings.specification(config=config)
 
 
 def test_binding_rows():

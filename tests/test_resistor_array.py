@@ -105,7 +105,7 @@ def test_signed_off_cells_match_the_schematic(name):
     units = [line.split() for line in cell.netlist.splitlines() if line.startswith("Xu")]
     assert len(units) == UNITS[name]
     lengths = [float(re.search(r"\bl=(\S+)", " ".join(words))[1]) for words in units]
-    total = {"ota_r1_po": 30.0, "ota_r1_nd": 1373.0, "ota_rc": 165.0}[name]
+    total = {"ota_r1_po": 16.26, "ota_r1_nd": 1740.0, "ota_rc": 165.0}[name]
     assert sum(lengths) == pytest.approx(total)
 
     # check that the pins sit on the top or bottom edge, in port order
@@ -298,12 +298,12 @@ def test_string_resistance_by_hand(netlists, tmp_path):
     # res_xhigh_po card: 2000 ohm/sq, weff = w - 0.056, leff = l - 0.0592,
     # a head of 188.2 / (weff + 1.41) ohm at each end. ngspice never applies
     # the body's tc1, and the heads move under 0.01 % from 25 C.
-    weff, leff = 0.69 - 0.056, 10 - 0.0592
+    weff, leff = 0.69 - 0.056, 5.42 - 0.0592
     po_unit = 2000 * leff / weff + 2 * 188.2 / (weff + 1.41)
     # res_generic_nd card: rndiff, rsh = 120 ohm/sq, dw = -0.0085 um, so
     # weff = w + 0.017. ngspice reads no tref on a resistor card and holds
     # rsh at its own tnom of 27 C.
-    nd_unit = 120 * 68.65 / (1.0 + 2 * 0.0085)
+    nd_unit = 120 * 87 / (1.0 + 2 * 0.0085)
     rc_unit = 2000 * (27.5 - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
     hand = {"ota_r1_po": 3 * po_unit, "ota_r1_nd": 20 * nd_unit, "ota_rc": 6 * rc_unit}
 
