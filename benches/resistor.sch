@@ -39,7 +39,17 @@ C {devices/lab_pin.sym} 600 -160 0 0 {name=p18 sig_type=std_logic lab=nd_t6}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=p19 sig_type=std_logic lab=nd_t7}
 C {devices/lab_pin.sym} 600 -80 0 0 {name=p20 sig_type=std_logic lab=nd_t8}
 C {devices/lab_pin.sym} 600 -40 0 0 {name=p21 sig_type=std_logic lab=nd_t9}
-C {devices/lab_pin.sym} 600 0 0 0 {name=p22 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 600 0 0 0 {name=p22 sig_type=std_logic lab=nd_t10}
+C {devices/lab_pin.sym} 800 -380 0 1 {name=pn11 sig_type=std_logic lab=nd_t11}
+C {devices/lab_pin.sym} 800 -340 0 1 {name=pn12 sig_type=std_logic lab=nd_t12}
+C {devices/lab_pin.sym} 800 -300 0 1 {name=pn13 sig_type=std_logic lab=nd_t13}
+C {devices/lab_pin.sym} 800 -260 0 1 {name=pn14 sig_type=std_logic lab=nd_t14}
+C {devices/lab_pin.sym} 800 -220 0 1 {name=pn15 sig_type=std_logic lab=nd_t15}
+C {devices/lab_pin.sym} 800 -180 0 1 {name=pn16 sig_type=std_logic lab=nd_t16}
+C {devices/lab_pin.sym} 800 -140 0 1 {name=pn17 sig_type=std_logic lab=nd_t17}
+C {devices/lab_pin.sym} 800 -100 0 1 {name=pn18 sig_type=std_logic lab=nd_t18}
+C {devices/lab_pin.sym} 800 -60 0 1 {name=pn19 sig_type=std_logic lab=nd_t19}
+C {devices/lab_pin.sym} 800 -20 0 1 {name=pn20 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 700 60 0 0 {name=p23 sig_type=std_logic lab=0}
 C {devices/isource.sym} 1000 -200 0 0 {name=Irc value=187n}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=p24 sig_type=std_logic lab=vdd}
@@ -163,7 +173,7 @@ print unit_err_pct
 print unit_dev_pct
 print worst_unit
 echo array ota_r1_nd
-let units = vector(10)
+let units = vector(20)
 let units[0] = v(nd_a) - v(nd_t1)
 let units[1] = v(nd_t1) - v(nd_t2)
 let units[2] = v(nd_t2) - v(nd_t3)
@@ -173,7 +183,17 @@ let units[5] = v(nd_t5) - v(nd_t6)
 let units[6] = v(nd_t6) - v(nd_t7)
 let units[7] = v(nd_t7) - v(nd_t8)
 let units[8] = v(nd_t8) - v(nd_t9)
-let units[9] = v(nd_t9)
+let units[9] = v(nd_t9) - v(nd_t10)
+let units[10] = v(nd_t10) - v(nd_t11)
+let units[11] = v(nd_t11) - v(nd_t12)
+let units[12] = v(nd_t12) - v(nd_t13)
+let units[13] = v(nd_t13) - v(nd_t14)
+let units[14] = v(nd_t14) - v(nd_t15)
+let units[15] = v(nd_t15) - v(nd_t16)
+let units[16] = v(nd_t16) - v(nd_t17)
+let units[17] = v(nd_t17) - v(nd_t18)
+let units[18] = v(nd_t18) - v(nd_t19)
+let units[19] = v(nd_t19)
 let average = mean(units)
 let deviation = 100 * (units - average) / average
 let unit_dev_pct = 0

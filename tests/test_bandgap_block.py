@@ -170,11 +170,18 @@ def test_pin_on_another_net_stops_the_build(monkeypatch):
         bandgap.bandgap_block()
 
 
-def test_pnp_reaching_ca_stops_the_build(monkeypatch):
-    print("bandgap block: a pnp placed up into CA stops the build")
-    monkeypatch.setattr(bandgap, "PNP_BOTTOM", 400.0)
-    with pytest.raises(ota.RouteError, match="the pnp array reaches CA"):
-        bandgap.place(bandgap.cells())
+@pytest.mark.parametrize("short, stops", [(0.01, True), (-0.01, False)])
+def test_pnp_reaching_ca_stops_the_build(monkeypatch, short, stops):
+    print(f"bandgap block: a pnp {short:+.2f} um past the cell gap under CA {'stops' if stops else 'does not stop'} the build")
+    cells = bandgap.cells()
+    placed, _ = bandgap.place(cells)
+    height = placed["xq"].bbox[3] - placed["xq"].bbox[1]
+    monkeypatch.setattr(bandgap, "PNP_BOTTOM", placed["xca"].bbox[1] - bandgap.CELL_GAP - height + short)
+    if stops:
+        with pytest.raises(ota.RouteError, match="the pnp array reaches CA"):
+            bandgap.place(cells)
+    else:
+        bandgap.place(cells)
 
 
 def test_cell_table(capsys):
