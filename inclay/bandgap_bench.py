@@ -86,6 +86,15 @@ def check_rails(output, vdd, nodes=MAIN_NODES, margin=RAIL_MARGIN):
     return printed
 
 
+def check_ramp_end(end, vdd, margin=RAIL_MARGIN):
+    """vref at the end of the start-up ramp, refused outside the rails: the resistor model's false
+    state once held vref at 2.8 V on a 1.98 V supply after a transient under too long a step."""
+    if not math.isfinite(end) or not -margin <= end <= vdd + margin:
+        raise BenchError(f"vref at {end:g} V after the ramp, outside the rails (0 to {vdd:g} V, "
+                         f"{margin * 1e3:g} mV margin)")
+    return end
+
+
 def box_tempco(values):
     """Box-method drift in ppm/C: (max - min) / (mean x temperature span), from vref at each temperature."""
     if len(values) < 2:
@@ -150,12 +159,13 @@ def write_deck(folder, name, title, options, nodeset, body, header, netlist, che
     return deck
 
 
-def run_point(name, case, point, netlist, header, body, folder):
-    """One point of a bench, with the resistor bodies of the card case scaled at its temperature.
+def run_point(name, case, point, netlist, header, body, folder, start=None):
+    """One point of a bench, with the resistor bodies of the card case scaled at its temperature, and the
+    main nodes' state that it ends in (None for a point that is no operating point).
 
-    An operating point is first solved alone from the nodeset at the default tolerance, and the bench's
-    deck then runs at reltol=1e-5 from a nodeset at that state; both must keep every main node within
-    the rails, and the second must agree with the first.
+    An operating point is first solved alone at the default tolerance, from the nodeset or from start, the
+    state of another point of the bench, and the bench's deck then runs at reltol=1e-5 from a nodeset at
+    that state; both must keep every main node within the rails, and the second must agree with the first.
     """
     header = point_header(header, point.temp, point.vdd)
     title = (f"* {name} bench, {point.label}, {point.temp:g} C, {point.vdd:g} V, "
@@ -163,11 +173,12 @@ def run_point(name, case, point, netlist, header, body, folder):
     if not point.operating_point:
         deck = write_deck(folder, name, title, [], [], body, header, netlist, checked=False)
         output = bench.run_ngspice(deck, folder)
-        return {key: float(value) for key, value in bench.FIGURE.findall(output)}
+        return {key: float(value) for key, value in bench.FIGURE.findall(output)}, None
 
     # Find the state at the default tolerance
     seed_body = "\n".join([circuit(body), ".control", "op", ".endc"])
-    deck = write_deck(folder / "seed", name, title + ", seed", [SEED_OPTIONS], [nodeset_line()], seed_body, header,
+    first = nodeset_line(start) if start else nodeset_line()
+    deck = write_deck(folder / "seed", name, title + ", seed", [SEED_OPTIONS], [first], seed_body, header,
                       netlist, checked=True)
     seed = check_rails(bench.run_ngspice(deck, folder / "seed", stop_when_stuck=True), point.vdd)
 
@@ -181,7 +192,43 @@ def run_point(name, case, point, netlist, header, body, folder):
     if moved:
         raise BenchError(f"the point left the state of its first run by more than {SEED_AGREEMENT * 1e3:g} mV: "
                          + ", ".join(moved))
-    return {key: float(value) for key, value in bench.FIGURE.findall(output)}
+    state = {node: final[node.lower()] for node in MAIN_NODES}
+    return {key: float(value) for key, value in bench.FIGURE.findall(output)}, state
+
+
+def run_points(name, case, chosen, netlist_for, header, decks, folder):
+    """Every point of a bench in one R1 case, each from the nodeset first.
+
+    A point that fails from the nodeset (a false root outside the rails, or an expression of the resistor
+    model thrown out of range) runs once more from the state of the nearest point of the same bench that
+    ran, in its own folder LABEL.from_OTHER; it fails the bench if that fails too, or if no other point ran.
+    """
+    results, states, failed = {}, {}, {}
+    for point in chosen:
+        try:
+            results[point.label], states[point.label] = run_point(
+                name, case, point, netlist_for(point), header, decks[point.deck], folder / point.label)
+        except BenchError as error:
+            if not point.operating_point:
+                raise
+            failed[point.label] = error
+    order = [point.label for point in chosen]
+    for point in chosen:
+        if point.label not in failed:
+            continue
+        ran = [label for label in order if states.get(label)]
+        if not ran:
+            raise BenchError(f"{point.label}: {failed[point.label]}; no other point ran to start from")
+        place = order.index(point.label)
+        other = min(ran, key=lambda label: (abs(order.index(label) - place), order.index(label) > place))
+        progress(f"{case}: {point.label} failed from the nodeset ({failed[point.label]}); again from {other}'s state")
+        try:
+            results[point.label], states[point.label] = run_point(
+                name, case, point, netlist_for(point), header, decks[point.deck],
+                folder / f"{point.label}.from_{other}", start=states[other])
+        except BenchError as error:
+            raise BenchError(f"{point.label}: {failed[point.label]}; from {other}'s state: {error}") from None
+    return results
 
 
 def figure(found, key, where):
@@ -199,15 +246,18 @@ def run_case(name, case, environment, decks, temperatures=TEMPERATURES, supplies
         raise BenchError("the header holds no .param vdd line")
     vdd = float(vdd_match.group(0).split("=", 1)[1])
     netlist = pathlib.Path(environment["netlist"]).read_text()
-    results, started = {}, time.monotonic()
-    for point in points(name, temp, vdd, temperatures, supplies):
-        text = netlist
-        if case == "card":
-            text, changed = card.scale(netlist, point.temp, res)
-            if not changed:
-                raise BenchError("the netlist holds no res_xhigh_po or res_generic_nd to scale")
-        folder = pathlib.Path(environment["dir"]) / case / point.label
-        results[point.label] = run_point(name, case, point, text, header, decks[point.deck], folder)
+    started = time.monotonic()
+
+    def netlist_for(point):
+        if case != "card":
+            return netlist
+        text, changed = card.scale(netlist, point.temp, res)
+        if not changed:
+            raise BenchError("the netlist holds no res_xhigh_po or res_generic_nd to scale")
+        return text
+
+    results = run_points(name, case, points(name, temp, vdd, temperatures, supplies), netlist_for, header, decks,
+                         pathlib.Path(environment["dir"]) / case)
     progress(f"{case}: {len(results)} points in {time.monotonic() - started:.1f} s")
 
     # Derive the bench's figures from its points
@@ -225,7 +275,7 @@ def run_case(name, case, environment, decks, temperatures=TEMPERATURES, supplies
         slope = line_slope(values)
         return {"line_mv_v": abs(slope), "line_slope_mv_v": slope}
     reference = figure(results["op"], "vref_v", "startup's operating point")
-    end = figure(results["ramp"], "vref_end", "startup's ramp")
+    end = check_ramp_end(figure(results["ramp"], "vref_end", "startup's ramp"), vdd)
     progress(f"{case}: vref {end:.6f} V after the ramp, {reference:.6f} V at the operating point")
     return {"vref_ratio": end / reference, "vref_end_v": end}
 

@@ -167,3 +167,63 @@ def test_stand_in_outside_the_rails_fails(name, node, tmp_path):
     assert node in message
     # Name that node alone
     assert message.count(" at ") == 1, message
+
+
+@pytest.mark.parametrize("end, passes", [(1.2, True), (2.0299, True), (2.0301, False), (-0.0499, True), (-0.0501, False),
+                                         (float("nan"), False)])
+def test_ramp_end_within_the_rails(end, passes):
+    print(f"bandgap bench: vref at {end} V after the ramp on a 1.98 V supply, 50 mV margin")
+    if passes:
+        assert bandgap_bench.check_ramp_end(end, 1.98) == end
+    else:
+        with pytest.raises(RuntimeError, match="after the ramp, outside the rails"):
+            bandgap_bench.check_ramp_end(end, 1.98)
+
+
+def fake_points(failing, retry_fails=()):
+    """A stand-in for run_point: the labels in failing fail from the nodeset, those in retry_fails from a
+    neighbour's state too; every other run returns vref and a state that names the point it came from."""
+    calls = []
+
+    def run_point(name, case, point, netlist, header, body, folder, start=None):
+        calls.append((point.label, start and start["from"], folder.name))
+        if point.label in failing and (start is None or point.label in retry_fails):
+            raise bandgap_bench.BenchError(f"outside the rails at {point.label}")
+        return {"vref_v": 1.2 + point.vdd / 100}, {"from": point.label}
+    return run_point, calls
+
+
+@pytest.mark.parametrize("failing, neighbour", [("v1.98", "v1.62"), ("v1.62", "v1.98")])
+def test_failed_point_runs_again_from_the_other_points_state(monkeypatch, tmp_path, failing, neighbour):
+    print(f"bandgap bench: line's {failing} fails from the nodeset and runs again from {neighbour}'s state")
+    run_point, calls = fake_points({failing})
+    monkeypatch.setattr(bandgap_bench, "run_point", run_point)
+    chosen = bandgap_bench.points("line", 27.0, 1.8)
+    results = bandgap_bench.run_points("line", "sim", chosen, lambda point: "", "", {"op": ""}, tmp_path)
+    assert sorted(results) == ["v1.62", "v1.98"]
+    assert calls[-1] == (failing, neighbour, f"{failing}.from_{neighbour}")
+
+
+def test_nearest_point_gives_the_state(monkeypatch, tmp_path):
+    print("bandgap bench: tempco's point at 10 C takes the state of its nearer neighbour, the earlier one on a tie")
+    run_point, calls = fake_points({"t10"})
+    monkeypatch.setattr(bandgap_bench, "run_point", run_point)
+    chosen = bandgap_bench.points("tempco", 27.0, 1.8)
+    bandgap_bench.run_points("tempco", "sim", chosen, lambda point: "", "", {"op": ""}, tmp_path)
+    labels = [point.label for point in chosen]
+    before = labels[labels.index("t10") - 1]
+    assert calls[-1][:2] == ("t10", before)
+
+
+@pytest.mark.parametrize("name, failing, retry_fails, message", [
+    ("line", {"v1.98"}, {"v1.98"}, "from v1.62's state: outside the rails at v1.98"),
+    ("line", {"v1.62", "v1.98"}, (), "no other point ran to start from"),
+    ("vref", {"op"}, (), "no other point ran to start from"),
+])
+def test_point_that_fails_again_fails_the_bench(monkeypatch, tmp_path, name, failing, retry_fails, message):
+    print(f"bandgap bench: {name} with {sorted(failing)} failing, expecting {message!r}")
+    run_point, _ = fake_points(failing, retry_fails)
+    monkeypatch.setattr(bandgap_bench, "run_point", run_point)
+    chosen = bandgap_bench.points(name, 27.0, 1.8)
+    with pytest.raises(RuntimeError, match=message):
+        bandgap_bench.run_points(name, "sim", chosen, lambda point: "", "", {"op": ""}, tmp_path)
