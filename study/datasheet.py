@@ -8,18 +8,23 @@ from inclay import datasheet
 
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "ota.limits.toml"
+CONFIG = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "ota.toml"
 
 
 class DatasheetError(RuntimeError):
     pass
 
 
-def read_limits(path=LIMITS):
-    try:
-        spec = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"can't read {path}: {error}") from None
-    corners = [corner["name"] for corner in spec.get("corner", [])]
+def read_limits(path=LIMITS, config=None):
+    """The corners and rows of the specification, with the corners that a configuration adds after them."""
+    tables = []
+    for source in (path, config) if config else (path,):
+        try:
+            tables.append(tomllib.loads(pathlib.Path(source).read_text()))
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"can't read {source}: {error}") from None
+    spec = tables[0]
+    corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
     rows = spec.get("spec", [])
     if not corners or not rows:
         raise DatasheetError(f"{path} names no corner or no row")
@@ -97,7 +102,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"datasheet: reading {args.run}", file=sys.stderr)
     try:
-        corners, rows = read_limits()
+        corners, rows = read_limits(config=CONFIG)
         values = read_values(pathlib.Path(args.run) / "spec" / "values.csv")
         print(table(values, corners, rows, f"python3 -m study.datasheet {args.run}"), end="")
     except DatasheetError as error:

@@ -36,6 +36,29 @@ def test_every_row_at_every_corner():
     assert rows[5] == ["width (stretch)", "at most 34", "no layout yet", ""]
 
 
+def test_corner_of_the_configuration_follows_the_specifications():
+    print("datasheet: a corner that the configuration adds gets a column after the specification's")
+    corners, rows = datasheet.read_limits(CASES / "two.limits.toml", CASES / "extra_corner.toml")
+    assert corners == ["tt", "ss_cold", "ss_extra"]
+    table = cells(datasheet.table(datasheet.read_values(CASES / "values_extra.csv"), corners, rows, "test"))
+    assert table[0] == ["row", "limit", "tt", "ss_cold", "ss_extra"]
+    assert table[1] == ["gain", "at least 70 dB", "83.1", "**69.99** (missed)", "71.5"]
+    assert table[4] == ["weak_inversion", "at least 20", "21.7", "not judged", "not judged"]
+
+    # the same corners on a run that has no value at the added corner fail
+    with pytest.raises(datasheet.DatasheetError, match="has no value at ss_extra"):
+        datasheet.table(datasheet.read_values(CASES / "values.csv"), corners, rows, "test")
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    print("datasheet: a configuration that is missing or not TOML fails")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = ")
+    for config in (tmp_path / "missing.toml", garbled):
+        with pytest.raises(datasheet.DatasheetError, match="can't read"):
+            datasheet.read_limits(CASES / "two.limits.toml", config)
+
+
 @pytest.mark.parametrize("row, value, expected", [
     ({"min": 70}, 69.99, True), ({"min": 70}, 70.0, False),
     ({"max": 150}, 150.01, True), ({"max": 150}, 149.99, False),
