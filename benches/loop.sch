@@ -34,6 +34,10 @@ C {devices/lab_pin.sym} 640 -140 0 1 {name=l17 sig_type=std_logic lab=nj}
 C {devices/code_shown.sym} -420 20 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
+* On the block with R1 at four fifths of res_generic_nd, KLU found no operating point in 10 of the
+* 18 cases and CACE, which runs this deck as it is, stopped on them, so the loop solves on SPARSE
+* from gmin stepping (noopiter), which Newton's first attempt never reaches on the extracted block
+option sparse noopiter
 op
 ac dec 40 0.1 100meg
 alter @vz[acmag]=0
