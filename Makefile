@@ -292,7 +292,7 @@ test: all
 	@echo "test: the CACE datasheet on the schematic at $$(date +%T)"
 	$(MAKE) datasheet-build SOURCE=schematic
 	@# CACE's own figure against the sign-off run's at the least phase margin whose worse case is R1
-	@# as simulated (ff_cold on the schematic since the cascodes: 78.39 against 78.62 at the card's
+	@# as simulated (ff_cold on the schematic since R1's redraw: 78.32 against 78.50 at the card's
 	@# coefficient); where the card case is worse the figure is the sign-off run's and compares nothing
 	$(PY) -m inclay.datasheet compare phase_margin --corner ff_cold --tolerance 0.001
 	@echo "test: done at $$(date +%T)"

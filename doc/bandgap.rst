@@ -179,11 +179,11 @@ Operating points
 
 Every operating point is solved under KLU with a ``.nodeset`` on the main nodes: vref, ``pg``, ``na``, ``nb``, ``ne``, ``ta``, ``tb``, ``da``, ``db`` and eleven nodes of the amplifier (``pb``, ``pc``, ``n1``, ``tail``, ``d1``, ``v1``, ``nc``, ``g9``, ``pr``, ``tailc``, ``outc``). The resistor model's voltage coefficient gives Newton false roots kilovolts away, and the nodeset keeps it near the running state. A point runs twice. The first run solves the bench's circuit alone from the runner's fixed nodeset at ngspice's default tolerance, and the second runs the bench's deck at ``reltol=1e-5`` from a nodeset at every main node of the first. This is needed because at ff_cold the fixed nodeset at ``reltol=1e-5`` sends KLU into gmin stepping, which walked to a false root with vref at 2.99 V and ``na`` at -4545 V, while at the default tolerance the same stepping finds the running state, and from a nodeset at that state Newton converges at 1e-5 without stepping. In the run in *Results*, 84 of the 236 first runs needed gmin stepping and none of the second.
 
-The runner fails a point, and with it the bench at that corner, when any main node of either run lies more than 50 mV outside 0 V to the point's supply, when ngspice prints no voltage for one of them, or when a node of the second run lies more than 20 mV from the first. The main nodes are the nodeset's, ``st`` and the amplifier's R1 string (``nr`` and ``nm``), where the survey once found 148 V with vref at 8 uV, so a guard on vref alone would miss that root. A nodeset on a node that only a voltage source drives makes KLU stop, which is why the runner's stand-ins in ``tests/cases/bandgap`` hold their nodes through 1 kOhm.
+The runner fails a point, and with it the bench at that corner, when any main node of either run lies more than 50 mV outside 0 V to the point's supply, when ngspice prints no voltage for one of them, or when a node of the second run lies more than 20 mV from the first. The main nodes are the nodeset's, ``st`` and the amplifier's R1 string (``nr`` and ``nm``), where the survey once found 148 V with vref at 8 uV, so a guard on vref alone would miss that root. A point whose first run fails from the fixed nodeset, outside the rails or with an expression of the resistor model thrown out of range, runs once more from the main nodes' state of the nearest point of the same bench that ran (the earlier one on a tie), in a folder of its own (``LABEL.from_OTHER``), and fails the bench if that fails too. With R1 as the amplifier now draws it, the ``line`` bench's point at 1.98 V at ss_cold_lowrc lands on the false root at 2.99 V from the fixed nodeset under KLU and SPARSE alike, from gmin stepping too, and reaches the running state from the 1.62 V point's state; the ``tempco`` point at -15 C at ss_cold, R1 at the card's coefficient, found its state only after Newton threw a resistor expression out of range. A nodeset on a node that only a voltage source drives makes KLU stop, which is why the runner's stand-ins in ``tests/cases/bandgap`` hold their nodes through 1 kOhm.
 
 In the card case the runner scales every res_xhigh_po and res_generic_nd body (``inclay/card.py``) at each point's own temperature before that point runs. A factor fixed at the corner's temperature reads 58.8 ppm/C at ss_cold on the survey's design (design review finding 26).
 
-The noise deck solves on SPARSE, because ngspice runs no ``.noise`` under KLU: its operating point, from the same nodeset and at the same tolerance, is the one that the runner checks. The start-up's ramp runs on SPARSE too, with no nodeset and every node at 0 V, and its reference is its own operating point solved as above. A 10 us step ceiling puts 100 steps on the 1 ms ramp, and the ratio at tt agrees with a 2 us ceiling within 2e-5.
+The noise deck solves on SPARSE, because ngspice runs no ``.noise`` under KLU: its operating point, from the same nodeset and at the same tolerance, is the one that the runner checks. The start-up's ramp runs on SPARSE too, with no nodeset and every node at 0 V, and its reference is its own operating point solved as above. It integrates by gear under a 2 us step ceiling, 500 steps on the 1 ms ramp, which resolves the loop's crossover near 400 kHz. Under the trapezoidal rule at 10 us, with R1 as the amplifier now draws it, vref ended at 2.80 V on the 1.98 V supply at ff_hot_highrc (R1 at the card's coefficient) and at 1.98 V at ff_cold, false states of the resistor model; that deck under gear at 2 or 10 us, or the trapezoidal rule at 2 us, ends at 1.2043 V. The runner fails a ramp that ends more than 50 mV outside the rails.
 
 Checks of the benches
 ~~~~~~~~~~~~~~~~~~~~~
@@ -232,13 +232,13 @@ Each kind of figure is compared once at tt with a second simulation or a hand ca
 Results
 -------
 
-``signoff run signoff/bandgap.toml -v -j 2`` on 2026-12-26 from 16:42 ended ``SIGNOFF OPEN bandgap (not signed off): 1 passed; open: spec; not applicable: drc, lvs, pex, lef, rebuilt, goals, faults``. ``works/schematic`` passes at every corner in both R1 cases, and ``works`` itself fails only because the bandgap has no layout, which ``signoff/pending`` lists as ``bandgap:spec:works`` until issue 21. Every cell in this configuration has ``layout = ""``, so the drawn checks have nothing to judge here. The bandgap's own cells are signed in ``signoff/primitives.toml`` and the amplifier in ``signoff/ota.toml``. ``make bandgap-table`` writes the tables below from the last run.
+``signoff run signoff/bandgap.toml -v -j 4`` on 2026-12-27 from 06:19, with the amplifier's R1 as its design page now gives it, ended ``SIGNOFF OPEN bandgap (not signed off): 1 passed; open: spec; not applicable: drc, lvs, pex, lef, rebuilt, goals, faults``. ``works/schematic`` passes at every corner in both R1 cases, and ``works`` itself fails only because the bandgap has no layout, which ``signoff/pending`` lists as ``bandgap:spec:works`` until issue 21. Every cell in this configuration has ``layout = ""``, so the drawn checks have nothing to judge here. The bandgap's own cells are signed in ``signoff/primitives.toml`` and the amplifier in ``signoff/ota.toml``. ``make bandgap-table`` writes the tables below from the last run.
 
-Four stretch rows are missed on the schematic: ``line`` at the four hot corners, ``noise`` at every corner, ``supply_current`` at ff_hot and ff_hot_low, and ``output_spread``, with 11 of 30 mismatch samples outside 1.176 to 1.224 V. The amplifier draws 4.04 of the 5.03 uA at tt, against 3.38 uA in the survey, which is why the supply current now misses where the survey read at most 5.73 uA. ``signoff/pending`` lists each missed row with its worst figure.
+Four stretch rows are missed on the schematic: ``line`` at the four hot corners, ``noise`` at every corner, ``supply_current`` at ff_hot and ff_hot_low, and ``output_spread``, with 9 of 30 mismatch samples outside 1.176 to 1.224 V (sigma 22.6 mV). The amplifier draws 4.04 of the 5.03 uA at tt, against 3.38 uA in the survey, which is why the supply current now misses where the survey read at most 5.73 uA. ``signoff/pending`` lists each missed row with its worst figure.
 
 .. include:: bandgap_table.rst
 
-The run took 7.5 minutes on two processes. Each bench's time in the last table is the runner's, for one R1 case, and a corner costs most where the first runs need gmin stepping (away from 27 C). The whole configuration needs about 14 processor-minutes, so it should take 2 to 3 minutes on eight cores.
+The run took 4 minutes on four processes, beside a datasheet run on four more. Each bench's time in the last table is the runner's, for one R1 case, and a corner costs most where the first runs need gmin stepping (away from 27 C). The whole configuration needs about 14 processor-minutes, so it should take 2 to 3 minutes on eight cores.
 
 Loop
 ----

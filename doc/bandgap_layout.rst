@@ -1,7 +1,7 @@
 Layout
 ------
 
-``inclay/blocks/bandgap.py`` places the amplifier's signed block and the reference's eight cells and routes them. ``make`` writes ``build/gds/bandgap.gds`` and the block's LEF, ``build/lef/bandgap.lef`` (Magic's ``lef write``), which is committed as ``lef/bandgap.lef``. The block measures 105.67 x 951.12 um, 100,505 um2. The amplifier keeps its 34 um strip at the right edge. It is placed unturned, with its bottom on the block's bottom edge, and its layout is the one that is signed. The reference's cells take a strip to its left. vdd and vss rails (met1 and met2, 1.5 um each) run over the whole width above the amplifier's top edge, and ``vref`` leaves on met4 at the top edge. A met1 vss spine runs down the left edge and ties the ring of every cell in the strip.
+``inclay/blocks/bandgap.py`` places the amplifier's signed block and the reference's eight cells and routes them. ``make`` writes ``build/gds/bandgap.gds`` and the block's LEF, ``build/lef/bandgap.lef`` (Magic's ``lef write``), which is committed as ``lef/bandgap.lef``. The block measures 105.67 x 974.54 um, 102,979 um2. The amplifier keeps its 34 um strip at the right edge. It is placed unturned, with its bottom on the block's bottom edge, and its layout is the one that is signed. The reference's cells take a strip to its left. vdd and vss rails (met1 and met2, 1.5 um each) run over the whole width above the amplifier's top edge, and ``vref`` leaves on met4 at the top edge. A met1 vss spine runs down the left edge and ties the ring of every cell in the strip.
 
 .. list-table:: The reference's strip, from the top edge down
    :header-rows: 1
@@ -23,7 +23,7 @@ Layout
      - on the gate line, ``vref`` and node A's trunk
    * - bottom corner
      - pnp array
-     - the farthest place in the strip from the amplifier's second stage, 671 um centre to centre
+     - the farthest place in the strip from the amplifier's second stage, 694 um centre to centre
 
 .. image:: bandgap_plan.png
    :alt: Plan view of the bandgap: the reference's strip on the left with the resistors at the top and the pnp array in the bottom corner, the amplifier's strip on the right
@@ -31,20 +31,20 @@ Layout
 .. image:: bandgap_plan_top.png
    :alt: The top 71 um of the bandgap: the resistors' channel, CTA and CTB, the tap rows between two vss rows and the gate line above them
 
-The plan views are drawn from the GDS by ``study/plan_view.py`` (``make plan-bandgap``, 2026-12-26 16:29 UTC). The second shows the top 71 um of the block at full width.
+The plan views are drawn from the GDS by ``study/plan_view.py`` (``make plan-bandgap``, 2026-12-27 04:43 UTC). The second shows the top 71 um of the block at full width.
 
 .. include:: bandgap_cells.rst
 
 Vertical trunks are met4 in a column between the spine and the cells. The resistors' pins rise on met3 into a channel of met2 rows above their top edge, one row for each net, and each row ends on its trunk. The jogs into the cells are met3. ``na`` and ``ne`` run side by side down to the pnp at equal length (898 and 901 um). The wiring of ``na`` is in series with QA and that of ``ne`` with R1 and QB, so the two resistances cancel in the PTAT current. The gate line ``pg`` leaves the amplifier's ``out`` pin, runs above the upper vss row to the trunk column, and runs down between ``da`` and ``db`` at 1.2 um from each, so that it couples into both drains alike.
 
-The taps rise from the resistors through the channel and run on met4 to the amplifier's ``inn`` and ``inp`` pins, side by side between two vss rows that run past both of their ends. ``ta`` takes the lower row. At the amplifier ``ta`` then ends left of ``tb``'s riser, and at the resistors ``tb``'s row passes above ``ta``'s riser, so the two never cross. In the column between the capacitors and the amplifier each tap drops on met3 to its capacitor's top plate between vss tracks 0.6 um away on both sides. The tap routes measure 83 um (``ta``) and 125 um (``tb``) from pin to pin, including the drops to the capacitors (20 um for ``ta`` and 45 um for ``tb``, whose capacitor lies below CTA). The vss rows are joined to the vss rail, and the vss tracks of the column also tie the capacitors' rings and the left end of the amplifier's vss rail. The amplifier's vdd rail is joined to the block's vdd rail by one via stack, 31.75 um from the amplifier's left edge. The strip between CA and the pnp array is empty (386 um) because the pnp array takes the bottom corner.
+The taps rise from the resistors through the channel and run on met4 to the amplifier's ``inn`` and ``inp`` pins, side by side between two vss rows that run past both of their ends. ``ta`` takes the lower row. At the amplifier ``ta`` then ends left of ``tb``'s riser, and at the resistors ``tb``'s row passes above ``ta``'s riser, so the two never cross. In the column between the capacitors and the amplifier each tap drops on met3 to its capacitor's top plate between vss tracks 0.6 um away on both sides. The tap routes measure 83 um (``ta``) and 125 um (``tb``) from pin to pin, including the drops to the capacitors (20 um for ``ta`` and 45 um for ``tb``, whose capacitor lies below CTA). The vss rows are joined to the vss rail, and the vss tracks of the column also tie the capacitors' rings and the left end of the amplifier's vss rail. The amplifier's vdd rail is joined to the block's vdd rail by one via stack, 31.75 um from the amplifier's left edge. The strip between CA and the pnp array is empty (409 um) because the pnp array takes the bottom corner.
 
 Every route end is taken from the pin boxes of the placed cell, turned or flipped with it, and the build stops with the net's name when one misses. ``tests/test_bandgap_block.py`` moves the resistors' ``r2a_t`` pin, the turned mirror's ``g`` pin and the amplifier's ``inn`` pin in turn and requires that stop. It also holds the cells' positions and the pnp array's distance from the second stage.
 
 Checks on the layout
 ~~~~~~~~~~~~~~~~~~~~
 
-This page is a draft of the bandgap's Layout section, which joins the design page once the block is signed. The committed ``signoff/bandgap.toml`` still judges the schematic, so the block is not signed, and ``signoff/pending`` keeps ``inclay:cell:bandgap``. The block passes the drawn checks under a configuration outside the project, not committed, that names the bandgap with its layout, its ports ``vdd vss vref`` and ``parasitics = "rc"``, and the library of its cells, with the amplifier as cell ``ota`` on its schematic from xschem. The run below is ``signoff run CONFIG --only drc,lvs,pex,lef -j 2`` on 2026-12-26 from 16:27 UTC (1 min 53 s on two workers, each check over all 19 cells).
+This page is a draft of the bandgap's Layout section, which joins the design page once the block is signed. The committed ``signoff/bandgap.toml`` still judges the schematic, so the block is not signed, and ``signoff/pending`` keeps ``inclay:cell:bandgap``. The block passes the drawn checks under a configuration outside the project, not committed, that names the bandgap with its layout, its ports ``vdd vss vref`` and ``parasitics = "rc"``, and the library of its cells, with the amplifier as cell ``ota`` on its schematic from xschem. The run below is ``signoff run CONFIG --only drc,lvs,pex,lef -j 2`` on 2026-12-26 from 16:27 UTC (1 min 53 s on two workers, each check over all 19 cells), on the block as it was then, 951.12 um tall with the amplifier at 941.67 um, before R1's nd section was drawn 1 um wide; it was not run again on the present block.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The bandgap's extraction holds about 6,000 resistors more than the amplifier's. 
 Parasitics
 ~~~~~~~~~~
 
-The table lists the capacitance that the block's routes add, taken as in the amplifier's *Parasitic budget*: the bandgap's extraction less the sum of its cells' and the amplifier's own extractions, with each one's ports renamed to the bandgap's nets (``python3 -m study.parasitics --design bandgap`` in ``make plan-bandgap`` on 2026-12-26 16:29 UTC, on ``signoff extract`` of the bandgap, of the amplifier under its own configuration and of the six cells under the primitives' configuration). A capacitor is counted on every net that it touches, except one between two pieces of the same net.
+The table lists the capacitance that the block's routes add, taken as in the amplifier's *Parasitic budget*: the bandgap's extraction less the sum of its cells' and the amplifier's own extractions, with each one's ports renamed to the bandgap's nets (``python3 -m study.parasitics --design bandgap`` in ``make plan-bandgap BANDGAP_CONFIG=CONFIG`` on 2026-12-27 04:43 UTC, CONFIG being the configuration outside the project named under *Checks on the layout*, on ``signoff extract`` of the bandgap, of the amplifier under its own configuration and of the six cells under the primitives' configuration). A capacitor is counted on every net that it touches, except one between two pieces of the same net.
 
 .. include:: bandgap_parasitics.rst
 

@@ -152,7 +152,7 @@ The fourth review read the plan's layout section, the paragraphs on the pnp arra
      - The strip does not fit as planned. The load mirror's full-size end dummies make it fit the 34 um strip only as one row turned by 90 degrees, the drawn cells alone stack to about 660 um against a budget of 250 um, and ``out`` running beside ``inn`` along the pair couples about 14 fF against a budget of 5 fF.
      - medium
      - The plan now states a strip about 0.8 mm tall, the load mirror as one turned row, Cc as a column of four units, ``v1`` and ``d1`` of equal length along the pair, and a vss track between ``out`` and ``inn``.
-     - Built: every cell is at most 32.87 um wide, the load mirror is one column of four rows (24.30 x 86.83 um) and Cc a column of four units (23.27 x 80.55 um), and the block is 34.00 x 941.67 um with the cascodes of the settling fix (769.85 um before), which the ``width`` row reads (34 um, met). ``d1`` and ``v1`` leave the pair at equal length side by side, and a vss track runs between ``tail`` and ``out``. ``make plan`` lists the routes' share of the extracted capacitance: 34.5 fF on ``v1`` and 31.2 fF on ``d1`` against 100 fF, 2.9 fF on ``nc`` against 50 fF, and none from ``out`` or ``nc`` to ``inn`` (``doc/ota_parasitics.rst``, with ``tests/test_parasitics.py``).
+     - Built: every cell is at most 32.87 um wide, the load mirror is one column of four rows (24.30 x 86.83 um) and Cc a column of four units (23.27 x 80.55 um), and the block is 34.00 x 965.09 um with the cascodes of the settling fix and R1's 1 um nd section (769.85 um before the cascodes), which the ``width`` row reads (34 um, met). ``d1`` and ``v1`` leave the pair at equal length side by side, and a vss track runs between ``tail`` and ``out``. ``make plan`` lists the routes' share of the extracted capacitance: 34.5 fF on ``v1`` and 31.2 fF on ``d1`` against 100 fF, 2.9 fF on ``nc`` against 50 fF, and none from ``out`` or ``nc`` to ``inn`` (``doc/ota_parasitics.rst``, with ``tests/test_parasitics.py``).
    * - 20
      - The pnp bench measures the model more than the array. At 1 uA a branch the card's reverse Early voltage, recombination current, emission coefficient and knee current give +1.1 to +1.3 %, and the 2 % row holds only between about 50 nA and 8 uA a branch. Only the device count (1:7 and 1:9 read -6.4 and +5.7 %, which LVS catches) or about 1 kOhm of emitter wiring moves it, and the single device in a corner reads the same.
      - medium
@@ -218,3 +218,8 @@ Finding 23 was found when the drawn block was first extracted, findings 24 to 28
      - high
      - A ``settling`` bench and the project's row ``err_5us`` at most 1e-4 at every corner, and a design that removes the coupling or decouples ``pb``.
      - Not yet built: the ``settling`` bench. The extracted block's ``slew`` bench shows a second coupling at the hot corners, from ``out`` into ``g9`` (see *Layout* of the design page).
+   * - 30
+     - Supply current 6.04 uA at ss, 1.98 V, 85 C, low passives, unsigned crossing: R1's 0.42 um nd strip tracks the process.
+     - medium
+     - Sign that crossing; widen the strip.
+     - Built: corner ``ss_1v98_85_low``; R1b 1 um wide; 5.50 uA.

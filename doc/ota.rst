@@ -26,7 +26,7 @@ The beta multiplier sets Iref = n UT ln(K) / R1, about 187 nA at tt. M11 is a di
 
 M5 and M7 reach ``tail`` and ``out`` through pfet cascodes (``ota_cascode``: 16 and 18 units of 50/0.5 in two fingers), so that their drains (``tailc`` and ``outc``) stay still when the inputs or the output move, and their gate-drain capacitance carries no charge onto ``pb`` (see *Settling*). The cascodes' gate ``pc`` is the diode M46, four more units of the same 50/0.5 in the cascodes' grid, whose source ``pr`` hangs from vdd by Rc (``ota_rc``, 165 um of res_xhigh_po in six units) and which M47 (two units of the core's 20/2, mirroring M11) feeds with about 2 Iref. Each cascode runs at M46's current density, so its source sits Rc times M46's current below vdd, and the mirror units keep that drop across them: 0.22 V at tt. Iref is n UT ln(K)/R1, so the drop follows UT times Rc/R1, and the least VDS/UT of any biased device in the sign-off run is 6.26 (ff_hot_low, R1 at the card's coefficient). The branch adds 0.41 uA at tt. *Output range* under *Settling* gives the loop gain as the output rises towards the supply.
 
-R1 is a res_xhigh_po strip in series with a res_generic_nd strip. The first has a negative temperature coefficient on the kit's card (-2.47e-3/K at 2000 ohm/sq) and the second a positive one (+1.42e-3/K), so Iref follows absolute temperature and the process more gently than with res_xhigh_po alone. This is what keeps the supply current at ff_hot and the unity-gain frequency at ss_cold inside the specification at the same time.
+R1 is a res_xhigh_po strip (R1a, a fifth of R1 at tt) in series with a res_generic_nd strip (R1b, four fifths). The first has a negative temperature coefficient on the kit's card (-2.47e-3/K at 2000 ohm/sq) and the second a positive one (+1.42e-3/K), so R1 rises by about 0.6e-3/K and Iref rises with temperature more slowly than absolute temperature does: the cold corners keep their unity-gain frequency and settling, and the hot ones their supply current. The core holds the same voltage across R1 at ss and at ff (58.7 and 59.0 mV at 1.98 V and 85 C with low passives), so over the process Iref follows R1 alone. The kit's card widens a res_generic_nd strip by the transistors' active-area bias, 45 nm in all at ss and -45 nm at ff, so R1b is drawn 1 um wide: at the least width of 0.42 um it reads 9 % low at ss and 11 % high at ff against tt, and at 1 um 4 % low and 5 % high. With R1b at 0.42 um and 63 % of R1, R1 was 15 % lower at ss than at ff with the same passives, and the supply current at ss, 1.98 V, 85 C with low passives came to 6.04 uA on the schematic, over the 6 uA row (see *Crossings*).
 
 The zero-nulling resistor is M9, an nfet in triode between the first-stage output ``v1`` and the Miller capacitor. Its gate is the top of a diode stack of M10 on M6R, where M6R is a replica of M6 at M6's current density fed by one unit of M44. M9's source sits at M6's gate voltage, so M9 sees the gate-source voltage of M10, and Rz gm6 = (W/L of M10 over W/L of M9)(I6/Iref)/n, about 5 at tt with M9 at 12/1 (about 6.5 with the 10/1 drawn before the cascodes). It does not depend on R1, temperature or supply, so the zero keeps its place against the output pole at every corner.
 
@@ -82,8 +82,8 @@ The start-up injects current from ``pb`` into ``n1`` through M24 while its gate 
      - Beta-multiplier mirror and the unit of every pfet current source.
    * - R1
      - res_xhigh_po_0p69 and res_generic_nd
-     - 3 units of 0.69 x 10 and 10 units of 0.42 x 59, each section in series
-     - 94.6 and 162.0 kOhm at tt, which give 187 nA. Each section is split into equal units for the resistor array and its bench; the split moves R1 by under 0.01 %. The drawn res_generic_nd section reads 3.7 % high after extraction, because the kit's model leaves out its contact heads, so the amplifier's layout will run at about 2.3 % less Iref.
+     - 3 units of 0.69 x 5.42 and 20 units of 1.0 x 87, each section in series
+     - 51.3 and 205.3 kOhm at tt, which give 187 nA. Each section is split into equal units for the resistor array and its bench; the split moves R1 by under 0.01 %. The drawn res_generic_nd section reads 2.8 % high after extraction, because the kit's model leaves out its contact heads, so the amplifier's layout runs at about 1.8 % less Iref.
    * - Cc
      - cap_mim_m3_1
      - 4 units of 18 x 18 in a column (``ota_cc``)
@@ -110,7 +110,7 @@ The plan asked the sizing code to screen the output pole, the mirror pole and th
 Benches
 -------
 
-The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The configuration sets ``[spice] options = "klu"``, because KLU solves the extracted block's operating points and AC sweeps about four times faster than SPARSE. ngspice 45 runs no ``.noise`` under KLU, and a transient's time step collapses under it, so the ``noise``, ``startup`` and ``slew`` benches switch to SPARSE (``option sparse``) before their analysis. The start-up bench's operating point still runs on KLU. KLU has no absolute pivot tolerance, and on the extracted block it fails at some corners where SPARSE converges: Newton throws a res_xhigh_po body's voltage-coefficient expression out of range (``Error: 2.3e+173, 2 out of range for ^``), or gmin and source stepping both fail and ngspice falls back on a transient operating point, which did not end in an hour under KLU. The runner therefore stops a KLU run at once when ngspice reports that source stepping failed, and runs any failed KLU case again with SPARSE, keeping the first log as ``run_klu.log``. A case that fails on SPARSE fails the bench, unless Newton's first attempt threw a res_xhigh_po body expression out of range: the case then runs once more from gmin stepping (``option noopiter``), keeping the failed log as ``run_overflow.log``, and fails the bench if that fails too. On the block with the cascodes the first mismatch sample of the ``offset`` bench overflowed under KLU and SPARSE alike; from gmin stepping it read 0.3008 mV under either solver. A ``.nodeset`` of the main nets at their tt values was tried first: it ended the overflow at ff_cold but not the stepping failures at ss_cold, even with the nets set to their schematic values at ss_cold, and at the default ``reltol`` it moved the unity-gain frequency at tt by 1.8 %, because Newton stopped within the tolerance of the nodeset's path. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
+The amplifier's benches are xschem schematics in ``benches/``: ``op`` (operating point in unity feedback), ``loop`` (loop gain from a double-injection probe between ``out`` and ``inn``, with CL on ``out``) and ``noise`` (``.noise`` referred to the reference source in unity feedback). Each runs as a ``command`` bench through ``python3 -m inclay.bench``, which gets the cells and the corner's model header from signoff, drops the copy of the cells that xschem wrote into the deck, and runs the deck twice: on the netlist as it is, and on a copy in which each res_xhigh_po body is scaled by the card's 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's sheet resistance (``inclay/card.py``). ngspice writes the res_xhigh_po body as an expression and applies no coefficient to it. The copy also scales each res_generic_nd length by its factor at 30 C over its factor at 27 C, because ngspice ignores that model's ``tref``. Each figure is printed three times: under its own name the case nearer its limit, and as ``NAME_sim`` and ``NAME_card``. ``iref_na`` has no limit, so its own name carries the case as simulated. The configuration sets ``[spice] options = "klu"``, because KLU solves the extracted block's operating points and AC sweeps about four times faster than SPARSE. ngspice 45 runs no ``.noise`` under KLU, and a transient's time step collapses under it, so the ``noise``, ``startup`` and ``slew`` benches switch to SPARSE (``option sparse``) before their analysis, and the ``loop``, ``cmrr``, ``offset`` and ``settling`` benches solve on SPARSE from gmin stepping, where KLU failed on the extracted block (see *Bench cost on the extracted block*). The start-up bench's operating point still runs on KLU. KLU has no absolute pivot tolerance, and on the extracted block it fails at some corners where SPARSE converges: Newton throws a res_xhigh_po body's voltage-coefficient expression out of range (``Error: 2.3e+173, 2 out of range for ^``), or gmin and source stepping both fail and ngspice falls back on a transient operating point, which did not end in an hour under KLU. The runner therefore stops a KLU run at once when ngspice reports that source stepping failed, and runs any failed KLU case again with SPARSE, keeping the first log as ``run_klu.log``. A case that fails on SPARSE fails the bench, unless Newton's first attempt threw a res_xhigh_po body expression out of range: the case then runs once more from gmin stepping (``option noopiter``), keeping the failed log as ``run_overflow.log``, and fails the bench if that fails too. On the block with the cascodes the first mismatch sample of the ``offset`` bench overflowed under KLU and SPARSE alike; from gmin stepping it read 0.3008 mV under either solver. A ``.nodeset`` of the main nets at their tt values was tried first: it ended the overflow at ff_cold but not the stepping failures at ss_cold, even with the nets set to their schematic values at ss_cold, and at the default ``reltol`` it moved the unity-gain frequency at tt by 1.8 %, because Newton stopped within the tolerance of the nodeset's path. The ``loop`` bench prints no gain margin, because the loop's phase need not reach -180 degrees in the sweep to 100 MHz; at tt on the schematic its least value is -147 degrees, at 3.3 MHz.
 
 The ``op`` bench prints every MOSFET's drain current, gm, VDS and VGS, and ``inclay/checks/operating_point.py`` reads that table. Devices with gate, drain and source on one net, or with no current and no voltage, are dummies; devices under 1 % of Iref are idle; every other device must meet the weak-inversion row (at tt) and the saturation row (at every corner), with UT = kT/q at the corner's temperature. The design has 38 dummies (8 in the pair, 8 in the load mirror, 14 in the bias mirror, 6 in the second stage and 2 in the beta-multiplier core, as each cell reports them) and 4 idle devices (M9 and the start-up), and the bench fails when either count differs. A terminal is on a net when its name is the net or a piece of it (``NET__...`` in an RC-extracted netlist), so the rules hold on extracted cells too.
 
@@ -216,7 +216,7 @@ Two rows moved by more than 1 %. The unity-gain frequency rose by 6.7 % at ss_co
 Layout
 ------
 
-``inclay/blocks/ota.py`` places the eleven cells in one column of the 34 um strip, in the plan's order from the top edge down, and routes them. ``make`` writes ``build/gds/ota.gds`` and the block's LEF, ``build/lef/ota.lef`` (Magic's ``lef write``: every pin on its metal, obstructions over the rest). The block measures 34.00 x 941.67 um, 32,017 um2. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
+``inclay/blocks/ota.py`` places the eleven cells in one column of the 34 um strip, in the plan's order from the top edge down, and routes them. ``make`` writes ``build/gds/ota.gds`` and the block's LEF, ``build/lef/ota.lef`` (Magic's ``lef write``: every pin on its metal, obstructions over the rest). The block measures 34.00 x 965.09 um, 32,813 um2. vdd and vss rails (met1 and met2, 1.5 um each) run across the full width at both edges, and ``inp``, ``inn`` and ``out`` leave on met3 at the top edge. Vertical trunks are met4 and the jogs in the channels between cells met3. No met4 crosses Cc, whose top plates are met4: the nets that pass it run in the free column to its right, and ``nc`` runs on its left. Every route end is taken from the placed cell's pin boxes, and the build stops with the net's name when one misses (``tests/test_ota_block.py`` moves the second stage's ``v1`` pin and requires that stop).
 
 .. image:: ota_plan.png
    :alt: Plan view of the amplifier's block, the input pair at the top and R1 at the bottom
@@ -239,61 +239,61 @@ Every route is inside the plan's budget (``make plan`` on the block with the cas
 Sign-off on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout. DRC (the kit's KLayout deck and Magic's full rules), LVS (210 devices and 5 ports for the block, each cell on its own), extraction (4331 fF and 15,774 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v`` on 2026-12-26 from 15:18 on this tree (the "ring run"): every check, row and fault passed. Its rows took 11 minutes and its faults 6.2 minutes on the eight cores, 17.2 minutes in all, while three other jobs shared the cores. The run before it on the same block, from 14:51, differed only in the ``offset`` bench, which still ran on KLU there and met a false root (see *Bench cost on the extracted block*).
+``signoff run signoff/ota.toml`` judges the amplifier on the block's RC extraction, with each cell also on its own layout, at the specification's eight corners and the project's ``ss_1v98_85_low`` (see *Crossings*). DRC (the kit's KLayout deck and Magic's full rules), LVS (220 devices and 5 ports for the block, each cell on its own), extraction (4341 fF and 16,289 resistors of wiring in the block) and the LEF check (size, pins on their own nets, all metal under a pin or obstruction) pass. The run below is ``signoff run signoff/ota.toml -v -j 6`` on 2026-12-27 from 05:18 on commit a546ef3 (the "R1 run", with R1 as *Circuit* gives it): every check, row and fault passed (SIGNOFF PASS ota: 8 passed). Its rows took 23.7 minutes and its faults 30.5 minutes on six workers, while a crossings study, a cell sign-off, the schematic leg and the bandgap's sign-off shared the eight cores.
 
-.. list-table:: Worst figure of each row at the eight corners in both R1 cases
+.. list-table:: Worst figure of each row at the nine corners in both R1 cases
    :header-rows: 1
 
    * - Row
      - Extracted block
      - Schematic
    * - supply current (at most 6 uA)
-     - 5.134 uA at ff_hot, card
-     - 5.263 uA at ff_hot, card
+     - 5.497 uA at ss_1v98_85_low, card
+     - 5.608 uA at ss_1v98_85_low, card
    * - gain (at least 70 dB)
-     - 83.33 dB at ff_cold, card
-     - 83.35 dB at ff_cold, card
+     - 83.39 dB at ff_cold, card
+     - 83.41 dB at ff_cold, card
    * - unity-gain frequency (at least 500 kHz)
-     - 701.2 kHz at ss_cold, card
-     - 739.5 kHz at ss_cold, card
+     - 728.6 kHz at ss_cold, card
+     - 764.9 kHz at ss_cold, card
    * - phase margin (at least 55 degrees)
-     - 62.83 degrees at ff_hot_low, as simulated
-     - 74.85 degrees at ff_hot_low, card
+     - 62.56 degrees at ss_1v98_85_low, as simulated
+     - 74.38 degrees at ss_1v98_85_low, as simulated
    * - noise at 1 kHz (at most 150 nV/rtHz)
-     - 101.0 nV/rtHz at ss_cold, card
-     - 100.5 nV/rtHz at ss_cold, card
+     - 100.05 nV/rtHz at ss_cold, card
+     - 99.66 nV/rtHz at ss_cold, card
    * - offset, sigma of 30 samples at tt (at most 1 mV)
-     - 0.412 mV
-     - 0.437 mV
+     - 0.445 mV
+     - 0.347 mV
    * - least gm/ID at tt (at least 20 S/A)
-     - 21.22 S/A, card
+     - 21.21 S/A, card
      - 21.16 S/A, card
    * - least VDS/UT (at least 3)
-     - 6.257 at ff_hot_low, card
-     - 6.402 at ff_hot_low, card
+     - 6.274 at ff_hot_low, card
+     - 6.384 at ff_hot_low, card
    * - start-up ratio (0.95 to 1.05)
-     - 0.999997 to 1.000000
-     - 0.999999 to 1.000000
+     - 0.999996 to 1.000000
+     - 0.999994 to 1.000010
    * - settling, the project's own row (at most 1e-4 of the step at 5 us)
-     - 9.10e-5 at ss_cold, card
-     - 2.36e-5 at ss_cold, card
+     - 7.89e-5 at ss_cold, card
+     - 1.89e-5 at ss_cold, card
    * - noise, stretch (at most 100 nV/rtHz)
-     - missed at 1 of 8 corners, 101.0 at ss_cold
-     - missed at 1 of 8 corners, 100.5 at ss_cold
+     - missed at 1 of 9 corners, 100.05 at ss_cold
+     - met, 99.66 at ss_cold
    * - CMRR, stretch (at least 80 dB)
-     - missed at ss_hot, ff_hot, ff_hot_low and ff_hot_highrc, 75.36 dB at ff_hot
-     - 75.32 dB at ff_hot
+     - missed at ss_hot, ss_1v98_85_low, ff_hot, ff_hot_low and ff_hot_highrc, 75.35 dB at ff_hot
+     - missed at the same five, 75.33 dB at ff_hot
    * - PSRR at 1 kHz, stretch (at least 60 dB)
-     - 97.88 dB at ss_cold_lowrc
-     - 97.85 dB at ss_cold_lowrc
+     - 97.99 dB at ss_cold_lowrc
+     - 97.92 dB at ss_cold_lowrc
    * - slew, stretch (at least 0.01 V/us)
-     - rise 0.197 and fall 0.343 V/us at ss_cold
-     - rise 0.203 and fall 0.266 V/us at ss_cold
+     - rise 0.206 and fall 0.357 V/us at ss_cold
+     - rise 0.211 and fall 0.276 V/us at ss_cold
    * - width, stretch (at most 34 um)
      - 34.00 um
      - 
 
-The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row. The column above is from such a run on the design with the cascodes (2026-12-26 08:55), except the settling row, which is from the bench's gear integration (``signoff sim signoff/ota.toml settling --schematic``, 14:50). The extraction takes 12.0 degrees of phase margin at ff_hot_low and 38 kHz at ss_cold (14.5 degrees and 55 kHz before the cascodes). The supply current is lower on the block because the extracted res_generic_nd section reads 3.7 % high (see the primitives' page), which lowers Iref by about 2.4 %. Every row at every corner is in *Datasheet* below.
+The schematic column is the same benches under ``signoff sim signoff/ota.toml ... --schematic`` (``build/signoff/ota_schematic`` in ``make test``), which gives the same figures as the run with every layout set to ``""`` but fails only on a missed binding row, run by hand on 2026-12-27 from 06:10 on the same tree. Among the specification's eight corners the least phase margin is at ff_hot_low, 62.84 degrees on the block. The extraction takes 11.8 degrees of phase margin at ss_1v98_85_low and 36 kHz at ss_cold. The supply current is lower on the block because the extracted res_generic_nd section reads 2.2 % high (see the primitives' page), which lowers Iref by about 1.8 %. Every row at every corner is in *Datasheet* below.
 
 Before the cascodes, at the three hot corners ff_hot, ff_hot_low and ss_hot, the extracted block's output fell from vref + 0.1 V to vref - 0.2 V much faster than the slew rate I5/Cc, and the ``slew`` bench read 7.8 to 8.6 V/us there where the schematic read 0.34 to 0.49 V/us. With ``g9`` held by a 10 nF capacitor the fall read 0.96 V/us, so the cause was ``out`` coupling into ``g9`` through the bias mirror's met3 straps, where M7's drain strap ran beside M12's (about 22 fF): a fast fall kicked M9's gate, Rz rose, and Cc let go of ``v1``. Since the cascodes, that strap carries ``outc``, which barely moves, and the block's fall reads 0.34 to 0.81 V/us at every corner, beside the schematic's 0.27 to 0.54 V/us, so the three pending rows of the behavioural model's fall at the hot corners were removed.
 
@@ -313,8 +313,8 @@ The benches themselves were made cheaper without dropping a row, corner, case or
      - Figures before / after
    * - ``loop``
      - SPARSE
-     - KLU, 35 s
-     - 83.128 dB, 834.796 kHz, 70.98 degrees with both solvers
+     - KLU, 35 s; since R1's redraw SPARSE from gmin stepping again, 60 s beside other runs, because KLU found no operating point in 10 of the 18 cases of the R1 run
+     - 83.128 dB, 834.796 kHz, 70.98 degrees with both solvers; on the R1 run's block at tt 84.3621 dB, 933.094 kHz, 69.1337 degrees with both
    * - ``startup``
      - 1 us step ceiling, 962 s
      - 10 us ceiling, operating point on KLU and the transient on SPARSE, 95 s
@@ -821,7 +821,7 @@ The fix
 
 The amplifier now draws the cascodes (see *Circuit*): the cell ``ota_cascode`` holds the 16 tail and 18 output cascodes and their bias diode M46 in one common-centroid grid of 50/0.5 units, ``ota_rc`` is Rc, and the core ``ota_beta_core`` gained M47, two more units of its 20/2 with their sources on vss. ``inclay/primitives/ratioed_mirror.py`` draws the cascode row as a mirror whose reference is the bias diode with its source on its own net and whose outputs each have their own source (``output_source`` as a dict, ``reference_source``); the beta core's new output uses the same. The tail grew from 12 to 16 units of 100/1 and M9 from 10/1 to 12/1, which moves the zero of Rz and Cc up towards the crossover, and the closed loop's dominant pole with it, while the larger tail current keeps the unity-gain frequency at ss_cold (the attempt ``cascode_units_tail16_m9_12``). Each changed cell is signed in ``signoff/primitives.toml`` (``signoff run signoff/primitives.toml -v``, 2026-12-26: SIGNOFF PASS, with ``mirror_ratio`` 0.025 % at the worst of 72 ratios, among them the cascode row's tail and output against M46 and M47 against M11, and ``resistor_units`` 0.083 % over Rc's six units and R1's), and the block was rebuilt (34.00 x 941.67 um, from 769.85 um).
 
-On the schematic (``signoff sim signoff/ota.toml settling --schematic``, 2026-12-26 14:50, with the bench's gear integration at 10 ns), R1 as simulated / at the card's coefficient. The same runs under the trapezoidal rule at 20 ns (``make study-settling``, 10:15) read a worst ``err_5us`` of 2.45e-5 at ss_cold, where gear reads 2.36e-5.
+On the schematic (``signoff sim signoff/ota.toml ... settling ... --schematic``, the schematic leg of ``make test`` run by hand on 2026-12-27 from 06:10, with the bench's gear integration at 10 ns), R1 as simulated / at the card's coefficient. Before R1 took four fifths of res_generic_nd the worst ``err_5us`` was 2.36e-5 at ss_cold (2026-12-26 14:50), and the trapezoidal rule at 20 ns read 2.45e-5 there (``make study-settling``, 10:15).
 
 .. list-table::
    :header-rows: 1
@@ -832,47 +832,52 @@ On the schematic (``signoff sim signoff/ota.toml settling --schematic``, 2026-12
      - err_10us
      - settle_us
    * - tt
-     - 0.000224 / 0.000222
-     - 5.57e-06 / 5.54e-06
-     - 3.43e-06 / 3.36e-06
-     - 2.27 / 2.26
+     - 0.000222 / 0.00022
+     - 5.69e-06 / 5.65e-06
+     - 3.43e-06 / 3.44e-06
+     - 2.26 / 2.25
    * - ss_cold
-     - 0.00436 / 0.00619
-     - 1.08e-05 / 2.36e-05
-     - 3.18e-06 / 3.63e-06
-     - 3.79 / 4.13
+     - 0.00434 / 0.00533
+     - 1.09e-05 / 1.89e-05
+     - 3.3e-06 / 3.7e-06
+     - 3.79 / 4
    * - ss_hot
-     - 0.000488 / 0.000266
-     - 4.67e-06 / 4.57e-06
-     - 3.41e-06 / 2.69e-06
-     - 2.53 / 2.27
+     - 0.000584 / 0.000395
+     - 4.78e-06 / 4.63e-06
+     - 3.6e-06 / 2.94e-06
+     - 2.61 / 2.4
    * - ff_cold
-     - 0.000336 / 0.000455
-     - 5.07e-06 / 5.32e-06
-     - 2.93e-06 / 3.67e-06
-     - 2.26 / 2.35
+     - 0.000243 / 0.000287
+     - 5.21e-06 / 5.52e-06
+     - 2.86e-06 / 3.56e-06
+     - 2.17 / 2.21
    * - ff_hot
-     - 6.72e-05 / 3.02e-05
-     - 6.48e-06 / 6.26e-06
-     - 2.67e-06 / 2.08e-06
-     - 1.95 / 1.88
+     - 4.71e-05 / 3.16e-05
+     - 6.7e-06 / 6.45e-06
+     - 2.68e-06 / 2.14e-06
+     - 1.92 / 1.88
    * - ff_hot_low
-     - 0.000161 / 9.85e-05
-     - 6.01e-06 / 5.8e-06
-     - 2.87e-06 / 2.28e-06
-     - 2.07 / 1.99
+     - 0.000134 / 0.0001
+     - 6.22e-06 / 5.95e-06
+     - 2.86e-06 / 2.39e-06
+     - 2.04 / 1.99
    * - ss_cold_lowrc
-     - 0.000198 / 0.00026
-     - 4.01e-06 / 4.22e-06
-     - 2.37e-06 / 2.99e-06
-     - 2.16 / 2.26
+     - 0.000222 / 0.000242
+     - 4.09e-06 / 4.33e-06
+     - 2.44e-06 / 2.98e-06
+     - 2.19 / 2.23
    * - ff_hot_highrc
-     - 0.000146 / 6.09e-05
-     - 5.3e-06 / 5.13e-06
-     - 4.12e-06 / 3.3e-06
-     - 2.05 / 1.83
+     - 9.69e-05 / 5.94e-05
+     - 5.56e-06 / 5.32e-06
+     - 4.15e-06 / 3.41e-06
+     - 1.99 / 1.81
+   * - ss_1v98_85_low
+     - 2.56e-05 / 2.16e-05
+     - 6.3e-06 / 6.13e-06
+     - 2.14e-06 / 1.67e-06
+     - 1.86 / 1.82
 
-On the block's extraction (the ring run in *Layout*, 2026-12-26 15:18, gear at 10 ns), R1 as simulated / at the card's coefficient. With the trapezoidal rule at 20 ns the block before the sparse ring contacts read a worst ``err_5us`` of 9.13e-5 at the same corner (``signoff sim signoff/ota.toml settling``, 10:13), and 9.134e-5 in CI's run of commit f1ec280.
+On the block's extraction (the R1 run in *Layout*, 2026-12-27 from 05:18, gear at 10 ns), R1 as simulated / at the card's coefficient. Before R1 took four fifths of res_generic_nd the worst ``err_5us`` was 9.10e-5 at ss_cold (the ring run of 2026-12-26 15:18), and 1.005e-4, over the row, with R1b 1 um wide but still 63 % of R1 (2026-12-27 04:37). With the trapezoidal rule at 20 ns the block before the sparse ring contacts read a worst ``err_5us`` of 9.13e-5 at the same corner (``signoff sim signoff/ota.toml settling``, 2026-12-26 10:13), and 9.134e-5 in CI's run of commit f1ec280.
 
 .. list-table::
    :header-rows: 1
@@ -883,45 +888,50 @@ On the block's extraction (the ring run in *Layout*, 2026-12-26 15:18, gear at 1
      - err_10us
      - settle_us
    * - tt
-     - 0.000549 / 0.000533
-     - 1.92e-05 / 1.83e-05
-     - 1.45e-05 / 1.49e-05
-     - 2.8 / 2.79
+     - 0.000532 / 0.000514
+     - 1.94e-05 / 1.88e-05
+     - 1.81e-05 / 1.8e-05
+     - 3.24 / 3.22
    * - ss_cold
-     - 0.00414 / 0.00681
-     - 5.8e-05 / 9.1e-05
-     - 1.07e-05 / 9.41e-06
-     - 4.48 / 4.9
+     - 0.00413 / 0.00487
+     - 5.72e-05 / 7.89e-05
+     - 1.38e-05 / 1.29e-05
+     - 4.47 / 4.75
    * - ss_hot
-     - 0.00187 / 0.00138
-     - 2.86e-05 / 1.52e-05
-     - 1.39e-05 / 1.25e-05
-     - 3.5 / 3.24
+     - 0.00185 / 0.00166
+     - 3.1e-05 / 1.88e-05
+     - 1.48e-05 / 1.34e-05
+     - 3.59 / 3.39
    * - ff_cold
-     - 0.000111 / 0.000275
-     - 1.47e-05 / 2.55e-05
-     - 1.27e-05 / 1.48e-05
-     - 3.02 / 3.44
+     - 0.000119 / 0.000132
+     - 1.5e-05 / 2.08e-05
+     - 1.44e-05 / 1.65e-05
+     - 3.07 / 3.37
    * - ff_hot
-     - 0.000154 / 0.000142
-     - 1.84e-05 / 1.78e-05
-     - 1.3e-05 / 1.04e-05
-     - 3.02 / 2.72
+     - 0.000161 / 0.000148
+     - 1.91e-05 / 1.83e-05
+     - 1.61e-05 / 1.37e-05
+     - 3.03 / 2.8
    * - ff_hot_low
-     - 0.000169 / 0.00015
-     - 1.71e-05 / 1.65e-05
-     - 1.32e-05 / 1.08e-05
-     - 3.13 / 2.66
+     - 0.000169 / 0.000155
+     - 1.77e-05 / 1.7e-05
+     - 1.61e-05 / 1.39e-05
+     - 3.13 / 2.7
    * - ss_cold_lowrc
-     - 0.000537 / 0.000642
-     - 1.24e-05 / 2.36e-05
-     - 1.09e-05 / 1.26e-05
-     - 2.79 / 2.97
+     - 0.000555 / 0.00065
+     - 1.49e-05 / 2.22e-05
+     - 1.49e-05 / 1.64e-05
+     - 2.83 / 3.34
    * - ff_hot_highrc
-     - 0.000775 / 0.000644
-     - 3.6e-05 / 2.12e-05
-     - 1.53e-05 / 1.37e-05
-     - 3.15 / 2.88
+     - 0.00079 / 0.000649
+     - 3.46e-05 / 2.13e-05
+     - 1.81e-05 / 1.64e-05
+     - 3.48 / 2.87
+   * - ss_1v98_85_low
+     - 0.000176 / 0.00016
+     - 1.96e-05 / 1.99e-05
+     - 1.66e-05 / 1.99e-05
+     - 2.87 / 2.45
 
 The row holds at every corner in both R1 cases on both netlists, and ``ota:spec:settling`` left ``signoff/pending``. With the cascodes the mechanism study finds no device between ``out`` or ``tail`` and ``pb``, and the kick that remains comes through the cascodes' sources, which move by the step over the cascodes' gain (``python3 -m study.settling mechanism`` on the schematic run above):
 
@@ -1082,7 +1092,7 @@ The ``noise`` bench's figure is also held to the stretch row of 100 nV/rtHz, whi
 Faults
 ------
 
-Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the ring run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 15:18, on the extracted block with the cascodes and sparse ring contacts).
+Four planted faults act on the block. Each is a patch under ``tests/faults/`` and a ``[[fault]]`` of ``signoff/ota.toml``, which sign-off plants in a copy of the project, rebuilds with ``make``, extracts again and judges on the check or the one row that must fail. The three that name a row change the one source from which both the layout and the schematic take the value, so LVS still passes on the patched copy and the row fails for its own reason (design review finding 18). ``tests/test_fault_layouts.py`` applies each of the three to a copy of the project, builds it and requires ``signoff run signoff/ota.toml --only lvs`` to pass. The figures below are from the R1 run in *Layout* (``signoff run signoff/ota.toml -v -j 6`` on 2026-12-27 from 05:18, on the extracted block at nine corners), whose faults stage took 30.5 minutes beside other runs, 30.1 of them for ``miller_quarter``, whose ``loop`` bench ran its nine corners one after another.
 
 .. list-table::
    :header-rows: 1
@@ -1095,15 +1105,15 @@ Four planted faults act on the block. Each is a patch under ``tests/faults/`` an
    * - ``pair_length_cut``
      - The pair at 75/0.15 per side instead of 500/1 in ``inclay/library.py``, so W/L and the bias point hold and the gate area falls 44 times (design review finding 7). The block places the pair cell so redrawn.
      - ``spec:noise``
-     - 196.7 nV/rtHz at tt, all eight corners over 150
+     - 196.5 nV/rtHz at tt, all nine corners over 150
    * - ``miller_quarter``
      - Each of the four units of ``ota_cc`` cut from 18 x 18 to 9 x 9 um, a quarter of Cc (25.5 %), as design review finding 18 asks of the layout's version.
      - ``spec:phase_margin``
-     - 5.6 degrees at ff_hot_low, all eight corners under 55
+     - 4.7 degrees at ss_1v98_85_low, all nine corners under 55
    * - ``startup_removed``
      - M24 left out of the start-up cell, from its layout (the device and its three stubs) and its netlist together.
      - ``spec:startup``
-     - 1.5e-14 at ss_cold_lowrc, all eight corners outside 0.95 to 1.05
+     - 1.5e-14 at ss_cold_lowrc, all nine corners outside 0.95 to 1.05
    * - ``miller_open``
      - The route from the ``out`` trunk into the bottom plates of Cc left out of the block script, with the schematic unchanged.
      - ``lvs``
@@ -1112,9 +1122,9 @@ Four planted faults act on the block. Each is a patch under ``tests/faults/`` an
 Crossings
 ---------
 
-``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes and its ``[spice] options``. Seven of them are corners of the specification. It runs them on the schematic and then on the block's extraction (``signoff extract signoff/ota.toml ota``, then ``--extracted build/extracted/ota.spice``). The tables below are from ``make crossings`` on 2026-12-26, which took 4.7 minutes on eight cores.
+``make crossings`` (``python3 -m study.crossings``) runs the ``op`` and ``loop`` benches at all sixteen crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -40 and 85 C, resistors and capacitors both high or both low) in both R1 cases, with the corner header that sign-off writes and its ``[spice] options``. It runs them on the schematic and then on the block's extraction (``signoff extract signoff/ota.toml ota``, then ``--extracted build/extracted/ota.spice``). Eight of them are corners of the sign-off: seven of the specification and ``ss_1v98_85_low`` (ss, 1.98 V, 85 C, low passives), which ``signoff/ota.toml`` adds as a corner of its own, so that every row is judged there as at the specification's corners. The tables below are from the same runs as ``make crossings``, started by hand on 2026-12-27 at 05:38 with two benches at a time beside a sign-off run: 35 s on the schematic and 30 minutes on the block.
 
-With the cascodes (``make crossings``, 2026-12-26 10:25, on the block before its rings' contacts were thinned, not run again since), one crossing misses a binding row on the schematic and none on the block: the supply current is highest at ss, 1.98 V, 85 C with low passives, 6.04 uA on the schematic with R1 at the card's coefficient, over the 6 uA row, and 5.87 uA on the block, against 5.26 and 5.13 uA at ff_hot, the worst corner of the specification. No corner of the specification covers that crossing, so the row holds as specified, but the supply current has lost most of its margin there: the four more tail units and the cascodes' 2 Iref cost about 0.8 uA at ff_hot. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 660 kHz on the schematic and 628 kHz on the block, and the least phase margin on the block 61.4 degrees at ss, 1.62 V, 85 C with low passives. Before the cascodes no crossing missed a row: the supply current read 5.09 and 4.95 uA at the same crossing, the unity-gain frequency 610 and 562 kHz, and the block's margin 64.4 degrees.
+No crossing misses a binding row. The supply current is highest at ``ss_1v98_85_low``, 5.61 uA on the schematic and 5.50 uA on the block with R1 at the card's coefficient, against 5.25 and 5.15 uA at ff_hot. The least unity-gain frequency is at ff, 1.62 V, -40 C with high passives, 716 kHz on the schematic and 683 kHz on the block, and the least phase margin on the block is 61.5 degrees at ss, 1.62 V, 85 C with low passives. The supply current came closest to its row at ``ss_1v98_85_low`` because Iref follows R1 there: with R1b at 0.42 um and 63 % of R1 it read 6.04 uA on the schematic and 5.87 uA on the block (``make crossings`` on 2026-12-26 10:25), over the row on the schematic; *Circuit* gives the cause and the present R1.
 
 On the schematic:
 
@@ -1127,7 +1137,7 @@ On the block's extraction:
 Datasheet
 ---------
 
-Every row of the specification at every corner on the block's extraction, from the ring run in *Layout* (``signoff run signoff/ota.toml -v`` on 2026-12-26 from 15:18), read by ``make table``. The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
+Every row of the specification at every corner on the block's extraction, the project's ``ss_1v98_85_low`` included, from the R1 run in *Layout* (``signoff run signoff/ota.toml -v -j 6`` on 2026-12-27 from 05:18), read by ``make table``. The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
 
 .. include:: ota_table.rst
 
@@ -1158,7 +1168,7 @@ The amplifier is delivered with four views besides its layout, so that it can be
 LEF
 ~~~
 
-The block script gives each pin its direction and use before ``lef write``: vdd and vss are INOUT with USE POWER and GROUND, ``inp`` and ``inn`` are INPUT and ``out`` is OUTPUT, all three with USE ANALOG. The macro is a BLOCK of 34.00 by 941.67 um. Every metal that is not a pin lies under an obstruction on li1 and met1 to met4, and nothing is drawn on met5. The README gives the placement rules. After a change to the layout, ``make layout`` writes the new LEF, sign-off fails ``rebuilt`` until ``build/lef/ota.lef`` is copied to ``lef/ota.lef``, and the copy goes in with the change.
+The block script gives each pin its direction and use before ``lef write``: vdd and vss are INOUT with USE POWER and GROUND, ``inp`` and ``inn`` are INPUT and ``out`` is OUTPUT, all three with USE ANALOG. The macro is a BLOCK of 34.00 by 965.09 um. Every metal that is not a pin lies under an obstruction on li1 and met1 to met4, and nothing is drawn on met5. The README gives the placement rules. After a change to the layout, ``make layout`` writes the new LEF, sign-off fails ``rebuilt`` until ``build/lef/ota.lef`` is copied to ``lef/ota.lef``, and the copy goes in with the change.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
@@ -1179,12 +1189,12 @@ To use it in a column deck, load the compiled model and give the ``ota`` subcirc
     .subckt ota vdd vss inp inn out
     Ndut vdd vss inp inn out ota_model
     .ends
-    .model ota_model ota_va a0=14335.1 fp1=64.17 fp2=1.73843e6 fz=7.19258e6 sr_rise=275636 sr_fall=539243
-    + idd=3.33401e-6 en=8.451e-8 fc=365.069 vol=0.1 voh=0.1
+    .model ota_model ota_va a0=16523.7 fp1=63.3227 fp2=1.77821e6 fz=7.81518e6 sr_rise=301354 sr_fall=573235
+    + idd=3.9687e-6 en=7.74862e-8 fc=439.483 vol=0.1 voh=0.1
 
-``python3 -m inclay.checks.behavioural build/signoff/ota`` (``make behavioural``, run by ``make test``) writes that subcircuit with each corner's row, runs the three benches on it with each corner's temperature, supply and bench parameters, and compares every figure with the transistor figure of the same run: gain within 1 dB, phase margin within 3 degrees, and unity-gain frequency, noise at 1 kHz and each slew rate within 10 %. A miss that ``signoff/pending`` lists as ``inclay:behavioural:CORNER:FIGURE`` is reported without failing, and a listed miss that now passes fails. Because the parameters were fitted to the same run, the loop and noise figures agree to the fit's precision by construction, and the comparison shows that the compiled model, its parameters and the benches reproduce them. Against the extracted run on 2026-12-26 (the run of the commit that added the model), 45 of the 48 figures are within tolerance, each to within 0.1 degree or 0.03 %:
+``python3 -m inclay.checks.behavioural build/signoff/ota`` (``make behavioural``, run by ``make test``) writes that subcircuit with each corner's row, runs the three benches on it with each corner's temperature, supply and bench parameters, and compares every figure with the transistor figure of the same run: gain within 1 dB, phase margin within 3 degrees, and unity-gain frequency, noise at 1 kHz and each slew rate within 10 %. A miss that ``signoff/pending`` lists as ``inclay:behavioural:CORNER:FIGURE`` is reported without failing, and a listed miss that now passes fails. Because the parameters were fitted to the same run, the loop and noise figures agree to the fit's precision by construction, and the comparison shows that the compiled model, its parameters and the benches reproduce them. Against the R1 run in *Layout* (2026-12-27 from 05:18, ``make model-params`` and ``make behavioural`` on its folder), all 48 figures are within tolerance, each to within 0.09 degree or 0.02 %. The table holds the specification's eight corners; the project's ``ss_1v98_85_low`` has no row in it.
 
-.. list-table:: The model against the extracted block, worst difference of each figure over the eight corners
+.. list-table:: The model against the extracted block, worst difference of each figure over the eight corners of the specification
    :header-rows: 1
 
    * - Figure
@@ -1195,10 +1205,10 @@ To use it in a column deck, load the compiled model and give the ``ota`` subcirc
      - 0.00 dB
    * - unity-gain frequency
      - 10 %
-     - +0.03 % (ss_cold)
+     - +0.02 % (ss_hot)
    * - phase margin
      - 3 degrees
-     - -0.08 degrees (ff_hot)
+     - -0.09 degrees (ff_hot)
    * - noise at 1 kHz
      - 10 %
      - 0.0 %
@@ -1207,9 +1217,9 @@ To use it in a column deck, load the compiled model and give the ``ota`` subcirc
      - 0.0 %
    * - falling slew
      - 10 %
-     - -88.9 % at ss_hot and ff_hot_low, -88.0 % at ff_hot (listed misses)
+     - 0.0 %
 
-The three misses are the hot corners where the extracted block's output falls at 7.8 to 8.6 V/us, because ``out`` kicks ``g9`` (see *Layout*). The model's fall there is limited by its linear loop, 0.86 to 1.01 V/us at the highest slew rate that the fit tries, so no rate parameter reaches the block's figure. In the same check the ``slew`` transient at tt took 176.7 s on the extracted netlist in the sign-off run, under the load of the run's other benches, and 0.01 to 0.03 s on the model, about 10,000 times faster.
+In the same check the ``slew`` transient at tt took 40.9 s on the extracted netlist in the sign-off run, under the load of the run's other benches, and 0.01 s on the model, about 4,800 times faster.
 
 CACE datasheet
 ~~~~~~~~~~~~~~

@@ -493,11 +493,11 @@ The generator accepts an xhigh_po strip of l = 0.5 um, but it draws the body 0.1
 
 The signed-off instances are the two sections of the CTIA amplifier's R1, split into the equal units of ``xschem/ota.sch``:
 
-* ``ota_r1_po``, R1a, 3 units of res_xhigh_po_0p69 0.69 x 10 um in series. It measures 7.48 x 16.27 um with its ring.
-* ``ota_r1_nd``, R1b, 10 units of res_generic_nd 0.42 x 59 um in series. It measures 10.73 x 61.94 um with its ring.
+* ``ota_r1_po``, R1a, 3 units of res_xhigh_po_0p69 0.69 x 5.42 um in series. It measures 7.48 x 11.69 um with its ring.
+* ``ota_r1_nd``, R1b, 20 units of res_generic_nd 1.0 x 87 um in series. It measures 31.09 x 89.94 um with its ring. The strip is 1 um wide and not the least 0.42 um because the kit widens a diffusion strip by the transistors' active-area bias, 45 nm in all at ss and -45 nm at ff: at 0.42 um the section read 9 % low at ss and 11 % high at ff, at 1 um 4 % low and 5 % high (see *Circuit* in the amplifier's page).
 * ``ota_rc``, Rc of the amplifier's cascode bias, 6 units of res_xhigh_po 0.69 x 27.5 um in series, from vdd to M46's sources. It measures 10.99 x 33.77 um with its ring; the resistor bench reads its units with the two R1 strings.
 
-.. list-table:: ota_r1_po and ota_r1_nd on their extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-25, the run of ``make test``, in which DRC, LVS and PEX pass for every cell
+.. list-table:: ota_r1_po and ota_r1_nd on their extracted netlists, from ``signoff run signoff/primitives.toml -v`` on 2026-12-27 from 05:26 (SIGNOFF PASS primitives), in which DRC, LVS and PEX pass for every cell
    :header-rows: 1
 
    * - Figure
@@ -505,23 +505,23 @@ The signed-off instances are the two sections of the CTIA amplifier's R1, split 
      - ota_r1_nd
      - Limit
    * - largest unit deviation at tt (``resistor_units``)
-     - 0.011 % (unit 2, low)
-     - 0.023 % (unit 1, high)
+     - 0.020 % (unit 2, low)
+     - 0.041 % (unit 1, high)
      - 0.5 %
    * - largest unit deviation, worst of eight corners
-     - 0.013 % (the four corners with low resistors)
-     - 0.083 % (ff_hot_highrc)
+     - 0.024 % (the four corners with low resistors)
+     - 0.322 % (ff_hot_highrc)
      - 0.5 %
    * - area
-     - 121.7 um2
-     - 664.6 um2
+     - 87.4 um2
+     - 2796.2 um2
      -
    * - wiring capacitance
      - 4.27 fF
-     - 4.61 fF
+     - 12.93 fF
      -
 
-.. list-table:: Extracted capacitance of each net of R1's cells, summed over every capacitor that the net touches, from the same run
+.. list-table:: Extracted capacitance of each net of R1's cells, summed over every capacitor that the net touches, from the cells' extraction in ``make plan`` on 2026-12-27
    :header-rows: 1
 
    * - Cell
@@ -531,22 +531,22 @@ The signed-off instances are the two sections of the CTIA amplifier's R1, split 
      - ``vss``
    * - ``ota_r1_po``
      - 1.11 fF
-     - 1.40 fF
+     - 1.41 fF
      - 1.11 fF
-     - 3.51 fF
+     - 3.49 fF
    * - ``ota_r1_nd``
-     - 0.41 fF
-     - 0.52 to 0.54 fF
-     - 0.41 fF
-     - 3.64 fF
+     - 0.49 fF
+     - 0.71 to 0.72 fF
+     - 0.49 fF
+     - 11.36 fF
 
 The resistor testbench (``benches/resistor.sch``) drives 187 nA, the reference current at tt, from an ideal current source on ``vdd`` into ``a`` of each string, with ``b`` at ground. It reads each unit's voltage between its own taps and prints, for each string after a line ``array CELL``, ``unit_err_pct``, the largest |V - mean| / mean in %, ``unit_dev_pct``, the signed deviation of that unit, and ``worst_unit``, its place counted from ``a``. Note that the mean includes the unit itself, so a single unit that is 2 % longer reads 2 (N - 1) / (N + 0.02) %, which is 1.32 % in a string of three.
 
 On the schematic netlists the units agree within 0.0003 % at tt. On the extracted netlists the first and last units carry the met2 stubs of ``a`` and ``b`` where the others carry half a bridge, which moves a unit by about 0.01 %.
 
-Each end of an nd strip adds about 300 ohm in the extracted netlist, mostly the single n-diffusion contact that a 0.42 um strip has room for (185 ohm in Magic's extraction, 182 ohm typical on the kit's card). The res_generic_nd model has no end term, so ``ota_r1_nd`` reads 3.7 % above its schematic, while ``ota_r1_po``, whose model holds its heads, reads 0.15 % above: an operating point at tt and 27 C of the extracted netlists that the sign-off run wrote (``build/signoff/primitives/netlists``), at 187 nA, gives 94.77 and 168.03 kOhm against 94.63 and 162.01 kOhm on the schematic. With both sections extracted, the amplifier's Iref falls by about 2.3 %. At 85 C the nd string's junctions to the substrate leak current along the string, so the first unit carries a little more current than the last and reads 0.08 % high. The schematic shows the same leakage (0.055 % at ss_hot).
+Each end of an nd strip adds its contacts' resistance in the extracted netlist, which the res_generic_nd model has no end term for, so ``ota_r1_nd`` reads 2.2 % above its schematic (3.7 % when its ten strips were 0.42 um wide, with a single contact at each end), while ``ota_r1_po``, whose model holds its heads, reads 0.27 % above: an operating point at tt and 27 C of the extracted netlists that the sign-off run of 2026-12-27 wrote (``build/signoff/primitives/netlists``), at 187 nA, gives 51.42 and 209.82 kOhm against 51.28 and 205.31 kOhm on the schematic. With both sections extracted, the amplifier's Iref falls by about 1.8 %. At 85 C the nd string's junctions to the substrate, 1740 um2 of them, leak current along the string, so the first unit carries a little more current than the last and reads 0.29 to 0.32 % high. The schematic shows the same leakage (0.27 % at ss_hot, ``signoff sim signoff/primitives.toml resistor --corner ss_hot --schematic`` on 2026-12-27).
 
-``tests/test_resistor_array.py`` holds the bench to its figures on the schematic netlists. A copy of a string with one unit 2 % longer reads that unit, with the right sign, within 0.03 points of 2 (N - 1) / (N + 0.02) %, also with a second unit 1 % shorter in either order. A unit 0.78 % longer in the string of three reads just over the 0.5 % limit and one 0.72 % longer just under it. The total resistance of each string at 27 C agrees within 0.2 % with the card's sheet resistance times L / W plus its heads by hand (2000 ohm/sq with weff = w - 0.056 um, leff = l - 0.0592 um and 188.2 / (weff + 1.41) ohm per head for xhigh_po; 120 ohm/sq with weff = w + 0.017 um for nd): 94.63 and 162.01 kOhm.
+``tests/test_resistor_array.py`` holds the bench to its figures on the schematic netlists. A copy of a string with one unit 2 % longer reads that unit, with the right sign, within 0.03 points of 2 (N - 1) / (N + 0.02) %, also with a second unit 1 % shorter in either order. A unit 0.78 % longer in the string of three reads just over the 0.5 % limit and one 0.72 % longer just under it. The total resistance of each string at 27 C agrees within 0.2 % with the card's sheet resistance times L / W plus its heads by hand (2000 ohm/sq with weff = w - 0.056 um, leff = l - 0.0592 um and 188.2 / (weff + 1.41) ohm per head for xhigh_po; 120 ohm/sq with weff = w + 0.017 um for nd): 51.29 and 205.31 kOhm.
 
 Matched resistor array
 ----------------------

@@ -45,7 +45,7 @@ The amplifier comes with four views, described in the Views section of `doc/ota.
 | behavioural model | `models/ota.va`, with its parameters at each corner in `models/ota_params.csv` | OpenVAF compiles it in `make`; `make model-params` fits the table to the last sign-off run |
 | datasheet | `doc/ota_datasheet.md` | `make datasheet` |
 
-Place the amplifier as a macro of class BLOCK, 34.00 um wide and 941.67 um tall, with its origin at the lower left corner. Its vdd and vss rails run on met1 across the full width at the top and bottom edges (vdd outermost, 1.5 um wide, 0.5 um apart), so strips placed side by side join their rails by abutment. `inp`, `inn` and `out` are met3 pins at the top edge. The LEF's obstructions cover the block's li1 and met1 to met4, and it draws nothing on met5, so route across the block on met5 only.
+Place the amplifier as a macro of class BLOCK, 34.00 um wide and 965.09 um tall, with its origin at the lower left corner. Its vdd and vss rails run on met1 across the full width at the top and bottom edges (vdd outermost, 1.5 um wide, 0.5 um apart), so strips placed side by side join their rails by abutment. `inp`, `inn` and `out` are met3 pins at the top edge. The LEF's obstructions cover the block's li1 and met1 to met4, and it draws nothing on met5, so route across the block on met5 only.
 
 ## Layout of the repository
 
