@@ -30,6 +30,9 @@ let iref_op = $iref
 save $iref_save v(out)
 * ngspice's time step collapses under KLU, so the transient runs on SPARSE
 option sparse
+* the trapezoidal rule under this ceiling once jumped to a false state of the extracted block with
+* pb at 2.81 V and n1 at 2.03 V on a 1.98 V supply (ss_1v98_85_low), where gear stays on the running state
+option method=gear
 tran 10u 2m uic
 let iref_t = $iref
 * the last point of the run, at 2 ms; a measure at exactly 2 ms can fall just past it

@@ -317,8 +317,8 @@ The benches themselves were made cheaper without dropping a row, corner, case or
      - 83.128 dB, 834.796 kHz, 70.98 degrees with both solvers; on the R1 run's block at tt 84.3621 dB, 933.094 kHz, 69.1337 degrees with both
    * - ``startup``
      - 1 us step ceiling, 962 s
-     - 10 us ceiling, operating point on KLU and the transient on SPARSE, 95 s
-     - 0.999999 / 0.999996
+     - 10 us ceiling, operating point on KLU and the transient on SPARSE, 95 s; since R1's redraw by gear, because the trapezoidal rule jumped to a false state at ss_1v98_85_low in one extraction (pb at 2.81 V, n1 at 2.03 V, ratio 0.0105), 16 s on that deck
+     - 0.999999 / 0.999996; on that deck gear at 10 and 5 us and the trapezoidal rule at 2 us read 0.9999992 alike
    * - ``slew``
      - one 45 us record at a 10 ns ceiling, 1718 s
      - each edge in its own 6 us run from a settled operating point, ``trtol=1`` under a 300 ns ceiling, 376 s
