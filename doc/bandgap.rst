@@ -249,7 +249,7 @@ Every operating point of the studies runs under KLU with ``reltol=1e-5`` and a n
 
 .. include:: bandgap_loop.rst
 
-The least margin is 36.2 degrees, at ss_cold with R1 at the card coefficient, and no case keeps 50 degrees. The survey's design, whose amplifier had no cascodes, kept 51.7 degrees at its worst case (ff_cold in the card case) with crossovers of 350 to 383 kHz. The design as drawn crosses over at 346 to 518 kHz. The margin follows the capacitance of the mirror's gate line (twelve 10 x 8 um units and two dummies), which the amplifier's output drives. Four times that area leaves the loop unstable (*Sizing attempts* under *Mismatch*), and mirror units of 2/20 in place of 10/8, half the area at a lower gm/ID, lower the loop's gain and crossover and give the margins of the second table: at least 54.6 degrees over the sixteen cases. They keep the mirror's share of the mismatch spread, but vref then moves more over the corners (1.1912 to 1.2152 V against 1.1978 to 1.2043 V), and they do not change the supply current, which reaches 6.61 uA at ff_hot in the card case with or without them. The change is in the signed mirror cell, so it is left to the design.
+The least margin is 34.9 degrees, at ss_cold with R1 at the card coefficient, and no case keeps 50 degrees (36.2 degrees before the amplifier's R1 was redrawn, which raised its bias current at the cold corners and the loop's crossover with it). The survey's design, whose amplifier had no cascodes, kept 51.7 degrees at its worst case (ff_cold in the card case) with crossovers of 350 to 383 kHz. The design as drawn crosses over at 355 to 510 kHz. The margin follows the capacitance of the mirror's gate line (twelve 10 x 8 um units and two dummies), which the amplifier's output drives. Four times that area leaves the loop unstable (*Sizing attempts* under *Mismatch*), and mirror units of 2/20 in place of 10/8, half the area at a lower gm/ID, lower the loop's gain and crossover and give the margins of the second table: at least 53.9 degrees over the sixteen cases. They keep the mirror's share of the mismatch spread, but vref then moves more over the corners (1.1912 to 1.2152 V against 1.1979 to 1.2043 V), and they do not change the supply current, which reaches 6.59 to 6.60 uA at ff_hot in the card case with or without them. The change is in the signed mirror cell, so it is left to the design.
 
 The probe was compared at tt with a second method (``python3 -m study.bandgap check``, and ``tests/test_bandgap_study.py``). The loop is broken at the gate line by 1 GOhm, which closes it at DC, and driven there through 1 mF from an AC source. The amplifier's output then drives a replica of the gate line's load in place of the gate line: a copy of the mirror cell with its drains held at the operating point's da, db and vref, and a copy of the start-up cell with its input at vref. T is -v(oa)/v(pg). The replica leaves out the Miller part of the pfets' gate-drain capacitance, since its drains stand still. The test holds the two within 0.5 dB, 5 % of the crossover and 3 degrees, which a factor of 2 (6 dB, and about twice the crossover) or a sign error (180 degrees) cannot meet. A larger break resistor lets the leakage on the gate line pull the amplifier's output away from its operating point, so the break is 1 GOhm.
 
@@ -268,9 +268,9 @@ These runs set a nodeset on the amplifier's inner nodes at their tt values as we
 
 .. include:: bandgap_mismatch.rst
 
-The card case moves no group's sigma by more than 0.05 mV at tt, so the split by element runs with R1 as simulated only. The shares add up to 90 % of the variance. The rest is the covariance of the groups over 30 samples, which would vanish over many. The spread is 25.3 mV, against 23.4 and 23.7 mV in the two sets of the design review on the survey's design (finding 27), and 11 of the 30 samples lie outside the window.
+The card case moves no group's sigma by more than 0.05 mV at tt, so the split by element runs with R1 as simulated only. The shares add up to 90 % of the variance. The rest is the covariance of the groups over 30 samples, which would vanish over many. The spread is 22.6 mV, against 23.4 and 23.7 mV in the two sets of the design review on the survey's design (finding 27), and 9 of the 30 samples lie outside the window. With the amplifier's R1 redrawn the kit draws other numbers for the same seeds, since the netlist holds more devices: the run before read 25.3 mV with 11 outside.
 
-The resistors lead, and within them R2. R2's share is not its current but its taps. Each unit of res_xhigh_po_0p69 at 0.69 x 21 um has a body mismatch of 4.64 %/sqrt(0.69 x 21) = 1.22 %. A tap 28 units up a string of 58 (k = 0.483) then moves by k (1 - k) 1.22 % sqrt(1/28 + 1/30) = 0.080 % of the node voltage, which is about 0.633 V at tt (the taps' 0.305 V over k), so by 0.51 mV for each string and 0.72 mV for the difference of the two. The amplifier holds the taps equal, so this acts as an offset at its input, which reaches vref with the same gain of 25.7: 18.4 mV by hand against 18.3 mV in the run. The gain is about R3/(k R1), the output's PTAT part over dVBE, divided by the tap's fraction, and it carries the amplifier's own offset of 0.363 mV to 9.3 mV at vref. The mirror's 10.6 mV come from MA against MB (8.6 mV, whose current difference the loop turns into an offset in the same way) and from MO (7.3 mV, which sets vref directly). The pnps add 1.0 mV, R1 3.0 mV and R3 1.7 mV.
+The resistors lead, and within them R2. R2's share is not its current but its taps. Each unit of res_xhigh_po_0p69 at 0.69 x 21 um has a body mismatch of 4.64 %/sqrt(0.69 x 21) = 1.22 %. A tap 28 units up a string of 58 (k = 0.483) then moves by k (1 - k) 1.22 % sqrt(1/28 + 1/30) = 0.080 % of the node voltage, which is about 0.633 V at tt (the taps' 0.305 V over k), so by 0.51 mV for each string and 0.72 mV for the difference of the two. The amplifier holds the taps equal, so this acts as an offset at its input, which reaches vref with the same gain of 25.7: 18.4 mV by hand against 18.2 mV in the run. The gain is about R3/(k R1), the output's PTAT part over dVBE, divided by the tap's fraction, and it carries the amplifier's own offset of 0.363 mV to 9.3 mV at vref. The mirror's 10.6 mV come from MA against MB (8.6 mV, whose current difference the loop turns into an offset in the same way) and from MO (7.3 mV, which sets vref directly). The pnps add 1.0 mV, R1 3.0 mV and R3 1.7 mV.
 
 Sizing attempts
 ~~~~~~~~~~~~~~~
@@ -281,12 +281,12 @@ Sizing attempts
 
 The attempts show four things.
 
-- R2 of 2 x 2 units (four units in place of each, 464 units in all instead of 116) halves R2's share, and the spread falls to about 17 mV with 5 samples outside. Three by three units reach no further, because the mirror and the amplifier then lead. The extra units' capacitance to the substrate costs 3 to 6 degrees of margin at tt.
+- R2 of 2 x 2 units (four units in place of each, 464 units in all instead of 116) halves R2's share, and the spread falls to 17.3 mV with 4 samples outside. Three by three units reach 15.3 mV with 5 outside, because the mirror and the amplifier then lead. The extra units' capacitance to the substrate costs 3 to 6 degrees of margin at tt.
 - The taps at 30 units above vss lower the gain from 25.7 to about 24, at 0.395 V on the amplifier's input at ss_cold, against its limit of 0.4 V. There is no more room in this direction.
-- A larger mirror lowers its share but loads the gate line: four times the area (20/16) leaves the loop unstable (-7 degrees at tt). Mirror units of 2/20 keep the mirror's share (25.8 mV in all) and give the loop 59.5 degrees at tt.
-- The three that keep the loop together (R2 of 2 x 2 units, the taps at 30 and mirror units of 2/20) reach 16.9 mV with 4 samples outside, at 53.4 degrees at tt and at least 48.5 degrees over the sixteen cases of *Loop*.
+- A larger mirror lowers its share but loads the gate line: four times the area (20/16) leaves the loop unstable (-7 degrees at tt). Mirror units of 2/20 keep the mirror's share (23.0 mV in all) and give the loop 59.5 degrees at tt.
+- The three that keep the loop together (R2 of 2 x 2 units, the taps at 30 and mirror units of 2/20) reach 16.5 mV with 3 samples outside, at 53.4 degrees at tt and at least 47.7 degrees over the sixteen cases of *Loop*.
 
-No attempt holds the row. Every sample within 24 mV over 30 samples needs a sigma of about 9 mV, and the amplifier's offset alone gives 9.3 mV at the present gain. The row therefore needs the gain from the amplifier's input to vref halved, as well as R2 at 2 x 2 units and the mirror's mismatch halved without loading the gate line. The gain is set by the taps, which the amplifier's input range of 0.4 V at ss_cold forces to k = 0.483. An amplifier whose input works at the full node voltage (0.77 V at ss_cold) would remove the taps, their mismatch and half the gain. These are changes to signed cells and to the amplifier, so they are left to the design.
+No attempt holds the row. Every sample within 24 mV over 30 samples needs a sigma of about 9 mV, and the amplifier's offset alone gives 11.5 mV at the present gain (0.448 mV times 25.7 over these seeds). The row therefore needs the gain from the amplifier's input to vref halved, as well as R2 at 2 x 2 units and the mirror's mismatch halved without loading the gate line. The gain is set by the taps, which the amplifier's input range of 0.4 V at ss_cold forces to k = 0.483. An amplifier whose input works at the full node voltage (0.77 V at ss_cold) would remove the taps, their mismatch and half the gain. These are changes to signed cells and to the amplifier, so they are left to the design.
 
 Missed stretch rows
 -------------------
@@ -296,6 +296,8 @@ Two stretch rows were missed in the survey: the line regulation (at most 2 mV/V)
 The line regulation is vref's change between operating points at 1.62 and 1.98 V, as the ``line`` bench reads it. For its sources the amplifier, the mirror and the start-up each get their own supply source in a copy of the netlist, and each is driven alone at 1 Hz (an AC run at the operating point) at 1.62, 1.71, 1.80, 1.89 and 1.98 V. The table gives each part's mean over the range by Simpson's rule, and its last column drives all three at once, which must agree with the operating points' figure.
 
 The noise is a ``.noise`` run of v(vref) with ``ac 1`` on the supply source, integrated from 10 Hz to 10 kHz, on SPARSE (ngspice runs no ``.noise`` under KLU). ngspice prints each device's integrated part, and the study adds them in power by group. A device that falls in no group, or parts that do not make up the total, fail the run.
+
+The table below is from the study's run of 2026-12-26, on the amplifier before its R1 was redrawn. Run again on 2026-12-27 (``make study-bandgap``, from 06:44), the study stopped at ss_cold in the card case at 1.8 V, whose operating point lands on a false root with vref at 2.796 V under KLU, under SPARSE, from gmin stepping and with the amplifier's inner nodes in the nodeset. The study has no retry from a neighbouring point's state, which the sign-off runner now has (see *Benches*), so its figures were not remade.
 
 .. include:: bandgap_stretch.rst
 
@@ -315,6 +317,8 @@ Crossings
 ---------
 
 ``python3 -m study.bandgap crossings`` (``make crossings-bandgap``, outside CI) runs the bandgap at the sixteen crossings of the specification's ranges, as the amplifier's crossings study does: ss and ff, 1.62 and 1.98 V, -40 and 85 C, and resistors and capacitors low and high. Each crossing runs the probe of *Loop* in both R1 cases, which gives vref and the supply current from its operating point and the loop's figures. The rows of the ``vref`` bench are judged at every crossing.
+
+The table below and the paragraph after it are from the study's run of 2026-12-26, on the amplifier before its R1 was redrawn. Run again on 2026-12-27 (``make crossings-bandgap``, from 06:52), the study stopped at ff, 1.98 V, -40 C with high passives in the card case, where KLU and then SPARSE put vref at 2.969 V, a false root; as in *Missed stretch rows*, the study has no retry from a neighbouring point's state, so its figures were not remade. The amplifier's own supply current at ss, 1.98 V, 85 C with low passives fell by 7 % with the redraw (6.04 to 5.61 uA on its schematic), so the bandgap's 7.38 uA there would fall by about 0.4 uA; that is an estimate from the amplifier's change alone, not a run.
 
 .. include:: bandgap_crossings.rst
 

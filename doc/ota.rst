@@ -272,7 +272,7 @@ Sign-off on the extracted block
      - 6.274 at ff_hot_low, card
      - 6.384 at ff_hot_low, card
    * - start-up ratio (0.95 to 1.05)
-     - 0.999996 to 1.000000
+     - 0.999996 to 1.000000; 1.0000 to 1.0009 by gear in the final spec run (*Datasheet*)
      - 0.999994 to 1.000010
    * - settling, the project's own row (at most 1e-4 of the step at 5 us)
      - 7.89e-5 at ss_cold, card
@@ -1137,7 +1137,7 @@ On the block's extraction:
 Datasheet
 ---------
 
-Every row of the specification at every corner on the block's extraction, the project's ``ss_1v98_85_low`` included, from the R1 run in *Layout* (``signoff run signoff/ota.toml -v -j 6`` on 2026-12-27 from 05:18), read by ``make table``. The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
+Every row of the specification at every corner on the block's extraction, the project's ``ss_1v98_85_low`` included, from ``signoff run signoff/ota.toml -v -j 8 --only spec`` on commit ba75ae8 (2026-12-27, 07:10 to 07:29, the "final spec run", with the ``loop`` bench on SPARSE and the start-up by gear), read by ``make table``. Its figures agree with the R1 run's to the fourth digit, except the start-up ratio (1.0000 to 1.0009 under gear). The project's own ``settling`` row is in *Settling*. Each figure is the worse of R1 as simulated and R1 at the card's coefficient, except the offset, which is the sigma of the 30 mismatch samples at tt, and the width, which is read from the layout. A missed stretch row is marked.
 
 .. include:: ota_table.rst
 
