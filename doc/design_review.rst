@@ -223,3 +223,8 @@ Finding 23 was found when the drawn block was first extracted, findings 24 to 28
      - medium
      - Sign that crossing; widen the strip.
      - Built: corner ``ss_1v98_85_low``; R1b 1 um wide; 5.50 uA.
+   * - 31
+     - The CACE datasheet described the block before the cascodes: its supply current read 18 % low.
+     - low
+     - Write it again from the current block.
+     - Built: the batch path of ``make datasheet`` on the final spec run.

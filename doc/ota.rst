@@ -1228,7 +1228,7 @@ CACE datasheet
 
 Under CACE a KLU run that finds no operating point never ends, because CACE has no time-out, so each bench and corner that sign-off had to run again with SPARSE starts on SPARSE. KLU failed at different cases in two sign-off runs of the same netlist (6 cases, all in ``cmrr``, on one and 10 cases in seven benches on the next), so a case that the last run did not rerun can still stop CACE. ``python3 -m inclay.datasheet run --batch`` avoids that, because the batch path stops such a run and reruns it with SPARSE, as the bench runner does.
 
-The committed ``doc/ota_datasheet.md`` and its plots are of commit af98e2b's design, before the cascodes of *Settling* (CACE on 2026-12-26 05:12), and were not written again for this design, whose CACE run on the extracted block takes about 22 minutes on four cores; ``make datasheet`` after a sign-off run writes them again. CI writes the schematic's datasheet in ``make test``.
+The committed ``doc/ota_datasheet.md`` and its plots are of the block as it now stands, from the final spec run of *Datasheet* (commit ba75ae8). ``make datasheet`` on that run stopped after 13 minutes under CACE: its ``op``, ``psrr`` and start-up runs at ff_hot_low found no operating point under KLU, a case that sign-off had solved on KLU, and did not end. The datasheet was then written by the same three steps as ``make datasheet`` with the batch path (``python3 -m inclay.datasheet prepare --source rcx --run build/signoff/ota``, ``run --source rcx --jobs 8 --batch`` and ``write``, 2026-12-27 07:45, 365 s on eight cores), which reran those three on SPARSE. CI writes the schematic's datasheet in ``make test``.
 
 Design attempts
 ---------------
