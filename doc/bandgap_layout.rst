@@ -44,7 +44,7 @@ Every route end is taken from the pin boxes of the placed cell, turned or flippe
 Checks on the layout
 ~~~~~~~~~~~~~~~~~~~~
 
-This page is a draft of the bandgap's Layout section, which joins the design page once the block is signed. The committed ``signoff/bandgap.toml`` still judges the schematic, so the block is not signed, and ``signoff/pending`` keeps ``inclay:cell:bandgap``. The block passes the drawn checks under a configuration outside the project, not committed, that names the bandgap with its layout, its ports ``vdd vss vref`` and ``parasitics = "rc"``, and the library of its cells, with the amplifier as cell ``ota`` on its schematic from xschem. The run below is ``signoff run CONFIG --only drc,lvs,pex,lef -j 2`` on 2026-12-26 from 16:27 UTC (1 min 53 s on two workers, each check over all 19 cells), on the block as it was then, 951.12 um tall with the amplifier at 941.67 um, before R1's nd section was drawn 1 um wide; it was not run again on the present block.
+This page is a draft of the bandgap's Layout section, which joins the design page once the block is signed. The committed ``signoff/bandgap.toml`` still judges the schematic, so the block is not signed, and ``signoff/pending`` keeps ``inclay:cell:bandgap``. The block passes the drawn checks under a configuration outside the project, not committed, that names the bandgap with its layout, its ports ``vdd vss vref`` and ``parasitics = "rc"``, and the library of its cells, with the amplifier as cell ``ota`` on its schematic from xschem. The run below is ``signoff run CONFIG --only drc,lvs,pex -j 2`` on 2026-12-27 from 07:57 UTC, on the present block (105.67 x 974.54 um, the amplifier 34 x 965.09 um), each check over all 19 cells; the configuration runs no ``lef`` check. CONFIG extracts the amplifier inside it without wire resistance, so the amplifier's column gives its own RC extraction from CI's ``signoff run signoff/ota.toml`` of the same tree. The block's first run, on 2026-12-26 from 16:27 on the block as it then was (951.12 um tall), also passed, with 517 devices and 5711 fF.
 
 .. list-table::
    :header-rows: 1
@@ -56,21 +56,17 @@ This page is a draft of the bandgap's Layout section, which joins the design pag
    * - drc (the kit's KLayout deck and Magic's full rules)
      - no violation
      - no violation
-     - 83
+     - 94
    * - lvs (pins and sizes, every own cell flattened)
-     - 517 devices and 3 ports match
-     - 210 devices and 5 ports match
-     - 96
+     - 527 devices and 3 ports match
+     - 220 devices and 5 ports match
+     - 115
    * - pex
-     - 5711 fF and 21,749 resistors of wiring
-     - 4331 fF and 15,774 resistors of wiring
-     - 112
-   * - lef
-     - 105.67 by 951.12 um, 3 pins, no metal outside a PIN or OBS
-     - 34 by 941.67 um, 5 pins
-     - 3
+     - 5726 fF and 24,448 resistors of wiring
+     - 4341 fF and 16,289 resistors of wiring
+     - 117
 
-The bandgap's extraction holds about 6,000 resistors more than the amplifier's. The resistor count of one layout varies by a few between extractions (15,771 and 15,774 for the amplifier in two runs of the same day).
+The bandgap's extraction holds about 8,000 resistors more than the amplifier's. The resistor count of one layout varies by a few between extractions (15,771 and 15,774 for the amplifier's earlier block in two runs of one day).
 
 Parasitics
 ~~~~~~~~~~

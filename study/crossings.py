@@ -72,9 +72,13 @@ def progress(text):
 
 
 def specification(path=SPEC, config=CONFIG):
-    """The specification, with the corners that the project's configuration adds beside its own."""
+    """The specification, with the corners that the project's configuration adds after its own
+    (none when config is None)."""
     tables = []
     for name, source in (("specification", path), ("configuration", config)):
+        if source is None:
+            tables.append({})
+            continue
         try:
             tables.append(tomllib.loads(pathlib.Path(source).read_text()))
         except (OSError, tomllib.TOMLDecodeError) as error:

@@ -2,9 +2,8 @@
 import argparse
 import pathlib
 import sys
-import tomllib
-
 from inclay import datasheet
+from study import crossings
 
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "ota.limits.toml"
@@ -16,15 +15,13 @@ class DatasheetError(RuntimeError):
 
 
 def read_limits(path=LIMITS, config=None):
-    """The corners and rows of the specification, with the corners that a configuration adds after them."""
-    tables = []
-    for source in (path, config) if config else (path,):
-        try:
-            tables.append(tomllib.loads(pathlib.Path(source).read_text()))
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"can't read {source}: {error}") from None
-    spec = tables[0]
-    corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
+    """The corners and rows of the specification, with the corners that a configuration adds after them,
+    read as the crossings study reads them."""
+    try:
+        spec = crossings.specification(path, config)
+    except crossings.CrossingError as error:
+        raise DatasheetError(str(error)) from None
+    corners = [corner["name"] for corner in spec.get("corner", [])]
     rows = spec.get("spec", [])
     if not corners or not rows:
         raise DatasheetError(f"{path} names no corner or no row")

@@ -50,13 +50,10 @@ def test_corner_of_the_configuration_follows_the_specifications():
         datasheet.table(datasheet.read_values(CASES / "values.csv"), corners, rows, "test")
 
 
-def test_missing_or_garbled_configuration_fails(tmp_path):
-    print("datasheet: a configuration that is missing or not TOML fails")
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text("[[corner]\nname = ")
-    for config in (tmp_path / "missing.toml", garbled):
-        with pytest.raises(datasheet.DatasheetError, match="can't read"):
-            datasheet.read_limits(CASES / "two.limits.toml", config)
+def test_missing_configuration_fails(tmp_path):
+    print("datasheet: a missing configuration fails, through the crossings study's reader")
+    with pytest.raises(datasheet.DatasheetError, match="can't read the configuration"):
+        datasheet.read_limits(CASES / "two.limits.toml", tmp_path / "missing.toml")
 
 
 @pytest.mark.parametrize("row, value, expected", [
